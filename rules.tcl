@@ -1,0 +1,66 @@
+# dulab rule table: the one place every check and every generator reads its numbers from.
+# Lengths in um. Sourced by Magic, tclsh, netgen and OpenROAD scripts alike, so plain Tcl only.
+
+# --- Template: sky130_fd_sc_hd abutment ---------------------------------------------------------
+set rule(cell_height)      2.72   ;# hd row height
+set rule(site_width)       0.46   ;# unithd site
+set rule(site)             unithd
+set rule(rail_width)       0.48   ;# met1 VPWR/VGND, centred on the cell's top and bottom edges
+set rule(nwell_bottom)     1.305  ;# hd nwell edge, so wells of neighbours line up
+set rule(edge_diff)        0.135  ;# half of diff spacing (0.27): clean beside a mirrored neighbour
+set rule(edge_poly)        0.105  ;# half of poly spacing (0.21)
+# li1 routing grid of the hd tech LEF (pitch, offset); pins must cover one grid point.
+set rule(li_pitch_x)       0.46
+set rule(li_offset_x)      0.23
+set rule(li_pitch_y)       0.34
+set rule(li_offset_y)      0.17
+set rule(pin_layer)        li1
+set rule(nfet)             sky130_fd_pr__nfet_01v8
+set rule(pfet)             sky130_fd_pr__pfet_01v8_hvt
+set rule(tap_cell)         sky130_fd_sc_hd__tapvpwrvgnd_1
+set rule(power_pins)       {VPWR VGND VPB VNB}
+
+# --- Contacts (licon on diffusion) --------------------------------------------------------------
+set rule(contact_size)     0.17   ;# licon.1
+set rule(contact_space)    0.17   ;# licon.2
+set rule(contact_diff_enc) 0.06   ;# licon.5c, the larger of the two enclosures
+set rule(contacts_min)     2      ;# yield: contacts on every terminal wide enough for this many
+
+# --- Yield margins: DRC minimum plus a margin the course fixes here ----------------------------
+set rule(poly_space_drc)     0.21 ;# poly.2
+set rule(li_space_drc)       0.17 ;# li.3
+set rule(poly_space_relaxed) 0.25
+set rule(li_space_relaxed)   0.20
+
+# --- Simulation ----------------------------------------------------------------------------------
+# corner name (as the kit names its Liberty) -> model section, temperature, supply
+set rule(corners) {
+    tt_025C_1v80 {lib tt temp 25  vdd 1.80}
+    ss_n40C_1v60 {lib ss temp -40 vdd 1.60}
+}
+set rule(delay_threshold)  0.5            ;# Liberty delay at 50 %
+set rule(slew_lower)       0.2            ;# slew 20-80 %
+set rule(slew_upper)       0.8
+set rule(table_size)       7              ;# 7x7 NLDM tables on the kit's index grid
+set rule(sim_step)         1e-12          ;# ngspice max step, by count of points not by seconds
+set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
+set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps
+
+# --- Points -------------------------------------------------------------------------------------
+# check -> points; a pass earns them all, a fail none. Yield items lose points per fault.
+set rule(points) {
+    template    10
+    drc_magic   15
+    drc_klayout 10
+    lvs         20
+    devices      5
+    sim         20
+    euler       10
+}
+set rule(yield_points) {
+    contacts     5
+    spacing      5
+}
+set rule(deduct_single_contact) 1  ;# per terminal with one contact that had room for two
+set rule(deduct_spacing)        1  ;# per relaxed poly or li1 spacing fault
+set rule(deduct_break)          5  ;# per diffusion break above the Euler minimum

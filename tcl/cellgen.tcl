@@ -1,0 +1,108 @@
+# cellgen.tcl: Magic procs that draw a cell on the dulab template. Sourced by each lab's layout.tcl.
+# Coordinates are um; every number that belongs to the template comes from rules.tcl.
+set cellgen_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $cellgen_root rules.tcl]
+
+namespace eval cellgen {
+    variable name ""
+    variable width 0
+    variable nport 0
+    namespace export begin rails wells diff_row rect cuts pin finish
+}
+
+# Magic keeps the sc gate types locked; they are the ones that give areaid.standardc and sc rules.
+tech unlock scnmos
+tech unlock scpmoshvt
+
+proc cellgen::um {v} { return [format %.3fum $v] }
+proc cellgen::rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A new cell of $sites hd sites; an old file is removed first because `load` would read it back.
+proc cellgen::begin {cell sites outdir} {
+    variable name $cell
+    variable width [expr {$sites * $::rule(site_width)}]
+    variable nport 0
+    file mkdir $outdir
+    file delete -force [file join $outdir $cell.mag]
+    cd $outdir
+    load $cell -silent
+    select top cell
+}
+
+# Power rails and their li1 straps and mcons, one mcon per li1 track.
+proc cellgen::rails {} {
+    variable width
+    set h $::rule(cell_height)
+    set hw [expr {$::rule(rail_width) / 2.0}]
+    foreach y [list 0 $h] {
+        rect metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
+        rect locali 0 [expr {$y - 0.085}] $width [expr {$y + 0.085}]
+        for {set x $::rule(li_offset_x)} {$x < $width} {set x [expr {$x + $::rule(li_pitch_x)}]} {
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+}
+
+# nwell over the upper plane, reaching past the cell edges as hd cells do so neighbours merge;
+# pwell under the lower plane so the body net is VNB and not the substrate.
+proc cellgen::wells {} {
+    variable width
+    set nb $::rule(nwell_bottom)
+    rect nwell -0.19 $nb [expr {$width + 0.19}] [expr {$::rule(cell_height) + 0.19}]
+    rect pwell 0 0 $width $nb
+}
+
+# Transistor strip: diffusion pieces between gates, the sc gate types at each gate.
+# gates: list of x-left; gate length from rule table is fixed at 0.15.
+proc cellgen::diff_row {difftype gatetype x1 x2 y1 y2 gates} {
+    set x $x1
+    foreach g $gates {
+        rect $difftype $x $y1 $g $y2
+        rect $gatetype $g $y1 [expr {$g + 0.15}] $y2
+        set x [expr {$g + 0.15}]
+    }
+    rect $difftype $x $y1 $x2 $y2
+}
+
+# Contact cuts of 0.17 um at the given lower-left corners.
+proc cellgen::cuts {type x ys} {
+    foreach y $ys { rect $type $x $y [expr {$x + 0.17}] [expr {$y + 0.17}] }
+}
+
+# A port label on the rectangle; ports are numbered in call order, which is the schematic's order.
+proc cellgen::pin {pname layer x1 y1 x2 y2 class use} {
+    variable nport
+    incr nport
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $pname FreeSans 0.1um 0 0 0 c $layer
+    port make $nport
+    port class $class
+    port use $use
+}
+
+# Abutment box, implant and well hints across the full width (so abutted neighbours merge
+# and no nsdm.1/psdm.1/hvtp.2 slivers appear), LEF properties, fixed timestamp, save.
+proc cellgen::finish {hints} {
+    variable name
+    variable width
+    # Magic takes these properties in lambda (0.01 um) and writes them doubled at magscale 1 2.
+    set s 100
+    set w [expr {round($width * $s)}]
+    property FIXED_BBOX 0 0 $w [expr {round($::rule(cell_height) * $s)}]
+    foreach {hint y1 y2} $hints {
+        if {abs($y1 * $s - round($y1 * $s)) > 1e-6 || abs($y2 * $s - round($y2 * $s)) > 1e-6} {
+            error "cellgen: MASKHINTS_$hint $y1 $y2 is off the 0.01 um lambda grid"
+        }
+        property MASKHINTS_$hint 0 [expr {round($y1 * $s)}] $w [expr {round($y2 * $s)}]
+    }
+    property LEFclass CORE
+    property LEFsite $::rule(site)
+    property LEFsymmetry "X Y"
+    select top cell
+    box values 0 0 0 0
+    cellname timestamp $name 0
+    save $name
+}
