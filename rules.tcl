@@ -23,14 +23,14 @@ set rule(power_pins)       {VPWR VGND VPB VNB}
 # --- Contacts (licon on diffusion) --------------------------------------------------------------
 set rule(contact_size)     0.17   ;# licon.1
 set rule(contact_space)    0.17   ;# licon.2
-set rule(contact_diff_enc) 0.06   ;# licon.5c, the larger of the two enclosures
+set rule(contact_diff_enc) 0.04   ;# licon.5a: room for a cut counts at the smaller enclosure
 set rule(contacts_min)     2      ;# yield: contacts on every terminal wide enough for this many
 
 # --- Yield margins: DRC minimum plus a margin the course fixes here ----------------------------
 set rule(poly_space_drc)     0.21 ;# poly.2
 set rule(li_space_drc)       0.17 ;# li.3
 set rule(poly_space_relaxed) 0.25
-set rule(li_space_relaxed)   0.20
+set rule(li_space_relaxed)   0.19
 
 # --- Simulation ----------------------------------------------------------------------------------
 # corner name (as the kit names its Liberty) -> model section, temperature, supply

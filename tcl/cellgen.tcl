@@ -15,6 +15,12 @@ tech unlock scnmos
 tech unlock scpmoshvt
 
 proc cellgen::um {v} { return [format %.3fum $v] }
+# Magic takes geometry properties in lambda (0.01 um), halves included, and writes them at the
+# file's magscale.
+proc cellgen::lambda {v} {
+    set l [expr {round($v * 200) / 2.0}]
+    expr {$l == int($l) ? int($l) : $l}
+}
 proc cellgen::rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
@@ -88,15 +94,10 @@ proc cellgen::pin {pname layer x1 y1 x2 y2 class use} {
 proc cellgen::finish {hints} {
     variable name
     variable width
-    # Magic takes these properties in lambda (0.01 um) and writes them doubled at magscale 1 2.
-    set s 100
-    set w [expr {round($width * $s)}]
-    property FIXED_BBOX 0 0 $w [expr {round($::rule(cell_height) * $s)}]
+    set w [lambda $width]
+    property FIXED_BBOX 0 0 $w [lambda $::rule(cell_height)]
     foreach {hint y1 y2} $hints {
-        if {abs($y1 * $s - round($y1 * $s)) > 1e-6 || abs($y2 * $s - round($y2 * $s)) > 1e-6} {
-            error "cellgen: MASKHINTS_$hint $y1 $y2 is off the 0.01 um lambda grid"
-        }
-        property MASKHINTS_$hint 0 [expr {round($y1 * $s)}] $w [expr {round($y2 * $s)}]
+        property MASKHINTS_$hint 0 [lambda $y1] $w [lambda $y2]
     }
     property LEFclass CORE
     property LEFsite $::rule(site)

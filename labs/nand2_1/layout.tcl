@@ -52,5 +52,7 @@ pin VGND metal1 0 -0.24 1.38 0.24          inout  ground
 pin VPB  nwell  0.1 2.3 0.4 2.6            inout  power
 pin VNB  pwell  0.1 0.1 0.4 0.4            inout  ground
 
-finish {NSDM -0.19 1.02  PSDM 1.35 2.91  HVTP 1.25 2.72  NPC 0.97 1.35}
+# Implant edges as the hd cells and the tap cell have them: a corner 0.375 um from the tap's
+# opposite implant fails nsdm.1/psdm.1 in the kit's KLayout deck.
+finish {NSDM -0.19 1.015  PSDM 1.355 2.91  HVTP 1.25 2.72  NPC 0.975 1.345}
 quit -noprompt

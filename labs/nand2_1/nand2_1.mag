@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797432925
+timestamp 1797433088
 << checkpaint >>
 rect -1260 1842 1536 1852
 rect -1298 -999 1574 1842
@@ -168,7 +168,7 @@ string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 250 276 544
-string MASKHINTS_NPC 0 194 276 270
-string MASKHINTS_NSDM 0 -38 276 204
-string MASKHINTS_PSDM 0 270 276 582
+string MASKHINTS_NPC 0 195 276 269
+string MASKHINTS_NSDM 0 -38 276 203
+string MASKHINTS_PSDM 0 271 276 582
 << end >>

@@ -1,0 +1,221 @@
+# grade.tcl: Magic batch part of the grader. Run in Magic with the sky130A rc file:
+#   DULAB_LAB=labs/<cell> DULAB_MAG=<student .mag> DULAB_OUT=<run folder> magic -dnull -noconsole \
+#     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/grade.tcl
+# Works on a copy in the run folder; the student's file is never written. Writes magic.result
+# (one `check verdict detail` a line, read by report.tcl), the GDS of the cell and of its two
+# benches, the LVS and parasitic netlists and the LEF.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root rules.tcl]
+source [file join $root tcl magrects.tcl]
+source [file join $root tcl gdslayers.tcl]
+set labdir [file normalize $::env(DULAB_LAB)]
+source [file join $labdir lab.tcl]
+set cell $lab(cell)
+set out [file normalize $::env(DULAB_OUT)]
+set kitmag [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+
+# Any Tcl error ends the run with magic.error, so the driver never mistakes it for a grade.
+file mkdir $out
+if {[catch {
+file copy -force [file normalize $::env(DULAB_MAG)] [file join $out $cell.mag]
+cd $out
+addpath $kitmag
+set results {}
+proc result {check verdict args} {
+    lappend ::results [list $check $verdict {*}$args]
+}
+proc um {v} { format %.3fum $v }
+proc near {a b} { expr {abs($a - $b) < 0.0005} }
+
+drc style drc(full)
+load $cell
+set H $::rule(cell_height)
+
+# --- Template -----------------------------------------------------------------------------------
+# Flat copy for the geometric counts: subcells are flattened, the original stays as drawn.
+flatten ${cell}_flat
+load ${cell}_flat
+save ${cell}_flat
+load $cell
+set rects [magrects::read [file join $out ${cell}_flat.mag]]
+set labels [expr {[dict exists $rects labels] ? [dict get $rects labels] : {}}]
+set cellrects [magrects::read [file join $out $cell.mag]]
+if {![dict exists $cellrects FIXED_BBOX]} {
+    result template.bbox fail "no FIXED_BBOX property: set it to the abutment box"
+    set W 0
+} else {
+    lassign [dict get $cellrects FIXED_BBOX] bx1 by1 W bH
+    set sites [expr {$W / $::rule(site_width)}]
+    set ok [expr {$bx1 == 0 && $by1 == 0 && [near $bH $H] && [near $sites [expr {round($sites)}]]}]
+    result template.bbox [expr {$ok ? "pass" : "fail"}] "${W}x${bH} um, [format %.2f $sites] sites"
+}
+
+# Rails: a met1 shape exactly 0..W wide and rail_width tall, centred on each edge, fully painted.
+set m1 [magrects::of $rects m1]
+foreach {rail y} [list VGND 0 VPWR $H] {
+    set hw [expr {$::rule(rail_width) / 2.0}]
+    set band [list 0 [expr {$y - $hw}] $W [expr {$y + $hw}]]
+    set covered 0.0
+    set shape {}
+    foreach s [magrects::shapes $m1] {
+        foreach r $s { if {[magrects::inside $r $band]} { set shape $s } }
+    }
+    foreach r $shape {
+        lassign $r x1 y1 x2 y2
+        lassign $band a b c d
+        set w [expr {min($x2, $c) - max($x1, $a)}]
+        set h [expr {min($y2, $d) - max($y1, $b)}]
+        if {$w > 0 && $h > 0} { set covered [expr {$covered + $w * $h}] }
+    }
+    lassign [magrects::bbox $shape] x1 y1 x2 y2
+    set ok [expr {$shape ne "" && [near $covered [expr {$W * 2 * $hw}]] && [near $y1 [lindex $band 1]] && [near $y2 [lindex $band 3]]}]
+    result template.rail.$rail [expr {$ok ? "pass" : "fail"}] "met1 [format %.3f [expr {$y2 - $y1}]] um"
+}
+
+# Pins: every port present; signals on li1 covering an hd li1 track point, rails on met1,
+# bodies on their wells.
+proc on_track {r} {
+    lassign $r x1 y1 x2 y2
+    for {set x $::rule(li_offset_x)} {$x <= $x2 + 1e-6} {set x [expr {$x + $::rule(li_pitch_x)}]} {
+        for {set y $::rule(li_offset_y)} {$y <= $y2 + 1e-6} {set y [expr {$y + $::rule(li_pitch_y)}]} {
+            if {$x >= $x1 - 1e-6 && $y >= $y1 - 1e-6} { return [format "%.2f,%.2f" $x $y] }
+        }
+    }
+    return ""
+}
+set lishapes [magrects::shapes [magrects::of $rects li]]
+set pinlayer {VPWR metal1 VGND metal1 VPB nwell VNB pwell}
+foreach p [concat $lab(inputs) $lab(outputs)] { dict set pinlayer $p locali }
+dict for {p layer} $pinlayer {
+    set found [lsearch -all -inline -index 0 $labels $p]
+    set found [lsearch -all -inline -not -index 3 $found ""]
+    if {$found eq ""} { result template.pin.$p fail "no port labelled $p"; continue }
+    lassign [lindex $found 0] - ltype lrect
+    if {$ltype ne $layer} { result template.pin.$p fail "on $ltype, wants $layer"; continue }
+    if {$layer ne "locali"} { result template.pin.$p pass "on $layer"; continue }
+    set track ""
+    foreach s $lishapes {
+        set hit 0
+        foreach r $s { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set hit 1 } }
+        if {!$hit} continue
+        foreach r $s { if {[set t [on_track $r]] ne ""} { set track $t; break } }
+    }
+    result template.pin.$p [expr {$track ne "" ? "pass" : "fail"}] "li1 track point [expr {$track eq "" ? "none" : $track}]"
+}
+
+# No taps inside the cell: the kit's tap cell stands beside it.
+set taps [magrects::of $rects tap]
+result template.notap [expr {[llength $taps] ? "fail" : "pass"}] "[llength $taps] tap rectangles"
+
+# --- GDS, and areaid.standardc, which Magic writes only from FIXED_BBOX with sc devices -------
+gds write $cell.gds
+set layers [gdslayers $cell.gds]
+set ok 0
+if {[dict exists $layers 81/4]} {
+    lassign [dict get $layers 81/4] x1 y1 x2 y2
+    set ok [expr {[near $x1 0] && [near $y1 0] && [near $x2 $W] && [near $y2 $H]}]
+}
+result template.areaid [expr {$ok ? "pass" : "fail"}] "areaid.standardc 81/4 [expr {[dict exists $layers 81/4] ? [dict get $layers 81/4] : {missing}}]"
+
+# --- DRC ----------------------------------------------------------------------------------------
+proc drc_count {c} {
+    load $c
+    select top cell
+    drc check
+    drc catchup
+    set n [drc list count total]
+    set why [lrange [lmap {w boxes} [drc listall why] {string range $w 0 60}] 0 3]
+    list $n $why
+}
+lassign [drc_count $cell] n why
+result drc.lone info "$n (tap faults of a lone cell are expected)"
+
+# Bench: the cell between two tap cells. The flat copy is checked: a hierarchical check would
+# also list the subcell's own lone-cell tap faults.
+set tap $::rule(tap_cell)
+set tapw $::rule(site_width)
+load bench_tap -silent
+getcell $tap child 0 0 parent 0 0
+getcell $cell child 0 0 parent [um $tapw] 0
+getcell $tap child 0 0 parent [um [expr {$tapw + $W}]] 0
+select top cell
+save bench_tap
+gds write bench_tap.gds
+flatten bench_tap_flat
+lassign [drc_count bench_tap_flat] n why
+result drc.bench_tap [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
+
+# Abutment array: two rows sharing VPWR, the upper one flipped, each row
+# tap | inv_1 | cell | cell mirrored | inv_1 | tap, so the cell meets itself, its mirror and an hd cell.
+set inv sky130_fd_sc_hd__inv_1
+set invw 1.38
+load bench_array -silent
+foreach {row y orient} [list 0 0 {} 1 $H v] {
+    set x 0
+    foreach {c w flip} [list $tap $tapw 0 $inv $invw 0 $cell $W 0 $cell $W 1 $inv $invw 0 $tap $tapw 0] {
+        # Reference points in the child's own coordinates land on the slot's lower left.
+        set o $orient
+        set cx 0; set cy 0
+        if {$flip} { append o h; set cx $w }
+        if {$orient eq "v"} { set cy $H }
+        set o [string map {vh 180 h h v v} $o]
+        if {$o eq ""} {
+            getcell $c child 0 0 parent [um $x] [um $y]
+        } else {
+            getcell $c $o child [um $cx] [um $cy] parent [um $x] [um $y]
+        }
+        set x [expr {$x + $w}]
+    }
+}
+select top cell
+save bench_array
+gds write bench_array.gds
+flatten bench_array_flat
+lassign [drc_count bench_array_flat] n why
+result drc.bench_array [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
+
+# --- Extraction: for LVS, then with parasitics for simulation ---------------------------------
+load $cell
+select top cell
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+extract do capacitance
+extract do coupling
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o $cell.rc.spice
+
+# --- LEF ----------------------------------------------------------------------------------------
+lef write $cell.lef -toplayer
+
+# --- Yield and Euler counts on the flat copy -----------------------------------------------------
+set singles [magrects::single_contacts $rects]
+result yield.contacts count [llength $singles] $singles
+set sp {}
+foreach {class r} [list poly $::rule(poly_space_relaxed) li $::rule(li_space_relaxed)] {
+    foreach v [magrects::spacing $rects $class $r] { lappend sp [list $class {*}$v] }
+}
+result yield.spacing count [llength $sp] $sp
+foreach plane {n p} {
+    result breaks.$plane count [magrects::breaks $rects $plane]
+}
+
+} err]} {
+    set f [open [file join $out magic.error] w]
+    puts $f "grade.tcl: $err"
+    close $f
+    quit -noprompt
+}
+set f [open [file join $out magic.result] w]
+foreach r $results { puts $f $r }
+close $f
+quit -noprompt
