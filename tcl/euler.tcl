@@ -146,14 +146,15 @@ proc euler::Tick {} {
 }
 
 # Fewest breaks for one plane alone: memoised exhaustive search over edge order and orientation.
-proc euler::plane_search {edges} {
-    variable memo1; array unset memo1
+proc euler::plane_search {edges {memo memo1}} {
+    upvar #0 euler::$memo M
+    array unset M
     set full [expr {(1 << [llength $edges]) - 1}]
-    set cost [Solve1 $edges $full ""]
+    set cost [Solve1 $edges $full "" $memo]
     # Walk the memo to spell out one optimal order, breaks shown as |.
     set order {}; set mask $full; set end ""
     while {$mask} {
-        lassign $memo1($mask,$end) c move
+        lassign $M($mask,$end) c move
         lassign $move mc ne i
         if {$mc && $end ne ""} { lappend order | }
         lappend order [lindex $edges $i 0]
@@ -161,21 +162,21 @@ proc euler::plane_search {edges} {
     }
     list $cost $order
 }
-proc euler::Solve1 {edges mask end} {
-    variable memo1
+proc euler::Solve1 {edges mask end {memo memo1}} {
+    upvar #0 euler::$memo M
     if {!$mask} { return 0 }
-    if {[info exists memo1($mask,$end)]} { return [lindex $memo1($mask,$end) 0] }
+    if {[info exists M($mask,$end)]} { return [lindex $M($mask,$end) 0] }
     Tick
     set best Inf; set bm {}
     foreach i [Candidates $edges $mask ""] {
         foreach mv [Moves $edges $i $end] {
             lassign $mv c ne
             if {$c >= $best} continue
-            set t [expr {$c + [Solve1 $edges [expr {$mask & ~(1 << $i)}] $ne]}]
+            set t [expr {$c + [Solve1 $edges [expr {$mask & ~(1 << $i)}] $ne $memo]}]
             if {$t < $best} { set best $t; set bm $mv }
         }
     }
-    set memo1($mask,$end) [list $best $bm]
+    set M($mask,$end) [list $best $bm]
     return $best
 }
 
@@ -195,6 +196,9 @@ proc euler::common_search {pd pu} {
     }
     set cols [lsort -stride 2 -index 0 $cols]
     set st [list $cols [expr {(1 << [llength $pd]) - 1}] "" [expr {(1 << [llength $pu]) - 1}] ""]
+    # Each plane alone can do no better, so the sum of the two single-plane optima bounds
+    # every state from below; a state that meets its bound needs no further search.
+    plane_search $pd memo_pd; plane_search $pu memo_pu
     set cost [Solve2 $pd $pu $st]
     set order {}; set pdc {}; set puc {}; set pdb 0; set pub 0
     while {[info exists memo2($st)] && [lindex $memo2($st) 1] ne ""} {
@@ -204,6 +208,10 @@ proc euler::common_search {pd pu} {
         incr pdb [lindex $m1 0]; incr pub [lindex $m2 0]
     }
     list $cost $order $pdc $puc $pdb $pub
+}
+proc euler::Bound {pd pu st} {
+    lassign $st cols m1 e1 m2 e2
+    expr {[Solve1 $pd $m1 $e1 memo_pd] + [Solve1 $pu $m2 $e2 memo_pu]}
 }
 proc euler::Colname {edges m} {
     lassign $m c ne i
@@ -235,7 +243,9 @@ proc euler::Solve2 {pd pu st} {
     if {!$m1 && !$m2} { set memo2($st) {0 {}}; return 0 }
     Tick
     set best Inf; set rec {0 {}}
+    set lb [Bound $pd $pu $st]
     dict for {g left} $cols {
+        if {$best <= $lb} break
         if {!$left} continue
         set ncols [dict replace $cols $g [expr {$left - 1}]]
         set o1 [Options $pd $m1 $e1 $g $left]
@@ -245,6 +255,7 @@ proc euler::Solve2 {pd pu st} {
                 set c [expr {[lindex $a 0] + [lindex $b 0]}]
                 if {$c >= $best} continue
                 set nst [list $ncols [lindex $a 3] [lindex $a 1] [lindex $b 3] [lindex $b 1]]
+                if {$c + [Bound $pd $pu $nst] >= $best} continue
                 set t [expr {$c + [Solve2 $pd $pu $nst]}]
                 if {$t < $best} {
                     set best $t
@@ -558,7 +569,8 @@ proc euler::analyse {file subckt {out ""}} {
         }
         set cand [expr {[llength $outs] == 1 ? $outs : $both}]
         if {[llength $cand] != 1} {
-            error "$file: cannot tell the output of $subckt (candidates: [join [lsort $cand] {, }]); mark one pin :O in *.PININFO or name it as the third argument"
+            set why [expr {[llength $cand] ? "candidates: [join [lsort $cand] {, }]" : "no net joins both planes"}]
+            error "$file: cannot tell the output of $subckt ($why); mark one pin :O in *.PININFO or name it as the third argument"
         }
         set out [lindex $cand 0]
     }
