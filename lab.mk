@@ -1,0 +1,85 @@
+# lab.mk: one lab, from its schematic and layout through grading to its views.
+#   make -f lab.mk LAB=nand2_1 [MAG=student.mag] [OUT=folder] [J=cores] grade|views|all
+# Without MAG the lab's own reference layout is graded. Each step writes a .result file that
+# report.tcl reads; a step that fails still leaves its verdict, so the report is always whole.
+LAB   ?= nand2_1
+L     := labs/$(LAB)
+B     := build/$(LAB)
+MAG   ?= $(L)/$(LAB).mag
+OUT   ?= $(B)/grade
+J     ?= $(shell nproc)
+CORNERS := tt_025C_1v80 ss_n40C_1v60
+TT    := tt_025C_1v80
+PDKT  := $(PDK_ROOT)/sky130A/libs.tech
+MAGIC := magic -dnull -noconsole -rcfile $(PDKT)/magic/sky130A.magicrc
+XSCHEM := xschem -n -s -q -x -r --rcfile $(PDKT)/xschem/xschemrc \
+	--tcl 'set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}'
+RULES := rules.tcl $(L)/lab.tcl
+V     := $(B)/views
+
+.PHONY: all grade views layout
+.DELETE_ON_ERROR:
+all: grade views
+grade: $(OUT)/report.txt
+layout: $(B)/gen/$(LAB).mag
+views: $(V)/$(LAB).lef $(V)/$(LAB).cdl $(V)/$(LAB).v $(V)/datasheet.txt \
+	$(foreach c,$(CORNERS),$(V)/$(LAB)__$(c).lib)
+
+# The schematic is the source of truth: xschem writes it as a subcircuit. A missing symbol
+# still exits 0 on some paths, so its mark in the netlist is checked too.
+$(B)/sch/$(LAB).spice: $(L)/$(LAB).sch
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(abspath $(@D)) -N $(LAB).spice $(abspath $<) </dev/null >$(@D)/xschem.log 2>&1
+	@! grep -q 'IS MISSING' $@ || { echo "$<: a symbol is missing (see $(@D)/xschem.log)"; rm -f $@; exit 1; }
+
+# The reference layout, regenerated from its script; tests compare it with the committed .mag.
+$(B)/gen/$(LAB).mag: $(L)/layout.tcl tcl/cellgen.tcl rules.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && DULAB_OUT=. $(MAGIC) $(abspath $<) >magic.log 2>&1 </dev/null
+	@test -s $@
+
+$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl $(RULES)
+	@mkdir -p $(@D)
+	rm -f $(@D)/magic.error
+	cd $(@D) && DULAB_LAB=$(abspath $(L)) DULAB_MAG=$(abspath $(MAG)) DULAB_OUT=. \
+		$(MAGIC) $(abspath tcl/grade.tcl) >magic.log 2>&1 </dev/null
+	@test -s $@ || { cat $(@D)/magic.error 2>/dev/null; exit 1; }
+$(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).rc.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds: $(OUT)/magic.result
+
+$(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(B)/sch/$(LAB).spice tcl/lvs.tcl
+	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(B)/sch/$(LAB).spice $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true
+	@mv $@.tmp $@
+$(OUT)/euler.result: $(B)/sch/$(LAB).spice tcl/euler.tcl
+	tclsh tcl/euler.tcl $< $(LAB) > $@.tmp 2>&1 || echo "error exit $$?" >> $@.tmp
+	@mv $@.tmp $@
+$(OUT)/kdrc_%.result: $(OUT)/bench_%.gds tcl/kdrc.tcl
+	tclsh tcl/kdrc.tcl -threads 1 $(abspath $<) bench_$* $(abspath $(@D))/bench_$*.lyrdb > $@.tmp 2>&1 || true
+	@mv $@.tmp $@
+$(OUT)/sim_%.result: $(OUT)/$(LAB).rc.spice tcl/sim.tcl tcl/spice.tcl tcl/verilog.tcl
+	tclsh tcl/sim.tcl --lab $(L) --netlist $< --subckt $(LAB) --corner $* --out $(@D)/sim > $@.tmp 2>&1; \
+		echo "exit $$?" >> $@.tmp
+	@mv $@.tmp $@
+
+$(OUT)/report.txt: $(OUT)/magic.result $(OUT)/lvs.result $(OUT)/euler.result \
+		$(OUT)/kdrc_tap.result $(OUT)/kdrc_array.result $(foreach c,$(CORNERS),$(OUT)/sim_$(c).result) \
+		tcl/report.tcl
+	tclsh tcl/report.tcl $(L) $(abspath $(MAG)) $(@D) > $@.tmp
+	@mv $@.tmp $@
+
+# --- Views of the reference cell -----------------------------------------------------------------
+$(V)/$(LAB).lef: $(B)/grade/$(LAB).lef
+	@mkdir -p $(@D)
+	cp $< $@
+$(V)/$(LAB).cdl: $(B)/sch/$(LAB).spice
+	@mkdir -p $(@D)
+	grep -v '^\*\* sch_path' $< > $@
+$(V)/$(LAB)__%.lib: $(B)/grade/$(LAB).rc.spice $(B)/grade/$(LAB).lef tcl/char.tcl tcl/spice.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/char.tcl --lab $(L) --netlist $< --subckt $(LAB) --corner $* --lef $(B)/grade/$(LAB).lef \
+		--out $@ --work $(B)/char/$* -j $(J)
+$(V)/$(LAB).v: $(V)/$(LAB)__$(TT).lib tcl/verilog.tcl
+	tclsh tcl/verilog.tcl $(L) $< > $@.tmp
+	@mv $@.tmp $@
+$(V)/datasheet.txt: $(foreach c,$(CORNERS),$(V)/$(LAB)__$(c).lib) tcl/datasheet.tcl
+	tclsh tcl/datasheet.tcl --lab $(L) --views $(V) --work $(B)/kit > $@.tmp
+	@mv $@.tmp $@

@@ -1,0 +1,130 @@
+# report.tcl: the grade report of one lab from the .result files of its run folder.
+#   tclsh tcl/report.tcl LAB_DIR MAG RUN_DIR > report.txt
+# Points come from rule(points) and rule(yield_points); a step whose result is missing fails.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root rules.tcl]
+lassign $argv labdir mag run
+source [file join $labdir lab.tcl]
+
+proc lines {name} {
+    set f [file join $::run $name]
+    if {![file exists $f]} { return {} }
+    set h [open $f]; set t [read $h]; close $h
+    split [string trim $t] \n
+}
+# magic.result and lvs.result hold Tcl lists, one a line: check verdict detail...
+proc entries {name} {
+    set out [dict create]
+    foreach l [lines $name] { if {[catch {dict set out [lindex $l 0] [lrange $l 1 end]}]} continue }
+    return $out
+}
+set magic [entries magic.result]
+set lvs [entries lvs.result]
+set euler [dict create]
+foreach l [lines euler.result] { if {[llength $l] >= 2} { dict set euler [lindex $l 0] [lrange $l 1 end] } }
+
+set rows {}
+proc row {check ok points detail} {
+    set max [dict get $::rule(points) $check]
+    lappend ::rows [list $check [expr {$ok ? "pass" : "fail"}] [expr {$ok ? $max : 0}] $max $detail]
+}
+
+# Template
+set bad {}
+set n 0
+dict for {k v} $magic {
+    if {![string match template.* $k]} continue
+    incr n
+    if {[lindex $v 0] ne "pass"} { lappend bad "$k: [lrange $v 1 end]" }
+}
+if {$n == 0} { set bad [list "grade.tcl gave no result[expr {[file exists $run/magic.error] ? ": [string trim [read [open $run/magic.error]]]" : ""}]"] }
+row template [expr {$bad eq {}}] {} [expr {$bad eq {} ? "$n checks" : [join $bad {; }]}]
+
+# DRC
+set d {}
+set ok 1
+foreach b {bench_tap bench_array} {
+    set v [expr {[dict exists $magic drc.$b] ? [dict get $magic drc.$b] : {fail missing}}]
+    if {[lindex $v 0] ne "pass"} { set ok 0 }
+    lappend d "$b [lindex $v 1]"
+}
+row drc_magic $ok {} "Magic drc(full) errors: [join $d {, }]"
+set d {}
+set ok 1
+foreach b {tap array} {
+    set n missing
+    foreach l [lines kdrc_$b.result] { regexp {^klayout_drc (\d+)} $l - n }
+    if {$n ne "0"} { set ok 0 }
+    lappend d "bench_$b $n"
+}
+row drc_klayout $ok {} "sky130A_mr.drc feol beol offgrid errors: [join $d {, }]"
+
+# LVS and device count
+set v [expr {[dict exists $lvs lvs] ? [dict get $lvs lvs] : {fail {lvs.tcl gave no verdict}}}]
+row lvs [expr {[lindex $v 0] eq "pass"}] {} [expr {[lindex $v 0] eq "pass" ? "netgen: circuits match uniquely" : [lrange $v 1 end]}]
+set v [expr {[dict exists $lvs devices] ? [dict get $lvs devices] : {fail no count}}]
+row devices [expr {[lindex $v 0] eq "pass"}] {} [lrange $v 1 end]
+
+# Simulation after extraction, every corner
+set ok 1
+set d {}
+foreach c [dict keys $::rule(corners)] {
+    set l [lines sim_$c.result]
+    set pass [expr {[lindex $l end] eq "exit 0"}]
+    if {!$pass} { set ok 0 }
+    set fails [llength [lsearch -all $l "*FAIL*"]]
+    lappend d "$c [expr {$pass ? "truth table matches" : "fails ($fails lines)"}]"
+}
+row sim $ok {} [join $d {, }]
+
+# Euler: the layout's breaks against the minimum under one gate order for both planes.
+set bn [expr {[dict exists $magic breaks.n] ? [lindex [dict get $magic breaks.n] 1] : ""}]
+set bp [expr {[dict exists $magic breaks.p] ? [lindex [dict get $magic breaks.p] 1] : ""}]
+set min [expr {[dict exists $euler common_min_breaks] ? [dict get $euler common_min_breaks] : ""}]
+if {$bn eq "" || $bp eq "" || ![string is integer -strict $min]} {
+    lappend rows [list euler fail 0 [dict get $::rule(points) euler] "no break count or no Euler minimum"]
+} else {
+    set extra [expr {max(0, $bn + $bp - $min)}]
+    set max [dict get $::rule(points) euler]
+    set pts [expr {max(0, $max - $::rule(deduct_break) * $extra)}]
+    lappend rows [list euler [expr {$extra ? "fail" : "pass"}] $pts $max \
+        "layout breaks n $bn p $bp, minimum $min (gate order [dict get $euler common_order])"]
+}
+
+# Yield
+set yrows {}
+foreach {item key unit} {contacts yield.contacts deduct_single_contact spacing yield.spacing deduct_spacing} {
+    set max [dict get $::rule(yield_points) $item]
+    if {![dict exists $magic $key]} {
+        lappend yrows [list $item fail 0 $max "not counted"]
+        continue
+    }
+    lassign [dict get $magic $key] - n list
+    set pts [expr {max(0, $max - $::rule($unit) * $n)}]
+    set what [expr {$item eq "contacts" ? "terminals with one contact and room for $::rule(contacts_min)" : "poly < $::rule(poly_space_relaxed) or li1 < $::rule(li_space_relaxed) um"}]
+    lappend yrows [list $item [expr {$n ? "fail" : "pass"}] $pts $max "$n $what[expr {$n ? ": [lrange $list 0 2]" : ""}]"]
+}
+
+set total 0; set all 0
+puts "dulab grade report"
+puts "lab     $lab(cell)"
+puts "layout  $mag"
+puts ""
+puts [format "%-12s %-5s %7s  %s" check verdict points detail]
+foreach r $rows {
+    lassign $r c v p m d
+    incr total $p; incr all $m
+    puts [format "%-12s %-5s %3d/%-3d  %s" $c $v $p $m $d]
+}
+puts "yield"
+foreach r $yrows {
+    lassign $r c v p m d
+    incr total $p; incr all $m
+    puts [format "%-12s %-5s %3d/%-3d  %s" $c $v $p $m $d]
+}
+puts ""
+foreach k {planar_pd planar_pu sp_pd sp_pu dual complementary n_pd n_pu size_diff} {
+    if {[dict exists $euler $k]} { lappend info "$k [dict get $euler $k]" }
+}
+if {[info exists info]} { puts "planes  [join $info {, }]" }
+puts [format "%-12s %-5s %3d/%-3d" total "" $total $all]
