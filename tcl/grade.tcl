@@ -20,6 +20,8 @@ if {[catch {
 file copy -force [file normalize $::env(DULAB_MAG)] [file join $out $cell.mag]
 cd $out
 addpath $kitmag
+# Subcells the student drew beside the top cell are found where the top cell lies.
+addpath [file dirname [file normalize $::env(DULAB_MAG)]]
 set results {}
 proc result {check verdict args} {
     lappend ::results [list $check $verdict {*}$args]

@@ -42,6 +42,7 @@ proc magrects::read {file} {
                 dict set out FIXED_BBOX [lmap v [lrange $m 1 4] {expr {round($v * $scale * 1000) / 1000.0}}]
             }
             {^port (\d+)} {
+                if {![dict exists $out labels]} continue
                 set labels [dict get $out labels]
                 lset labels end 3 [lindex $m 1]
                 dict set out labels $labels

@@ -1,0 +1,56 @@
+# lefcheck.tcl: every pin shape of a LEF lies on the layout's own shape of that pin.
+#   tclsh tcl/lefcheck.tcl CELL.lef FLAT.mag
+# A pin rectangle counts as on its shape when the layout's shapes on that layer, connected to the
+# port label of the same name, cover it entirely. Prints `lef pass|fail why`; exits 1 on a miss.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root rules.tcl]
+source [file join $root tcl magrects.tcl]
+lassign $argv lef mag
+foreach f [list $lef $mag] {
+    if {![file readable $f]} { puts stderr "lefcheck.tcl: $f: cannot read; write the LEF and flat layout first"; exit 2 }
+}
+set rects [magrects::read $mag]
+set class {li1 li met1 m1}
+set mtype {li1 locali met1 metal1}
+
+# Area of r covered by a set of non-overlapping rects (Magic's tiles do not overlap).
+proc covered {r rects} {
+    lassign $r x1 y1 x2 y2
+    set a 0.0
+    foreach s $rects {
+        lassign $s a1 b1 a2 b2
+        set w [expr {min($x2, $a2) - max($x1, $a1)}]
+        set h [expr {min($y2, $b2) - max($y1, $b1)}]
+        if {$w > 0 && $h > 0} { set a [expr {$a + $w * $h}] }
+    }
+    return $a
+}
+
+set f [open $lef]; set text [read $f]; close $f
+set why {}
+set npins 0
+foreach {- pin body} [regexp -all -inline {PIN (\S+)\n(.*?)\n\s*END \1\n} $text] {
+    set layer ""
+    foreach line [split $body \n] {
+        if {[regexp {LAYER (\S+)} $line - layer]} continue
+        if {![regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line - x1 y1 x2 y2]} continue
+        if {![dict exists $class $layer]} continue
+        incr npins
+        set label [lsearch -inline -index 0 [dict get $rects labels] $pin]
+        if {$label eq "" || [lindex $label 1] ne [dict get $mtype $layer]} {
+            lappend why "$pin: no $layer label in the layout"
+            continue
+        }
+        set lrect [lindex $label 2]
+        set shape {}
+        foreach s [magrects::shapes [magrects::of $rects [dict get $class $layer]]] {
+            foreach r $s { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set shape $s } }
+        }
+        set r [list $x1 $y1 $x2 $y2]
+        set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        if {abs([covered $r $shape] - $area) > 1e-6} { lappend why "$pin: $layer $r is off its shape" }
+    }
+}
+if {$npins == 0} { lappend why "no pin rectangles on li1 or met1" }
+puts "lef [expr {$why eq {} ? {pass} : {fail}}] [join $why {; }]"
+exit [expr {$why ne {}}]
