@@ -64,3 +64,7 @@ set rule(yield_points) {
 set rule(deduct_single_contact) 1  ;# per terminal with one contact that had room for two
 set rule(deduct_spacing)        1  ;# per relaxed poly or li1 spacing fault
 set rule(deduct_break)          5  ;# per diffusion break above the Euler minimum
+
+# --- Order ----------------------------------------------------------------------------------------
+# The cells every other check leans on: built, tested and routed first.
+set rule(central_cells) {nand2_1 aoi21_1 oai22_1 bridge5_1 nor2_1}

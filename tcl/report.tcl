@@ -108,7 +108,9 @@ foreach {item key unit} {contacts yield.contacts deduct_single_contact spacing y
 set total 0; set all 0
 puts "dulab grade report"
 puts "lab     $lab(cell)"
-puts "layout  $mag"
+# Paths inside the project are printed relative to it, so a committed report does not name a machine.
+set rel [expr {[string first $root/ $mag] == 0 ? [string range $mag [string length $root/] end] : $mag}]
+puts "layout  $rel"
 puts ""
 puts [format "%-12s %-5s %7s  %s" check verdict points detail]
 foreach r $rows {

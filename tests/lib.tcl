@@ -21,6 +21,19 @@ proc run {args} {
     if {$rc} {
         set code [lindex [dict get $opts -errorcode] 0]
         set rc [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
+        # Tcl adds this line of its own to a failed command's output.
+        regsub {\n?child process exited abnormally$} $out {} out
     }
     list $rc $out
+}
+proc readfile {f} {
+    if {![file exists $f]} { return "" }
+    set h [open $f]; set t [read $h]; close $h
+    return $t
+}
+# The labs, central cells first (the order of rule(central_cells)), then the rest by name.
+proc labs {} {
+    set all [lsort [lmap d [glob -nocomplain -type d [file join $::root labs *]] { file tail $d }]]
+    set first [lmap c $::rule(central_cells) { expr {$c in $all ? $c : [continue]} }]
+    concat $first [lmap c $all { expr {$c in $first ? [continue] : $c} }]
 }

@@ -1,0 +1,41 @@
+# dulab. Targets are the things users ask for:
+#   make                 grade every reference lab and regenerate its views into views/<lab>/
+#   make nand2_1         one lab (grade and views, into build/ only)
+#   make block           the routed block with every lab cell, and its sign-off
+#   make test            the CI test run (fresh build, every check, `N passed, N failed`)
+#   make grade LAB=nand2_1 MAG=path/to/nand2_1.mag     grade a student's layout (or bin/dulab)
+#   make clean
+LABS    := $(notdir $(wildcard labs/*))
+J       ?= $(shell nproc)
+TT      := tt_025C_1v80
+
+.PHONY: all install test block clean grade $(LABS)
+all: install
+
+$(LABS):
+	$(MAKE) -f lab.mk LAB=$@ J=$(J) all layout
+
+# The main job: views regenerated from source are copied over the committed ones, with the grade.
+install: $(LABS)
+	@for lab in $(LABS); do \
+		mkdir -p views/$$lab; \
+		cp build/$$lab/views/* views/$$lab/; \
+		cp build/$$lab/grade/report.txt views/$$lab/grade.txt; \
+		echo "views/$$lab: $$(tail -1 views/$$lab/grade.txt)"; \
+	done
+
+# The block routes the views rebuilt here, not the committed ones.
+block: $(LABS)
+	$(MAKE) -C block NUM_CORES=$(J) LAB_CELLS="$(LABS)" \
+		CELL_LEFS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).lef)" \
+		CELL_GDS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).gds)" \
+		CELL_LIBS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(TT).lib)"
+
+grade:
+	bin/dulab grade $(LAB) $(MAG) $(if $(OUT),-o $(OUT))
+
+test:
+	tclsh tests/run.tcl -j $(J)
+
+clean:
+	rm -rf build

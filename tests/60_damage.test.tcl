@@ -1,0 +1,75 @@
+# Damaged copies of each reference cell must each be caught by the check that should catch it.
+# Layout damage: tests/cases/damage/<lab>.tcl draws the copies in Magic, the grader grades them.
+# View damage: a LEF pin moved off its shape, a Liberty delay table halved.
+source [file join [file dirname [info script]] lib.tcl]
+need_kit damage
+cd $::root
+set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+
+# case -> {report row, wanted verdict} pairs: the catching check, and checks that must not misfire.
+set expect {
+    spacing_cut      {drc_magic fail drc_klayout fail lvs pass}
+    contact_removed  {lvs fail}
+    inner_node_cut   {lvs fail sim fail}
+    one_contact_less {contacts fail lvs pass drc_magic pass sim pass}
+    poly_relaxed     {spacing fail drc_magic pass drc_klayout pass lvs pass}
+}
+
+foreach lab [labs] {
+    set script tests/cases/damage/$lab.tcl
+    if {![file exists $script]} { fail $lab.damage "no damaged copies in $script"; continue }
+    # Grade every damaged copy side by side, one run folder each.
+    set pipes {}
+    dict for {case -} $expect {
+        set d [file normalize build/damage/$lab/$case]
+        file delete -force $d
+        file mkdir $d
+        set cmd "cd $::root && DAMAGE=$case DULAB_OUT=$d [join $magic] $script >$d/damage.log 2>&1 </dev/null\
+            && make -s -f lab.mk LAB=$lab MAG=$d/$lab.mag OUT=$d/grade J=1 grade >$d/make.log 2>&1"
+        lappend pipes $case [open "|sh -c [list $cmd] 2>@1"]
+    }
+    foreach {case ch} $pipes { read $ch; catch {close $ch} }
+    dict for {case want} $expect {
+        set report [readfile build/damage/$lab/$case/grade/report.txt]
+        if {$report eq ""} { fail $lab.damage.$case "no report (see build/damage/$lab/$case)"; continue }
+        foreach {row verdict} $want {
+            set got [lindex [regexp -inline -line "^$row\\s+(pass|fail)" $report] 1]
+            check $lab.damage.$case.$row.$verdict {$got eq $verdict} "$row is '$got', wanted $verdict"
+        }
+        regexp -line {^total\s+(\d+)/(\d+)} $report - p m
+        check $lab.damage.$case.loses_marks {[info exists p] && $p < $m} "total [expr {[info exists p] ? "$p/$m" : "missing"}]"
+        unset -nocomplain p m
+    }
+
+    # LEF: pin A's first rectangle moved 0.5 um right, off its li1 shape.
+    set lef [readfile views/$lab/$lab.lef]
+    set d build/damage/$lab/views
+    file mkdir $d
+    source labs/$lab/lab.tcl
+    set pin [lindex $lab(inputs) 0]
+    set moved [regsub "(PIN $pin\\n.*?RECT )(\\S+) (\\S+) (\\S+) (\\S+)" $lef "\\1@@ \\3 @@ \\5" bad]
+    regexp "PIN $pin\\n.*?RECT (\\S+) \\S+ (\\S+)" $lef - x1 x2
+    set bad [string map [list "@@ " "[format %.3f [expr {$x1 + 0.5}]] " " @@" " [format %.3f [expr {$x2 + 0.5}]]"] $bad]
+    set f [open $d/$lab.lef w]; puts -nonewline $f $bad; close $f
+    lassign [run tclsh tcl/lefcheck.tcl $d/$lab.lef build/$lab/grade/${lab}_flat.mag] rc out
+    check $lab.damage.lef_pin_moved.lefcheck {$moved && $rc == 1} "lefcheck: $out"
+    check $lab.damage.lef_pin_moved.differs {[readfile $d/$lab.lef] ne [readfile build/$lab/views/$lab.lef]} "the moved LEF equals the regenerated one"
+
+    # Liberty: the first cell_fall table halved.
+    set tt ${lab}__tt_025C_1v80.lib
+    set text [readfile views/$lab/$tt]
+    set at [string first "cell_fall" $text]
+    set vs [string first "values" $text $at]
+    set end [string first ");" $text $vs]
+    set table [string range $text $vs $end]
+    set halved [regsub -all {[0-9]+\.[0-9]+(e-?[0-9]+)?} $table {[format %.10f [expr {&/2.0}]]} t]
+    set bad [string replace $text $vs $end [subst -nobackslashes -novariables $t]]
+    set f [open $d/$tt w]; puts -nonewline $f $bad; close $f
+    lassign [run tclsh tcl/libcmp.tcl views/$lab/$tt $d/$tt] rc out
+    check $lab.damage.liberty_halved.libcmp {$halved && $rc == 1} "libcmp: [string range $out 0 300]"
+    lassign [run tclsh tcl/verilog.tcl --check views/$lab/$lab.v $d/$tt] rc out
+    check $lab.damage.liberty_halved.verilog {$rc == 1} "verilog --check: $out"
+    lassign [run tclsh tcl/sim.tcl --lab labs/$lab --netlist build/$lab/grade/$lab.rc.spice --subckt $lab \
+        --corner tt_025C_1v80 --out build/damage/$lab/resim --resim $d/$tt] rc out
+    check $lab.damage.liberty_halved.resim {$rc == 1} "resim: [lrange [split $out \n] end-3 end]"
+}
