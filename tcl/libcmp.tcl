@@ -144,6 +144,7 @@ proc lib::point {idx1 idx2} { list [lib::nearest $idx1 0.1] [lib::nearest $idx2 
 
 # ---- comparison ------------------------------------------------------------------------------
 proc lib::key {node} {
+    if {[lindex $node 0] ne "g"} { return [lindex $node 1] }
     # Groups that repeat without a name are told apart by what they relate to.
     set k "[lindex $node 1]([join [lindex $node 2] ,])"
     foreach a {related_pin when} { set v [lib::attr $node $a]; if {$v ne ""} { append k " $a=$v" } }
@@ -169,13 +170,17 @@ proc lib::compare {path a b timing} {
         if {[llength $la] != [llength $lb]} { lappend bad "$path: $k appears [llength $la] vs [llength $lb] times"; continue }
         foreach x $la y $lb {
             set kind [lindex $x 0]
-            set p "$path/[lindex $k 1]"
+            set p "$path/[lrange $k 1 end]"
             if {$kind eq "g"} {
                 set t [expr {$timing || [lindex $x 1] in {cell_rise cell_fall rise_transition fall_transition}}]
                 lappend bad {*}[lib::compare $p $x $y $t]
             } else {
                 set va [lindex $x 2]; set vb [lindex $y 2]
-                if {$kind eq "c"} { set va [join $va ,]; set vb [join $vb ,] }
+                if {$kind eq "c"} {
+                    # Rows of a table are the arguments: their count is part of the table size.
+                    if {[llength $va] != [llength $vb]} { lappend bad "$p: [llength $va] rows vs [llength $vb]"; continue }
+                    set va [join $va ,]; set vb [join $vb ,]
+                }
                 lappend bad {*}[lib::values $p $va $vb $timing]
             }
         }

@@ -1,0 +1,305 @@
+# char.tcl: the Liberty file for one corner, from our own ngspice runs.
+#   tclsh tcl/char.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C
+#                      (--area UM2 | --lef FILE) --out FILE.lib --work DIR [-j N]
+# Decks: one per arc (the whole 7x7 table in one ngspice foreach/alter loop, so the models load
+# once) plus one static deck (leakage per input vector). They run in parallel, -j at a time
+# (default: nproc), each in its own folder under --work with one ngspice thread.
+#
+# Conventions, chosen to read like the kit's own files:
+# - Index grid: the kit Liberty's index_1/index_2 for lab(kit_cell) at this corner.
+# - Slew 20-80 %, delay 50 %; the input is a linear ramp whose 0-100 % time is slew/0.6.
+# - Each arc's side inputs: the first vector that sensitises it (sp::arcs).
+# - Pin capacitance: charge drawn from the input source over each edge / vdd, on the
+#   sensitised arc at the documented point (lib::point); capacitance is the mean of rise and fall.
+# - Output internal energy: supply energy over the edge minus C*vdd^2/2, the convention the kit's
+#   tables follow (rise and fall power tend to +/- C*vdd^2/2 at large load). Input pin energy:
+#   supply energy with the other inputs at a vector where the output does not move.
+# - Leakage: vdd times the VPWR current in DC, per vector, in nW; the default is the mean.
+# - Max step: sp::maxstep (rule(sim_step)), raised to 1/20000 of the run for the long points so
+#   every run has at most 20000 forced steps (a count, not a time limit).
+
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
+set o(j) [exec nproc]
+set o(area) ""
+set o(lef) ""
+sp::opts $argv {lab netlist subckt corner area lef out work j} o
+if {($o(area) eq "") == ($o(lef) eq "")} { sp::die "char.tcl: give exactly one of --area UM2 or --lef FILE" }
+
+set labd [sp::lab $o(lab)]
+set cell [dict get $labd cell]
+set c [sp::corner $o(corner)]
+set vdd [dict get $c vdd]
+set ins [dict get $labd inputs]; set outs [dict get $labd outputs]
+
+if {$o(lef) ne ""} {
+    if {![file readable $o(lef)]} { sp::die "$o(lef): cannot read: give the cell's LEF or --area" }
+    set f [open $o(lef)]; set t [read $f]; close $f
+    foreach name [list $cell $o(subckt)] {
+        if {[regexp -indices -line "^MACRO\\s+$name\\s*$" $t at] && [regexp -start [lindex $at 0] {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> lw lh]} break
+    }
+    if {![info exists lw]} { sp::die "$o(lef): no MACRO $cell with SIZE: give the cell's LEF or --area" }
+    set area [expr {$lw * $lh}]
+} elseif {![string is double -strict $o(area)] || $o(area) <= 0} {
+    sp::die "--area $o(area): give the cell area in um^2 (width x height of the abutment box)"
+} else { set area $o(area) }
+
+set kitlib [sp::kit_lib $o(corner)]
+if {![file readable $kitlib]} { sp::die "$kitlib: cannot read: the kit Liberty gives the index grid" }
+set kc [lib::kit_cell $kitlib [dict get $labd kit_cell]]
+lassign [lib::table $kc [lindex [lib::find $kc g pin] end 2 0] [lindex $ins 0] cell_rise] idx1 idx2
+foreach pin [lib::find $kc g pin] {
+    if {[lib::attr $pin direction] ne "output"} continue
+    foreach tm [lib::find $pin g timing] {
+        lassign [lib::table $kc [lindex $pin 2 0] [lib::attr $tm related_pin] cell_rise] idx1 idx2
+        break
+    }
+}
+lassign [lib::point $idx1 $idx2] pi pj
+
+file mkdir $o(work)
+set work [file normalize $o(work)]
+set truth [sp::truth $o(lab) [file join $work $o(corner) verilog]]
+set arcs [sp::arcs $labd $truth]
+if {![llength $arcs]} { sp::die "[file join $o(lab) lab.tcl]: no input moves an output: check lab(function)" }
+
+proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
+
+# ---- decks -------------------------------------------------------------------------------------
+set jobs {}
+set k 0
+foreach a $arcs {
+    set dir [file join $work $o(corner) arc$k]
+    set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
+    set in [dict get $a in]; set out [dict get $a out]
+    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out" $o(corner)]
+    append d "vs vs 0 $vdd\nva in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
+    set m [sp::vecmap $labd [dict get $a side] $in in]
+    dict set m $out y
+    dict set m VPWR vs
+    append d [sp::inst s $pins $o(subckt) $m] "cl y 0 1f\n"
+    if {[dict get $a quiet] ne ""} {
+        append d "vq vq 0 $vdd\nvb inq 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
+        set m [sp::vecmap $labd [dict get $a quiet] $in inq]
+        dict set m VPWR vq
+        append d [sp::inst q $pins $o(subckt) $m]
+    }
+    set first [expr {[dict get $a sense] eq "positive_unate" ? "rise" : "fall"}]
+    append d ".control\nset numdgt=8\n"
+    append d "set ramps = ( [lmap x $idx1 {expr {[sp::ramp $x] * 1e-9}}] )\n"
+    append d "set loads = ( [lmap x $idx2 {expr {$x * 1e-12}}] )\n"
+    set n1 [llength $idx1]; set n2 [llength $idx2]
+    append d "foreach i [join [lmap x [lsearch -all $idx1 *] {expr {$x+1}}]]\n"
+    append d " foreach j [join [lmap x [lsearch -all $idx2 *] {expr {$x+1}}]]\n"
+    # Window per edge: the ramp and a weak stack charging the load (100 kohm) with margin.
+    append d "  let r = \$ramps\[\$i\]\n  let c = \$loads\[\$j\]\n"
+    append d "  let w = 1.5*r + 1e5*c + 0.5e-9\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
+    append d "  let st = ts/20000\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
+    foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
+    append d "  alter @va\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
+    if {[dict get $a quiet] ne ""} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
+    append d "  alter cl = \$cv\n  tran \$stv \$tsv\n"
+    set h [format %.6g [expr {$vdd * $::rule(delay_threshold)}]]
+    set lo [format %.6g [expr {$vdd * $::rule(slew_lower)}]]; set hi [format %.6g [expr {$vdd * $::rule(slew_upper)}]]
+    set second [expr {$first eq "fall" ? "rise" : "fall"}]
+    set names {}
+    foreach {inedge edge win} [list rise $first "from=0 to=\$tmv" fall $second "from=\$tmv to=\$tsv"] {
+        append d "  meas tran cell_$edge trig v(in) val=$h $inedge=1 targ v(y) val=$h $edge=1\n"
+        if {$edge eq "rise"} {
+            append d "  meas tran rise_transition trig v(y) val=$lo rise=1 targ v(y) val=$hi rise=1\n"
+        } else {
+            append d "  meas tran fall_transition trig v(y) val=$hi fall=1 targ v(y) val=$lo fall=1\n"
+        }
+        append d "  meas tran e_$edge integ i(vs) $win\n  meas tran qin_$inedge integ i(va) $win\n"
+        if {[dict get $a quiet] ne ""} { append d "  meas tran eq_$inedge integ i(vq) $win\n" }
+        # The output must have settled on the far rail by the end of each window.
+        append d "  meas tran end_$edge find v(y) at=[expr {$win eq "from=0 to=\$tmv" ? "\$tmv" : "\$tev"}]\n"
+        lappend names cell_$edge ${edge}_transition e_$edge qin_$inedge end_$edge
+        if {[dict get $a quiet] ne ""} { lappend names eq_$inedge }
+    }
+    foreach nm $names { append d "  echo \"R $nm\" \$i \$j \$&$nm\n" }
+    append d "  destroy all\n end\nend\n.endc\n.end\n"
+    set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
+    lappend jobs $dir
+    incr k
+}
+set sdir [file join $work $o(corner) static]
+set pins [sp::prepare $sdir $o(netlist) $o(subckt) $labd]
+set d [sp::header "dulab char $cell $o(corner) leakage" $o(corner)]
+# The default gmin (1e-12 S on every junction) passes about 2 pA at 1.8 V: as much as the leakage.
+append d ".option gmin=1e-15\n"
+append d "vs vs 0 $vdd\n"
+set m {VPWR vs}
+foreach i $ins { append d "v_$i n_$i 0 0\n"; dict set m $i n_$i }
+append d [sp::inst s $pins $o(subckt) $m] ".control\n"
+foreach row $truth {
+    lassign $row v
+    foreach i $ins b [split $v ""] { append d "alter v_$i = [expr {$b * $vdd}]\n" }
+    append d "op\necho \"R leak_$v\" \$&i(vs)\n"
+}
+append d ".endc\n.end\n"
+set fh [open [file join $sdir deck.cir] w]; puts -nonewline $fh $d; close $fh
+lappend jobs $sdir
+
+set t0 [clock milliseconds]
+set outputs [sp::run_all $jobs $o(j)]
+puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
+
+# ---- results -------------------------------------------------------------------------------------
+# R name i j value -> res(arc,name,i,j); any missing value stops the run with the deck named.
+set errors {}
+set k 0
+foreach a $arcs {
+    set dir [file join $work $o(corner) arc$k]
+    foreach line [split [dict get $outputs $dir] \n] {
+        if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j v]} continue
+        if {![string is double -strict $v]} { lappend errors "$dir/ngspice.log: $nm at ($i,$j) failed"; continue }
+        set res($k,$nm,[expr {$i-1}],[expr {$j-1}]) $v
+    }
+    for {set i 0} {$i < [llength $idx1]} {incr i} {
+        for {set j 0} {$j < [llength $idx2]} {incr j} {
+            if {![info exists res($k,cell_rise,$i,$j)] || ![info exists res($k,cell_fall,$i,$j)]} {
+                lappend errors "$dir/ngspice.log: no result at ($i,$j)"; continue
+            }
+            set first [expr {[dict get $a sense] eq "positive_unate" ? "rise" : "fall"}]
+            set e1 [expr {$first eq "rise" ? $vdd : 0}]
+            set e2 [expr {$vdd - $e1}]
+            set endf $res($k,end_$first,$i,$j)
+            set ends $res($k,end_[expr {$first eq "fall" ? "rise" : "fall"}],$i,$j)
+            if {abs($endf - $e1) > 0.05*$vdd || abs($ends - $e2) > 0.05*$vdd} {
+                lappend errors "$dir: output not settled at ($i,$j): the window is too short for this cell"
+            }
+        }
+    }
+    incr k
+}
+set leak {}
+foreach line [split [dict get $outputs $sdir] \n] {
+    if {[regexp {^R leak_(\S+)\s+(\S+)} $line -> v i]} { dict set leak $v [expr {-$i * $vdd * 1e9}] }
+}
+if {[dict size $leak] != [llength $truth]} { lappend errors "$sdir/ngspice.log: leakage missing" }
+if {[llength $errors]} {
+    foreach e [lrange $errors 0 9] { puts stderr "char: $e" }
+    exit 1
+}
+
+# ---- Liberty -------------------------------------------------------------------------------------
+proc table {name tmpl idx1 idx2 rows {ind "            "}} {
+    set s "$ind$name (\"$tmpl\") \{\n$ind    index_1(\"[fmtlist $idx1]\");\n"
+    if {$idx2 ne ""} { append s "$ind    index_2(\"[fmtlist $idx2]\");\n" }
+    set vals [lmap r $rows {format {"%s"} [fmtlist $r]}]
+    append s "$ind    values([join $vals ", \\\n$ind        "]);\n$ind\}\n"
+}
+proc grid {k nm scale {offset {}}} {
+    global res idx1 idx2
+    set rows {}
+    for {set i 0} {$i < [llength $idx1]} {incr i} {
+        set r {}
+        for {set j 0} {$j < [llength $idx2]} {incr j} {
+            set v [expr {$res($k,$nm,$i,$j) * $scale}]
+            if {$offset ne ""} { set v [expr {$v - [lindex $offset $j]}] }
+            lappend r $v
+        }
+        lappend rows $r
+    }
+    return $rows
+}
+proc when {v} {
+    global ins
+    join [lmap i $ins b [split $v ""] {expr {$b ? $i : "!$i"}}] &
+}
+
+set libname "dulab_${cell}__$o(corner)"
+set L "/* $cell at $o(corner): written by tcl/char.tcl from ngspice runs on [file tail $o(netlist)] ($o(subckt)); do not edit. */\n"
+append L "library (\"$libname\") \{\n"
+append L "    technology(\"cmos\");\n    delay_model : \"table_lookup\";\n"
+append L "    time_unit : \"1ns\";\n    voltage_unit : \"1V\";\n    leakage_power_unit : \"1nW\";\n"
+append L "    current_unit : \"1mA\";\n    pulling_resistance_unit : \"1kohm\";\n"
+append L "    capacitive_load_unit(1.0000000000, \"pf\");\n"
+append L "    default_operating_conditions : \"$o(corner)\";\n"
+append L "    operating_conditions (\"$o(corner)\") \{\n        voltage : [format %.10f $vdd];\n"
+append L "        process : 1.0000000000;\n        temperature : [format %.10f [dict get $c temp]];\n"
+append L "        tree_type : \"balanced_tree\";\n    \}\n"
+append L "    nom_process : 1.0000000000;\n    nom_temperature : [format %.10f [dict get $c temp]];\n"
+append L "    nom_voltage : [format %.10f $vdd];\n"
+foreach {p v} [list VGND 0 VNB 0 VPB $vdd VPWR $vdd] { append L "    voltage_map(\"$p\", [format %.10f $v]);\n" }
+foreach e {rise fall} {
+    set pct [expr {100*$::rule(delay_threshold)}]
+    append L "    input_threshold_pct_$e : $pct;\n    output_threshold_pct_$e : $pct;\n"
+    append L "    slew_lower_threshold_pct_$e : [expr {100*$::rule(slew_lower)}];\n"
+    append L "    slew_upper_threshold_pct_$e : [expr {100*$::rule(slew_upper)}];\n"
+}
+append L "    slew_derate_from_library : 1.0000000000;\n"
+set n1 [llength $idx1]; set n2 [llength $idx2]
+set ph1 [join [lmap x [lsearch -all $idx1 *] {expr {$x+1}}] ", "]
+set ph2 [join [lmap x [lsearch -all $idx2 *] {expr {$x+1}}] ", "]
+append L "    lu_table_template (\"del_1_${n1}_$n2\") \{\n        variable_1 : \"input_net_transition\";\n"
+append L "        variable_2 : \"total_output_net_capacitance\";\n        index_1(\"$ph1\");\n        index_2(\"$ph2\");\n    \}\n"
+append L "    power_lut_template (\"power_inputs_1\") \{\n        variable_1 : \"input_transition_time\";\n        index_1(\"$ph1\");\n    \}\n"
+append L "    power_lut_template (\"power_outputs_1\") \{\n        variable_1 : \"input_transition_time\";\n"
+append L "        variable_2 : \"total_output_net_capacitance\";\n        index_1(\"$ph1\");\n        index_2(\"$ph2\");\n    \}\n"
+
+append L "    cell (\"$cell\") \{\n"
+set sum 0
+foreach {v p} $leak {
+    append L "        leakage_power () \{\n            value : [format %.10f $p];\n            when : \"[when $v]\";\n        \}\n"
+    set sum [expr {$sum + $p}]
+}
+append L "        area : [format %.10f $area];\n"
+append L "        cell_leakage_power : [format %.10f [expr {$sum / [dict size $leak]}]];\n"
+foreach {p type rel} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
+    append L "        pg_pin (\"$p\") \{\n            pg_type : \"$type\";\n"
+    if {$rel ne ""} { append L "            related_bias_pin : \"$rel\";\n" } else { append L "            physical_connection : \"device_layer\";\n" }
+    append L "            voltage_name : \"$p\";\n        \}\n"
+}
+set cl2 [lmap x $idx2 {expr {0.5 * $x * $vdd * $vdd}}]
+foreach in $ins {
+    set k [lsearch -exact [lmap a $arcs {dict get $a in}] $in]
+    append L "        pin (\"$in\") \{\n            direction : \"input\";\n"
+    if {$k >= 0} {
+        set cr [expr {-$res($k,qin_rise,$pi,$pj) / $vdd * 1e12}]
+        set cf [expr {$res($k,qin_fall,$pi,$pj) / $vdd * 1e12}]
+        append L "            capacitance : [format %.10f [expr {($cr + $cf)/2}]];\n"
+        append L "            rise_capacitance : [format %.10f $cr];\n            fall_capacitance : [format %.10f $cf];\n"
+        if {[dict get [lindex $arcs $k] quiet] ne ""} {
+            append L "            internal_power () \{\n"
+            foreach e {rise fall} {
+                set col [lmap r [grid $k eq_$e [expr {-$vdd * 1e12}]] {lindex $r 0}]
+                append L [table ${e}_power power_inputs_1 $idx1 "" [list $col] "                "]
+            }
+            append L "            \}\n"
+        }
+    }
+    append L "            max_transition : [format %.10f [lindex $idx1 end]];\n"
+    append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n        \}\n"
+}
+foreach out $outs {
+    regexp {=\s*(.*)$} [dict get $labd function] -> expr
+    set expr [string map {~ ! && & || |} [string trim $expr]]
+    append L "        pin (\"$out\") \{\n            direction : \"output\";\n            function : \"$expr\";\n"
+    append L "            max_capacitance : [format %.10f [lindex $idx2 end]];\n"
+    append L "            power_down_function : \"(!VPWR + VGND)\";\n"
+    append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+    set k 0
+    foreach a $arcs {
+        if {[dict get $a out] eq $out} {
+            append L "            internal_power () \{\n                related_pin : \"[dict get $a in]\";\n"
+            foreach e {rise fall} {
+                append L [table ${e}_power power_outputs_1 $idx1 $idx2 [grid $k e_$e [expr {-$vdd * 1e12}] $cl2] "                "]
+            }
+            append L "            \}\n"
+            append L "            timing () \{\n                related_pin : \"[dict get $a in]\";\n"
+            append L "                timing_sense : \"[dict get $a sense]\";\n                timing_type : \"combinational\";\n"
+            foreach nm {cell_rise cell_fall rise_transition fall_transition} {
+                append L [table $nm del_1_${n1}_$n2 $idx1 $idx2 [grid $k $nm 1e9] "                "]
+            }
+            append L "            \}\n"
+        }
+        incr k
+    }
+    append L "        \}\n"
+}
+append L "    \}\n\}\n"
+file mkdir [file dirname [file normalize $o(out)]]
+set fh [open $o(out) w]; puts -nonewline $fh $L; close $fh
+puts stderr "char: wrote $o(out)"

@@ -1,0 +1,137 @@
+# sim.tcl: one ngspice deck per corner: exhaustive truth table plus delay and slew of every arc.
+#   tclsh tcl/sim.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C --out DIR [--resim LIB]
+# Writes DIR/<corner>.cir (run in DIR/<corner>/) and DIR/<corner>.report.
+# Exit 0: every vector matches the Verilog model (iverilog) and every arc switches;
+# 1: a mismatch; 2: bad input (one line naming the file and the fix).
+#
+# Truth table: DC operating point per input vector (alter, then op), on its own DUT instance;
+# high > 0.8 vdd, low < 0.2 vdd. A cut node floats to a middle voltage in DC, which a transient
+# could hide by holding charge.
+# Arcs: one DUT per arc, side inputs at the first vector that sensitises the arc, in one transient.
+# Slew and load are the documented Liberty point (lib::point on the kit grid of the corner), so
+# these delays compare directly with a Liberty entry.
+#
+# --resim LIB (the re-simulation check): this deck is independent of char.tcl's table decks
+# (other windows, fixed step, all arcs at once); every arc's cell_rise and cell_fall here must
+# lie within rule(resim_tolerance) of LIB at the same point, taken from LIB's own index.
+
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
+set o(resim) ""
+sp::opts $argv {lab netlist subckt corner out resim} o
+
+set labd [sp::lab $o(lab)]
+set c [sp::corner $o(corner)]
+set vdd [dict get $c vdd]
+set run [file normalize [file join $o(out) $o(corner)]]
+set pins [sp::prepare $run $o(netlist) $o(subckt) $labd]
+set truth [sp::truth $o(lab) [file join $run verilog]]
+set arcs [sp::arcs $labd $truth]
+set ins [dict get $labd inputs]; set outs [dict get $labd outputs]
+
+# The point: from the Liberty under check, else from the kit's grid for this corner.
+set grid [expr {$o(resim) ne "" ? $o(resim) : [sp::kit_lib $o(corner)]}]
+if {![file readable $grid]} { sp::die "$grid: cannot read: give a Liberty file for --resim (or install the kit)" }
+if {$o(resim) ne ""} {
+    if {[catch {lib::cell [lib::load $grid] [dict get $labd cell]} gcell]} { sp::die "$grid: $gcell: give the Liberty char.tcl wrote for this lab" }
+} else {
+    set gcell [lib::kit_cell $grid [dict get $labd kit_cell]]
+}
+set first [lindex $arcs 0]
+lassign [lib::table $gcell [dict get $first out] [dict get $first in] cell_fall] idx1 idx2
+lassign [lib::point $idx1 $idx2] pi pj
+set slew [lindex $idx1 $pi]; set load [lindex $idx2 $pj]
+
+# Times in seconds. A window per output edge, long enough for a weak stack on this load to settle.
+set ramp [expr {[sp::ramp $slew] * 1e-9}]
+set cl [expr {$load * 1e-12}]
+set td 0.1e-9
+set w [expr {1.5 * $ramp + 1e5 * $cl + 0.5e-9}]
+set tstop [expr {$td + 2 * $ramp + 2 * $w}]
+
+set d [sp::header "dulab sim [dict get $labd cell] $o(corner)" $o(corner)]
+append d "* truth table DUT\n"
+foreach i $ins { append d "vtt_$i tt_$i 0 0\n" }
+set m {}
+foreach i $ins { dict set m $i tt_$i }
+foreach y $outs { dict set m $y tt_$y }
+append d [sp::inst tt $pins $o(subckt) $m]
+set k 0
+foreach a $arcs {
+    append d "* arc [dict get $a in] -> [dict get $a out], side inputs [dict get $a side]\n"
+    append d "va$k in$k 0 pulse(0 $vdd $td $ramp $ramp [expr {$w}] 1)\n"
+    set m [sp::vecmap $labd [dict get $a side] [dict get $a in] in$k]
+    dict set m [dict get $a out] y$k
+    append d [sp::inst a$k $pins $o(subckt) $m]
+    append d "cl$k y$k 0 $cl\n"
+    incr k
+}
+append d ".control\n"
+foreach row $truth {
+    lassign $row v
+    foreach i $ins b [split $v ""] { append d "alter vtt_$i = [expr {$b * $vdd}]\n" }
+    append d "op\n"
+    foreach y $outs { append d "echo \"R tt_${v}_$y \$&v(tt_$y)\"\n" }
+}
+append d "tran [sp::maxstep] $tstop\n"
+set k 0
+foreach a $arcs {
+    set first [expr {[dict get $a sense] eq "positive_unate" ? "rise" : "fall"}]
+    append d [sp::meas_arc a$k in$k y$k $vdd $first]
+    incr k
+}
+append d ".endc\n.end\n"
+foreach f [list [file join $o(out) $o(corner).cir] [file join $run deck.cir]] {
+    set fh [open $f w]; puts -nonewline $fh $d; close $fh
+}
+
+set t0 [clock milliseconds]
+set res [sp::results [dict get [sp::run_all [list $run] 1] $run]]
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+set fail 0
+set rep "sim [dict get $labd cell] corner $o(corner) netlist [file normalize $o(netlist)] subckt $o(subckt)\n"
+append rep "truth table (DC op; high > [format %.3f [expr {0.8*$vdd}]] V, low < [format %.3f [expr {0.2*$vdd}]] V), inputs [join $ins { }] -> [join $outs { }]\n"
+foreach row $truth {
+    lassign $row v want
+    set line "vector [join [split $v {}] { }] ->"
+    set ok 1
+    foreach y $outs e [split $want ""] {
+        set got [expr {[dict exists $res tt_${v}_$y] ? [dict get $res tt_${v}_$y] : ""}]
+        if {![string is double -strict $got]} { set ok 0; append line " $y=$e got none"; continue }
+        set pass [expr {$e ? $got > 0.8*$vdd : $got < 0.2*$vdd}]
+        if {!$pass} { set ok 0 }
+        append line " $y=$e got [format %.3f $got] V"
+    }
+    append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
+    if {!$ok} { incr fail }
+}
+set tol $::rule(resim_tolerance)
+if {$o(resim) ne ""} { append rep "resim against [file normalize $o(resim)]: tolerance [lindex $tol 0] relative or [lindex $tol 1] s, the larger\n" }
+append rep "arcs at input slew $slew ns, load $load pF (index $pi, $pj); delays 50 %, slews 20-80 %, ns\n"
+set k 0
+foreach a $arcs {
+    set side [lmap i $ins b [split [dict get $a side] ""] {if {$i eq [dict get $a in]} continue; format %s=%s $i $b}]
+    set line "arc [dict get $a in] -> [dict get $a out] [dict get $a sense] ([join $side {, }]):"
+    set ok 1
+    foreach w {cell_rise cell_fall rise_transition fall_transition} {
+        set v [dict get $res a${k}_$w]
+        if {![string is double -strict $v]} { set ok 0; append line " $w none"; continue }
+        append line " $w [format %.4f [expr {$v*1e9}]]"
+        if {$o(resim) ne "" && $w in {cell_rise cell_fall}} {
+            set lv [lindex [lib::table $gcell [dict get $a out] [dict get $a in] $w] 2 $pi $pj]
+            set err [expr {abs($v*1e9 - $lv) * 1e-9}]
+            set lim [expr {max([lindex $tol 0] * $lv * 1e-9, [lindex $tol 1])}]
+            set good [expr {$err <= $lim}]
+            if {!$good} { set ok 0 }
+            append line " (lib [format %.4f $lv], [format %+.2f [expr {($v*1e9/$lv - 1)*100}]] %, [expr {$good ? {ok} : {OUT OF TOLERANCE}}])"
+        }
+    }
+    append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
+    if {!$ok} { incr fail }
+    incr k
+}
+append rep "result: [expr {$fail ? {FAIL} : {pass}}] ($fail failing lines); ngspice [format %.1f $secs] s\n"
+set fh [open [file join $o(out) $o(corner).report] w]; puts -nonewline $fh $rep; close $fh
+puts -nonewline $rep
+exit [expr {$fail ? 1 : 0}]
