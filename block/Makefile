@@ -1,0 +1,116 @@
+# dulab_block: the lab cells placed and routed with sky130_fd_sc_hd cells by OpenROAD-flow-scripts,
+# then checked: OpenSTA, Magic DRC (full style), the kit's KLayout deck, Magic + Netgen LVS.
+#   make -C block            the flow to a merged GDS, then every check (same as `make all`)
+#   make -C block block      the flow only          make -C block drc | lvs | sta     one check
+#   make -C block clean      remove this run folder
+# Variables (override on the command line):
+#   NUM_CORES   cores for OpenROAD, KLayout (default: nproc)
+#   RUN         run folder name under build/block/ (one folder per job; default: run)
+#   LAB_CELLS   lab cells in the block (default: nand2_1)
+#   CELL_LEFS CELL_GDS CELL_LIBS   the lab cells' views. LEF and GDS default to ones written here
+#               from the committed .mag with Magic; the Liberty to the one characterised in
+#               build/CELL/views/ (make CELL builds it). The top Makefile passes all three.
+# Every result lives in build/block/$(RUN)/ (gitignored): routed results are never committed.
+SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+BLOCK_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT       := $(abspath $(BLOCK_DIR)/..)
+NUM_CORES  ?= $(shell nproc)
+RUN        ?= run
+LAB_CELLS  ?= nand2_1
+BUILD      := $(ROOT)/build/block
+WORK       := $(BUILD)/$(RUN)
+CELLDIR    := $(WORK)/cells
+CHECKS     := $(WORK)/checks
+RESULTS    := $(WORK)/results/sky130hd/dulab_block/base
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+HD_LIB     := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_CDL     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+CELL_LEFS  ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).lef)
+CELL_GDS   ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).gds)
+CELL_LIBS  ?= $(foreach c,$(LAB_CELLS),$(ROOT)/build/$(c)/views/$(c)__tt_025C_1v80.lib)
+CELL_SPICE := $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).spice)
+
+FINAL_GDS  := $(RESULTS)/6_final.gds
+FINAL_V    := $(RESULTS)/6_final.v
+FINAL_SPEF := $(RESULTS)/6_final.spef
+
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_DIR)/config.mk \
+       WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES) FLOW_VARIANT=base \
+       DULAB_BLOCK_DIR=$(BLOCK_DIR) DULAB_CELLS="$(LAB_CELLS)" \
+       DULAB_LEFS="$(CELL_LEFS)" DULAB_GDS="$(CELL_GDS)" DULAB_LIBS="$(CELL_LIBS)"
+
+.PHONY: all block cells drc lvs sta clean
+all: block sta drc lvs
+	@echo "dulab_block: all checks passed ($(WORK))"
+
+# ---- lab cell views --------------------------------------------------------------------------
+cells: $(CELL_LEFS) $(CELL_GDS) $(CELL_LIBS) $(CELL_SPICE)
+
+# One set of rules per lab cell (a pattern rule cannot name labs/CELL/CELL.mag).
+define cell_rules
+$(CELLDIR)/$(1).gds $(CELLDIR)/$(1).lef &: $(ROOT)/labs/$(1)/$(1).mag $(BLOCK_DIR)/cellviews.tcl
+	mkdir -p $(CELLDIR)
+	cd $(CELLDIR) && DULAB_CELL=$(1) DULAB_MAG=$(ROOT)/labs/$(1) DULAB_OUT=$(CELLDIR) \
+	    $(MAGIC) $(BLOCK_DIR)/cellviews.tcl > $(CELLDIR)/$(1).views.log 2>&1
+	test -s $(CELLDIR)/$(1).gds && test -s $(CELLDIR)/$(1).lef
+
+# The schematic side of LVS: xschem's netlist of the lab's schematic, never the layout.
+$(CELLDIR)/$(1).spice: $(ROOT)/labs/$(1)/$(1).sch
+	mkdir -p $(CELLDIR)
+	cd $(ROOT)/labs/$(1) && xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	    --tcl 'set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}' \
+	    -o $(CELLDIR) -N $(1).spice $(1).sch < /dev/null > $(CELLDIR)/$(1).xschem.log 2>&1
+	test -s $$@ && ! grep -q 'IS MISSING' $$@
+endef
+$(foreach c,$(LAB_CELLS),$(eval $(call cell_rules,$(c))))
+
+# ---- the flow --------------------------------------------------------------------------------
+block: $(FINAL_GDS)
+
+$(FINAL_GDS): $(CELL_LEFS) $(CELL_GDS) $(CELL_LIBS) $(BLOCK_DIR)/config.mk \
+              $(BLOCK_DIR)/dulab_block.v $(BLOCK_DIR)/constraint.sdc
+	mkdir -p $(WORK)
+	printf '%s\n' "liberty $(CELL_LIBS)" "lef $(CELL_LEFS)" "gds $(CELL_GDS)" \
+	    "cells $(LAB_CELLS)" "cores $(NUM_CORES)" > $(WORK)/inputs.txt
+	$(ORFS) finish 2>&1 | tee $(WORK)/flow.log
+	test -s $(FINAL_GDS) && test -s $(FINAL_V)
+
+clean:
+	rm -rf $(WORK)
+
+# ---- checks: each writes its raw output under $(CHECKS) and a one-line verdict --------------
+CHECK := tclsh $(BLOCK_DIR)/check.tcl
+
+sta: $(FINAL_GDS)
+	mkdir -p $(CHECKS)
+	cd $(CHECKS) && DULAB_LIBS="$(HD_LIB) $(CELL_LIBS)" DULAB_CELLS="$(LAB_CELLS)" DULAB_V=$(FINAL_V) \
+	    DULAB_SDC=$(RESULTS)/6_final.sdc DULAB_SPEF=$(wildcard $(FINAL_SPEF)) \
+	    sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(CHECKS)/sta.log 2>&1
+	$(CHECK) sta $(CHECKS)/sta.log | tee $(CHECKS)/sta.verdict
+	$(CHECK) cells $(FINAL_V) $(LAB_CELLS) | tee $(CHECKS)/cells.verdict
+
+drc: $(FINAL_GDS)
+	mkdir -p $(CHECKS)
+	cd $(CHECKS) && DULAB_GDS=$(FINAL_GDS) DULAB_TOP=dulab_block \
+	    $(MAGIC) $(BLOCK_DIR)/mdrc.tcl > $(CHECKS)/mdrc.log 2>&1
+	$(CHECK) mdrc $(CHECKS)/mdrc.log | tee $(CHECKS)/mdrc.verdict
+	tclsh $(ROOT)/tcl/kdrc.tcl -threads $(NUM_CORES) -pins $(FINAL_GDS) dulab_block $(CHECKS)/kdrc.lyrdb \
+	    > $(CHECKS)/kdrc.out 2>&1 || true
+	$(CHECK) kdrc $(CHECKS)/kdrc.out | tee $(CHECKS)/kdrc.verdict
+
+LVS := $(CHECKS)/lvs
+lvs: $(FINAL_GDS) $(CELL_SPICE)
+	rm -rf $(LVS) && mkdir -p $(LVS)
+	tclsh $(BLOCK_DIR)/cdl.tcl $(HD_CDL) $(LVS)/hd_cdl.spice
+	tclsh $(BLOCK_DIR)/v2spice.tcl $(FINAL_V) dulab_block $(LVS)/dulab_block.sch.spice \
+	    $(LVS)/hd_cdl.spice $(CELL_SPICE)
+	cd $(LVS) && DULAB_GDS=$(FINAL_GDS) DULAB_TOP=dulab_block \
+	    $(MAGIC) $(BLOCK_DIR)/mext.tcl > $(LVS)/mext.log 2>&1
+	cd $(LVS) && netgen -batch lvs "dulab_block.spice dulab_block" "dulab_block.sch.spice dulab_block" \
+	    $(NETGEN_SETUP) $(LVS)/lvs.out -json > $(LVS)/netgen.log 2>&1
+	$(CHECK) lvs $(LVS)/lvs.out | tee $(CHECKS)/lvs.verdict

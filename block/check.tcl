@@ -1,0 +1,81 @@
+# check.tcl: verdicts on the block's result files, shared by block/Makefile and tests/50_block.test.tcl.
+#   tclsh check.tcl sta  STA.log            OpenSTA log from sta.tcl
+#   tclsh check.tcl mdrc MDRC.log           Magic DRC log from mdrc.tcl
+#   tclsh check.tcl kdrc KDRC.out           output of tcl/kdrc.tcl
+#   tclsh check.tcl lvs  NETGEN.out         netgen's report file
+#   tclsh check.tcl cells ROUTED.v CELL...  every named lab cell has an instance in the netlist
+# Prints one line, `PASS what detail` or `FAIL what: why`; exit 0 on PASS, 1 on FAIL.
+# `source check.tcl` with ::dulab_check_lib set defines the procs only.
+
+proc slurp {f} {
+    if {![file readable $f]} { return -code error "no file $f" }
+    set h [open $f]; set t [read $h]; close $h; return $t
+}
+# Each verdict proc returns {ok detail}.
+proc verdict_sta {log} {
+    set t [slurp $log]
+    # Warnings 1259/1261 (table sizes), 1310 (not a number), 198/199 (black box) only warn in
+    # OpenSTA and leave delays at 0; any warning or error at all fails here.
+    set bad [regexp -all -line -inline {^(?:Warning|Error)[^\n]*} $t]
+    if {[llength $bad]} { return [list 0 "[llength $bad] warning/error lines, first: [lindex $bad 0]"] }
+    if {[regexp -line {^dulab_sta unlinked (.*)$} $t -> i]} { return [list 0 "unlinked instance $i"] }
+    if {![regexp -line {^dulab_sta setup_wns (\S+)$} $t -> s] || ![regexp -line {^dulab_sta hold_wns (\S+)$} $t -> h]} {
+        return [list 0 "no slack lines: sta did not finish"]
+    }
+    if {$s < 0 || $h < 0} { return [list 0 "negative slack: setup $s hold $h ns"] }
+    regexp -line {^dulab_sta cells (\d+)$} $t -> n
+    return [list 1 "cells $n setup_wns $s hold_wns $h"]
+}
+proc verdict_mdrc {log} {
+    set t [slurp $log]
+    if {![regexp -line {^mdrc_count (\d+)$} $t -> n]} { return [list 0 "no mdrc_count line: Magic did not finish"] }
+    if {$n != 0} {
+        set rules [regexp -all -line -inline {^mdrc_rule .*$} $t]
+        return [list 0 "magic_drc $n: [join [lrange $rules 0 3] {; }]"]
+    }
+    return [list 1 "magic_drc 0"]
+}
+proc verdict_kdrc {out} {
+    set t [slurp $out]
+    if {![regexp -line {^klayout_drc (\d+)$} $t -> n]} { return [list 0 "no klayout_drc count"] }
+    if {$n != 0} { return [list 0 "klayout_drc $n: [string map {\n { }} [string trim [lindex [split $t \n] 1 end]]]"] }
+    return [list 1 "klayout_drc 0"]
+}
+proc verdict_lvs {out} {
+    # Netgen exits 0 on every failure: the report is the only verdict.
+    set t [slurp $out]
+    if {[regexp {Property errors} $t]} { return [list 0 "property errors"] }
+    if {[regexp {no matching pin} $t]} { return [list 0 "unmatched pins"] }
+    if {[regexp {failed pin matching} $t]} { return [list 0 "pin matching failed"] }
+    if {![regexp -line {^Final result: Circuits match uniquely\.$} $t]} {
+        regexp -line {^Final result:.*$} $t last
+        return [list 0 "no unique match ([expr {[info exists last] ? $last : {no final result}}])"]
+    }
+    return [list 1 "circuits match uniquely"]
+}
+proc verdict_cells {v cells} {
+    set t [slurp $v]
+    set missing {}
+    set counts {}
+    foreach c $cells {
+        set n [llength [regexp -all -line -inline "^\\s*$c\\s+\\S+\\s*\\(" $t]]
+        lappend counts $c=$n
+        if {$n == 0} { lappend missing $c }
+    }
+    if {[llength $missing]} { return [list 0 "lab cells not instanced: $missing"] }
+    return [list 1 $counts]
+}
+
+if {[info exists ::dulab_check_lib]} return
+set what [lindex $argv 0]
+if {[catch {
+    switch -- $what {
+        sta - mdrc - kdrc - lvs { set r [verdict_$what [lindex $argv 1]] }
+        cells  { set r [verdict_cells [lindex $argv 1] [lrange $argv 2 end]] }
+        default { puts stderr "usage: tclsh check.tcl sta|mdrc|kdrc|lvs FILE | cells ROUTED.v CELL..."; exit 2 }
+    }
+} err]} { set r [list 0 $err] }
+lassign $r ok detail
+if {$ok} { puts "PASS block_$what $detail"; exit 0 }
+puts "FAIL block_$what: $detail"
+exit 1

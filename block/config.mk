@@ -1,0 +1,25 @@
+# OpenROAD-flow-scripts design config of dulab_block. Read by $(FLOW_HOME)/Makefile through
+# block/Makefile, which exports DULAB_BLOCK_DIR, DULAB_LEFS, DULAB_GDS, DULAB_LIBS and DULAB_CELLS.
+export DESIGN_NAME     = dulab_block
+export DESIGN_NICKNAME = dulab_block
+export PLATFORM        = sky130hd
+
+# Hand-written netlist: Yosys is skipped.
+export SYNTH_NETLIST_FILES = $(DULAB_BLOCK_DIR)/dulab_block.v
+export VERILOG_FILES       = $(DULAB_BLOCK_DIR)/dulab_block.v
+export SDC_FILE            = $(DULAB_BLOCK_DIR)/constraint.sdc
+
+# The lab cells: LEF and GDS written from the committed .mag, Liberty from the lab's characterisation.
+export ADDITIONAL_LEFS = $(DULAB_LEFS)
+export ADDITIONAL_GDS  = $(DULAB_GDS)
+export ADDITIONAL_LIBS = $(DULAB_LIBS)
+# The resizer must not pick lab cells; the hand-placed instances stay.
+export DONT_USE_CELLS += $(DULAB_CELLS)
+
+# Fixed die: a tiny block with CORE_UTILIZATION fails the power grid (PDN-0185).
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 10 10 70 70
+export PLACE_DENSITY = 0.60
+
+# Determinism: a fixed seed for detailed routing.
+export OR_SEED = 1
