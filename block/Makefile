@@ -39,7 +39,8 @@ FINAL_GDS  := $(RESULTS)/6_final.gds
 FINAL_V    := $(RESULTS)/6_final.v
 FINAL_SPEF := $(RESULTS)/6_final.spef
 
-ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_DIR)/config.mk \
+# The flow's own Makefile is serial (its stages share files): tools use NUM_CORES instead.
+ORFS = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_DIR)/config.mk \
        WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES) FLOW_VARIANT=base \
        DULAB_BLOCK_DIR=$(BLOCK_DIR) DULAB_CELLS="$(LAB_CELLS)" \
        DULAB_LEFS="$(CELL_LEFS)" DULAB_GDS="$(CELL_GDS)" DULAB_LIBS="$(CELL_LIBS)"

@@ -104,6 +104,6 @@ proc cellgen::finish {hints} {
     property LEFsymmetry "X Y"
     select top cell
     box values 0 0 0 0
-    cellname timestamp $name 0
+    cellname timestamp $name 1
     save $name
 }

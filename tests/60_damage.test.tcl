@@ -15,49 +15,49 @@ set expect {
     poly_relaxed     {spacing fail drc_magic pass drc_klayout pass lvs pass}
 }
 
-foreach lab [labs] {
-    set script tests/cases/damage/$lab.tcl
-    if {![file exists $script]} { fail $lab.damage "no damaged copies in $script"; continue }
+foreach cell [labs] {
+    set script tests/cases/damage/$cell.tcl
+    if {![file exists $script]} { fail $cell.damage "no damaged copies in $script"; continue }
     # Grade every damaged copy side by side, one run folder each.
     set pipes {}
     dict for {case -} $expect {
-        set d [file normalize build/damage/$lab/$case]
+        set d [file normalize build/damage/$cell/$case]
         file delete -force $d
         file mkdir $d
         set cmd "cd $::root && DAMAGE=$case DULAB_OUT=$d [join $magic] $script >$d/damage.log 2>&1 </dev/null\
-            && make -s -f lab.mk LAB=$lab MAG=$d/$lab.mag OUT=$d/grade J=1 grade >$d/make.log 2>&1"
+            && make -s -f lab.mk LAB=$cell MAG=$d/$cell.mag OUT=$d/grade J=1 grade >$d/make.log 2>&1"
         lappend pipes $case [open "|sh -c [list $cmd] 2>@1"]
     }
     foreach {case ch} $pipes { read $ch; catch {close $ch} }
     dict for {case want} $expect {
-        set report [readfile build/damage/$lab/$case/grade/report.txt]
-        if {$report eq ""} { fail $lab.damage.$case "no report (see build/damage/$lab/$case)"; continue }
+        set report [readfile build/damage/$cell/$case/grade/report.txt]
+        if {$report eq ""} { fail $cell.damage.$case "no report (see build/damage/$cell/$case)"; continue }
         foreach {row verdict} $want {
             set got [lindex [regexp -inline -line "^$row\\s+(pass|fail)" $report] 1]
-            check $lab.damage.$case.$row.$verdict {$got eq $verdict} "$row is '$got', wanted $verdict"
+            check $cell.damage.$case.$row.$verdict {$got eq $verdict} "$row is '$got', wanted $verdict"
         }
         regexp -line {^total\s+(\d+)/(\d+)} $report - p m
-        check $lab.damage.$case.loses_marks {[info exists p] && $p < $m} "total [expr {[info exists p] ? "$p/$m" : "missing"}]"
+        check $cell.damage.$case.loses_marks {[info exists p] && $p < $m} "total [expr {[info exists p] ? "$p/$m" : "missing"}]"
         unset -nocomplain p m
     }
 
     # LEF: pin A's first rectangle moved 0.5 um right, off its li1 shape.
-    set lef [readfile views/$lab/$lab.lef]
-    set d build/damage/$lab/views
+    set lef [readfile views/$cell/$cell.lef]
+    set d build/damage/$cell/views
     file mkdir $d
-    source labs/$lab/lab.tcl
+    source labs/$cell/lab.tcl
     set pin [lindex $lab(inputs) 0]
     set moved [regsub "(PIN $pin\\n.*?RECT )(\\S+) (\\S+) (\\S+) (\\S+)" $lef "\\1@@ \\3 @@ \\5" bad]
     regexp "PIN $pin\\n.*?RECT (\\S+) \\S+ (\\S+)" $lef - x1 x2
     set bad [string map [list "@@ " "[format %.3f [expr {$x1 + 0.5}]] " " @@" " [format %.3f [expr {$x2 + 0.5}]]"] $bad]
-    set f [open $d/$lab.lef w]; puts -nonewline $f $bad; close $f
-    lassign [run tclsh tcl/lefcheck.tcl $d/$lab.lef build/$lab/grade/${lab}_flat.mag] rc out
-    check $lab.damage.lef_pin_moved.lefcheck {$moved && $rc == 1} "lefcheck: $out"
-    check $lab.damage.lef_pin_moved.differs {[readfile $d/$lab.lef] ne [readfile build/$lab/views/$lab.lef]} "the moved LEF equals the regenerated one"
+    set f [open $d/$cell.lef w]; puts -nonewline $f $bad; close $f
+    lassign [run tclsh tcl/lefcheck.tcl $d/$cell.lef build/$cell/grade/${cell}_flat.mag] rc out
+    check $cell.damage.lef_pin_moved.lefcheck {$moved && $rc == 1} "lefcheck: $out"
+    check $cell.damage.lef_pin_moved.differs {[readfile $d/$cell.lef] ne [readfile build/$cell/views/$cell.lef]} "the moved LEF equals the regenerated one"
 
     # Liberty: the first cell_fall table halved.
-    set tt ${lab}__tt_025C_1v80.lib
-    set text [readfile views/$lab/$tt]
+    set tt ${cell}__tt_025C_1v80.lib
+    set text [readfile views/$cell/$tt]
     set at [string first "cell_fall" $text]
     set vs [string first "values" $text $at]
     set end [string first ");" $text $vs]
@@ -65,11 +65,11 @@ foreach lab [labs] {
     set halved [regsub -all {[0-9]+\.[0-9]+(e-?[0-9]+)?} $table {[format %.10f [expr {&/2.0}]]} t]
     set bad [string replace $text $vs $end [subst -nobackslashes -novariables $t]]
     set f [open $d/$tt w]; puts -nonewline $f $bad; close $f
-    lassign [run tclsh tcl/libcmp.tcl views/$lab/$tt $d/$tt] rc out
-    check $lab.damage.liberty_halved.libcmp {$halved && $rc == 1} "libcmp: [string range $out 0 300]"
-    lassign [run tclsh tcl/verilog.tcl --check views/$lab/$lab.v $d/$tt] rc out
-    check $lab.damage.liberty_halved.verilog {$rc == 1} "verilog --check: $out"
-    lassign [run tclsh tcl/sim.tcl --lab labs/$lab --netlist build/$lab/grade/$lab.rc.spice --subckt $lab \
-        --corner tt_025C_1v80 --out build/damage/$lab/resim --resim $d/$tt] rc out
-    check $lab.damage.liberty_halved.resim {$rc == 1} "resim: [lrange [split $out \n] end-3 end]"
+    lassign [run tclsh tcl/libcmp.tcl views/$cell/$tt $d/$tt] rc out
+    check $cell.damage.liberty_halved.libcmp {$halved && $rc == 1} "libcmp: [string range $out 0 300]"
+    lassign [run tclsh tcl/verilog.tcl --check views/$cell/$cell.v $d/$tt] rc out
+    check $cell.damage.liberty_halved.verilog {$rc == 1} "verilog --check: $out"
+    lassign [run tclsh tcl/sim.tcl --lab labs/$cell --netlist build/$cell/grade/$cell.rc.spice --subckt $cell \
+        --corner tt_025C_1v80 --out build/damage/$cell/resim --resim $d/$tt] rc out
+    check $cell.damage.liberty_halved.resim {$rc == 1} "resim: [lrange [split $out \n] end-3 end]"
 }
