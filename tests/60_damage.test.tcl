@@ -47,12 +47,14 @@ foreach cell [labs] {
     file mkdir $d
     source labs/$cell/lab.tcl
     set pin [lindex $lab(inputs) 0]
-    set moved [regsub "(PIN $pin\\n.*?RECT )(\\S+) (\\S+) (\\S+) (\\S+)" $lef "\\1@@ \\3 @@ \\5" bad]
-    regexp "PIN $pin\\n.*?RECT (\\S+) \\S+ (\\S+)" $lef - x1 x2
-    set bad [string map [list "@@ " "[format %.3f [expr {$x1 + 0.5}]] " " @@" " [format %.3f [expr {$x2 + 0.5}]]"] $bad]
+    set at [string first "RECT " $lef [string first "PIN $pin\n" $lef]]
+    set eol [string first ";" $lef $at]
+    lassign [string range $lef [expr {$at + 5}] [expr {$eol - 1}]] x1 y1 x2 y2
+    set moved [format "RECT %.3f %s %.3f %s " [expr {$x1 + 0.5}] $y1 [expr {$x2 + 0.5}] $y2]
+    set bad [string replace $lef $at [expr {$eol - 1}] $moved]
     set f [open $d/$cell.lef w]; puts -nonewline $f $bad; close $f
     lassign [run tclsh tcl/lefcheck.tcl $d/$cell.lef build/$cell/grade/${cell}_flat.mag] rc out
-    check $cell.damage.lef_pin_moved.lefcheck {$moved && $rc == 1} "lefcheck: $out"
+    check $cell.damage.lef_pin_moved.lefcheck {$rc == 1} "lefcheck: $out"
     check $cell.damage.lef_pin_moved.differs {[readfile $d/$cell.lef] ne [readfile build/$cell/views/$cell.lef]} "the moved LEF equals the regenerated one"
 
     # Liberty: the first cell_fall table halved.
