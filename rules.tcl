@@ -7,6 +7,8 @@ set rule(site_width)       0.46   ;# unithd site
 set rule(site)             unithd
 set rule(rail_width)       0.48   ;# met1 VPWR/VGND, centred on the cell's top and bottom edges
 set rule(nwell_bottom)     1.305  ;# hd nwell edge, so wells of neighbours line up
+set rule(nwell_overhang)   0.19   ;# nwell past the cell's sides and top, as the hd cells draw it
+set rule(li_rail_width)    0.17   ;# li1 strap under each met1 rail
 set rule(edge_diff)        0.135  ;# half of diff spacing (0.27): clean beside a mirrored neighbour
 set rule(edge_poly)        0.105  ;# half of poly spacing (0.21)
 # li1 routing grid of the hd tech LEF (pitch, offset); pins must cover one grid point.
@@ -39,6 +41,8 @@ set rule(corners) {
     ss_n40C_1v60 {lib ss temp -40 vdd 1.60}
 }
 set rule(delay_threshold)  0.5            ;# Liberty delay at 50 %
+set rule(logic_high)       0.8            ;# truth table: a 1 is above 0.8 vdd, a 0 below 0.2 vdd
+set rule(logic_low)        0.2
 set rule(slew_lower)       0.2            ;# slew 20-80 %
 set rule(slew_upper)       0.8
 set rule(table_size)       7              ;# 7x7 NLDM tables on the kit's index grid

@@ -45,7 +45,8 @@ proc cellgen::rails {} {
     set hw [expr {$::rule(rail_width) / 2.0}]
     foreach y [list 0 $h] {
         rect metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
-        rect locali 0 [expr {$y - 0.085}] $width [expr {$y + 0.085}]
+        set lw [expr {$::rule(li_rail_width) / 2.0}]
+        rect locali 0 [expr {$y - $lw}] $width [expr {$y + $lw}]
         for {set x $::rule(li_offset_x)} {$x < $width} {set x [expr {$x + $::rule(li_pitch_x)}]} {
             rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         }
@@ -57,7 +58,8 @@ proc cellgen::rails {} {
 proc cellgen::wells {} {
     variable width
     set nb $::rule(nwell_bottom)
-    rect nwell -0.19 $nb [expr {$width + 0.19}] [expr {$::rule(cell_height) + 0.19}]
+    set o $::rule(nwell_overhang)
+    rect nwell -$o $nb [expr {$width + $o}] [expr {$::rule(cell_height) + $o}]
     rect pwell 0 0 $width $nb
 }
 

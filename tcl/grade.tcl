@@ -135,7 +135,7 @@ result drc.lone info "$n (tap faults of a lone cell are expected)"
 # Bench: the cell between two tap cells. The flat copy is checked: a hierarchical check would
 # also list the subcell's own lone-cell tap faults.
 set tap $::rule(tap_cell)
-set tapw $::rule(site_width)
+set tapw [lindex [dict get [magrects::read [file join $kitmag $tap.mag]] FIXED_BBOX] 2]
 load bench_tap -silent
 getcell $tap child 0 0 parent 0 0
 getcell $cell child 0 0 parent [um $tapw] 0
@@ -150,7 +150,7 @@ result drc.bench_tap [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
 # Abutment array: two rows sharing VPWR, the upper one flipped, each row
 # tap | inv_1 | cell | cell mirrored | inv_1 | tap, so the cell meets itself, its mirror and an hd cell.
 set inv sky130_fd_sc_hd__inv_1
-set invw 1.38
+set invw [lindex [dict get [magrects::read [file join $kitmag $inv.mag]] FIXED_BBOX] 2]
 load bench_array -silent
 foreach {row y orient} [list 0 0 {} 1 $H v] {
     set x 0

@@ -5,7 +5,7 @@
 # 1: a mismatch; 2: bad input (one line naming the file and the fix).
 #
 # Truth table: DC operating point per input vector (alter, then op), on its own DUT instance;
-# high > 0.8 vdd, low < 0.2 vdd. A cut node floats to a middle voltage in DC, which a transient
+# high > rule(logic_high) vdd, low < rule(logic_low) vdd. A cut node floats to a middle voltage in DC, which a transient
 # could hide by holding charge.
 # Arcs: one DUT per arc, side inputs at the first vector that sensitises the arc, in one transient.
 # Slew and load are the documented Liberty point (lib::point on the kit grid of the corner), so
@@ -91,7 +91,7 @@ set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set fail 0
 set rep "sim [dict get $labd cell] corner $o(corner) netlist [file normalize $o(netlist)] subckt $o(subckt)\n"
-append rep "truth table (DC op; high > [format %.3f [expr {0.8*$vdd}]] V, low < [format %.3f [expr {0.2*$vdd}]] V), inputs [join $ins { }] -> [join $outs { }]\n"
+append rep "truth table (DC op; high > [format %.3f [expr {$::rule(logic_high)*$vdd}]] V, low < [format %.3f [expr {$::rule(logic_low)*$vdd}]] V), inputs [join $ins { }] -> [join $outs { }]\n"
 foreach row $truth {
     lassign $row v want
     set line "vector [join [split $v {}] { }] ->"
@@ -99,7 +99,7 @@ foreach row $truth {
     foreach y $outs e [split $want ""] {
         set got [expr {[dict exists $res tt_${v}_$y] ? [dict get $res tt_${v}_$y] : ""}]
         if {![string is double -strict $got]} { set ok 0; append line " $y=$e got none"; continue }
-        set pass [expr {$e ? $got > 0.8*$vdd : $got < 0.2*$vdd}]
+        set pass [expr {$e ? $got > $::rule(logic_high)*$vdd : $got < $::rule(logic_low)*$vdd}]
         if {!$pass} { set ok 0 }
         append line " $y=$e got [format %.3f $got] V"
     }
