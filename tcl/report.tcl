@@ -37,7 +37,7 @@ dict for {k v} $magic {
     incr n
     if {[lindex $v 0] ne "pass"} { lappend bad "$k: [lrange $v 1 end]" }
 }
-if {$n == 0} { set bad [list "grade.tcl gave no result[expr {[file exists $run/magic.error] ? ": [string trim [read [open $run/magic.error]]]" : ""}]"] }
+if {$n == 0} { set bad [list "grade.tcl gave no result: [join [lines magic.error]]"] }
 row template [expr {$bad eq {}}] {} [expr {$bad eq {} ? "$n checks" : [join $bad {; }]}]
 
 # DRC
