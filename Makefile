@@ -29,7 +29,8 @@ block: $(LABS)
 	$(MAKE) -C block NUM_CORES=$(J) LAB_CELLS="$(LABS)" \
 		CELL_LEFS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).lef)" \
 		CELL_GDS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).gds)" \
-		CELL_LIBS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(TT).lib)"
+		CELL_LIBS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(TT).lib)" \
+		CELL_SPICE="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/sch/$(l).spice)"
 
 grade:
 	bin/dulab grade $(LAB) $(MAG) $(if $(OUT),-o $(OUT))

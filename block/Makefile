@@ -33,7 +33,7 @@ NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 CELL_LEFS  ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).lef)
 CELL_GDS   ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).gds)
 CELL_LIBS  ?= $(foreach c,$(LAB_CELLS),$(ROOT)/build/$(c)/views/$(c)__tt_025C_1v80.lib)
-CELL_SPICE := $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).spice)
+CELL_SPICE ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).spice)
 
 FINAL_GDS  := $(RESULTS)/6_final.gds
 FINAL_V    := $(RESULTS)/6_final.v

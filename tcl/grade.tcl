@@ -57,18 +57,11 @@ set m1 [magrects::of $rects m1]
 foreach {rail y} [list VGND 0 VPWR $H] {
     set hw [expr {$::rule(rail_width) / 2.0}]
     set band [list 0 [expr {$y - $hw}] $W [expr {$y + $hw}]]
-    set covered 0.0
     set shape {}
     foreach s [magrects::shapes $m1] {
         foreach r $s { if {[magrects::inside $r $band]} { set shape $s } }
     }
-    foreach r $shape {
-        lassign $r x1 y1 x2 y2
-        lassign $band a b c d
-        set w [expr {min($x2, $c) - max($x1, $a)}]
-        set h [expr {min($y2, $d) - max($y1, $b)}]
-        if {$w > 0 && $h > 0} { set covered [expr {$covered + $w * $h}] }
-    }
+    set covered [magrects::covered $band $shape]
     lassign [magrects::bbox $shape] x1 y1 x2 y2
     set ok [expr {$shape ne "" && [near $covered [expr {$W * 2 * $hw}]] && [near $y1 [lindex $band 1]] && [near $y2 [lindex $band 3]]}]
     result template.rail.$rail [expr {$ok ? "pass" : "fail"}] "met1 [format %.3f [expr {$y2 - $y1}]] um"

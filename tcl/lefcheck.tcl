@@ -13,19 +13,6 @@ set rects [magrects::read $mag]
 set class {li1 li met1 m1}
 set mtype {li1 locali met1 metal1}
 
-# Area of r covered by a set of non-overlapping rects (Magic's tiles do not overlap).
-proc covered {r rects} {
-    lassign $r x1 y1 x2 y2
-    set a 0.0
-    foreach s $rects {
-        lassign $s a1 b1 a2 b2
-        set w [expr {min($x2, $a2) - max($x1, $a1)}]
-        set h [expr {min($y2, $b2) - max($y1, $b1)}]
-        if {$w > 0 && $h > 0} { set a [expr {$a + $w * $h}] }
-    }
-    return $a
-}
-
 set f [open $lef]; set text [read $f]; close $f
 set why {}
 set npins 0
@@ -48,7 +35,7 @@ foreach {- pin body} [regexp -all -inline {PIN (\S+)\n(.*?)\n\s*END \1\n} $text]
         }
         set r [list $x1 $y1 $x2 $y2]
         set area [expr {($x2 - $x1) * ($y2 - $y1)}]
-        if {abs([covered $r $shape] - $area) > 1e-6} { lappend why "$pin: $layer $r is off its shape" }
+        if {abs([magrects::covered $r $shape] - $area) > 1e-6} { lappend why "$pin: $layer $r is off its shape" }
     }
 }
 if {$npins == 0} { lappend why "no pin rectangles on li1 or met1" }

@@ -118,6 +118,19 @@ proc magrects::inside {r box} {
     expr {$x1 >= $bx1 - 1e-6 && $y1 >= $by1 - 1e-6 && $x2 <= $bx2 + 1e-6 && $y2 <= $by2 + 1e-6}
 }
 
+# Area of r covered by a set of rects; Magic's tiles of one plane do not overlap.
+proc magrects::covered {r rects} {
+    lassign $r x1 y1 x2 y2
+    set a 0.0
+    foreach s $rects {
+        lassign $s a1 b1 a2 b2
+        set w [expr {min($x2, $a2) - max($x1, $a1)}]
+        set h [expr {min($y2, $b2) - max($y1, $b1)}]
+        if {$w > 0 && $h > 0} { set a [expr {$a + $w * $h}] }
+    }
+    return $a
+}
+
 # How many cuts of size s, space p fit along a length with enclosure e on both ends.
 proc magrects::fit {len s p e} {
     expr {max(0, int(floor(($len - 2 * $e + $p) / double($s + $p) + 1e-6)))}
