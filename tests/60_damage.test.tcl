@@ -1,48 +1,90 @@
-# Damaged copies of each reference cell must each be caught by the check that should catch it.
-# Layout damage: tests/cases/damage/<lab>.tcl draws the copies in Magic, the grader grades them.
-# View damage: a LEF pin moved off its shape, a Liberty delay table halved.
+# Damaged copies of each reference cell must each be caught by the check that should catch it,
+# with no other check misfiring. Layout damage: tests/cases/<lab>/cases.tcl (format in
+# tests/cases/README.md), drawn by tests/damage_draw.tcl, graded by `dulab grade`.
+# View damage, on every lab: a LEF pin moved off its shape, a Liberty delay table halved.
 source [file join [file dirname [info script]] lib.tcl]
 need_kit damage
 cd $::root
 set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+set rows {template drc_magic drc_klayout lvs devices sim euler contacts spacing}
+set j [exec nproc]
 
-# case -> {report row, wanted verdict} pairs: the catching check, and checks that must not misfire.
-set expect {
-    spacing_cut      {drc_magic fail drc_klayout fail lvs pass}
-    contact_removed  {lvs fail}
-    inner_node_cut   {lvs fail sim fail}
-    one_contact_less {contacts fail lvs pass drc_magic pass sim pass}
-    poly_relaxed     {spacing fail drc_magic pass drc_klayout pass lvs pass}
+# The mission's planted student errors, and the lab each must be planted in.
+set planted {
+    bridge_device_removed bridge5_1
+    inputs_swapped        aoi21_1
+    added_break           {aoi21_1 bridge5_1}
+    one_contact_less      *
+    poly_relaxed          *
+}
+
+proc case {name kind fails why edits} {
+    lappend ::cases [list $::cell $name $kind $fails $why]
+}
+set cases {}
+foreach cell [labs] {
+    set f tests/cases/$cell/cases.tcl
+    if {![file exists $f]} { fail $cell.damage.cases "no damaged copies: write $f"; continue }
+    source $f
+    set kinds [lmap c [lsearch -all -inline -index 0 $cases $cell] { lindex $c 2 }]
+    foreach k {ci:spacing_cut ci:only_contact_removed} {
+        check $cell.damage.has.$k {$k in $kinds} "$f has no case of kind $k"
+    }
+    check $cell.damage.has.ci:inputs_swapped_or_inner_node_cut \
+        {"ci:inputs_swapped" in $kinds || "ci:inner_node_cut" in $kinds} "$f has neither"
+    foreach c [lsearch -all -inline -index 0 $cases $cell] {
+        set bad [lmap r [lindex $c 3] { expr {$r in $rows ? [continue] : $r} }]
+        check $cell.damage.[lindex $c 1].rows_known {$bad eq {}} "unknown report rows: $bad"
+    }
+}
+dict for {err where} $planted {
+    set in [lmap c $cases { expr {[lindex $c 2] eq "planted:$err" ? [lindex $c 0] : [continue]} }]
+    set ok [expr {$where eq "*" ? [llength $in] > 0 : [llength [lmap l $where { expr {$l in $in ? $l : [continue]} }]] > 0}]
+    check planted.$err {$ok} "no case planted:$err in tests/cases/[join $where |]/cases.tcl"
+}
+
+# Draw and grade every case side by side, one run folder and one core each.
+proc start {c} {
+    lassign $c cell name
+    set d [file normalize build/damage/$cell/$name]
+    file delete -force $d
+    file mkdir $d/in
+    set cmd "cd [list $::root] && DULAB_CELL=$cell DAMAGE=$name DULAB_OUT=[list $d/in] [join $::magic]\
+        tests/damage_draw.tcl >[list $d/draw.log] 2>&1 </dev/null &&\
+        tclsh bin/dulab grade $cell [list $d/in/$cell.mag] -o [list $d/grade] -j 1 >[list $d/grade.log] 2>&1"
+    open "|sh -c [list $cmd] 2>@1"
+}
+set queue $cases
+set running {}
+while {[llength $queue] || [llength $running]} {
+    while {[llength $queue] && [llength $running] < $j} {
+        lappend running [start [lindex $queue 0]]
+        set queue [lrange $queue 1 end]
+    }
+    set ch [lindex $running 0]
+    set running [lrange $running 1 end]
+    read $ch; catch {close $ch}
+}
+foreach c $cases {
+    lassign $c cell name kind fails why
+    set report [readfile build/damage/$cell/$name/grade/report.txt]
+    if {$report eq ""} { fail $cell.damage.$name "no report (see build/damage/$cell/$name)"; continue }
+    set failed {}
+    foreach r $rows {
+        set got [lindex [regexp -inline -line "^$r\\s+(pass|fail)" $report] 1]
+        if {$got ne "pass"} { lappend failed $r }
+    }
+    check $cell.damage.$name.fails {[lsort $failed] eq [lsort $fails]} \
+        "failing rows '$failed', wanted '$fails' ($why)"
+    regexp -line {^total\s+(\d+)/(\d+)} $report - p m
+    check $cell.damage.$name.loses_marks {[info exists p] && $p < $m} "total [expr {[info exists p] ? "$p/$m" : "missing"}]"
+    unset -nocomplain p m
 }
 
 foreach cell [labs] {
-    set script tests/cases/damage/$cell.tcl
-    if {![file exists $script]} { fail $cell.damage "no damaged copies in $script"; continue }
-    # Grade every damaged copy side by side, one run folder each.
-    set pipes {}
-    dict for {case -} $expect {
-        set d [file normalize build/damage/$cell/$case]
-        file delete -force $d
-        file mkdir $d
-        set cmd "cd $::root && DAMAGE=$case DULAB_OUT=$d [join $magic] $script >$d/damage.log 2>&1 </dev/null\
-            && make -s -f lab.mk LAB=$cell MAG=$d/$cell.mag OUT=$d/grade J=1 grade >$d/make.log 2>&1"
-        lappend pipes $case [open "|sh -c [list $cmd] 2>@1"]
-    }
-    foreach {case ch} $pipes { read $ch; catch {close $ch} }
-    dict for {case want} $expect {
-        set report [readfile build/damage/$cell/$case/grade/report.txt]
-        if {$report eq ""} { fail $cell.damage.$case "no report (see build/damage/$cell/$case)"; continue }
-        foreach {row verdict} $want {
-            set got [lindex [regexp -inline -line "^$row\\s+(pass|fail)" $report] 1]
-            check $cell.damage.$case.$row.$verdict {$got eq $verdict} "$row is '$got', wanted $verdict"
-        }
-        regexp -line {^total\s+(\d+)/(\d+)} $report - p m
-        check $cell.damage.$case.loses_marks {[info exists p] && $p < $m} "total [expr {[info exists p] ? "$p/$m" : "missing"}]"
-        unset -nocomplain p m
-    }
-
-    # LEF: pin A's first rectangle moved 0.5 um right, off its li1 shape.
+    # LEF: the first input pin's first rectangle moved 0.5 um right, off its li1 shape.
     set lef [readfile views/$cell/$cell.lef]
+    if {$lef eq ""} { fail $cell.damage.views "no views/$cell/$cell.lef"; continue }
     set d build/damage/$cell/views
     file mkdir $d
     source labs/$cell/lab.tcl

@@ -32,8 +32,10 @@ proc readfile {f} {
     return $t
 }
 # The labs, central cells first (the order of rule(central_cells)), then the rest by name.
+# DULAB_LABS, when set, narrows a test to those labs (a developer's run; CI leaves it unset).
 proc labs {} {
     set all [lsort [lmap d [glob -nocomplain -type d [file join $::root labs *]] { file tail $d }]]
+    if {[info exists ::env(DULAB_LABS)]} { set all [lmap l $all { expr {$l in $::env(DULAB_LABS) ? $l : [continue]} }] }
     set first [lmap c $::rule(central_cells) { expr {$c in $all ? $c : [continue]} }]
     concat $first [lmap c $all { expr {$c in $first ? [continue] : $c} }]
 }

@@ -1,0 +1,20 @@
+# Test inputs the project writes itself
+
+- `euler/`: small SPICE netlists for `tcl/euler.tcl` (expected figures derived in `tests/20_euler.test.tcl`).
+- `<lab>/cases.tcl`: damaged copies of a lab's reference layout, as a student might hand them in, with
+  the verdicts each must get. `tests/damage_draw.tcl` draws one in Magic from `labs/<lab>/<lab>.mag`;
+  `tests/60_damage.test.tcl` grades each with `dulab grade` and compares the report.
+
+A case is one Tcl command:
+
+    case NAME KIND FAILS WHY EDITS
+
+- `KIND` is `planted:<error>` (the mission's planted student errors: `bridge_device_removed`,
+  `inputs_swapped`, `added_break`, `one_contact_less`, `poly_relaxed`) or `ci:<damage>` (the damage
+  every cell gets in CI: `spacing_cut`, `only_contact_removed`, and `inputs_swapped` for a cell whose
+  inputs are not interchangeable or `inner_node_cut` for one whose are).
+- `FAILS` is the exact set of report rows that must fail (`template drc_magic drc_klayout lvs devices
+  sim euler contacts spacing`); every other row must pass, and the total must drop below full marks.
+- `WHY` says what the edit does to the cell and why each row in `FAILS` fails.
+- `EDITS` is Magic Tcl run on the loaded copy, with `paint_um TYPE x1 y1 x2 y2`,
+  `erase_um TYPE x1 y1 x2 y2` (um) and `swap_labels P Q` (two port labels trade names).
