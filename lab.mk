@@ -80,6 +80,23 @@ $(V)/$(LAB)__%.lib: $(B)/grade/$(LAB).rc.spice $(B)/grade/$(LAB).lef tcl/char.tc
 $(V)/$(LAB).v: $(V)/$(LAB)__$(TT).lib tcl/verilog.tcl
 	tclsh tcl/verilog.tcl $(L) $< > $@.tmp
 	@mv $@.tmp $@
-$(V)/datasheet.txt: $(foreach c,$(CORNERS),$(V)/$(LAB)__$(c).lib) tcl/datasheet.tcl
-	tclsh tcl/datasheet.tcl --lab $(L) --views $(V) --work $(B)/kit > $@.tmp
+# The datasheet's fair column: the kit twin's own layout through the same extraction (tcl/extract.tcl)
+# and char.tcl, under its own pins and function (tcl/kitlab.tcl reads them from the kit's Liberty).
+KIT   := $(shell sed -n 's/^set lab(kit_cell) *//p' $(L)/lab.tcl)
+K     := $(B)/kit
+$(K)/lab/lab.tcl: $(L)/lab.tcl tcl/kitlab.tcl
+	tclsh tcl/kitlab.tcl $(KIT) $(@D)
+$(K)/$(KIT).rc.spice: tcl/kitrc.tcl tcl/extract.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/kitrc.error
+	cd $(@D) && DULAB_KIT=$(KIT) $(MAGIC) $(abspath tcl/kitrc.tcl) >kitrc.log 2>&1 </dev/null
+	@test -s $@ || { cat $(@D)/kitrc.error 2>/dev/null; exit 1; }
+$(K)/$(KIT)__%.lib: $(K)/$(KIT).rc.spice $(K)/lab/lab.tcl tcl/char.tcl tcl/spice.tcl
+	tclsh tcl/char.tcl --lab $(K)/lab --netlist $< --subckt $(KIT) --corner $* \
+		--lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+		--out $@ --work $(K)/char/$* -j $(J)
+
+$(V)/datasheet.txt: $(foreach c,$(CORNERS),$(V)/$(LAB)__$(c).lib $(K)/$(KIT)__$(c).lib $(B)/grade/sim_$(c).result) \
+		tcl/datasheet.tcl
+	tclsh tcl/datasheet.tcl --lab $(L) --views $(V) --kitviews $(K) --sims $(B)/grade/sim > $@.tmp
 	@mv $@.tmp $@

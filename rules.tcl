@@ -46,6 +46,10 @@ set rule(logic_low)        0.2
 set rule(slew_lower)       0.2            ;# slew 20-80 %
 set rule(slew_upper)       0.8
 set rule(table_size)       7              ;# 7x7 NLDM tables on the kit's index grid
+# An arc sensitised by several side-input vectors (aoi21 B1 with A1 A2 = 00, 01, 10) is measured
+# under each; its Liberty tables come from the slowest vector of each output edge at the documented
+# point (lib::point), as a sign-off library must not promise a delay some input state misses.
+set rule(arc_vector)       worst
 set rule(sim_step)         1e-12          ;# ngspice max step, by count of points not by seconds
 set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
 set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps
@@ -68,6 +72,13 @@ set rule(yield_points) {
 set rule(deduct_single_contact) 1  ;# per terminal with one contact that had room for two
 set rule(deduct_spacing)        1  ;# per relaxed poly or li1 spacing fault
 set rule(deduct_break)          5  ;# per diffusion break above the Euler minimum
+# Planes. The pull-up must conduct exactly when the pull-down does not (else the output fights or
+# floats): a lab whose planes are not complementary fails the euler check. It need not be the
+# pull-down's graph dual: bridge5_1's pull-up is drawn series-parallel as a student derives it
+# from the bridge's cuts, complementary but not dual (8 pfets against the dual's 5), and the
+# size difference is reported, not marked down.
+set rule(require_complementary) 1
+set rule(require_dual)          0
 
 # --- Order ----------------------------------------------------------------------------------------
 # The cells every other check leans on: built, tested and routed first.

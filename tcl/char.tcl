@@ -1,14 +1,18 @@
 # char.tcl: the Liberty file for one corner, from our own ngspice runs.
 #   tclsh tcl/char.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C
-#                      (--area UM2 | --lef FILE) --out FILE.lib --work DIR [-j N]
-# Decks: one per arc (the whole 7x7 table in one ngspice foreach/alter loop, so the models load
-# once) plus one static deck (leakage per input vector). They run in parallel, -j at a time
-# (default: nproc), each in its own folder under --work with one ngspice thread.
+#                      (--area UM2 | --lef FILE) --out FILE.lib --work DIR [-j N] [--pick worst]
+# Decks: a screening deck (every arc under every sensitising side-input vector, at the documented
+# point, in one transient) when an arc has more than one vector; then one table deck per arc and
+# chosen vector (the whole 7x7 table in one ngspice foreach/alter loop, so the models load once)
+# plus one static deck (leakage per input vector). They run in parallel, -j at a time (default:
+# nproc), each in its own folder under --work with one ngspice thread.
 #
 # Conventions, chosen to read like the kit's own files:
 # - Index grid: the kit Liberty's index_1/index_2 for lab(kit_cell) at this corner.
 # - Slew 20-80 %, delay 50 %; the input is a linear ramp whose 0-100 % time is slew/0.6.
-# - Each arc's side inputs: the first vector that sensitises it (sp::arcs).
+# - Each arc's side inputs: every vector that sensitises it (sp::arcs) is screened at the documented
+#   point (lib::point); each edge's tables come from its slowest vector there (rule(arc_vector)).
+#   --pick fastest takes the fastest instead: only for the test that such a Liberty is caught.
 # - Pin capacitance: charge drawn from the input source over each edge / vdd, on the
 #   sensitised arc at the documented point (lib::point); capacitance is the mean of rise and fall.
 # - Output internal energy: supply energy over the edge minus C*vdd^2/2, the convention the kit's
@@ -23,7 +27,9 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 set o(j) [exec nproc]
 set o(area) ""
 set o(lef) ""
-sp::opts $argv {lab netlist subckt corner area lef out work j} o
+set o(pick) $::rule(arc_vector)
+sp::opts $argv {lab netlist subckt corner area lef out work j pick} o
+if {$o(pick) ni {worst fastest}} { sp::die "--pick $o(pick): give worst (the Liberty's rule) or fastest" }
 if {($o(area) eq "") == ($o(lef) eq "")} { sp::die "char.tcl: give exactly one of --area UM2 or --lef FILE" }
 
 set labd [sp::lab $o(lab)]
@@ -46,15 +52,7 @@ if {$o(lef) ne ""} {
 
 set kitlib [sp::kit_lib $o(corner)]
 if {![file readable $kitlib]} { sp::die "$kitlib: cannot read: the kit Liberty gives the index grid" }
-set kc [lib::kit_cell $kitlib [dict get $labd kit_cell]]
-lassign [lib::table $kc [lindex [lib::find $kc g pin] end 2 0] [lindex $ins 0] cell_rise] idx1 idx2
-foreach pin [lib::find $kc g pin] {
-    if {[lib::attr $pin direction] ne "output"} continue
-    foreach tm [lib::find $pin g timing] {
-        lassign [lib::table $kc [lindex $pin 2 0] [lib::attr $tm related_pin] cell_rise] idx1 idx2
-        break
-    }
-}
+lassign [lib::grid [lib::kit_cell $kitlib [dict get $labd kit_cell]]] idx1 idx2
 lassign [lib::point $idx1 $idx2] pi pj
 
 file mkdir $o(work)
@@ -65,16 +63,96 @@ if {![llength $arcs]} { sp::die "[file join $o(lab) lab.tcl]: no input moves an 
 
 proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
 
-# ---- decks -------------------------------------------------------------------------------------
+# Window per edge: the ramp and a weak stack charging the load (100 kohm) with margin; ngspice
+# control-language lines that set r (ramp), c (load) and the window times from them.
+proc windows {} {
+    set d "  let w = 1.5*r + 1e5*c + 0.5e-9\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
+    append d "  let st = ts/20000\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
+    foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
+    return $d
+}
+# meas lines of one DUT (input node IN, output node OUT) for both edges, named <tag>_<what>.
+proc meas {tag in out first} {
+    global vdd
+    set h [format %.6g [expr {$vdd * $::rule(delay_threshold)}]]
+    set lo [format %.6g [expr {$vdd * $::rule(slew_lower)}]]; set hi [format %.6g [expr {$vdd * $::rule(slew_upper)}]]
+    set second [expr {$first eq "fall" ? "rise" : "fall"}]
+    set d ""
+    foreach {inedge edge} [list rise $first fall $second] {
+        append d "  meas tran ${tag}cell_$edge trig v($in) val=$h $inedge=1 targ v($out) val=$h $edge=1\n"
+    }
+    return $d
+}
+set first_of {positive_unate rise negative_unate fall}
+
+# ---- screening: every vector of every arc with more than one, at the documented point -----------
+set multi 0
+foreach a $arcs { if {[llength [dict get $a sides]] > 1} { set multi 1 } }
+set screened {}
+if {$multi} {
+    set dir [file join $work $o(corner) screen]
+    set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
+    set d [sp::header "dulab char $cell $o(corner) screening" $o(corner)]
+    set sr [expr {[sp::ramp [lindex $idx1 $pi]] * 1e-9}]; set sc [expr {[lindex $idx2 $pj] * 1e-12}]
+    set ms ""; set tags {}
+    set k 0
+    foreach a $arcs {
+        set n 0
+        foreach sv [dict get $a sides] {
+            lassign $sv v sense
+            set tag s${k}_${n}_
+            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr [expr {1.5*$sr + 1e5*$sc + 0.5e-9}] 1)\n"
+            set m [sp::vecmap $labd $v [dict get $a in] in$tag]
+            dict set m [dict get $a out] y$tag
+            append d [sp::inst $tag $pins $o(subckt) $m] "cl$tag y$tag 0 $sc\n"
+            append ms [meas $tag in$tag y$tag [dict get $first_of $sense]]
+            lappend tags [list $k $v $tag]
+            incr n
+        }
+        incr k
+    }
+    append d ".control\nset numdgt=8\nlet r = $sr\nlet c = $sc\n" [string map {"  " ""} [windows]]
+    append d "tran \$stv \$tsv\n" [string map {"  " ""} $ms]
+    foreach t $tags { foreach e {rise fall} { append d "echo \"R [lindex $t 2]cell_$e\" \$&[lindex $t 2]cell_$e\n" } }
+    append d ".endc\n.end\n"
+    set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
+    set sres [sp::results [dict get [sp::run_all [list $dir] 1] $dir]]
+    foreach t $tags {
+        lassign $t k v tag
+        foreach e {rise fall} {
+            set x [expr {[dict exists $sres ${tag}cell_$e] ? [dict get $sres ${tag}cell_$e] : ""}]
+            if {![string is double -strict $x]} { sp::die "$dir/ngspice.log: ${tag}cell_$e failed: the screening deck did not switch" }
+            dict set screened $k $e $v $x
+        }
+    }
+}
+# The vector each arc's edge takes its tables from.
+set chosen {}
+set k 0
+foreach a $arcs {
+    foreach e {rise fall} {
+        if {![dict exists $screened $k]} { dict set chosen $k $e [lindex [dict get $a sides] 0 0]; continue }
+        set best ""
+        dict for {v x} [dict get $screened $k $e] {
+            if {$best eq "" || ($o(pick) eq "worst" ? $x > $bx : $x < $bx)} { set best $v; set bx $x }
+        }
+        dict set chosen $k $e $best
+    }
+    incr k
+}
+
+# ---- table decks: one per arc and chosen vector ---------------------------------------------------
 set jobs {}
 set k 0
 foreach a $arcs {
-    set dir [file join $work $o(corner) arc$k]
+    foreach v [lsort -unique [dict values [dict get $chosen $k]]] {
+    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
+    set dir [file join $work $o(corner) arc$k.$v]
     set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
     set in [dict get $a in]; set out [dict get $a out]
-    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out" $o(corner)]
+    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out side inputs $v" $o(corner)]
     append d "vs vs 0 $vdd\nva in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
-    set m [sp::vecmap $labd [dict get $a side] $in in]
+    set m [sp::vecmap $labd $v $in in]
     dict set m $out y
     dict set m VPWR vs
     append d [sp::inst s $pins $o(subckt) $m] "cl y 0 1f\n"
@@ -84,18 +162,15 @@ foreach a $arcs {
         dict set m VPWR vq
         append d [sp::inst q $pins $o(subckt) $m]
     }
-    set first [expr {[dict get $a sense] eq "positive_unate" ? "rise" : "fall"}]
+    set first [dict get $first_of $sense]
     append d ".control\nset numdgt=8\n"
     append d "set ramps = ( [lmap x $idx1 {expr {[sp::ramp $x] * 1e-9}}] )\n"
     append d "set loads = ( [lmap x $idx2 {expr {$x * 1e-12}}] )\n"
     set n1 [llength $idx1]; set n2 [llength $idx2]
     append d "foreach i [join [lmap x [lsearch -all $idx1 *] {expr {$x+1}}]]\n"
     append d " foreach j [join [lmap x [lsearch -all $idx2 *] {expr {$x+1}}]]\n"
-    # Window per edge: the ramp and a weak stack charging the load (100 kohm) with margin.
     append d "  let r = \$ramps\[\$i\]\n  let c = \$loads\[\$j\]\n"
-    append d "  let w = 1.5*r + 1e5*c + 0.5e-9\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
-    append d "  let st = ts/20000\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
-    foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
+    append d [windows]
     append d "  alter @va\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
     if {[dict get $a quiet] ne ""} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
     append d "  alter cl = \$cv\n  tran \$stv \$tsv\n"
@@ -121,6 +196,8 @@ foreach a $arcs {
     append d "  destroy all\n end\nend\n.endc\n.end\n"
     set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
     lappend jobs $dir
+    dict set deckof $k $v $dir
+    }
     incr k
 }
 set sdir [file join $work $o(corner) static]
@@ -146,30 +223,31 @@ set outputs [sp::run_all $jobs $o(j)]
 puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
 
 # ---- results -------------------------------------------------------------------------------------
-# R name i j value -> res(arc,name,i,j); any missing value stops the run with the deck named.
+# R name i j value -> res(arc,vector,name,i,j); any missing value stops the run with the deck named.
 set errors {}
 set k 0
 foreach a $arcs {
-    set dir [file join $work $o(corner) arc$k]
+    dict for {v dir} [dict get $deckof $k] {
     foreach line [split [dict get $outputs $dir] \n] {
-        if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j v]} continue
-        if {![string is double -strict $v]} { lappend errors "$dir/ngspice.log: $nm at ($i,$j) failed"; continue }
-        set res($k,$nm,[expr {$i-1}],[expr {$j-1}]) $v
+        if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j x]} continue
+        if {![string is double -strict $x]} { lappend errors "$dir/ngspice.log: $nm at ($i,$j) failed"; continue }
+        set res($k,$v,$nm,[expr {$i-1}],[expr {$j-1}]) $x
     }
+    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
+    set first [dict get $first_of $sense]
+    set second [expr {$first eq "fall" ? "rise" : "fall"}]
     for {set i 0} {$i < [llength $idx1]} {incr i} {
         for {set j 0} {$j < [llength $idx2]} {incr j} {
-            if {![info exists res($k,cell_rise,$i,$j)] || ![info exists res($k,cell_fall,$i,$j)]} {
+            if {![info exists res($k,$v,cell_rise,$i,$j)] || ![info exists res($k,$v,cell_fall,$i,$j)]} {
                 lappend errors "$dir/ngspice.log: no result at ($i,$j)"; continue
             }
-            set first [expr {[dict get $a sense] eq "positive_unate" ? "rise" : "fall"}]
             set e1 [expr {$first eq "rise" ? $vdd : 0}]
             set e2 [expr {$vdd - $e1}]
-            set endf $res($k,end_$first,$i,$j)
-            set ends $res($k,end_[expr {$first eq "fall" ? "rise" : "fall"}],$i,$j)
-            if {abs($endf - $e1) > 0.05*$vdd || abs($ends - $e2) > 0.05*$vdd} {
+            if {abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
                 lappend errors "$dir: output not settled at ($i,$j): the window is too short for this cell"
             }
         }
+    }
     }
     incr k
 }
@@ -190,15 +268,28 @@ proc table {name tmpl idx1 idx2 rows {ind "            "}} {
     set vals [lmap r $rows {format {"%s"} [fmtlist $r]}]
     append s "$ind    values([join $vals ", \\\n$ind        "]);\n$ind\}\n"
 }
+# The vector a quantity of arc k comes from: a table of the output's rise or fall edge from the
+# vector chosen for that edge; the input's charge and quiet energy of an input edge from the vector
+# chosen for the output edge that input edge makes.
+proc vec {k nm} {
+    global chosen arcs first_of
+    if {[regexp {_(rise|fall)$|^(rise|fall)_} $nm -> e1 e2]} { set e "$e1$e2" }
+    if {[string match qin_* $nm] || [string match eq_* $nm]} {
+        set first [dict get $first_of [dict get [lindex $arcs $k] sense]]
+        if {$first eq "fall"} { set e [expr {$e eq "rise" ? "fall" : "rise"}] }
+    }
+    dict get $chosen $k $e
+}
 proc grid {k nm scale {offset {}}} {
     global res idx1 idx2
+    set v [vec $k $nm]
     set rows {}
     for {set i 0} {$i < [llength $idx1]} {incr i} {
         set r {}
         for {set j 0} {$j < [llength $idx2]} {incr j} {
-            set v [expr {$res($k,$nm,$i,$j) * $scale}]
-            if {$offset ne ""} { set v [expr {$v - [lindex $offset $j]}] }
-            lappend r $v
+            set x [expr {$res($k,$v,$nm,$i,$j) * $scale}]
+            if {$offset ne ""} { set x [expr {$x - [lindex $offset $j]}] }
+            lappend r $x
         }
         lappend rows $r
     }
@@ -257,8 +348,8 @@ foreach in $ins {
     set k [lsearch -exact [lmap a $arcs {dict get $a in}] $in]
     append L "        pin (\"$in\") \{\n            direction : \"input\";\n"
     if {$k >= 0} {
-        set cr [expr {-$res($k,qin_rise,$pi,$pj) / $vdd * 1e12}]
-        set cf [expr {$res($k,qin_fall,$pi,$pj) / $vdd * 1e12}]
+        set cr [expr {-$res($k,[vec $k qin_rise],qin_rise,$pi,$pj) / $vdd * 1e12}]
+        set cf [expr {$res($k,[vec $k qin_fall],qin_fall,$pi,$pj) / $vdd * 1e12}]
         append L "            capacitance : [format %.10f [expr {($cr + $cf)/2}]];\n"
         append L "            rise_capacitance : [format %.10f $cr];\n            fall_capacitance : [format %.10f $cf];\n"
         if {[dict get [lindex $arcs $k] quiet] ne ""} {

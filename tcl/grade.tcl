@@ -8,6 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root rules.tcl]
 source [file join $root tcl magrects.tcl]
 source [file join $root tcl gdslayers.tcl]
+source [file join $root tcl extract.tcl]
 set labdir [file normalize $::env(DULAB_LAB)]
 source [file join $labdir lab.tcl]
 set cell $lab(cell)
@@ -170,24 +171,7 @@ lassign [drc_count bench_array_flat] n why
 result drc.bench_array [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
 
 # --- Extraction: for LVS, then with parasitics for simulation ---------------------------------
-load $cell
-select top cell
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o $cell.lvs.spice
-extract do capacitance
-extract do coupling
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o $cell.rc.spice
+rcx $cell
 
 # --- LEF ----------------------------------------------------------------------------------------
 lef write $cell.lef -toplayer

@@ -125,6 +125,16 @@ proc lib::table {cell out in type} {
     }
     error "no $type table for $in -> $out"
 }
+# The index grid of a cell: index_1 and index_2 of its first cell_rise table, whatever its pins
+# are called (a lab may borrow the grid of a kit cell with other pin names).
+proc lib::grid {cell} {
+    foreach pin [lib::find $cell g pin] {
+        foreach tm [lib::find $pin g timing] {
+            return [lrange [lib::table $cell [lindex $pin 2 0] [lib::attr $tm related_pin] cell_rise] 0 1]
+        }
+    }
+    error "no timing table"
+}
 proc lib::nums {args} {
     set r {}
     foreach a [join $args] { foreach x [split $a ", "] { if {$x ne ""} { lappend r $x } } }

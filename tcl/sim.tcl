@@ -7,13 +7,15 @@
 # Truth table: DC operating point per input vector (alter, then op), on its own DUT instance;
 # high > rule(logic_high) vdd, low < rule(logic_low) vdd. A cut node floats to a middle voltage in DC, which a transient
 # could hide by holding charge.
-# Arcs: one DUT per arc, side inputs at the first vector that sensitises the arc, in one transient.
+# Arcs: one DUT per arc and sensitising side-input vector (every one, not the first), all in one
+# transient; each arc's worst (slowest) vector per output edge is what a Liberty table must hold.
 # Slew and load are the documented Liberty point (lib::point on the kit grid of the corner), so
 # these delays compare directly with a Liberty entry.
 #
 # --resim LIB (the re-simulation check): this deck is independent of char.tcl's table decks
-# (other windows, fixed step, all arcs at once); every arc's cell_rise and cell_fall here must
-# lie within rule(resim_tolerance) of LIB at the same point, taken from LIB's own index.
+# (other windows, fixed step, all arcs at once); every arc's worst cell_rise and worst cell_fall
+# over its vectors must lie within rule(resim_tolerance) of LIB at the same point, taken from
+# LIB's own index: a table taken from a faster vector fails.
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
@@ -37,8 +39,7 @@ if {$o(resim) ne ""} {
 } else {
     set gcell [lib::kit_cell $grid [dict get $labd kit_cell]]
 }
-set first [lindex $arcs 0]
-lassign [lib::table $gcell [dict get $first out] [dict get $first in] cell_fall] idx1 idx2
+lassign [lib::grid $gcell] idx1 idx2
 lassign [lib::point $idx1 $idx2] pi pj
 set slew [lindex $idx1 $pi]; set load [lindex $idx2 $pj]
 
@@ -56,15 +57,21 @@ set m {}
 foreach i $ins { dict set m $i tt_$i }
 foreach y $outs { dict set m $y tt_$y }
 append d [sp::inst tt $pins $o(subckt) $m]
+# duts: {arc vector sense} for DUT a$k
+set duts {}
 set k 0
 foreach a $arcs {
-    append d "* arc [dict get $a in] -> [dict get $a out], side inputs [dict get $a side]\n"
-    append d "va$k in$k 0 pulse(0 $vdd $td $ramp $ramp [expr {$w}] 1)\n"
-    set m [sp::vecmap $labd [dict get $a side] [dict get $a in] in$k]
-    dict set m [dict get $a out] y$k
-    append d [sp::inst a$k $pins $o(subckt) $m]
-    append d "cl$k y$k 0 $cl\n"
-    incr k
+    foreach sv [dict get $a sides] {
+        lassign $sv v sense
+        append d "* arc [dict get $a in] -> [dict get $a out], side inputs $v\n"
+        append d "va$k in$k 0 pulse(0 $vdd $td $ramp $ramp [expr {$w}] 1)\n"
+        set m [sp::vecmap $labd $v [dict get $a in] in$k]
+        dict set m [dict get $a out] y$k
+        append d [sp::inst a$k $pins $o(subckt) $m]
+        append d "cl$k y$k 0 $cl\n"
+        lappend duts [list $a $v $sense]
+        incr k
+    }
 }
 append d ".control\n"
 foreach row $truth {
@@ -75,8 +82,8 @@ foreach row $truth {
 }
 append d "tran [sp::maxstep] $tstop\n"
 set k 0
-foreach a $arcs {
-    set first [expr {[dict get $a sense] eq "positive_unate" ? "rise" : "fall"}]
+foreach dut $duts {
+    set first [expr {[lindex $dut 2] eq "positive_unate" ? "rise" : "fall"}]
     append d [sp::meas_arc a$k in$k y$k $vdd $first]
     incr k
 }
@@ -108,28 +115,46 @@ foreach row $truth {
 }
 set tol $::rule(resim_tolerance)
 if {$o(resim) ne ""} { append rep "resim against [file normalize $o(resim)]: tolerance [lindex $tol 0] relative or [lindex $tol 1] s, the larger\n" }
-append rep "arcs at input slew $slew ns, load $load pF (index $pi, $pj); delays 50 %, slews 20-80 %, ns\n"
+append rep "arcs at input slew $slew ns, load $load pF (index $pi, $pj); delays 50 %, slews 20-80 %, ns; every sensitising vector, then each arc's worst\n"
 set k 0
 foreach a $arcs {
-    set side [lmap i $ins b [split [dict get $a side] ""] {if {$i eq [dict get $a in]} continue; format %s=%s $i $b}]
-    set line "arc [dict get $a in] -> [dict get $a out] [dict get $a sense] ([join $side {, }]):"
+    set in [dict get $a in]; set out [dict get $a out]
+    set worst {}
+    foreach sv [dict get $a sides] {
+        lassign $sv v sense
+        set line "arc $in -> $out $sense vector [sp::sidename $labd $v $in]:"
+        set ok 1
+        foreach w {cell_rise cell_fall rise_transition fall_transition} {
+            set x [dict get $res a${k}_$w]
+            if {![string is double -strict $x]} { set ok 0; append line " $w none"; continue }
+            append line " $w [format %.4f [expr {$x*1e9}]]"
+            if {$w in {cell_rise cell_fall} && (![dict exists $worst $w] || $x > [lindex [dict get $worst $w] 0])} {
+                dict set worst $w [list $x $v]
+            }
+        }
+        append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
+        if {!$ok} { incr fail }
+        incr k
+    }
+    set line "arc $in -> $out worst:"
     set ok 1
-    foreach w {cell_rise cell_fall rise_transition fall_transition} {
-        set v [dict get $res a${k}_$w]
-        if {![string is double -strict $v]} { set ok 0; append line " $w none"; continue }
-        append line " $w [format %.4f [expr {$v*1e9}]]"
-        if {$o(resim) ne "" && $w in {cell_rise cell_fall}} {
-            set lv [lindex [lib::table $gcell [dict get $a out] [dict get $a in] $w] 2 $pi $pj]
-            set err [expr {abs($v*1e9 - $lv) * 1e-9}]
+    foreach w {cell_rise cell_fall} {
+        if {![dict exists $worst $w]} { set ok 0; append line " $w none"; continue }
+        lassign [dict get $worst $w] x v
+        append line " $w [format %.4f [expr {$x*1e9}]] ([sp::sidename $labd $v $in])"
+        if {$o(resim) ne ""} {
+            if {[catch {lindex [lib::table $gcell $out $in $w] 2 $pi $pj} lv] || ![string is double -strict $lv]} {
+                set ok 0; append line " (lib has no $w for $in -> $out)"; continue
+            }
+            set err [expr {abs($x*1e9 - $lv) * 1e-9}]
             set lim [expr {max([lindex $tol 0] * $lv * 1e-9, [lindex $tol 1])}]
             set good [expr {$err <= $lim}]
             if {!$good} { set ok 0 }
-            append line " (lib [format %.4f $lv], [format %+.2f [expr {($v*1e9/$lv - 1)*100}]] %, [expr {$good ? {ok} : {OUT OF TOLERANCE}}])"
+            append line " (lib [format %.4f $lv], [format %+.2f [expr {($x*1e9/$lv - 1)*100}]] %, [expr {$good ? {ok} : {OUT OF TOLERANCE}}])"
         }
     }
     append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
     if {!$ok} { incr fail }
-    incr k
 }
 append rep "result: [expr {$fail ? {FAIL} : {pass}}] ($fail failing lines); ngspice [format %.1f $secs] s\n"
 set fh [open [file join $o(out) $o(corner).report] w]; puts -nonewline $fh $rep; close $fh

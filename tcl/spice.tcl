@@ -125,9 +125,10 @@ proc sp::truth {labdir dir} {
     return $r
 }
 
-# One arc per input and output: the first side-input vector (in counting order) that makes the
-# output follow this input; timing_sense from all such vectors; also the first vector where the
-# input does not move the output ("quiet", for the input pin's own power). Empty if none.
+# One arc per input and output, with every side-input vector that sensitises it: a list of
+# dicts {in out sense sides quiet}, sides a list of {vector sense} in counting order (the vector
+# holds the input itself at 0), sense the arc's timing_sense over all of them; quiet is the first
+# vector where the input does not move any output (for the input pin's own power), or empty.
 proc sp::arcs {labd truth} {
     set ins [dict get $labd inputs]; set outs [dict get $labd outputs]
     set tt [dict create {*}[join $truth]]
@@ -136,23 +137,27 @@ proc sp::arcs {labd truth} {
         set ko [lsearch $outs $out]
         foreach in $ins {
             set ki [lsearch $ins $in]
-            set side ""; set quiet ""; set senses {}
+            set sides {}; set quiet ""
             foreach v [dict keys $tt] {
                 if {[string index $v $ki] ne "0"} continue
                 set v1 [string replace $v $ki $ki 1]
                 set y0 [string index [dict get $tt $v] $ko]; set y1 [string index [dict get $tt $v1] $ko]
                 if {$y0 ne $y1} {
-                    lappend senses [expr {$y1 ? "positive_unate" : "negative_unate"}]
-                    if {$side eq ""} { set side $v }
+                    lappend sides [list $v [expr {$y1 ? "positive_unate" : "negative_unate"}]]
                 } elseif {$quiet eq "" && [dict get $tt $v] eq [dict get $tt $v1]} { set quiet $v }
             }
-            if {$side eq ""} continue
-            set senses [lsort -unique $senses]
+            if {![llength $sides]} continue
+            set senses [lsort -unique [lmap s $sides {lindex $s 1}]]
             set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-            lappend r [dict create in $in out $out side $side quiet $quiet sense $sense]
+            lappend r [dict create in $in out $out sense $sense sides $sides quiet $quiet]
         }
     }
     return $r
+}
+
+# The side inputs of a vector, as "A1=0, A2=1" (the arc's own input left out).
+proc sp::sidename {labd v in} {
+    join [lmap i [dict get $labd inputs] b [split $v ""] {if {$i eq $in} continue; format %s=%s $i $b}] {, }
 }
 
 # Node map for DUT NAME with inputs set from vector V, except input IN driven by node SRC.

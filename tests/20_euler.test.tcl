@@ -168,6 +168,32 @@ check "euler dual holds with series order flipped" {[euler::dual $pd $pu_flipped
 set pu_short {{A1 VPWR Y} {A2 p1 Y} {B1 VPWR p1}}
 check "euler dual fails on a rewired pull-up" {[euler::dual $pd $pu_short Y] == 0} {reported dual}
 
+# ---- The euler row of the grade report under rules.tcl's plane rules -------------------------------
+# report.tcl on a run folder holding only the break counts and euler.tcl's output for a case: a
+# complementary pull-up that is not the dual (bridge5's student pull-up) keeps full marks when
+# rule(require_dual) is 0; planes that are not complementary lose the check; each break above the
+# minimum costs rule(deduct_break).
+check "rules require complementary planes, not dual ones" \
+    {$::rule(require_complementary) == 1 && $::rule(require_dual) == 0} {rules.tcl changed the plane rules}
+proc euler_row {case bn bp} {
+    set run [file join $::root build euler_test report_$case$bn$bp]
+    file delete -force $run
+    file mkdir $run
+    lassign [run tclsh [file join $::root tcl euler.tcl] [file join $::dir $case.spice] $case] rc out
+    set f [open [file join $run euler.result] w]; puts $f $out; close $f
+    set f [open [file join $run magic.result] w]; puts $f "breaks.n count $bn\nbreaks.p count $bp"; close $f
+    lassign [run tclsh [file join $::root tcl report.tcl] [file join $::root labs nand2_1] x.mag $run] rc rep
+    lindex [regexp -inline -line {^euler .*$} $rep] 0
+}
+set max [dict get $::rule(points) euler]
+set row [euler_row bridge5 1 0]
+check "euler row bridge5 non-dual pull-up at the minimum: full marks" {[regexp "^euler\\s+pass\\s+$max/$max" $row]} {got '$row'}
+set row [euler_row bridge5 2 0]
+set want [expr {$max - $::rule(deduct_break)}]
+check "euler row bridge5 one break above the minimum" {[regexp "^euler\\s+fail\\s+$want/$max" $row]} {got '$row'}
+set row [euler_row aoi21_swap 0 0]
+check "euler row planes not complementary: no marks" {[regexp "^euler\\s+fail\\s+0/$max .*not complementary" $row]} {got '$row'}
+
 # ---- Bad input: exit 2, one line naming the file ---------------------------------------------------
 set tool [file join $::root tcl euler.tcl]
 set bad [file join $dir bad.spice]

@@ -55,8 +55,9 @@ if {$rc} { exit 0 }
 
 # sim on the kit netlist at tt, with the re-simulation check against the new Liberty.
 lassign [run {*}$sim --netlist $b/kit.spice --corner $tt --out $b/sim --resim $b/tt.lib] rc out
-check sim_tt_passes {$rc == 0 && [llength [regexp -all -inline {pass\n} $out]] == 6} "rc $rc: $out"
-check resim_within_tolerance {$rc == 0 && [regexp {cell_fall \S+ \(lib \S+, \S+ %, ok\)} $out]} $out
+# 4 truth-table vectors, and for each of the two arcs its one sensitising vector and its worst line.
+check sim_tt_passes {$rc == 0 && [llength [regexp -all -inline {pass\n} $out]] == 8} "rc $rc: $out"
+check resim_within_tolerance {$rc == 0 && [regexp {cell_fall \S+ \([^)]*\) \(lib \S+, \S+ %, ok\)} $out]} $out
 
 # A Liberty with one delay halved: the first cell_fall value, at the smallest slew and load.
 set good [slurp $b/tt.lib]
@@ -101,3 +102,24 @@ lassign [run tclsh $tcl/verilog.tcl --check $b/bad.v $b/tt.lib] rc out
 check verilog_check_catches_change {$rc == 1 && [string match *MISMATCH* $out]} "rc $rc: $out"
 lassign [run iverilog -DUSE_POWER_PINS -o $b/pp.vvp $b/nand2_1.v] rc out
 check verilog_power_pins_compile {$rc == 0} $out
+
+# Every sensitising vector: the kit's a21oi_1 netlist as lab aoi21_1, whose B1 arc is sensitised by
+# A1 A2 = 00, 01 and 10. sim.tcl measures all three; char.tcl's tables take the slowest, and a
+# Liberty built from the fastest one fails the re-simulation on B1's cell_rise.
+set sub21 sky130_fd_sc_hd__a21oi_1
+regexp "\n(.subckt $sub21 .*?\n.ends)" $kit -> a21
+spit $b/a21.spice $a21\n
+set lab21 [file join $::root labs aoi21_1]
+set h_w [bg tclsh $tcl/char.tcl --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt \
+    --area 4.9952 --out $b/a21_worst.lib --work $b/char21w]
+set h_f [bg tclsh $tcl/char.tcl --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt \
+    --area 4.9952 --out $b/a21_fast.lib --work $b/char21f --pick fastest]
+lassign [finish $h_w] rcw outw
+lassign [finish $h_f] rcf outf
+check char_worst_and_fastest_run {$rcw == 0 && $rcf == 0} "worst rc $rcw: $outw; fastest rc $rcf: $outf"
+set sim21 [list tclsh $tcl/sim.tcl --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt]
+lassign [run {*}$sim21 --out $b/sim21w --resim $b/a21_worst.lib] rc out
+check sim_every_vector {[llength [regexp -all -line -inline {^arc B1 -> Y negative_unate vector } $out]] == 3} $out
+check resim_worst_vector_liberty_passes {$rc == 0} $out
+lassign [run {*}$sim21 --out $b/sim21f --resim $b/a21_fast.lib] rc out
+check resim_catches_fastest_vector_liberty {$rc == 1 && [regexp -line {^arc B1 -> Y worst: cell_rise .*OUT OF TOLERANCE} $out]} "rc $rc: $out"
