@@ -9,11 +9,11 @@ set lab(outputs)  {Y}
 set lab(function) {Y = !((A1 | A2) & (B1 | B2))}
 # The nearest sky130_fd_sc_hd cell, for the datasheet only.
 set lab(kit_cell) sky130_fd_sc_hd__o22ai_1
-# Sizing: 0.65 um nfets and 1.00 um pfet_01v8_hvt, as sky130_fd_sc_hd__o22ai_1, so the datasheet
-# compares layout against layout at equal drive. 0.65 and 1.00 are the widest single fingers the
-# template allows (see labs/nand2_1/lab.tcl). Worst case, two nfets in series (0.33 um effective)
-# pull down and two pfets in series (0.50 um) pull up, with holes about a third as mobile: the
-# fall is the faster edge, as in the kit cell, whose sizes these are.
+# Sizing: 0.65 um nfets and 1.00 um pfet_01v8_hvt, the sizes of sky130_fd_sc_hd__o22ai_1, so the
+# datasheet compares the two at equal devices and the delay difference is the layout's alone.
+# 0.65 and 1.00 are the widest single fingers the template allows (see labs/nand2_1/lab.tcl).
+# Worst case two nfets in series (0.33 um effective) pull down and two pfets in series (0.50 um)
+# pull up; with holes about a third as mobile the rise is the slower edge, as in the kit cell.
 # Width: 6 sites (2.76 um), one more than the kit cell. The kit's 5 sites hold its oai22 only
 # with single contacts and poly spacings under 0.25; with two contacts on every terminal and
 # the relaxed spacings of rules.tcl no zero-break oai22 fits 5 sites (labs/oai22_1/layout.tcl).

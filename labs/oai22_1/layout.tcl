@@ -6,19 +6,22 @@
 #   pfet  VPWR | A1 | p1 | A2 | Y | B2 | p2 | B1 | VPWR
 # In every zero-break order the pull-down's shared node n1 (degree 4) lies on three diffusion
 # pieces or the output on two, with a node between them that must leave the row: one crossing
-# cannot be drawn in li1. This order needs one (n1 over Y, on met1); A1 B1 B2 A2 needs two
-# (n1 over VGND's strap and p1 over Y's drop), so this one is drawn.
+# cannot be drawn in li1. This order needs one (n1 over Y, on met1). A1 B1 B2 A2 puts Y at both
+# nfet ends and p1 at both pfet ends and needs two (n1 over VGND's column, where the pads are,
+# and Y's left end past p1's route), so this one is drawn.
 #
 # Why 6 sites and not the kit's 5: with the yield rules no zero-break oai22 fits in 2.30 um.
-#  - A non-VGND nfet terminal with two cuts has its lower cut at y <= 0.335 (diffusion top 0.885,
-#    licon.5a), so li1 cannot enclose it by 0.08 below and stay 0.19 from the VGND li1 strap
-#    (0.085 + 0.19 + 0.08 = 0.355): li.5 must then be met left and right, a 0.33 um li1 band.
-#    Two such columns side by side need a 0.52 pitch (0.33 + 0.19). Every zero-break nfet
-#    row has two such pairs (n1 Y n1 VGND n1, Y n1 VGND n1 Y or VGND n1 Y n1 VGND), and five
-#    contact columns at 0.52 0.52 0.42 0.42 end at 2.055 where 5 sites allow 1.955.
-#  - The four poly pads share one band (polycont 0.19 above ndiff, 0.235 below pdiff leaves
-#    0.005 of play), so an inner gate's pad, 0.12 wider than its gate, needs 0.25 to the next
-#    gate: 0.52 gate pitch, which 5 sites cannot hold either.
+#  - Pads: the four poly pads share one band (polycont 0.19 above ndiff, 0.235 below pdiff
+#    leaves 0.005 of play), every gate crosses it, and a pad is 0.12 wider than its gate. Outer
+#    pads can reach outwards; the three gaps between the gates still need 3 x 0.25 + 2 x 0.12 =
+#    0.99 um of poly spacing, and the nfet row's five contact columns leave 0.91 (gates from
+#    0.395 to 1.905). The kit cell has 0.21-0.225 um between its pads and the next gates.
+#  - Contacts: a non-VGND nfet terminal with two cuts has its lower cut at y <= 0.335 (diffusion
+#    top 0.885, licon.5a), so li1 cannot enclose it by 0.08 below and stay 0.19 from the VGND
+#    li1 strap (0.085 + 0.19 + 0.08 = 0.355): li.5 must then be met left and right, a 0.33 um
+#    band, and two such columns side by side need a 0.52 pitch. Every zero-break nfet row has
+#    two such pairs (n1 Y n1 VGND n1, Y n1 VGND n1 Y or VGND n1 Y n1 VGND): the five columns
+#    then end at 2.055 where 5 sites allow 1.955.
 # Contact columns at 0.52 pitch, gates centred 0.10 from each: every li1 band 0.19 from the next.
 source [file join [file dirname [info script]] .. .. tcl cellgen.tcl]
 namespace import cellgen::*
