@@ -2,6 +2,7 @@
 #   make                 grade every reference lab and regenerate its views into views/<lab>/
 #   make nand2_1         one lab (grade and views, into build/ only)
 #   make block           the routed block with every lab cell, and its sign-off
+#   make abut            the abutment bench: every ordered pair of lab cells, mirrored, flipped, between hd cells
 #   make test            the CI test run (fresh build, every check, `N passed, N failed`)
 #   make grade LAB=nand2_1 MAG=path/to/nand2_1.mag     grade a student's layout (or bin/dulab)
 #   make clean
@@ -9,7 +10,9 @@ LABS    := $(notdir $(wildcard labs/*))
 J       ?= $(shell nproc)
 TT      := tt_025C_1v80
 
-.PHONY: all install test block clean grade $(LABS)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all install test block abut clean grade $(LABS)
 all: install
 
 $(LABS):
@@ -31,6 +34,15 @@ block: $(LABS)
 		CELL_GDS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).gds)" \
 		CELL_LIBS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(TT).lib)" \
 		CELL_SPICE="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/sch/$(l).spice)"
+
+# The library's abutment bench, from the committed layouts (each equal to its regenerated one).
+abut: build/abut/kdrc.result
+build/abut/kdrc.result: $(foreach l,$(LABS),labs/$(l)/$(l).mag) tcl/abut.tcl tcl/kdrc.tcl
+	rm -rf build/abut && mkdir -p build/abut
+	cd build/abut && DULAB_CELLS="$(LABS)" DULAB_LABS=$(CURDIR)/labs $(MAGIC) $(CURDIR)/tcl/abut.tcl >abut.log 2>&1 </dev/null
+	@test -s build/abut/abut.result || { cat build/abut/abut.error 2>/dev/null; exit 1; }
+	tclsh tcl/kdrc.tcl -threads $(J) build/abut/abut.gds abut build/abut/abut.lyrdb > $@.tmp 2>&1 || true
+	@mv $@.tmp $@
 
 grade:
 	bin/dulab grade $(LAB) $(MAG) $(if $(OUT),-o $(OUT))

@@ -179,9 +179,15 @@ lef write $cell.lef -toplayer
 # --- Yield and Euler counts on the flat copy -----------------------------------------------------
 set singles [magrects::single_contacts $rects]
 result yield.contacts count [llength $singles] $singles
+# The cells of the rows above and below draw their li1 strap the full width along the shared rails
+# (the kit's cells and dulab's alike), so the relaxed li1 margin is kept against that strap whatever
+# this cell draws there: a strap opened inside the cell gains nothing once the cell is placed.
+set ctx $rects
+set lw [expr {$::rule(li_rail_width) / 2.0}]
+foreach y [list 0 $H] { dict lappend ctx locali [list 0 [expr {$y - $lw}] $W [expr {$y + $lw}]] }
 set sp {}
 foreach {class r} [list poly $::rule(poly_space_relaxed) li $::rule(li_space_relaxed)] {
-    foreach v [magrects::spacing $rects $class $r] { lappend sp [list $class {*}$v] }
+    foreach v [magrects::spacing $ctx $class $r] { lappend sp [list $class {*}$v] }
 }
 result yield.spacing count [llength $sp] $sp
 foreach plane {n p} {

@@ -87,7 +87,7 @@ if {$bn eq "" || $bp eq "" || ![string is integer -strict $min]} {
     set extra [expr {max(0, $bn + $bp - $min)}]
     set max [dict get $::rule(points) euler]
     set pts [expr {max(0, $max - $::rule(deduct_break) * $extra)}]
-    set detail "layout breaks n $bn p $bp, minimum $min (gate order [dict get $euler common_order])"
+    set detail "layout breaks n $bn p $bp, minimum $min (one minimal gate order: [dict get $euler common_order])"
     # Plane rules of rules.tcl: a broken one costs the whole check.
     set planes {}
     foreach {key need} [list complementary $::rule(require_complementary) dual $::rule(require_dual)] {
