@@ -6,7 +6,7 @@
 # Variables (override on the command line):
 #   NUM_CORES   cores for OpenROAD, KLayout (default: nproc)
 #   RUN         run folder name under build/block/ (one folder per job; default: run)
-#   LAB_CELLS   lab cells in the block (default: nand2_1)
+#   LAB_CELLS   lab cells in the block (default: every lab under labs/)
 #   CELL_LEFS CELL_GDS CELL_LIBS   the lab cells' views. LEF and GDS default to ones written here
 #               from the committed .mag with Magic; the Liberty to the one characterised in
 #               build/CELL/views/ (make CELL builds it). The top Makefile passes all three.
@@ -17,7 +17,7 @@ BLOCK_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT       := $(abspath $(BLOCK_DIR)/..)
 NUM_CORES  ?= $(shell nproc)
 RUN        ?= run
-LAB_CELLS  ?= nand2_1
+LAB_CELLS  ?= $(notdir $(wildcard $(ROOT)/labs/*))
 BUILD      := $(ROOT)/build/block
 WORK       := $(BUILD)/$(RUN)
 CELLDIR    := $(WORK)/cells

@@ -38,6 +38,50 @@ verdict block.cells [verdict_cells $v [labs]]
 set n [llength [regexp -all -line -inline {^\s*\w+\s+\S+\s*\(\.} [readfile $v]]]
 puts "  block: $n instances in the routed netlist ([lindex [verdict_cells $v [labs]] 1])"
 
+# Placement: every lab cell in both row orientations (N and FS), and beside an hd cell on its left
+# and on its right somewhere in the block, read from the routed DEF with widths from the LEFs.
+proc lefsizes {file} {
+    set out {}; set m ""
+    foreach line [split [readfile $file] \n] {
+        if {[regexp {^MACRO (\S+)} $line -> m]} continue
+        if {$m ne "" && [regexp {^\s*SIZE ([0-9.]+) BY} $line -> w]} { dict set out $m $w; set m "" }
+    }
+    return $out
+}
+set width [lefsizes $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
+foreach l [labs] { set width [dict merge $width [lefsizes build/$l/grade/$l.lef]] }
+set def [readfile $r/6_final.def]
+regexp {UNITS DISTANCE MICRONS (\d+)} $def -> dbu
+set rows {}
+foreach {- inst cell x y orient} [regexp -all -inline {\n\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)} $def] {
+    dict lappend rows $y [list [expr {$x / double($dbu)}] $cell $orient]
+}
+set seen {}
+dict for {y list} $rows {
+    set list [lsort -real -index 0 $list]
+    for {set i 0} {$i < [llength $list]} {incr i} {
+        lassign [lindex $list $i] x cell orient
+        if {$cell ni [labs]} continue
+        dict lappend seen $cell orient $orient
+        foreach {side k} {left -1 right 1} {
+            set nb [lindex $list [expr {$i + $k}]]
+            if {$nb eq ""} continue
+            lassign $nb nx ncell
+            set touch [expr {$k < 0 ? abs($nx + [dict get $width $ncell] - $x) < 1e-6 : abs($x + [dict get $width $cell] - $nx) < 1e-6}]
+            if {$touch && [string match sky130_fd_sc_hd__* $ncell]} { dict lappend seen $cell $side $ncell }
+        }
+    }
+}
+foreach l [labs] {
+    set o [expr {[dict exists $seen $l orient] ? [lsort -unique [dict get $seen $l orient]] : {}}]
+    check block.place.$l.orientations {"N" in $o && "FS" in $o} "$l placed only in '$o'"
+    foreach side {left right} {
+        set n [expr {[dict exists $seen $l $side] ? [lsort -unique [dict get $seen $l $side]] : {}}]
+        check block.place.$l.hd_$side {[llength $n]} "no $l instance has an hd cell abutting its $side side"
+    }
+    puts "  block: $l orientations $o; hd on the left: [expr {[dict exists $seen $l left] ? [llength [lsort -unique [dict get $seen $l left]]] : 0}] kinds, on the right: [expr {[dict exists $seen $l right] ? [llength [lsort -unique [dict get $seen $l right]]] : 0}] kinds"
+}
+
 foreach {name file proc} [list sta $c/sta.log verdict_sta mdrc $c/mdrc.log verdict_mdrc \
                               kdrc $c/kdrc.out verdict_kdrc lvs $c/lvs/lvs.out verdict_lvs] {
     if {![fresh $file]} { fail block.$name "$file missing or older than the merged GDS"; continue }

@@ -7,7 +7,7 @@ need_kit damage
 cd $::root
 set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 set rows {template drc_magic drc_klayout lvs devices sim euler contacts spacing}
-set j [exec nproc]
+set j [expr {[info exists env(DULAB_J)] ? $env(DULAB_J) : [exec nproc]}]
 
 # The mission's planted student errors, and the lab each must be planted in.
 set planted {

@@ -13,6 +13,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -keep { set keep 1 }
     }
 }
+# Tests that run jobs of their own side by side take their count from here.
+set env(DULAB_J) $j
 set t0 [clock milliseconds]
 proc elapsed {} { format %.0f [expr {([clock milliseconds] - $::t0) / 1000.0}] }
 
