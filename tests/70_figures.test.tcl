@@ -1,0 +1,37 @@
+# Figures against the kit twin (issue: area no larger than the twin's, worst arc no slower than the
+# twin's own layout through the same extraction and benches). A figure a cell misses must be a row
+# of unmet.txt, and a row whose figure is met is stale: both fail, so the list stays true.
+# Read from each lab's regenerated datasheet (build/<lab>/views/datasheet.txt).
+source [file join [file dirname [info script]] lib.tcl]
+need_kit figures
+cd $::root
+set rows {}
+foreach line [split [readfile unmet.txt] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    dict set rows "[lindex $line 0] [lindex $line 1]" $line
+}
+set figs {}
+foreach cell [labs] {
+    set ds [readfile build/$cell/views/datasheet.txt]
+    if {![regexp -line {^area\s+ours ([0-9.]+) um2.*; kit ([0-9.]+) um2} $ds -> a k]} {
+        fail figures.$cell "no area line in build/$cell/views/datasheet.txt"; continue
+    }
+    dict set figs "$cell area" [expr {$a / $k}]
+    foreach corner [dict keys $::rule(corners)] {
+        if {![regexp -line "^$corner\\s+ours (\[0-9.\]+) \\(\[^)\]*\\); kitlay (\[0-9.\]+) " $ds -> o l]} {
+            fail figures.$cell.$corner "no worst-delay line for $corner"; continue
+        }
+        dict set figs "$cell delay_$corner" [expr {$o / $l}]
+    }
+}
+# One verdict per figure: missed and listed, or met and not listed.
+dict for {key r} $figs {
+    set missed [expr {$r > 1 + 1e-9}]
+    set listed [dict exists $rows $key]
+    puts "  $key: ratio to the kit twin [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
+    check "figures.[join $key .]" {$missed == $listed} \
+        "[expr {$missed ? "missed (ratio [format %.2f $r]) but not in unmet.txt" : "met (ratio [format %.2f $r]) but unmet.txt still lists it"}]"
+}
+foreach key [dict keys $rows] {
+    check "figures.unmet_row_known.[join $key .]" {[dict exists $figs $key]} "unmet.txt row '[dict get $rows $key]' names no figure of a lab"
+}
