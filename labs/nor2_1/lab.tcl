@@ -11,4 +11,6 @@ set lab(kit_cell) sky130_fd_sc_hd__nor2_1
 # 1.00 are the widest single fingers the template allows (a poly-contact window 0.19 um from ndiff and
 # 0.235 um from pdiff, licon.14, licon.9 + psdm.5a, between diffusions held by the hd nwell edge).
 # They are the kit nor2_1's own widths, so the datasheet compares the same transistors in another
-# drawing, not a larger cell against a smaller one.
+# drawing. That drawing is 4 sites, one more than the kit's: two contacts on each of the three nfet
+# terminals with the course's 0.19 um li1 margin (to each other and to the rail straps) need 1.40 um,
+# and 3 sites give 1.38 (the reasons are in layout.tcl). The area is 4/3 of the kit's.

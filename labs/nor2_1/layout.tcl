@@ -1,31 +1,37 @@
-# nor2_1 reference layout, drawn on the dulab template (3 sites), nand2_1's dual.
+# nor2_1 reference layout, drawn on the dulab template (4 sites), nand2_1's dual.
 # Run by `make` in Magic: DULAB_OUT names the folder the .mag is written to.
 # Columns, left to right: VGND/VPWR contacts | gate A | Y (nfet) / n1 (pfet) | gate B | VGND / Y.
 # A's pfet sits on VPWR and B's on Y, as in the schematic (MPA VPWR-n1, MPB n1-Y), so LVS pairs
 # the series stack without a permutation. n1 needs no contact: it only joins the two pfets.
 #
-# Three contacted nfet terminals share 1.38 um, so every li1 shape near them is held to its contact's
-# width and gets li.5's 0.08 um enclosure above and below (a 0.33 um wide enclosure would stand
-# 0.17-0.18 um from the next column, under the course's 0.19). Below Y's nfet contacts that enclosure
-# reaches 0.17 um from the VGND li1 strap, so the strap is opened under Y (after `rails` below);
-# VGND still reaches met1 through the strap's two outer mcons.
+# Why 4 sites and not the kit's 3: the nfet row holds three contacted terminals (VGND | Y | VGND),
+# two contacts each, and Y's li1 is a different net from the VGND rail strap that every cell draws
+# full width along y 0.085 (the course's 0.19 um li1 margin holds against it).
+#  - Y's li1 enclosed above and below (li.5, 0.08) must start at y 0.275, so its upper contact ends
+#    at 0.865 and the diffusion must reach 0.905 (licon.5a); the nfet is 0.235..0.885 (W 0.65).
+#    Raising the whole row leaves the poly-contact window 0.155 um tall (licon.14 to ndiff 0.19,
+#    licon.9 + psdm.5a to pdiff 0.235 from the pfet at the hd nwell edge), too short for a 0.17 cut;
+#    raising Y's diffusion alone (a dogbone) stands 0.02 um or less from the gate endcaps (poly.4
+#    0.075, which Magic's full deck reports): the gates would need 0.40 um between them, 3 sites
+#    leave at most 0.29.
+#  - Y's li1 enclosed left and right (0.33 wide) needs 0.19 to each VGND li1 column: a contact
+#    pitch of 0.44, so the row is 0.135+0.04+0.17+0.19+0.33+0.19+0.17+0.04+0.135 = 1.40 um > 1.38.
+#    The VGND contacts cannot dodge it in height: two cuts fill the diffusion's contactable 0.57.
+#  - The other order (Y | VGND | Y) puts Y's two terminals under the pads against the same strap;
+#    enclosed left and right they leave the middle VGND li1 a 0.15 um slot, under li.1's 0.17.
+# So the drawing needs 1.40 um and takes the 1.84 um of 4 sites. The spare 0.44 um is left empty at
+# the right rather than spread: wider columns would only add diffusion to Y (0.29 um between the
+# gates) or to the rails.
 source [file join [file dirname [info script]] .. .. tcl cellgen.tcl]
 namespace import cellgen::*
 
-begin nor2_1 3 $::env(DULAB_OUT)
+begin nor2_1 4 $::env(DULAB_OUT)
 rails
-# The strap's middle mcon and 0.35 um of li1 out from it: Y's li1 (from y 0.255) then stands
-# 0.19 um from each strap end, corner to corner.
-# Erasing the mcon takes its met1 too: the rail is painted whole again.
-box values 0.515um -0.085um 0.865um 0.085um
-erase viali
-erase locali
-paint metal1
 wells
 
-set gates {0.40 0.83}
-diff_row ndiff scnmos    0.135 1.245 0.235 0.885 $gates  ;# W 0.65
-diff_row pdiff scpmoshvt 0.135 1.245 1.485 2.485 $gates  ;# W 1.00
+set gates {0.405 0.845}
+diff_row ndiff scnmos    0.135 1.265 0.235 0.885 $gates  ;# W 0.65
+diff_row pdiff scpmoshvt 0.135 1.265 1.485 2.485 $gates  ;# W 1.00
 
 # Poly: gates run 0.13 past each diffusion, to 0.105 from the cell edge.
 foreach g $gates {
@@ -34,35 +40,40 @@ foreach g $gates {
     rect poly $g 0.885 $g2 1.485
     rect poly $g 2.485 $g2 2.615
 }
-# Pads in the window between the planes. Their li1 is 0.17 tall (enclosed left and right), so the
-# nfet li1 below may rise to 0.885 and the pfet li1 above start at 1.435.
-rect poly 0.115 0.995 0.42 1.325   ;# A pad
+# Pads in the window between the planes (polycont 0.19 from ndiff, 0.24 from pdiff). Their li1 is
+# 0.17 tall (enclosed left and right), so the nfet li1 below may rise to 0.885 and the pfet li1
+# above start at 1.435. Each pad stands 0.29 from the other gate (relaxed poly 0.25).
+rect poly 0.115 0.995 0.405 1.325   ;# A pad
 rect polycont 0.165 1.075 0.335 1.245
-rect poly 0.98 0.995 1.265 1.325   ;# B pad, 0.115 from the right edge
-rect polycont 1.045 1.075 1.215 1.245
+rect poly 0.995 0.995 1.305 1.325   ;# B pad
+rect polycont 1.055 1.075 1.225 1.245
 
-# Diffusion contacts: two on every nfet terminal, three on each contacted pfet terminal.
+# Diffusion contacts: two on every nfet terminal, three on each contacted pfet terminal, 0.06 from
+# each gate.
 cuts ndiffc 0.175 {0.295 0.635}        ;# VGND
-cuts ndiffc 0.605 {0.335 0.675}        ;# Y, raised to the diffusion's top enclosure
-cuts ndiffc 1.035 {0.295 0.635}        ;# VGND
+cuts ndiffc 0.615 {0.295 0.635}        ;# Y
+cuts ndiffc 1.055 {0.295 0.635}        ;# VGND
 cuts pdiffc 0.175 {1.545 1.885 2.225}  ;# VPWR
-cuts pdiffc 1.035 {1.545 1.885 2.225}  ;# Y
+cuts pdiffc 1.055 {1.545 1.885 2.225}  ;# Y
 
-# li1. Between the pads the row is pad 0.33 | 0.19 | Y 0.17 | 0.19 | pad 0.33, 0.085 from each edge.
+# li1. Y's nfet contacts are enclosed left and right (0.535..0.865), 0.19 from each VGND column and
+# 0.21 above the strap; the VGND columns are enclosed above and below and join the strap.
+# Between the pads the row is pad 0.33 | 0.20 | Y 0.17 | 0.19 | pad 0.33.
 rect locali 0.175 -0.085 0.345 0.885   ;# VGND left
-rect locali 1.035 -0.085 1.205 0.885   ;# VGND right
-rect locali 0.605 0.255 0.775 1.605    ;# Y up from the nfets between the pads
-rect locali 0.605 1.435 1.285 1.605    ;# Y over gate B
-rect locali 0.955 1.435 1.285 2.395    ;# Y at the pfet, enclosed left and right
+rect locali 1.055 -0.085 1.225 0.885   ;# VGND right
+rect locali 0.535 0.295 0.865 0.805    ;# Y at the nfet, enclosed left and right
+rect locali 0.615 0.295 0.785 1.605    ;# Y up between the pads
+rect locali 0.615 1.435 1.305 1.605    ;# Y over gate B
+rect locali 0.975 1.435 1.305 2.395    ;# Y at the pfet, enclosed left and right
 rect locali 0.175 1.465 0.345 2.805    ;# VPWR
 rect locali 0.085 1.075 0.415 1.245    ;# A
-rect locali 0.965 1.075 1.295 1.245    ;# B
+rect locali 0.975 1.075 1.305 1.245    ;# B
 
 pin A    locali 0.085 1.075 0.415 1.245    input  signal
-pin B    locali 0.965 1.075 1.295 1.245    input  signal
-pin Y    locali 0.605 0.255 0.775 1.435    output signal
-pin VPWR metal1 0 2.48 1.38 2.96           inout  power
-pin VGND metal1 0 -0.24 1.38 0.24          inout  ground
+pin B    locali 0.975 1.075 1.305 1.245    input  signal
+pin Y    locali 0.615 0.295 0.785 1.435    output signal
+pin VPWR metal1 0 2.48 1.84 2.96           inout  power
+pin VGND metal1 0 -0.24 1.84 0.24          inout  ground
 pin VPB  nwell  0.1 2.3 0.4 2.6            inout  power
 pin VNB  pwell  0.1 0.1 0.4 0.4            inout  ground
 
