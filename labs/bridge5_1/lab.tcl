@@ -12,8 +12,8 @@ set lab(kit_cell) sky130_fd_sc_hd__a221oi_1
 #
 # Pull-down: the five-nfet bridge, which is not series-parallel. Y -A- n1 -B- VGND and
 # Y -D- n2 -E- VGND, with C joining n1 and n2, so the conducting paths are A.B, D.E, A.C.E and
-# D.C.B: C is shared by two of them, which is what saves the sixth and seventh nfet of the
-# series-parallel form (bridge5_sp_1).
+# D.C.B: C serves two of them, which saves the three extra nfets of a series-parallel form such
+# as A.(B + C.E) + D.(E + C.B) (eight nfets; bridge5_sp_1 is that comparison).
 # Pull-up: drawn as a student derives it, not as the dual. The cuts of the bridge give
 # !f = !A.!D + !B.!E + !A.!C.!E + !B.!C.!D, factored !A.(!D + !C.!E) + !B.(!E + !C.!D) and drawn
 # series-parallel with eight pfets: VPWR -A- p1, p1 -D- Y, p1 -C- p2 -E- Y; VPWR -B- p3, p3 -E- Y,
@@ -24,6 +24,7 @@ set lab(kit_cell) sky130_fd_sc_hd__a221oi_1
 #
 # Sizing: every nfet 0.65 um and every pfet 1.00 um, the widest single fingers the template allows
 # (0.65 leaves a legal poly-contact window between the planes, see nand2_1/lab.tcl; 1.00 fills the
-# pfet row below the rail). The longest paths are three in series in both planes (A.C.E and D.C.B
-# down, A-C-E and B-C-D up), as in a221oi_1's pull-up, so equal widths keep every input's worst
-# rise and fall alike instead of favouring one path.
+# pfet row below the rail), and the kit's a221oi_1's own widths. Both planes have three devices in
+# series on their longest paths (A.C.E and D.C.B down, A-C-E and B-C-D up), as a221oi_1's pull-up,
+# so each device is made as strong as one finger can be: a second finger would add columns to a
+# cell that is already wider than a221oi_1 (10 sites against 7, see layout.tcl).

@@ -17,13 +17,14 @@
 #     from the pads' li1 at 1.075: 0.61 of room. So the lower contact of each n1, n2 and Y terminal
 #     takes its li1 sideways, 0.33 wide, and two such terminals beside the A, C and D nfets are 0.52
 #     apart (0.44 beside a VGND terminal) where a bare gate would put them 0.43 apart. With straight
-#     gate columns no order of the eight columns then fits in 4.22 um, over 9 sites (4.14);
+#     gate columns no order of the eight columns then fits in less than 4.22 um, pads aside: more
+#     than 9 sites (4.14);
 #   - every poly contact of a column with both an nfet and a pfet sits in y 1.075..1.245 (licon.14
 #     from the nfet, licon.9 + psdm.5a from the pfet), and a 0.27 pad keeps 0.25 from the next poly
 #     of another net (rules.tcl poly_space_relaxed): hence the 0.31 gaps either side of A's pad;
-#   - the nfet break after the first C needs its two contacts 0.52 apart (diff/tap.3 0.27 between
-#     the diffusions), with the first D's column over the gap.
-# The remaining 0.2 um is left at the right end.
+#   - the nfet break between the C and D nfets needs its two contacts 0.52 apart (diff/tap.3 0.27
+#     between the diffusions), with the first D's column over the gap.
+# The 0.18 um left over lies at the right end.
 #
 # met1: five straps, each for a net that comes up at two places that li1 cannot join because
 # another net's li1 lies between them. Over the nfets n1 lands low (mcon at y 0.41) and n2 high
@@ -112,10 +113,10 @@ proc strap {args} {
         rect metal1 [expr {$x - 0.06}] [expr {$y - 0.03}] [expr {$x + 0.23}] [expr {$y + 0.20}]
     }
 }
-# n1 (second and fifth nfet terminal): n2's terminal, the break and Y's terminal lie between them.
+# n1 (third and sixth nfet terminal): the break, n2's terminal and Y's lie between them.
 strap 2.075 0.41  3.635 0.41
 rect metal1 2.015 0.38 3.865 0.52
-# n2 (either side of the break): n1's terminal lies between them; it runs 0.14 above n1's mcon.
+# n2 (second and fourth nfet terminal, either side of n1's): it runs 0.14 above n1's mcon.
 strap 1.555 0.695  2.595 0.695
 rect metal1 1.495 0.75 2.825 0.89
 # Y: its two pfet terminals have p3's between them, and its nfet terminal lies under p1's; the
@@ -123,10 +124,10 @@ rect metal1 1.495 0.75 2.825 0.89
 strap 1.035 1.465  2.55 1.465  3.115 0.695
 rect metal1 0.975 1.435 3.345 1.575
 rect metal1 3.055 0.665 3.345 1.665
-# p1 (first and sixth pfet terminal): Y's and p3's terminals lie between them.
+# p1 (first and fifth pfet terminal): Y's and p3's terminals lie between them.
 strap 0.175 1.835  3.115 1.835
 rect metal1 0.115 1.805 3.345 1.945
-# p3 (fourth and last pfet terminal): Y's, p1's and VPWR's lie between them.
+# p3 (third and last pfet terminal): Y's, p1's and VPWR's lie between them.
 strap 1.555 2.14  4.075 2.14
 rect metal1 1.495 2.20 4.305 2.34
 
