@@ -7,7 +7,10 @@
 #   make grade LAB=nand2_1 MAG=path/to/nand2_1.mag     grade a student's layout (or bin/dulab)
 #   make clean
 LABS    := $(notdir $(wildcard labs/*))
+# J: ngspice decks one characterisation runs at once; CORES: threads of the whole-machine steps
+# (OpenROAD, KLayout on the abutment bench).
 J       ?= $(shell nproc)
+CORES   ?= $(shell nproc)
 TT      := tt_025C_1v80
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -29,7 +32,7 @@ install: $(LABS)
 
 # The block routes the views rebuilt here, not the committed ones.
 block: $(LABS)
-	$(MAKE) -C block NUM_CORES=$(J) LAB_CELLS="$(LABS)" \
+	$(MAKE) -C block NUM_CORES=$(CORES) LAB_CELLS="$(LABS)" \
 		CELL_LEFS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).lef)" \
 		CELL_GDS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).gds)" \
 		CELL_LIBS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(TT).lib)" \
@@ -41,7 +44,7 @@ build/abut/kdrc.result: $(foreach l,$(LABS),labs/$(l)/$(l).mag) tcl/abut.tcl tcl
 	rm -rf build/abut && mkdir -p build/abut
 	cd build/abut && DULAB_CELLS="$(LABS)" DULAB_LABS=$(CURDIR)/labs $(MAGIC) $(CURDIR)/tcl/abut.tcl >abut.log 2>&1 </dev/null
 	@test -s build/abut/abut.result || { cat build/abut/abut.error 2>/dev/null; exit 1; }
-	tclsh tcl/kdrc.tcl -threads $(J) build/abut/abut.gds abut build/abut/abut.lyrdb > $@.tmp 2>&1 || true
+	tclsh tcl/kdrc.tcl -threads $(CORES) build/abut/abut.gds abut build/abut/abut.lyrdb > $@.tmp 2>&1 || true
 	@mv $@.tmp $@
 
 grade:

@@ -44,9 +44,12 @@ if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130
 # Build: the labs (central cells first: they are all there is yet), then the block, all from source.
 if {!$keep} { file delete -force build }
 file mkdir build
-puts "== build (make -j$j block), log in build/ci.log"
-set rc [catch {exec make -j$j J=$j block >& build/ci.log}]
-set line "[expr {$rc ? "FAIL" : "PASS"}] build: make block[expr {$rc ? " failed, see build/ci.log" : ""}] ([elapsed] s)"
+# make runs j jobs; each characterisation inside runs its own decks two at a time (one on a small
+# machine), so the ngspice processes stay near the core count instead of j times it.
+set cj [expr {$j >= 4 ? 2 : 1}]
+puts "== build (make -j$j J=$cj block abut), log in build/ci.log"
+set rc [catch {exec make -j$j J=$cj CORES=$j block abut >& build/ci.log}]
+set line "[expr {$rc ? "FAIL" : "PASS"}] build: make block abut[expr {$rc ? " failed, see build/ci.log" : ""}] ([elapsed] s)"
 puts $line
 tally $line
 

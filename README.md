@@ -15,9 +15,11 @@ nothing needs installing:
     make                   # main job: grade every reference lab, regenerate its views into views/<lab>/
     tclsh tests/run.tcl    # the tests (also `make test`; .ci/run calls this): ends `N passed, N failed`
 
-`tests/run.tcl` deletes `build/`, rebuilds every lab and the block from source (`make -jN block`),
-then runs `tests/*.test.tcl` side by side and prints them in file order. `-j N` sets the cores
-(default: all). A missing kit prints `NOKIT` and fails.
+`tests/run.tcl` deletes `build/`, rebuilds every lab, the abutment bench and the block from source
+(`make -jN block abut`; the central cells are every lab there is so far), then runs
+`tests/*.test.tcl` side by side and prints them in file order. `-j N` sets the cores (default: all).
+A missing kit prints `NOKIT` and fails. `DULAB_LABS="aoi21_1"` narrows a test to some labs when
+developing (CI leaves it unset).
 
 ## Grading a student's layout
 
@@ -38,13 +40,41 @@ A report (`views/nand2_1/grade.txt` is the reference's):
     lvs          pass   20/20   netgen: circuits match uniquely
     devices      pass    5/5    layout 4 schematic 4
     sim          pass   20/20   tt_025C_1v80 truth table matches, ss_n40C_1v60 truth table matches
-    euler        pass   10/10   layout breaks n 0 p 0, minimum 0 (gate order A B)
+    euler        pass   10/10   layout breaks n 0 p 0, minimum 0 (one minimal gate order: A B)
     yield
     contacts     pass    5/5    0 terminals with one contact and room for 2
     spacing      pass    5/5    0 poly < 0.25 or li1 < 0.19 um
     total              100/100
 
-Every number (template, margins, points, deductions, corners, tolerances) is in `rules.tcl`.
+Every number (template, margins, points, deductions, corners, tolerances) is in `rules.tcl`. The
+relaxed li1 margin is kept against the rail straps of the rows above and below as well: every cell
+draws its li1 strap the full width, so a strap opened inside a cell gains nothing once placed.
+Planes: the pull-up must be the complement of the pull-down (else the euler check fails); it need
+not be its dual (`rule(require_dual) 0`): bridge5_1's pull-up is drawn series-parallel as a student
+derives it and scores full marks, and the report's `planes` line shows duality and size difference.
+
+## The reference labs
+
+| lab | function | sites (kit twin) | planes | breaks (minimum) |
+|---|---|---|---|---|
+| nand2_1 | !(A & B) | 3 (nand2_1: 3) | 2 + 2, dual | 0 (0) |
+| aoi21_1 | !((A1 & A2) \| B1) | 5 (a21oi_1: 4) | 3 + 3, dual | 0 (0) |
+| oai22_1 | !((A1 \| A2) & (B1 \| B2)) | 6 (o22ai_1: 5) | 4 + 4, dual | 0 (0) |
+| bridge5_1 | !(A&B \| A&C&E \| D&E \| B&C&D) | 10 (a221oi_1: 7) | 5 bridge + 8 series-parallel, not dual | 1 (1) |
+| nor2_1 | !(A \| B) | 4 (nor2_1: 3) | 2 + 2, dual | 0 (0) |
+
+Every transistor is a single finger at the widest the template allows (nfet 0.65, pfet 1.00 um), as
+the kit twins are. The course's yield rules cost area the kit does not pay: two contacts on every
+terminal with room for two and li1 0.19 um apart (also from the rail strap) leave no 3-site nor2,
+and poly pads 0.25 um from their neighbours' gates widen aoi21, oai22 and bridge5 by a site or more
+(each lab's `lab.tcl` and `layout.tcl` give the measurement). Those misses are rows of `unmet.txt`.
+bridge5_1's C is the bridge device; its kit twin a221oi_1 is the nearest in function size (five
+inputs, a five-nfet single-stage pull-down), compared on area and worst delays only.
+
+Damaged copies of each reference, as a student might hand them in, are in `tests/cases/<lab>/cases.tcl`
+with the exact report rows each must fail (format in `tests/cases/README.md`), including the
+mission's planted errors (bridge device C removed, aoi21 A1/B1 swapped, an added diffusion break,
+one contact of two removed, poly spacing under the course margin but legal).
 
 ## What is where
 
@@ -56,15 +86,17 @@ Every number (template, margins, points, deductions, corners, tolerances) is in 
 | `tcl/grade.tcl` | Magic batch: template, DRC benches, GDS, extraction (LVS and RC), LEF, contact/spacing/break counts |
 | `tcl/euler.tcl` | plane graphs from the netlist; Euler-trail minimum per plane and under one gate order; planarity, duality, complement, plane sizes |
 | `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail |
-| `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc; `--resim LIB` re-simulates the arcs against a Liberty |
-| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, pin caps, leakage, internal power |
-| `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit cell |
+| `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector; `--resim LIB` re-simulates each arc's worst vector against a Liberty |
+| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each edge's tables from its arc's slowest vector (screened at the documented point), pin caps, leakage, internal power |
+| `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit twin: our Liberty, the twin's own layout through the same extraction and char.tcl (`tcl/kitrc.tcl`, `tcl/kitlab.tcl`), the kit's Liberty, and every sensitising vector's delay |
+| `tcl/extract.tcl` | the one Magic extraction (LVS netlist, and R and C for simulation) of a graded cell and of its kit twin |
+| `tcl/abut.tcl` | the library's abutment bench (`make abut`): every ordered pair of lab cells, each also mirrored, rows flipped, hd cells at the row ends |
 | `tcl/libcmp.tcl`, `tcl/sta_check.tcl`, `tcl/lefcheck.tcl` | Liberty within tolerance; OpenSTA reads it with no warning; LEF pins on their layout shapes |
 | `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted; XOR against every same-size kit cell |
 | `tcl/cellgen.tcl`, `tcl/magrects.tcl`, `tcl/gdslayers.tcl`, `tcl/report.tcl` | template drawing procs, .mag geometry, GDS layers, the report |
-| `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `test`, `grade` |
+| `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `abut`, `test`, `grade` |
 | `block/` | ORFS run placing and routing every lab cell with hd cells, then OpenSTA, Magic and KLayout DRC, Magic + netgen LVS of the merged GDS |
-| `tests/` | CI tests; `tests/cases/` inputs the project writes (damaged copies, Euler netlists) |
+| `tests/` | CI tests; `tests/cases/` inputs the project writes (damaged copies per lab, Euler netlists); `tests/damage_draw.tcl` draws a damaged copy in Magic |
 | `unmet.txt` | the one list of figures not yet met; CI prints it every run |
 
 ## The template (sky130_fd_sc_hd abutment)
@@ -75,10 +107,13 @@ pull-ups (Magic's sc gate types, which give areaid.standardc from the abutment b
 VNB labelled on pwell, implant/hvtp/npc hints across the full width with the hd cells' edges.
 DRC runs with the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment array (two
 rows sharing VPWR, the upper flipped; each row tap | inv_1 | cell | mirrored cell | inv_1 | tap).
+`make abut` puts every ordered pair of lab cells side by side in all four mirrorings, each pair in
+a row and in the flipped row above, between taps and inv_1, through Magic's full DRC and the kit's
+KLayout deck. The block (`make block`) places four instances of every lab cell among hd cells; its
+test checks that each lab cell sits in both row orientations with hd cells abutting on both sides.
 
-nand2_1 sizing: nfets 0.65 um (two in series), pfets 1.00 um. 0.65 is the widest nfet the template
-allows with a legal poly-contact window between the planes (licon.14, licon.9 + psdm.5a); the pfet
-width balances the worst-case rise against the fall. The layout is 3 sites, 3.7536 um2, as the kit's.
+0.65 um is the widest nfet the template allows with a legal poly-contact window between the planes
+(licon.14, licon.9 + psdm.5a); 1.00 um the widest pfet under the hd nwell edge.
 
 ## Tools and where they come from
 
