@@ -50,6 +50,9 @@ set rule(table_size)       7              ;# 7x7 NLDM tables on the kit's index 
 # under each; its Liberty tables come from the slowest vector of each output edge at the documented
 # point (lib::point), as a sign-off library must not promise a delay some input state misses.
 set rule(arc_vector)       worst
+# A table point whose output has not settled by the end of its window is rerun with the window
+# doubled, at most this many times (bridge5_1's three-pfet stacks need one doubling at small loads).
+set rule(char_window_doublings) 3
 set rule(sim_step)         1e-12          ;# ngspice max step, by count of points not by seconds
 set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
 set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps

@@ -21,6 +21,9 @@
 # - Leakage: vdd times the VPWR current in DC, per vector, in nW; the default is the mean.
 # - Max step: sp::maxstep (rule(sim_step)), raised to 1/20000 of the run for the long points so
 #   every run has at most 20000 forced steps (a count, not a time limit).
+# - Windows: each edge gets 1.5 ramps + 100 kohm x load + 0.5 ns; a point whose output has not
+#   settled within 5 % of the far rail is run again with windows twice as long, at most
+#   rule(char_window_doublings) times (a count), and the run fails if it still has not.
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
@@ -65,8 +68,8 @@ proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
 
 # Window per edge: the ramp and a weak stack charging the load (100 kohm) with margin; ngspice
 # control-language lines that set r (ramp), c (load) and the window times from them.
-proc windows {} {
-    set d "  let w = 1.5*r + 1e5*c + 0.5e-9\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
+proc windows {{scale 1}} {
+    set d "  let w = $scale*(1.5*r + 1e5*c + 0.5e-9)\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
     append d "  let st = ts/20000\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
     foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
     return $d
@@ -101,7 +104,7 @@ if {$multi} {
         foreach sv [dict get $a sides] {
             lassign $sv v sense
             set tag s${k}_${n}_
-            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr [expr {1.5*$sr + 1e5*$sc + 0.5e-9}] 1)\n"
+            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr [expr {2*(1.5*$sr + 1e5*$sc + 0.5e-9)}] 1)\n"
             set m [sp::vecmap $labd $v [dict get $a in] in$tag]
             dict set m [dict get $a out] y$tag
             append d [sp::inst $tag $pins $o(subckt) $m] "cl$tag y$tag 0 $sc\n"
@@ -111,7 +114,8 @@ if {$multi} {
         }
         incr k
     }
-    append d ".control\nset numdgt=8\nlet r = $sr\nlet c = $sc\n" [string map {"  " ""} [windows]]
+    # Windows twice the table decks': a slow tail must not shift the second edge it screens.
+    append d ".control\nset numdgt=8\nlet r = $sr\nlet c = $sc\n" [string map {"  " ""} [windows 2]]
     append d "tran \$stv \$tsv\n" [string map {"  " ""} $ms]
     foreach t $tags { foreach e {rise fall} { append d "echo \"R [lindex $t 2]cell_$e\" \$&[lindex $t 2]cell_$e\n" } }
     append d ".endc\n.end\n"
@@ -142,13 +146,12 @@ foreach a $arcs {
 }
 
 # ---- table decks: one per arc and chosen vector ---------------------------------------------------
-set jobs {}
-set k 0
-foreach a $arcs {
-    foreach v [lsort -unique [dict values [dict get $chosen $k]]] {
-    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
-    set dir [file join $work $o(corner) arc$k.$v]
+# A deck runs a list of table points {i j scale} (0-based), each in its own transient whose windows
+# are scale times the usual; one model load per deck.
+proc tabledeck {dir a v points} {
+    global o labd cell vdd idx1 idx2 first_of
     set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
+    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
     set in [dict get $a in]; set out [dict get $a out]
     set d [sp::header "dulab char $cell $o(corner) arc $in -> $out side inputs $v" $o(corner)]
     append d "vs vs 0 $vdd\nva in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
@@ -166,11 +169,13 @@ foreach a $arcs {
     append d ".control\nset numdgt=8\n"
     append d "set ramps = ( [lmap x $idx1 {expr {[sp::ramp $x] * 1e-9}}] )\n"
     append d "set loads = ( [lmap x $idx2 {expr {$x * 1e-12}}] )\n"
-    set n1 [llength $idx1]; set n2 [llength $idx2]
-    append d "foreach i [join [lmap x [lsearch -all $idx1 *] {expr {$x+1}}]]\n"
-    append d " foreach j [join [lmap x [lsearch -all $idx2 *] {expr {$x+1}}]]\n"
+    foreach {name col} {pis 0 pjs 1 pks 2} {
+        append d "set $name = ( [lmap p $points {expr {$col < 2 ? [lindex $p $col] + 1 : [lindex $p $col]}}] )\n"
+    }
+    append d "foreach n [join [lmap x [lsearch -all $points *] {expr {$x+1}}]]\n"
+    append d "  set i = \$pis\[\$n\]\n  set j = \$pjs\[\$n\]\n  set k = \$pks\[\$n\]\n"
     append d "  let r = \$ramps\[\$i\]\n  let c = \$loads\[\$j\]\n"
-    append d [windows]
+    append d [windows \$k]
     append d "  alter @va\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
     if {[dict get $a quiet] ne ""} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
     append d "  alter cl = \$cv\n  tran \$stv \$tsv\n"
@@ -193,10 +198,21 @@ foreach a $arcs {
         if {[dict get $a quiet] ne ""} { lappend names eq_$inedge }
     }
     foreach nm $names { append d "  echo \"R $nm\" \$i \$j \$&$nm\n" }
-    append d "  destroy all\n end\nend\n.endc\n.end\n"
+    append d "  destroy all\nend\n.endc\n.end\n"
     set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
-    lappend jobs $dir
-    dict set deckof $k $v $dir
+}
+set allpoints {}
+for {set i 0} {$i < [llength $idx1]} {incr i} {
+    for {set j 0} {$j < [llength $idx2]} {incr j} { lappend allpoints [list $i $j 1] }
+}
+set jobs {}
+set k 0
+foreach a $arcs {
+    foreach v [lsort -unique [dict values [dict get $chosen $k]]] {
+        set dir [file join $work $o(corner) arc$k.$v]
+        tabledeck $dir $a $v $allpoints
+        lappend jobs $dir
+        dict set deckof $k $v $dir
     }
     incr k
 }
@@ -224,32 +240,74 @@ puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [exp
 
 # ---- results -------------------------------------------------------------------------------------
 # R name i j value -> res(arc,vector,name,i,j); any missing value stops the run with the deck named.
+# A point whose output has not settled on the far rail by the end of a window (a weak stack's slow
+# tail) is run again with windows twice as long, at most rule(char_window_doublings) times.
+proc collect {k a v dir out} {
+    global res idx1 idx2 first_of vdd
+    foreach line [split $out \n] {
+        if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j x]} continue
+        if {![string is double -strict $x]} { return -code error "$dir/ngspice.log: $nm at ($i,$j) failed" }
+        set res($k,$v,$nm,[expr {$i-1}],[expr {$j-1}]) $x
+    }
+}
+proc unsettled {k a v points} {
+    global res first_of vdd
+    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
+    set first [dict get $first_of $sense]
+    set second [expr {$first eq "fall" ? "rise" : "fall"}]
+    set e1 [expr {$first eq "rise" ? $vdd : 0}]
+    set e2 [expr {$vdd - $e1}]
+    set bad {}
+    foreach p $points {
+        lassign $p i j
+        if {![info exists res($k,$v,end_$second,$i,$j)] ||
+            abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
+            lappend bad $p
+        }
+    }
+    return $bad
+}
 set errors {}
 set k 0
 foreach a $arcs {
     dict for {v dir} [dict get $deckof $k] {
-    foreach line [split [dict get $outputs $dir] \n] {
-        if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j x]} continue
-        if {![string is double -strict $x]} { lappend errors "$dir/ngspice.log: $nm at ($i,$j) failed"; continue }
-        set res($k,$v,$nm,[expr {$i-1}],[expr {$j-1}]) $x
-    }
-    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
-    set first [dict get $first_of $sense]
-    set second [expr {$first eq "fall" ? "rise" : "fall"}]
-    for {set i 0} {$i < [llength $idx1]} {incr i} {
-        for {set j 0} {$j < [llength $idx2]} {incr j} {
-            if {![info exists res($k,$v,cell_rise,$i,$j)] || ![info exists res($k,$v,cell_fall,$i,$j)]} {
-                lappend errors "$dir/ngspice.log: no result at ($i,$j)"; continue
-            }
-            set e1 [expr {$first eq "rise" ? $vdd : 0}]
-            set e2 [expr {$vdd - $e1}]
-            if {abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
-                lappend errors "$dir: output not settled at ($i,$j): the window is too short for this cell"
-            }
-        }
-    }
+        if {[catch {collect $k $a $v $dir [dict get $outputs $dir]} e]} { lappend errors $e }
     }
     incr k
+}
+set pass 0
+while {![llength $errors]} {
+    set again {}
+    set k 0
+    foreach a $arcs {
+        dict for {v dir} [dict get $deckof $k] {
+            set pts [expr {$pass ? [dict get $retry $k $v] : $allpoints}]
+            set bad [unsettled $k $a $v $pts]
+            if {[llength $bad]} { dict set again $k $v [lmap p $bad { lreplace $p 2 2 [expr {2 * [lindex $p 2]}] }] }
+        }
+        incr k
+    }
+    if {![dict size $again]} break
+    incr pass
+    if {$pass > $::rule(char_window_doublings)} {
+        dict for {k vs} $again { dict for {v pts} $vs {
+            lappend errors "[dict get $deckof $k $v]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1]) with windows [lindex $pts 0 2] times the usual"
+        } }
+        break
+    }
+    set retry $again
+    set rjobs {}
+    dict for {k vs} $again { dict for {v pts} $vs {
+        set dir [file join [dict get $deckof $k $v] longer$pass]
+        tabledeck $dir [lindex $arcs $k] $v $pts
+        lappend rjobs [list $k $v $dir]
+    } }
+    set routs [sp::run_all [lmap r $rjobs {lindex $r 2}] $o(j)]
+    foreach r $rjobs {
+        lassign $r k v dir
+        if {[catch {collect $k [lindex $arcs $k] $v $dir [dict get $routs $dir]} e]} { lappend errors $e }
+    }
+    puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
 }
 set leak {}
 foreach line [split [dict get $outputs $sdir] \n] {

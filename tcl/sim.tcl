@@ -43,11 +43,12 @@ lassign [lib::grid $gcell] idx1 idx2
 lassign [lib::point $idx1 $idx2] pi pj
 set slew [lindex $idx1 $pi]; set load [lindex $idx2 $pj]
 
-# Times in seconds. A window per output edge, long enough for a weak stack on this load to settle.
+# Times in seconds. A window per output edge, long enough for a weak stack on this load to settle,
+# with 2 ns to spare for the slow tail of a three-high stack (bridge5_1's pull-up).
 set ramp [expr {[sp::ramp $slew] * 1e-9}]
 set cl [expr {$load * 1e-12}]
 set td 0.1e-9
-set w [expr {1.5 * $ramp + 1e5 * $cl + 0.5e-9}]
+set w [expr {1.5 * $ramp + 1e5 * $cl + 2e-9}]
 set tstop [expr {$td + 2 * $ramp + 2 * $w}]
 
 set d [sp::header "dulab sim [dict get $labd cell] $o(corner)" $o(corner)]
