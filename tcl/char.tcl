@@ -19,8 +19,8 @@
 #   tables follow (rise and fall power tend to +/- C*vdd^2/2 at large load). Input pin energy:
 #   supply energy with the other inputs at a vector where the output does not move.
 # - Leakage: vdd times the VPWR current in DC, per vector, in nW; the default is the mean.
-# - Max step: sp::maxstep (rule(sim_step)), raised to 1/20000 of the run for the long points so
-#   every run has at most 20000 forced steps (a count, not a time limit).
+# - Max step: 1/rule(char_steps) of the run, but no less than sp::maxstep (rule(sim_step)): each
+#   run has at most that many forced steps (a count, not a time limit).
 # - Windows: each edge gets 1.5 ramps + 100 kohm x load + 0.5 ns; a point whose output has not
 #   settled within 5 % of the far rail is run again with windows twice as long, at most
 #   rule(char_window_doublings) times (a count), and the run fails if it still has not.
@@ -70,7 +70,7 @@ proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
 # control-language lines that set r (ramp), c (load) and the window times from them.
 proc windows {{scale 1}} {
     set d "  let w = $scale*(1.5*r + 1e5*c + 0.5e-9)\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
-    append d "  let st = ts/20000\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
+    append d "  let st = ts/$::rule(char_steps)\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
     foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
     return $d
 }
