@@ -21,9 +21,10 @@
 # - Leakage: vdd times the VPWR current in DC, per vector, in nW; the default is the mean.
 # - Max step: 1/rule(char_steps) of the run, but no less than sp::maxstep (rule(sim_step)): each
 #   run has at most that many forced steps (a count, not a time limit).
-# - Windows: each edge gets 1.5 ramps + 100 kohm x load + 0.5 ns; a point whose output has not
-#   settled within 5 % of the far rail is run again with windows twice as long, at most
-#   rule(char_window_doublings) times (a count), and the run fails if it still has not.
+# - Windows: each edge gets 1.5 ramps + 100 kohm x load + 1.5 ns (with a fixed count of steps a
+#   longer window costs little, and the slow tail of a three-high stack at ss needs it); a point
+#   whose output has not settled within 5 % of the far rail is run again with windows twice as
+#   long, at most rule(char_window_doublings) times (a count), and the run fails if it still has not.
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
@@ -69,7 +70,7 @@ proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
 # Window per edge: the ramp and a weak stack charging the load (100 kohm) with margin; ngspice
 # control-language lines that set r (ramp), c (load) and the window times from them.
 proc windows {{scale 1}} {
-    set d "  let w = $scale*(1.5*r + 1e5*c + 0.5e-9)\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
+    set d "  let w = $scale*(1.5*r + 1e5*c + 1.5e-9)\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
     append d "  let st = ts/$::rule(char_steps)\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
     foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
     return $d
@@ -104,7 +105,7 @@ if {$multi} {
         foreach sv [dict get $a sides] {
             lassign $sv v sense
             set tag s${k}_${n}_
-            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr [expr {2*(1.5*$sr + 1e5*$sc + 0.5e-9)}] 1)\n"
+            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr [expr {2*(1.5*$sr + 1e5*$sc + 1.5e-9)}] 1)\n"
             set m [sp::vecmap $labd $v [dict get $a in] in$tag]
             dict set m [dict get $a out] y$tag
             append d [sp::inst $tag $pins $o(subckt) $m] "cl$tag y$tag 0 $sc\n"
@@ -242,12 +243,14 @@ puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [exp
 # R name i j value -> res(arc,vector,name,i,j); any missing value stops the run with the deck named.
 # A point whose output has not settled on the far rail by the end of a window (a weak stack's slow
 # tail) is run again with windows twice as long, at most rule(char_window_doublings) times.
-proc collect {k a v dir out} {
-    global res idx1 idx2 first_of vdd
+# A measure that failed (an edge that never crossed its level in the window) leaves no value; the
+# point is then unsettled, run again, and checked for every value at the end.
+proc collect {k a v dir out points} {
+    global res
+    foreach p $points { array unset res "$k,$v,*,[lindex $p 0],[lindex $p 1]" }
     foreach line [split $out \n] {
         if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j x]} continue
-        if {![string is double -strict $x]} { return -code error "$dir/ngspice.log: $nm at ($i,$j) failed" }
-        set res($k,$v,$nm,[expr {$i-1}],[expr {$j-1}]) $x
+        if {[string is double -strict $x]} { set res($k,$v,$nm,[expr {$i-1}],[expr {$j-1}]) $x }
     }
 }
 proc unsettled {k a v points} {
@@ -260,8 +263,11 @@ proc unsettled {k a v points} {
     set bad {}
     foreach p $points {
         lassign $p i j
-        if {![info exists res($k,$v,end_$second,$i,$j)] ||
-            abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
+        set have 1
+        foreach nm {cell_rise cell_fall rise_transition fall_transition end_rise end_fall} {
+            if {![info exists res($k,$v,$nm,$i,$j)]} { set have 0 }
+        }
+        if {!$have || abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
             lappend bad $p
         }
     }
@@ -271,21 +277,23 @@ set errors {}
 set k 0
 foreach a $arcs {
     dict for {v dir} [dict get $deckof $k] {
-        if {[catch {collect $k $a $v $dir [dict get $outputs $dir]} e]} { lappend errors $e }
+        collect $k $a $v $dir [dict get $outputs $dir] $allpoints
     }
     incr k
 }
 set pass 0
 while {![llength $errors]} {
+    # Points to look at: all of every deck at first, then those just run again.
+    if {!$pass} {
+        set retry {}
+        dict for {k vs} $deckof { dict for {v dir} $vs { dict set retry $k $v $allpoints } }
+    }
     set again {}
-    set k 0
-    foreach a $arcs {
-        dict for {v dir} [dict get $deckof $k] {
-            set pts [expr {$pass ? [dict get $retry $k $v] : $allpoints}]
-            set bad [unsettled $k $a $v $pts]
+    dict for {k vs} $retry {
+        dict for {v pts} $vs {
+            set bad [unsettled $k [lindex $arcs $k] $v $pts]
             if {[llength $bad]} { dict set again $k $v [lmap p $bad { lreplace $p 2 2 [expr {2 * [lindex $p 2]}] }] }
         }
-        incr k
     }
     if {![dict size $again]} break
     incr pass
@@ -305,7 +313,7 @@ while {![llength $errors]} {
     set routs [sp::run_all [lmap r $rjobs {lindex $r 2}] $o(j)]
     foreach r $rjobs {
         lassign $r k v dir
-        if {[catch {collect $k [lindex $arcs $k] $v $dir [dict get $routs $dir]} e]} { lappend errors $e }
+        collect $k [lindex $arcs $k] $v $dir [dict get $routs $dir] [dict get $again $k $v]
     }
     puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
 }
