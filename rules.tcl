@@ -17,6 +17,11 @@ set rule(li_offset_x)      0.23
 set rule(li_pitch_y)       0.34
 set rule(li_offset_y)      0.17
 set rule(pin_layer)        li1
+# Pin access, as the router makes it: an mcon (ct.1) on the pin's li1 at a track point, with its met1
+# landing (ct.4: 0.03 on two opposite sides, 0.06 on the other two) met1.2 clear of the cell's met1.
+set rule(mcon_size)        0.17
+set rule(mcon_m1_enc)      {0.03 0.06}
+set rule(m1_space)         0.14
 set rule(nfet)             sky130_fd_pr__nfet_01v8
 set rule(pfet)             sky130_fd_pr__pfet_01v8_hvt
 set rule(tap_cell)         sky130_fd_sc_hd__tapvpwrvgnd_1

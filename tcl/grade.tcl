@@ -68,8 +68,10 @@ foreach {rail y} [list VGND 0 VPWR $H] {
     result template.rail.$rail [expr {$ok ? "pass" : "fail"}] "met1 [format %.3f [expr {$y2 - $y1}]] um"
 }
 
-# Pins: every port present; signals on li1 covering an hd li1 track point, rails on met1,
-# bodies on their wells.
+# Pins: every port present; rails on met1, bodies on their wells; each signal on li1 covering an hd
+# li1 track point, with a pin access point as the router looks for one (on a track or half track,
+# or at a rectangle's centre, in each axis): an mcon lying wholly on the pin's li1 whose met1 landing,
+# either way round, keeps the met1 spacing from every met1 of the cell.
 proc on_track {r} {
     lassign $r x1 y1 x2 y2
     for {set x $::rule(li_offset_x)} {$x <= $x2 + 1e-6} {set x [expr {$x + $::rule(li_pitch_x)}]} {
@@ -79,7 +81,35 @@ proc on_track {r} {
     }
     return ""
 }
+proc candidates {lo hi off pitch} {
+    set out [list [expr {($lo + $hi) / 2.0}]]
+    for {set v [expr {$off - $pitch}]} {$v <= $hi + 1e-6} {set v [expr {$v + $pitch / 2.0}]} {
+        if {$v >= $lo - 1e-6} { lappend out $v }
+    }
+    return $out
+}
+proc access {shape m1} {
+    set h [expr {$::rule(mcon_size) / 2.0}]
+    lassign $::rule(mcon_m1_enc) e1 e2
+    foreach r $shape {
+        lassign $r x1 y1 x2 y2
+        foreach x [candidates $x1 $x2 $::rule(li_offset_x) $::rule(li_pitch_x)] {
+            foreach y [candidates $y1 $y2 $::rule(li_offset_y) $::rule(li_pitch_y)] {
+                set cut [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+                if {abs([magrects::covered $cut $shape] - 4 * $h * $h) > 1e-9} continue
+                foreach {ex ey} [list $e1 $e2 $e2 $e1] {
+                    set land [list [expr {$x - $h - $ex}] [expr {$y - $h - $ey}] [expr {$x + $h + $ex}] [expr {$y + $h + $ey}]]
+                    set clear 1
+                    foreach m $m1 { if {[magrects::distance $land $m] < $::rule(m1_space) - 1e-6} { set clear 0; break } }
+                    if {$clear} { return [format "%.3f,%.3f" $x $y] }
+                }
+            }
+        }
+    }
+    return ""
+}
 set lishapes [magrects::shapes [magrects::of $rects li]]
+set m1all [magrects::of $rects m1]
 set pinlayer {VPWR metal1 VGND metal1 VPB nwell VNB pwell}
 foreach p [concat $lab(inputs) $lab(outputs)] { dict set pinlayer $p locali }
 dict for {p layer} $pinlayer {
@@ -89,14 +119,19 @@ dict for {p layer} $pinlayer {
     lassign [lindex $found 0] - ltype lrect
     if {$ltype ne $layer} { result template.pin.$p fail "on $ltype, wants $layer"; continue }
     if {$layer ne "locali"} { result template.pin.$p pass "on $layer"; continue }
-    set track ""
-    foreach s $lishapes {
-        set hit 0
-        foreach r $s { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set hit 1 } }
-        if {!$hit} continue
-        foreach r $s { if {[set t [on_track $r]] ne ""} { set track $t; break } }
+    set shape {}
+    foreach sh $lishapes {
+        foreach r $sh { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set shape $sh } }
     }
-    result template.pin.$p [expr {$track ne "" ? "pass" : "fail"}] "li1 track point [expr {$track eq "" ? "none" : $track}]"
+    set track ""
+    foreach r $shape { if {[set t [on_track $r]] ne ""} { set track $t; break } }
+    # A pin whose net climbs to met1 in the cell is written on met1 in the LEF (lef write
+    # -toplayer), where the router reaches it directly.
+    set vias [expr {[dict exists $rects viali] ? [dict get $rects viali] : {}}]
+    set climbs [llength [lmap r $shape { expr {$r in $vias ? $r : [continue]} }]]
+    set at [expr {$climbs ? "on its met1" : [access $shape $m1all]}]
+    result template.pin.$p [expr {$track ne "" && $at ne "" ? "pass" : "fail"}] \
+        "li1 track point [expr {$track eq "" ? "none" : $track}], access point [expr {$at eq "" ? "none (no mcon fits, or each met1 landing is within $::rule(m1_space) of the cell's met1)" : $at}]"
 }
 
 # No taps inside the cell: the kit's tap cell stands beside it.

@@ -15,7 +15,7 @@ rect 268 47 298 177
 rect 356 47 386 177
 rect 564 47 594 177
 rect 668 47 698 177
-rect 772 47 802 177
+rect 798 47 828 177
 << scpmoshvt >>
 rect 80 297 110 497
 rect 160 297 190 497
@@ -24,7 +24,7 @@ rect 356 297 386 497
 rect 460 297 490 497
 rect 564 297 594 497
 rect 668 297 698 497
-rect 772 297 802 497
+rect 798 297 828 497
 << ndiff >>
 rect 215 161 268 177
 rect 215 127 223 161
@@ -61,20 +61,20 @@ rect 594 93 668 127
 rect 594 59 623 93
 rect 657 59 668 93
 rect 594 47 668 59
-rect 698 161 772 177
+rect 698 161 798 177
 rect 698 127 727 161
-rect 761 127 772 161
-rect 698 93 772 127
+rect 761 127 798 161
+rect 698 93 798 127
 rect 698 59 727 93
-rect 761 59 772 93
-rect 698 47 772 59
-rect 802 161 857 177
-rect 802 127 815 161
-rect 849 127 857 161
-rect 802 93 857 127
-rect 802 59 815 93
-rect 849 59 857 93
-rect 802 47 857 59
+rect 761 59 798 93
+rect 698 47 798 59
+rect 828 161 883 177
+rect 828 127 841 161
+rect 875 127 883 161
+rect 828 93 883 127
+rect 828 59 841 93
+rect 875 59 883 93
+rect 828 47 883 59
 << pdiff >>
 rect 27 411 80 497
 rect 27 377 35 411
@@ -113,20 +113,20 @@ rect 594 343 668 377
 rect 594 309 623 343
 rect 657 309 668 343
 rect 594 297 668 309
-rect 698 411 772 497
+rect 698 411 798 497
 rect 698 377 727 411
-rect 761 377 772 411
-rect 698 343 772 377
+rect 761 377 798 411
+rect 698 343 798 377
 rect 698 309 727 343
-rect 761 309 772 343
-rect 698 297 772 309
-rect 802 411 857 497
-rect 802 377 815 411
-rect 849 377 857 411
-rect 802 343 857 377
-rect 802 309 815 343
-rect 849 309 857 343
-rect 802 297 857 309
+rect 761 309 798 343
+rect 698 297 798 309
+rect 828 411 883 497
+rect 828 377 841 411
+rect 875 377 883 411
+rect 828 343 883 377
+rect 828 309 841 343
+rect 875 309 883 343
+rect 828 297 883 309
 << ndiffc >>
 rect 223 127 257 161
 rect 223 59 257 93
@@ -140,8 +140,8 @@ rect 623 127 657 161
 rect 623 59 657 93
 rect 727 127 761 161
 rect 727 59 761 93
-rect 815 127 849 161
-rect 815 59 849 93
+rect 841 127 875 161
+rect 841 59 875 93
 << pdiffc >>
 rect 35 377 69 411
 rect 35 309 69 343
@@ -155,8 +155,8 @@ rect 623 377 657 411
 rect 623 309 657 343
 rect 727 377 761 411
 rect 727 309 761 343
-rect 815 377 849 411
-rect 815 309 849 343
+rect 841 377 875 411
+rect 841 309 875 343
 << poly >>
 rect 80 497 110 523
 rect 160 497 190 523
@@ -165,7 +165,7 @@ rect 356 497 386 523
 rect 460 497 490 523
 rect 564 497 594 523
 rect 668 497 698 523
-rect 772 497 802 523
+rect 798 497 828 523
 rect 80 265 110 297
 rect 56 249 110 265
 rect 56 215 66 249
@@ -180,7 +180,7 @@ rect 356 265 386 297
 rect 460 265 490 297
 rect 564 265 594 297
 rect 668 265 698 297
-rect 772 265 802 297
+rect 798 265 828 297
 rect 356 249 410 265
 rect 356 215 366 249
 rect 400 215 410 249
@@ -193,14 +193,14 @@ rect 656 249 710 265
 rect 656 215 666 249
 rect 700 215 710 249
 rect 656 199 710 215
-rect 772 249 826 265
-rect 772 215 782 249
-rect 816 215 826 249
-rect 772 199 826 215
+rect 798 249 852 265
+rect 798 215 808 249
+rect 842 215 852 249
+rect 798 199 852 215
 rect 356 177 386 199
 rect 564 177 594 199
 rect 668 177 698 199
-rect 772 177 802 199
+rect 798 177 828 199
 rect 123 110 190 126
 rect 123 76 133 110
 rect 167 76 190 110
@@ -209,13 +209,13 @@ rect 268 21 298 47
 rect 356 21 386 47
 rect 564 21 594 47
 rect 668 21 698 47
-rect 772 21 802 47
+rect 798 21 828 47
 << polycont >>
 rect 66 215 100 249
 rect 366 215 400 249
 rect 510 215 544 249
 rect 666 215 700 249
-rect 782 215 816 249
+rect 808 215 842 249
 rect 133 76 167 110
 << locali >>
 rect 0 527 29 561
@@ -245,18 +245,18 @@ rect 623 293 657 309
 rect 727 411 761 527
 rect 727 343 761 377
 rect 727 293 761 309
-rect 815 411 849 428
-rect 815 343 849 377
-rect 815 293 849 309
+rect 841 411 875 428
+rect 841 343 875 377
+rect 841 293 875 309
 rect 50 215 66 249
 rect 100 215 366 249
 rect 400 215 416 249
 rect 494 215 510 249
 rect 544 215 560 249
 rect 650 215 666 249
-rect 700 215 716 249
-rect 766 215 782 249
-rect 816 215 832 249
+rect 700 215 754 249
+rect 792 215 808 249
+rect 842 215 880 249
 rect 223 161 257 177
 rect 133 110 167 126
 rect 133 60 167 76
@@ -271,8 +271,8 @@ rect 623 173 657 177
 rect 623 93 657 127
 rect 727 161 761 177
 rect 727 116 761 127
-rect 815 161 849 177
-rect 815 93 849 127
+rect 841 161 875 177
+rect 841 93 875 127
 rect 295 59 311 93
 rect 345 59 361 93
 rect 399 59 415 93
@@ -284,7 +284,7 @@ rect 657 59 673 93
 rect 711 59 727 93
 rect 761 59 777 93
 rect 223 17 257 59
-rect 815 17 849 59
+rect 841 17 875 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -316,7 +316,7 @@ rect 510 309 544 327
 rect 510 293 544 309
 rect 623 377 657 401
 rect 623 367 657 377
-rect 815 428 849 462
+rect 841 428 875 462
 rect 311 161 345 173
 rect 311 139 345 161
 rect 415 93 449 116
@@ -351,14 +351,14 @@ rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 920 561
 rect 0 496 920 527
-rect 299 462 861 468
+rect 299 462 887 468
 rect 299 428 311 462
-rect 345 440 815 462
+rect 345 440 841 462
 rect 345 428 357 440
 rect 299 422 357 428
-rect 803 428 815 440
-rect 849 428 861 462
-rect 803 422 861 428
+rect 829 428 841 440
+rect 875 428 887 462
+rect 829 422 887 428
 rect 23 401 81 407
 rect 23 367 35 401
 rect 69 389 81 401
@@ -413,9 +413,9 @@ rect 799 -17 857 17
 rect 891 -17 920 17
 rect 0 -48 920 -17
 << labels >>
-flabel locali 650 215 716 249 0 FreeSans 160 0 0 0 A
+flabel locali 650 215 754 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 766 215 832 249 0 FreeSans 160 0 0 0 B
+flabel locali 792 215 880 249 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
 flabel locali 50 215 416 249 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input

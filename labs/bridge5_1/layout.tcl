@@ -24,7 +24,8 @@
 #     of another net (rules.tcl poly_space_relaxed): hence the 0.31 gaps either side of A's pad;
 #   - the nfet break between the C and D nfets needs its two contacts 0.52 apart (diff/tap.3 0.27
 #     between the diffusions), with the first D's column over the gap.
-# The 0.18 um left over lies at the right end.
+# B's column stands 0.13 further right than the pitch asks (the cell had 0.18 left over), so that
+# A's li1 can reach x 3.77 and a router's mcon on A lands 0.14 clear of Y's met1 drop.
 #
 # met1: five straps, each for a net that comes up at two places that li1 cannot join because
 # another net's li1 lies between them. Over the nfets n1 lands low (mcon at y 0.41) and n2 high
@@ -38,16 +39,16 @@ rails
 wells
 
 #           C1   E2   E3   C4   D5   D6   A7   B8
-set gates {0.40 0.80 1.34 1.78 2.30 2.82 3.34 3.86}
-diff_row pdiff scpmoshvt 0.135 4.285 1.485 2.485 $gates              ;# W 1.00
+set gates {0.40 0.80 1.34 1.78 2.30 2.82 3.34 3.99}
+diff_row pdiff scpmoshvt 0.135 4.415 1.485 2.485 $gates              ;# W 1.00
 diff_row ndiff scnmos    1.075 2.285 0.235 0.885 {1.34 1.78}         ;# E, C    W 0.65
-diff_row ndiff scnmos    2.555 4.285 0.235 0.885 {2.82 3.34 3.86}    ;# D, A, B W 0.65
+diff_row ndiff scnmos    2.555 4.415 0.235 0.885 {2.82 3.34 3.99}    ;# D, A, B W 0.65
 
 # Poly: gates run 0.13 past each diffusion, to 0.105 from the cell edge.
 foreach g $gates {
     rect poly $g 2.485 [expr {$g + 0.15}] 2.615
 }
-foreach g {1.34 1.78 2.82 3.34 3.86} {
+foreach g {1.34 1.78 2.82 3.34 3.99} {
     set g2 [expr {$g + 0.15}]
     rect poly $g 0.105 $g2 0.235
     rect poly $g 0.885 $g2 1.485
@@ -70,13 +71,13 @@ rect poly 2.30 0.995 2.97 1.325     ;# D bar: joins the two Ds, contact over the
 rect polycont 2.55 1.075 2.72 1.245
 rect poly 3.28 0.995 3.55 1.325     ;# A: centred, 0.31 from D and from B's pad
 rect polycont 3.33 1.075 3.50 1.245
-rect poly 3.86 0.995 4.13 1.325     ;# B: out to the right
-rect polycont 3.91 1.075 4.08 1.245
+rect poly 3.99 0.995 4.26 1.325     ;# B: out to the right
+rect polycont 4.04 1.075 4.21 1.245
 
 # Diffusion contacts: two on every terminal. The lower nfet cut sits 0.06 above the diffusion edge
 # and the lower pfet cut 0.06 above its own (licon.5c at the row ends).
-foreach x {1.115 1.555 2.075 2.595 3.115 3.635 4.075} { cuts ndiffc $x {0.295 0.635} }
-foreach x {0.175 1.035 1.555 2.55 3.115 3.635 4.075} { cuts pdiffc $x {1.545 1.885} }
+foreach x {1.115 1.555 2.075 2.595 3.115 3.635 4.205} { cuts ndiffc $x {0.295 0.635} }
+foreach x {0.175 1.035 1.555 2.55 3.115 3.635 4.205} { cuts pdiffc $x {1.545 1.885} }
 
 # li1: nfet terminals. VGND's run down into the strap. The others take their lower contact's li1
 # sideways (see the head of this file), 0.21 above the strap and 0.19 from each other.
@@ -90,7 +91,7 @@ nterm 2.075                            ;# n1
 nterm 2.595                            ;# n2
 nterm 3.115                            ;# Y
 nterm 3.635                            ;# n1
-rect locali 4.075 -0.085 4.245 0.885   ;# VGND
+rect locali 4.205 -0.085 4.375 0.885   ;# VGND
 # li1: pfet terminals; p3's columns reach up to their strap's mcons at y 2.14.
 rect locali 0.175 1.465 0.345 2.135    ;# p1
 rect locali 1.035 1.465 1.205 2.135    ;# Y
@@ -98,13 +99,13 @@ rect locali 1.555 1.465 1.725 2.31     ;# p3
 rect locali 2.55 1.465 2.72 2.135      ;# Y
 rect locali 3.115 1.465 3.285 2.135    ;# p1
 rect locali 3.635 1.465 3.805 2.805    ;# VPWR
-rect locali 4.075 1.465 4.245 2.31     ;# p3
+rect locali 4.205 1.465 4.375 2.31     ;# p3
 # li1 between the rows, 0.19 from the terminals' li1 above and below.
 rect locali 0.25 1.075 2.08 1.245      ;# C: joins its two columns across the Es
 rect locali 0.665 0.30 0.835 0.63      ;# E
 rect locali 2.47 1.075 2.80 1.245      ;# D
-rect locali 3.25 1.075 3.58 1.245      ;# A
-rect locali 3.83 1.075 4.16 1.245      ;# B
+rect locali 3.25 1.075 3.77 1.245      ;# A: on to x 3.77, so a router mcon at x 3.68 lands 0.14 clear of Y's drop
+rect locali 3.96 1.075 4.40 1.245      ;# B: on over track x 4.37
 
 # met1 straps. Each mcon has 0.03 of met1 above and below and 0.06 beside it (ct.4).
 proc strap {args} {
@@ -128,11 +129,11 @@ rect metal1 3.055 0.665 3.345 1.665
 strap 0.175 1.835  3.115 1.835
 rect metal1 0.115 1.805 3.345 1.945
 # p3 (third and last pfet terminal): Y's, p1's and VPWR's lie between them.
-strap 1.555 2.14  4.075 2.14
-rect metal1 1.495 2.20 4.305 2.34
+strap 1.555 2.14  4.205 2.14
+rect metal1 1.495 2.20 4.435 2.34
 
-pin A    locali 3.25 1.075 3.58 1.245      input  signal
-pin B    locali 3.83 1.075 4.16 1.245      input  signal
+pin A    locali 3.25 1.075 3.77 1.245      input  signal
+pin B    locali 3.96 1.075 4.40 1.245      input  signal
 pin C    locali 0.25 1.075 2.08 1.245      input  signal
 pin D    locali 2.47 1.075 2.80 1.245      input  signal
 pin E    locali 0.665 0.30 0.835 0.63      input  signal

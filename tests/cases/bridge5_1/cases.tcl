@@ -36,11 +36,11 @@ case added_break planted:added_break {euler} \
     paint_um pwell 4.60 0 5.06 1.305
     # B's old nfet: its gate, the poly below its pad, the diffusion from n1's contacts on, and
     # the VGND contacts with their li1 (the rail strap kept).
-    erase_um scnmos 3.86 0.235 4.01 0.885
-    erase_um poly 3.86 0.105 4.01 0.995
-    erase_um ndiff 3.845 0.235 4.285 0.885
-    erase_um ndiffc 4.075 0.295 4.245 0.805
-    erase_um locali 4.075 0.085 4.245 0.885
+    erase_um scnmos 3.99 0.235 4.14 0.885
+    erase_um poly 3.99 0.105 4.14 0.995
+    erase_um ndiff 3.845 0.235 4.415 0.885
+    erase_um ndiffc 4.205 0.295 4.375 0.805
+    erase_um locali 4.205 0.085 4.375 0.885
     # The third island: n1 | B | VGND.
     paint_um ndiff 4.115 0.235 4.805 0.885
     paint_um scnmos 4.38 0.235 4.53 0.885
