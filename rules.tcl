@@ -58,10 +58,13 @@ set rule(arc_vector)       worst
 # A table point whose output has not settled by the end of its window is rerun with the window
 # doubled, at most this many times (bridge5_1's three-pfet stacks need one doubling at small loads).
 set rule(char_window_doublings) 3
-set rule(sim_step)         1e-12          ;# ngspice max step, by count of points not by seconds
-# char.tcl forces at most this many steps per transient (max step = run length / char_steps, not
-# below sim_step). Against 20000, 2000 moved nand2_1's tables by 0.24 % at most (5.6 ps at the ss
-# grid's largest load) and took a third of the time.
+# sim.tcl's max step over its one transient (every arc and vector side by side): 5 ps moved
+# bridge5_1's delays by 0.1 ps against 1 ps and took 20 s where 1 ps took 51.
+set rule(sim_step)         5e-12
+# char.tcl forces at most char_steps steps per transient (max step = run length / char_steps, never
+# below char_min_step). Against 20000, 2000 moved nand2_1's tables by 0.24 % at most (5.6 ps at the
+# ss grid's largest load) and took a third of the time; a 5 ps floor instead moved them 2.3 %.
+set rule(char_min_step)    1e-12
 set rule(char_steps)       2000
 set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
 set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps

@@ -19,7 +19,7 @@
 #   tables follow (rise and fall power tend to +/- C*vdd^2/2 at large load). Input pin energy:
 #   supply energy with the other inputs at a vector where the output does not move.
 # - Leakage: vdd times the VPWR current in DC, per vector, in nW; the default is the mean.
-# - Max step: 1/rule(char_steps) of the run, but no less than sp::maxstep (rule(sim_step)): each
+# - Max step: 1/rule(char_steps) of the run, but no less than rule(char_min_step): each
 #   run has at most that many forced steps (a count, not a time limit).
 # - Windows: each edge gets 1.5 ramps + 100 kohm x load + 1.5 ns (with a fixed count of steps a
 #   longer window costs little, and the slow tail of a three-high stack at ss needs it); a point
@@ -71,7 +71,8 @@ proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
 # control-language lines that set r (ramp), c (load) and the window times from them.
 proc windows {{scale 1}} {
     set d "  let w = $scale*(1.5*r + 1e5*c + 1.5e-9)\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
-    append d "  let st = ts/$::rule(char_steps)\n  if st < [sp::maxstep]\n   let st = [sp::maxstep]\n  end\n"
+    set floor [sp::maxstep $::rule(char_min_step)]
+    append d "  let st = ts/$::rule(char_steps)\n  if st < $floor\n   let st = $floor\n  end\n"
     foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
     return $d
 }

@@ -213,7 +213,10 @@ proc sp::results {out} {
 
 # ngspice aborts ("timestep too small") when a source corner lies a whole number of max steps
 # from 0, as 13.1785 ns did with 1 ps steps: a step just off the round value does not line up.
-proc sp::maxstep {} { expr {$::rule(sim_step) * 0.997} }
+proc sp::maxstep {{step ""}} {
+    if {$step eq ""} { set step $::rule(sim_step) }
+    expr {$step * 0.997}
+}
 
 # Input ramp 0-100 % for a Liberty slew measured 20-80 %.
 proc sp::ramp {slew} { expr {$slew / ($::rule(slew_upper) - $::rule(slew_lower))} }
