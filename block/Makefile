@@ -73,13 +73,17 @@ $(foreach c,$(LAB_CELLS),$(eval $(call cell_rules,$(c))))
 # ---- the flow --------------------------------------------------------------------------------
 block: $(FINAL_GDS)
 
-$(FINAL_GDS): $(CELL_LEFS) $(CELL_GDS) $(CELL_LIBS) $(BLOCK_DIR)/config.mk \
+$(FINAL_GDS): $(CELL_LEFS) $(CELL_GDS) $(CELL_LIBS) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/Makefile $(BLOCK_DIR)/orient.tcl \
               $(BLOCK_DIR)/dulab_block.v $(BLOCK_DIR)/constraint.sdc
+	# A fresh flow each time: the flow writes some files once (objects/.../klayout.lyt lists the
+	# LEFs it saw first) and would merge new cells as LEF-less dummies with the wrong flip.
+	rm -rf $(WORK)/objects $(WORK)/results $(WORK)/logs $(WORK)/reports $(CHECKS)
 	mkdir -p $(WORK)
 	printf '%s\n' "liberty $(CELL_LIBS)" "lef $(CELL_LEFS)" "gds $(CELL_GDS)" \
 	    "cells $(LAB_CELLS)" "cores $(NUM_CORES)" > $(WORK)/inputs.txt
 	$(ORFS) finish 2>&1 | tee $(WORK)/flow.log
 	test -s $(FINAL_GDS) && test -s $(FINAL_V)
+	tclsh $(BLOCK_DIR)/check.tcl merge $(WORK)/logs/sky130hd/dulab_block/base/6_1_merge.log
 
 clean:
 	rm -rf $(WORK)

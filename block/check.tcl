@@ -3,6 +3,7 @@
 #   tclsh check.tcl mdrc MDRC.log           Magic DRC log from mdrc.tcl
 #   tclsh check.tcl kdrc KDRC.out           output of tcl/kdrc.tcl
 #   tclsh check.tcl lvs  NETGEN.out         netgen's report file
+#   tclsh check.tcl merge MERGE.log         the flow's GDS merge log (6_1_merge.log)
 #   tclsh check.tcl cells ROUTED.v CELL...  every named lab cell has an instance in the netlist
 # Prints one line, `PASS what detail` or `FAIL what: why`; exit 0 on PASS, 1 on FAIL.
 # `source check.tcl` with ::dulab_check_lib set defines the procs only.
@@ -53,6 +54,15 @@ proc verdict_lvs {out} {
     }
     return [list 1 "circuits match uniquely"]
 }
+# The GDS merge must place every cell from its LEF: a macro missing from the LEF the merge reads
+# becomes a dummy whose flipped placements land a row off.
+proc verdict_merge {log} {
+    set t [slurp $log]
+    set bad [regexp -all -line -inline {^Warning: Macro not found in LEF file: \S+} $t]
+    if {[llength $bad]} { return [list 0 "[llength $bad] cells merged without a LEF: [lindex $bad 0]"] }
+    if {![regexp {All LEF cells have matching GDS/OAS cells} $t]} { return [list 0 "no 'All LEF cells have matching GDS/OAS cells'"] }
+    return [list 1 "every cell merged from its LEF and GDS"]
+}
 proc verdict_cells {v cells} {
     set t [slurp $v]
     set missing {}
@@ -70,9 +80,9 @@ if {[info exists ::dulab_check_lib]} return
 set what [lindex $argv 0]
 if {[catch {
     switch -- $what {
-        sta - mdrc - kdrc - lvs { set r [verdict_$what [lindex $argv 1]] }
+        sta - mdrc - kdrc - lvs - merge { set r [verdict_$what [lindex $argv 1]] }
         cells  { set r [verdict_cells [lindex $argv 1] [lrange $argv 2 end]] }
-        default { puts stderr "usage: tclsh check.tcl sta|mdrc|kdrc|lvs FILE | cells ROUTED.v CELL..."; exit 2 }
+        default { puts stderr "usage: tclsh check.tcl sta|mdrc|kdrc|lvs|merge FILE | cells ROUTED.v CELL..."; exit 2 }
     }
 } err]} { set r [list 0 $err] }
 lassign $r ok detail

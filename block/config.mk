@@ -21,5 +21,9 @@ export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.60
 
+# Every lab cell in both row orientations: orient.tcl moves one instance after global placement
+# where the placer put them all in rows of one orientation.
+export POST_GLOBAL_PLACE_TCL = $(DULAB_BLOCK_DIR)/orient.tcl
+
 # Determinism: a fixed seed for detailed routing.
 export OR_SEED = 1

@@ -56,32 +56,33 @@ set rows {}
 foreach {- inst cell x y orient} [regexp -all -inline {\n\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)} $def] {
     dict lappend rows $y [list [expr {$x / double($dbu)}] $cell $orient]
 }
-set seen {}
+set orients {}; set lefts {}; set rights {}
 dict for {y list} $rows {
     set list [lsort -real -index 0 $list]
     for {set i 0} {$i < [llength $list]} {incr i} {
         lassign [lindex $list $i] x cell orient
         if {$cell ni [labs]} continue
-        dict lappend seen $cell orient $orient
-        foreach {side k} {left -1 right 1} {
+        dict lappend orients $cell $orient
+        foreach {side k} {lefts -1 rights 1} {
             set nb [lindex $list [expr {$i + $k}]]
             if {$nb eq ""} continue
             lassign $nb nx ncell
             set touch [expr {$k < 0 ? abs($nx + [dict get $width $ncell] - $x) < 1e-6 : abs($x + [dict get $width $cell] - $nx) < 1e-6}]
-            if {$touch && [string match sky130_fd_sc_hd__* $ncell]} { dict lappend seen $cell $side $ncell }
+            if {$touch && [string match sky130_fd_sc_hd__* $ncell]} { dict lappend $side $cell $ncell }
         }
     }
 }
+proc kinds {d key} { expr {[dict exists $d $key] ? [lsort -unique [dict get $d $key]] : {}} }
 foreach l [labs] {
-    set o [expr {[dict exists $seen $l orient] ? [lsort -unique [dict get $seen $l orient]] : {}}]
+    set o [kinds $orients $l]
     check block.place.$l.orientations {"N" in $o && "FS" in $o} "$l placed only in '$o'"
     foreach side {left right} {
-        set n [expr {[dict exists $seen $l $side] ? [lsort -unique [dict get $seen $l $side]] : {}}]
-        check block.place.$l.hd_$side {[llength $n]} "no $l instance has an hd cell abutting its $side side"
+        check block.place.$l.hd_$side {[llength [kinds [set ${side}s] $l]]} "no $l instance has an hd cell abutting its $side side"
     }
-    puts "  block: $l orientations $o; hd on the left: [expr {[dict exists $seen $l left] ? [llength [lsort -unique [dict get $seen $l left]]] : 0}] kinds, on the right: [expr {[dict exists $seen $l right] ? [llength [lsort -unique [dict get $seen $l right]]] : 0}] kinds"
+    puts "  block: $l in [join $o { and }] rows; hd cells abutting on the left: [kinds $lefts $l]; on the right: [kinds $rights $l]"
 }
 
+verdict block.merge [verdict_merge $w/logs/sky130hd/dulab_block/base/6_1_merge.log]
 foreach {name file proc} [list sta $c/sta.log verdict_sta mdrc $c/mdrc.log verdict_mdrc \
                               kdrc $c/kdrc.out verdict_kdrc lvs $c/lvs/lvs.out verdict_lvs] {
     if {![fresh $file]} { fail block.$name "$file missing or older than the merged GDS"; continue }
