@@ -88,17 +88,17 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0024791969;
-            rise_capacitance : 0.0024799312;
-            fall_capacitance : 0.0024784625;
+            capacitance : 0.0024789313;
+            rise_capacitance : 0.0024801875;
+            fall_capacitance : 0.0024776750;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0016377600, -0.0016253120, -0.0016127680, -0.0015914496, -0.0015619216, -0.0015271072, -0.0014923792");
+                    values("-0.0016012640, -0.0015838992, -0.0015748272, -0.0015640464, -0.0015468944, -0.0015211728, -0.0014902480");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0023259040, 0.0023339520, 0.0023354080, 0.0023342080, 0.0023314880, 0.0023296960, 0.0023282240");
+                    values("0.0023037760, 0.0023231840, 0.0023288480, 0.0023303680, 0.0023300000, 0.0023288960, 0.0023276000");
                 }
             }
             max_transition : 5.0000000000;
@@ -107,17 +107,17 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0023878937;
-            rise_capacitance : 0.0023994312;
-            fall_capacitance : 0.0023763562;
+            capacitance : 0.0023884750;
+            rise_capacitance : 0.0023991437;
+            fall_capacitance : 0.0023778062;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0018571840, -0.0018482720, -0.0018458560, -0.0018447680, -0.0018443520, -0.0018439680, -0.0018437600");
+                    values("-0.0018701920, -0.0018536000, -0.0018475360, -0.0018460160, -0.0018449760, -0.0018445280, -0.0018440480");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0018283520, 0.0018382080, 0.0018413920, 0.0018415200, 0.0018419360, 0.0018423040, 0.0018425760");
+                    values("0.0018117280, 0.0018324000, 0.0018385280, 0.0018410400, 0.0018417760, 0.0018421280, 0.0018422720");
                 }
             }
             max_transition : 5.0000000000;
@@ -136,24 +136,24 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0080664800, 0.0093326688, 0.0128289152, 0.0226349440, 0.0505336640, 0.1302638720, 0.3582416000", \
-                        "0.0078671040, 0.0091512928, 0.0127045952, 0.0225848640, 0.0505312640, 0.1302830720, 0.3583040000", \
-                        "0.0076586080, 0.0089190048, 0.0124717952, 0.0224243840, 0.0504592640, 0.1302622720, 0.3583184000", \
-                        "0.0075264480, 0.0087560288, 0.0122493952, 0.0221707840, 0.0502826240, 0.1301806720, 0.3582944000", \
-                        "0.0074463360, 0.0086615648, 0.0121194752, 0.0219626240, 0.0500235840, 0.1299998720, 0.3582128000", \
-                        "0.0073960320, 0.0086034048, 0.0120433152, 0.0218464640, 0.0498219840, 0.1297390720, 0.3580320000", \
-                        "0.0073737920, 0.0085735808, 0.0119997952, 0.0217803840, 0.0497122240, 0.1295390720, 0.3577712000");
+                    values("0.0080531040, 0.0093163328, 0.0128076352, 0.0225829440, 0.0504509440, 0.1301150720, 0.3581248000", \
+                        "0.0078602240, 0.0091441568, 0.0126951552, 0.0225635840, 0.0504770240, 0.1300686720, 0.3581216000", \
+                        "0.0076549440, 0.0089153408, 0.0124671552, 0.0224157440, 0.0504338240, 0.1301454720, 0.3576960000", \
+                        "0.0075243040, 0.0087538368, 0.0122473152, 0.0221666240, 0.0502714240, 0.1301310720, 0.3580256000", \
+                        "0.0074477920, 0.0086632128, 0.0121181952, 0.0219600640, 0.0500175040, 0.1299774720, 0.3580960000", \
+                        "0.0073965120, 0.0086039808, 0.0120441152, 0.0218456640, 0.0498170240, 0.1297246720, 0.3579760000", \
+                        "0.0073735360, 0.0085734368, 0.0120002752, 0.0217808640, 0.0497127040, 0.1295262720, 0.3577360000");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("-0.0013347824, -0.0025050496, -0.0058905008, -0.0156212288, -0.0434847856, -0.1232000800, -0.3512750048", \
-                        "-0.0014203520, -0.0025680832, -0.0059237840, -0.0156320832, -0.0434847520, -0.1231965408, -0.3512359504", \
-                        "-0.0015838384, -0.0027087168, -0.0060178960, -0.0156776288, -0.0435019872, -0.1232017808, -0.3512301600", \
-                        "-0.0017678720, -0.0028983200, -0.0061873264, -0.0157850480, -0.0435509392, -0.1232204640, -0.3512340944", \
-                        "-0.0019029072, -0.0030542608, -0.0063746864, -0.0159658816, -0.0436630112, -0.1232702176, -0.3512523488", \
-                        "-0.0019900064, -0.0031552816, -0.0065062752, -0.0161462640, -0.0438470880, -0.1233831760, -0.3513016864", \
-                        "-0.0020350128, -0.0032116160, -0.0065847840, -0.0162636208, -0.0440226112, -0.1235671648, -0.3514137648");
+                    values("-0.0013479424, -0.0025201952, -0.0059097680, -0.0156649664, -0.0435548720, -0.1233180864, -0.3512830608", \
+                        "-0.0014249376, -0.0025730704, -0.0059302000, -0.0156421456, -0.0435007344, -0.1232000720, -0.3512893120", \
+                        "-0.0015855872, -0.0027102464, -0.0060199232, -0.0156811088, -0.0435083232, -0.1232098912, -0.3511887632", \
+                        "-0.0017687584, -0.0028989664, -0.0061881952, -0.0157863888, -0.0435531360, -0.1232247296, -0.3512349840", \
+                        "-0.0019032304, -0.0030554208, -0.0063756448, -0.0159667744, -0.0436639008, -0.1232712752, -0.3512526704", \
+                        "-0.0019912256, -0.0031564320, -0.0065071392, -0.0161469136, -0.0438474864, -0.1233835200, -0.3513015600", \
+                        "-0.0020354288, -0.0032121696, -0.0065852672, -0.0162641312, -0.0440227200, -0.1235671072, -0.3514136624");
                 }
             }
             timing () {
@@ -163,46 +163,46 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0594281000, 0.0744496000, 0.1158390000, 0.2317070000, 0.5610680000, 1.5021500000, 4.1933300000", \
-                        "0.0682134000, 0.0834052000, 0.1253850000, 0.2420330000, 0.5719080000, 1.5132200000, 4.2046500000", \
-                        "0.0969165000, 0.1118240000, 0.1537520000, 0.2711430000, 0.6019730000, 1.5438400000, 4.2356100000", \
-                        "0.1825980000, 0.1973830000, 0.2385140000, 0.3554450000, 0.6870470000, 1.6299400000, 4.3223100000", \
-                        "0.3890470000, 0.4170870000, 0.4775860000, 0.5988020000, 0.9294900000, 1.8730800000, 4.5665000000", \
-                        "0.8628930000, 0.9190500000, 1.0375100000, 1.2522900000, 1.6193300000, 2.5612500000, 5.2551300000", \
-                        "1.9660200000, 2.0851500000, 2.3294300000, 2.7559400000, 3.4332000000, 4.5087100000, 7.1990200000");
+                    values("0.0593648000, 0.0743635000, 0.1157010000, 0.2314120000, 0.5603020000, 1.4998700000, 4.1925200000", \
+                        "0.0681664000, 0.0833527000, 0.1253090000, 0.2418600000, 0.5713580000, 1.5112300000, 4.1992300000", \
+                        "0.0968911000, 0.1117950000, 0.1537140000, 0.2710640000, 0.6017130000, 1.5426300000, 4.2294700000", \
+                        "0.1825810000, 0.1973660000, 0.2384900000, 0.3554010000, 0.6869290000, 1.6294200000, 4.3192900000", \
+                        "0.3890170000, 0.4170560000, 0.4775620000, 0.5987780000, 0.9294240000, 1.8728400000, 4.5652100000", \
+                        "0.8628240000, 0.9189770000, 1.0374400000, 1.2522400000, 1.6192800000, 2.5611000000, 5.2545300000", \
+                        "1.9658200000, 2.0849800000, 2.3292300000, 2.7557900000, 3.4330900000, 4.5086100000, 7.1986600000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0308281000, 0.0378439000, 0.0574891000, 0.1130720000, 0.2715940000, 0.7247960000, 2.0208100000", \
-                        "0.0382990000, 0.0454328000, 0.0652371000, 0.1209400000, 0.2795210000, 0.7327460000, 2.0289300000", \
-                        "0.0596353000, 0.0673637000, 0.0872386000, 0.1431470000, 0.3018580000, 0.7551410000, 2.0514200000", \
-                        "0.1007920000, 0.1144330000, 0.1449220000, 0.2062390000, 0.3649390000, 0.8182600000, 2.1145800000", \
-                        "0.1704090000, 0.1954420000, 0.2502980000, 0.3557120000, 0.5440570000, 0.9965600000, 2.2926200000", \
-                        "0.2730130000, 0.3222420000, 0.4268540000, 0.6197760000, 0.9486520000, 1.5026200000, 2.7955300000", \
-                        "0.3568350000, 0.4615330000, 0.6764540000, 1.0527700000, 1.6592900000, 2.6287400000, 4.2225600000");
+                    values("0.0307687000, 0.0377708000, 0.0573698000, 0.1128200000, 0.2708540000, 0.7234470000, 2.0200200000", \
+                        "0.0382770000, 0.0454070000, 0.0651946000, 0.1208380000, 0.2791570000, 0.7311460000, 2.0251500000", \
+                        "0.0596200000, 0.0673536000, 0.0872221000, 0.1431080000, 0.3017210000, 0.7544500000, 2.0474100000", \
+                        "0.1007760000, 0.1144170000, 0.1449060000, 0.2062210000, 0.3648830000, 0.8180010000, 2.1129300000", \
+                        "0.1703660000, 0.1954000000, 0.2502610000, 0.3556820000, 0.5440300000, 0.9964520000, 2.2920000000", \
+                        "0.2729210000, 0.3221580000, 0.4267840000, 0.6197290000, 0.9486070000, 1.5025700000, 2.7952700000", \
+                        "0.3566440000, 0.4613700000, 0.6763170000, 1.0526400000, 1.6591700000, 2.6286100000, 4.2224300000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0514076000, 0.0704780000, 0.1250770000, 0.2813570000, 0.7284160000, 2.0072400000, 5.6652800000", \
-                        "0.0514087000, 0.0704778000, 0.1250780000, 0.2813560000, 0.7284160000, 2.0072400000, 5.6652800000", \
-                        "0.0514022000, 0.0704749000, 0.1250770000, 0.2813560000, 0.7284160000, 2.0072400000, 5.6652800000", \
-                        "0.0608436000, 0.0759695000, 0.1255380000, 0.2813560000, 0.7284160000, 2.0072400000, 5.6652800000", \
-                        "0.1161480000, 0.1316930000, 0.1671960000, 0.2909960000, 0.7284160000, 2.0072400000, 5.6652800000", \
-                        "0.2431330000, 0.2691330000, 0.3268280000, 0.4405270000, 0.7687170000, 2.0072400000, 5.6652800000", \
-                        "0.5487810000, 0.5911040000, 0.6863000000, 0.8743910000, 1.2156500000, 2.1332200000, 5.6652800000");
+                    values("0.0514188000, 0.0704854000, 0.1250950000, 0.2813690000, 0.7284310000, 2.0072600000, 5.6653300000", \
+                        "0.0514142000, 0.0704850000, 0.1250970000, 0.2813720000, 0.7284290000, 2.0072500000, 5.6653300000", \
+                        "0.0514264000, 0.0704904000, 0.1251000000, 0.2813690000, 0.7284310000, 2.0072600000, 5.6653300000", \
+                        "0.0609152000, 0.0760318000, 0.1255790000, 0.2813770000, 0.7284400000, 2.0072600000, 5.6653200000", \
+                        "0.1162810000, 0.1318210000, 0.1673090000, 0.2910410000, 0.7284420000, 2.0072700000, 5.6653300000", \
+                        "0.2433500000, 0.2693310000, 0.3270540000, 0.4407750000, 0.7688620000, 2.0072900000, 5.6653700000", \
+                        "0.5493220000, 0.5916100000, 0.6866980000, 0.8747820000, 1.2161400000, 2.1336000000, 5.6654600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0251151000, 0.0339992000, 0.0593593000, 0.1317940000, 0.3388330000, 0.9309760000, 2.6247500000", \
-                        "0.0250375000, 0.0339677000, 0.0593603000, 0.1317940000, 0.3388330000, 0.9309760000, 2.6247500000", \
-                        "0.0297609000, 0.0369233000, 0.0598457000, 0.1317930000, 0.3388340000, 0.9309760000, 2.6247500000", \
-                        "0.0523551000, 0.0611743000, 0.0822235000, 0.1392750000, 0.3388330000, 0.9309760000, 2.6247500000", \
-                        "0.1029160000, 0.1167270000, 0.1481380000, 0.2134850000, 0.3692790000, 0.9309760000, 2.6247500000", \
-                        "0.2207550000, 0.2431010000, 0.2931630000, 0.3940060000, 0.5872560000, 1.0261200000, 2.6247500000", \
-                        "0.5132920000, 0.5506120000, 0.6313690000, 0.7909190000, 1.0910100000, 1.6481000000, 2.8978700000");
+                    values("0.0251569000, 0.0340241000, 0.0593784000, 0.1318110000, 0.3388710000, 0.9310440000, 2.6248800000", \
+                        "0.0250614000, 0.0339964000, 0.0593792000, 0.1318170000, 0.3388730000, 0.9310510000, 2.6249300000", \
+                        "0.0297919000, 0.0369796000, 0.0598929000, 0.1318180000, 0.3388720000, 0.9310330000, 2.6249200000", \
+                        "0.0524261000, 0.0612640000, 0.0822984000, 0.1393440000, 0.3388830000, 0.9310450000, 2.6249100000", \
+                        "0.1029900000, 0.1167960000, 0.1482350000, 0.2136210000, 0.3693990000, 0.9310620000, 2.6249300000", \
+                        "0.2208700000, 0.2432380000, 0.2932820000, 0.3941800000, 0.5875330000, 1.0263900000, 2.6250100000", \
+                        "0.5136890000, 0.5510360000, 0.6317330000, 0.7912690000, 1.0913700000, 1.6487600000, 2.8985300000");
                 }
             }
             internal_power () {
@@ -210,24 +210,24 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0099264160, 0.0111392288, 0.0145847552, 0.0243674240, 0.0522771840, 0.1320334720, 0.3600480000", \
-                        "0.0098142240, 0.0110392608, 0.0145084352, 0.0243194240, 0.0522472640, 0.1320110720, 0.3600592000", \
-                        "0.0096777440, 0.0109031488, 0.0143850752, 0.0242346240, 0.0522021440, 0.1319886720, 0.3600608000", \
-                        "0.0095880480, 0.0108011968, 0.0142609152, 0.0241077440, 0.0521152640, 0.1319470720, 0.3600480000", \
-                        "0.0095439200, 0.0107497088, 0.0141897152, 0.0240007040, 0.0519903040, 0.1318606720, 0.3600096000", \
-                        "0.0095262880, 0.0107271008, 0.0141562752, 0.0239443840, 0.0518911040, 0.1317374720, 0.3599248000", \
-                        "0.0095310560, 0.0107279168, 0.0141485952, 0.0239210240, 0.0518405440, 0.1316398720, 0.3598016000");
+                    values("0.0099690240, 0.0111733728, 0.0146002752, 0.0243410240, 0.0522072640, 0.1318542720, 0.3599248000", \
+                        "0.0098595520, 0.0110794368, 0.0145324352, 0.0243189440, 0.0522010240, 0.1317790720, 0.3598192000", \
+                        "0.0097176320, 0.0109397088, 0.0144103552, 0.0242456640, 0.0521853440, 0.1318734720, 0.3594032000", \
+                        "0.0096139520, 0.0108254368, 0.0142804352, 0.0241194240, 0.0521120640, 0.1319006720, 0.3597728000", \
+                        "0.0095585120, 0.0107631008, 0.0142001152, 0.0240077440, 0.0519899840, 0.1318414720, 0.3598928000", \
+                        "0.0095312320, 0.0107323168, 0.0141618752, 0.0239467840, 0.0518888640, 0.1317246720, 0.3598704000", \
+                        "0.0095316480, 0.0107286528, 0.0141492352, 0.0239226240, 0.0518418240, 0.1316270720, 0.3597664000");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("-0.0013340672, -0.0025126416, -0.0059059344, -0.0156408384, -0.0435060944, -0.1232218752, -0.3512926864", \
-                        "-0.0013943216, -0.0025568256, -0.0059286432, -0.0156470144, -0.0435040560, -0.1232174400, -0.3512570496", \
-                        "-0.0015171536, -0.0026617840, -0.0059989328, -0.0156811520, -0.0435167696, -0.1232210432, -0.3512508128", \
-                        "-0.0016613952, -0.0028081392, -0.0061281664, -0.0157629840, -0.0435541472, -0.1232352480, -0.3512533056", \
-                        "-0.0017678848, -0.0029298304, -0.0062724304, -0.0159014960, -0.0436401824, -0.1232735472, -0.3512672160", \
-                        "-0.0018386704, -0.0030099776, -0.0063745328, -0.0160399456, -0.0437815040, -0.1233605584, -0.3513052672", \
-                        "-0.0018885072, -0.0030652416, -0.0064419536, -0.0161329744, -0.0439168960, -0.1235023040, -0.3513918704");
+                    values("-0.0013428848, -0.0025233808, -0.0059210784, -0.0156783504, -0.0435690000, -0.1233321136, -0.3512909104", \
+                        "-0.0013990160, -0.0025616576, -0.0059349008, -0.0156566848, -0.0435181376, -0.1232115680, -0.3513004448", \
+                        "-0.0015184720, -0.0026631920, -0.0060008560, -0.0156843264, -0.0435223968, -0.1232275408, -0.3512056576", \
+                        "-0.0016624960, -0.0028091344, -0.0061289728, -0.0157641952, -0.0435560976, -0.1232388912, -0.3512529808", \
+                        "-0.0017690688, -0.0029308400, -0.0062730736, -0.0159022672, -0.0436412656, -0.1232743712, -0.3512671616", \
+                        "-0.0018399808, -0.0030102144, -0.0063753744, -0.0160405488, -0.0437818992, -0.1233608224, -0.3513050032", \
+                        "-0.0018887968, -0.0030659968, -0.0064422800, -0.0161334672, -0.0439170144, -0.1235023152, -0.3513917472");
                 }
             }
             timing () {
@@ -237,46 +237,46 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0751699000, 0.0895507000, 0.1299030000, 0.2435420000, 0.5666520000, 1.4891700000, 4.1263400000", \
-                        "0.0848190000, 0.0993318000, 0.1399500000, 0.2538970000, 0.5772070000, 1.4998200000, 4.1371300000", \
-                        "0.1141600000, 0.1286870000, 0.1694600000, 0.2838360000, 0.6075920000, 1.5304600000, 4.1679800000", \
-                        "0.2003030000, 0.2146760000, 0.2551920000, 0.3695360000, 0.6937350000, 1.6170900000, 4.2549200000", \
-                        "0.4244230000, 0.4468090000, 0.4985870000, 0.6140740000, 0.9378760000, 1.8615800000, 4.4999100000", \
-                        "0.9374410000, 0.9811690000, 1.0810000000, 1.2765200000, 1.6295200000, 2.5520900000, 5.1905000000", \
-                        "2.1299500000, 2.2200000000, 2.4222100000, 2.8076200000, 3.4533900000, 4.5031000000, 7.1384800000");
+                    values("0.0750948000, 0.0894527000, 0.1297250000, 0.2432520000, 0.5658890000, 1.4864700000, 4.1254200000", \
+                        "0.0847684000, 0.0992741000, 0.1398270000, 0.2536880000, 0.5766210000, 1.4976000000, 4.1310300000", \
+                        "0.1141340000, 0.1286580000, 0.1693880000, 0.2837310000, 0.6073160000, 1.5292300000, 4.1615900000", \
+                        "0.2002680000, 0.2146360000, 0.2551410000, 0.3694720000, 0.6936010000, 1.6165700000, 4.2518700000", \
+                        "0.4243510000, 0.4467440000, 0.4985440000, 0.6140340000, 0.9377980000, 1.8613400000, 4.4986200000", \
+                        "0.9373150000, 0.9810590000, 1.0809200000, 1.2764600000, 1.6294700000, 2.5519600000, 5.1899100000", \
+                        "2.1296100000, 2.2197900000, 2.4219400000, 2.8074200000, 3.4532400000, 4.5030100000, 7.1382000000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0363586000, 0.0433111000, 0.0628856000, 0.1184210000, 0.2769200000, 0.7301130000, 2.0262500000", \
-                        "0.0443708000, 0.0514115000, 0.0711023000, 0.1267260000, 0.2852690000, 0.7384800000, 2.0346800000", \
-                        "0.0645882000, 0.0719849000, 0.0919097000, 0.1477420000, 0.3064070000, 0.7596700000, 2.0559700000", \
-                        "0.1084230000, 0.1193680000, 0.1453940000, 0.2052900000, 0.3644600000, 0.8179550000, 2.1143400000", \
-                        "0.1915760000, 0.2115260000, 0.2564800000, 0.3462040000, 0.5265930000, 0.9815590000, 2.2785100000", \
-                        "0.3334410000, 0.3736750000, 0.4612990000, 0.6258590000, 0.9103470000, 1.4382300000, 2.7396800000", \
-                        "0.5216930000, 0.6108780000, 0.7979140000, 1.1292500000, 1.6608600000, 2.5074200000, 4.0263800000");
+                    values("0.0363381000, 0.0432825000, 0.0628321000, 0.1182870000, 0.2763900000, 0.7290360000, 2.0256500000", \
+                        "0.0443626000, 0.0513953000, 0.0710766000, 0.1266510000, 0.2849260000, 0.7368710000, 2.0297700000", \
+                        "0.0645918000, 0.0719910000, 0.0919112000, 0.1477390000, 0.3063740000, 0.7593570000, 2.0529600000", \
+                        "0.1084040000, 0.1193530000, 0.1453860000, 0.2052910000, 0.3644450000, 0.8178650000, 2.1135000000", \
+                        "0.1915230000, 0.2114800000, 0.2564430000, 0.3461740000, 0.5265890000, 0.9815300000, 2.2782600000", \
+                        "0.3333070000, 0.3735250000, 0.4611890000, 0.6257550000, 0.9102860000, 1.4382200000, 2.7396000000", \
+                        "0.5212030000, 0.6104100000, 0.7975190000, 1.1289300000, 1.6606700000, 2.5072400000, 4.0263500000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0630634000, 0.0818634000, 0.1356170000, 0.2892420000, 0.7283610000, 1.9837000000, 5.5736200000", \
-                        "0.0630624000, 0.0818616000, 0.1356170000, 0.2892420000, 0.7283610000, 1.9837000000, 5.5736200000", \
-                        "0.0630612000, 0.0818639000, 0.1356170000, 0.2892420000, 0.7283610000, 1.9837000000, 5.5736200000", \
-                        "0.0668704000, 0.0837964000, 0.1355810000, 0.2892430000, 0.7283610000, 1.9837100000, 5.5736200000", \
-                        "0.1156040000, 0.1309890000, 0.1681840000, 0.2963310000, 0.7283610000, 1.9837100000, 5.5736200000", \
-                        "0.2359060000, 0.2628450000, 0.3219420000, 0.4364350000, 0.7660980000, 1.9837100000, 5.5736200000", \
-                        "0.5174200000, 0.5657620000, 0.6694440000, 0.8637360000, 1.2053900000, 2.1100800000, 5.5736300000");
+                    values("0.0630818000, 0.0818782000, 0.1356050000, 0.2892350000, 0.7283750000, 1.9837400000, 5.5736900000", \
+                        "0.0630821000, 0.0818798000, 0.1356040000, 0.2892380000, 0.7283720000, 1.9837400000, 5.5736800000", \
+                        "0.0630930000, 0.0818837000, 0.1356080000, 0.2892370000, 0.7283650000, 1.9837400000, 5.5736800000", \
+                        "0.0669251000, 0.0838490000, 0.1355880000, 0.2892460000, 0.7283680000, 1.9837400000, 5.5736700000", \
+                        "0.1157450000, 0.1311280000, 0.1682850000, 0.2963840000, 0.7283830000, 1.9837400000, 5.5737000000", \
+                        "0.2361160000, 0.2630330000, 0.3221410000, 0.4366300000, 0.7662160000, 1.9837700000, 5.5736900000", \
+                        "0.5179550000, 0.5662010000, 0.6698910000, 0.8641730000, 1.2059700000, 2.1104300000, 5.5737700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014302400, 0.0040911600, 0.0117027000, 0.0334752000, 0.0957551000, 0.2739050000");
-                    values("0.0251559000, 0.0340127000, 0.0593638000, 0.1317930000, 0.3388300000, 0.9309760000, 2.6247500000", \
-                        "0.0251649000, 0.0340156000, 0.0593642000, 0.1317920000, 0.3388300000, 0.9309760000, 2.6247500000", \
-                        "0.0272878000, 0.0354279000, 0.0596626000, 0.1317930000, 0.3388300000, 0.9309760000, 2.6247500000", \
-                        "0.0417907000, 0.0501372000, 0.0722748000, 0.1362040000, 0.3388300000, 0.9309760000, 2.6247500000", \
-                        "0.0799164000, 0.0915574000, 0.1190910000, 0.1829170000, 0.3575160000, 0.9309750000, 2.6247500000", \
-                        "0.1702540000, 0.1889260000, 0.2313300000, 0.3180310000, 0.5009810000, 0.9906450000, 2.6247500000", \
-                        "0.3981120000, 0.4285140000, 0.4963460000, 0.6308080000, 0.8851300000, 1.4062300000, 2.7975800000");
+                    values("0.0251592000, 0.0340370000, 0.0593838000, 0.1318120000, 0.3388720000, 0.9310470000, 2.6249300000", \
+                        "0.0251912000, 0.0340380000, 0.0593818000, 0.1318150000, 0.3388700000, 0.9310390000, 2.6249100000", \
+                        "0.0273616000, 0.0354911000, 0.0596987000, 0.1318260000, 0.3388670000, 0.9310560000, 2.6249300000", \
+                        "0.0418661000, 0.0502179000, 0.0723769000, 0.1362650000, 0.3388760000, 0.9310440000, 2.6249000000", \
+                        "0.0800071000, 0.0916774000, 0.1192490000, 0.1830740000, 0.3576660000, 0.9310700000, 2.6249600000", \
+                        "0.1704060000, 0.1890920000, 0.2315430000, 0.3183070000, 0.5013150000, 0.9909790000, 2.6250100000", \
+                        "0.3985630000, 0.4289940000, 0.4968780000, 0.6313720000, 0.8858000000, 1.4070100000, 2.7983400000");
                 }
             }
         }

@@ -88,17 +88,17 @@ library ("dulab_nand2_1__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0026589833;
-            rise_capacitance : 0.0026593611;
-            fall_capacitance : 0.0026586056;
+            capacitance : 0.0026587000;
+            rise_capacitance : 0.0026594611;
+            fall_capacitance : 0.0026579389;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0026857980, -0.0026709120, -0.0026595900, -0.0026438940, -0.0026217000, -0.0025934580, -0.0025602120");
+                    values("-0.0026530740, -0.0026269020, -0.0026154000, -0.0026058960, -0.0025941780, -0.0025764480, -0.0025517520");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0036266940, 0.0036355320, 0.0036389880, 0.0036390780, 0.0036371880, 0.0036353880, 0.0036339480");
+                    values("0.0035996580, 0.0036229680, 0.0036304200, 0.0036333900, 0.0036344160, 0.0036338580, 0.0036329040");
                 }
             }
             max_transition : 1.5000000000;
@@ -107,17 +107,17 @@ library ("dulab_nand2_1__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0025825611;
-            rise_capacitance : 0.0025949444;
-            fall_capacitance : 0.0025701778;
+            capacitance : 0.0025833528;
+            rise_capacitance : 0.0025949778;
+            fall_capacitance : 0.0025717278;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0030197880, -0.0030082680, -0.0030036600, -0.0030018780, -0.0030013920, -0.0030010500, -0.0030009240");
+                    values("-0.0030423960, -0.0030170700, -0.0030081420, -0.0030043620, -0.0030029040, -0.0030022560, -0.0030018780");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0029817720, 0.0029892060, 0.0029945520, 0.0029968740, 0.0029971080, 0.0029974320, 0.0029979360");
+                    values("0.0029713860, 0.0029835360, 0.0029908080, 0.0029945700, 0.0029965140, 0.0029972880, 0.0029975760");
                 }
             }
             max_transition : 1.5000000000;
@@ -136,24 +136,24 @@ library ("dulab_nand2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0105678540, 0.0120253410, 0.0156817242, 0.0249914106, 0.0492151500, 0.1128353760, 0.2802484800", \
-                        "0.0102953160, 0.0117585810, 0.0154709442, 0.0248781906, 0.0491800500, 0.1128407760, 0.2802880800", \
-                        "0.0100502460, 0.0114744150, 0.0151676442, 0.0246441906, 0.0490583700, 0.1127939760, 0.2802862800", \
-                        "0.0099352980, 0.0113055210, 0.0149084442, 0.0243335106, 0.0488250900, 0.1126769760, 0.2802412800", \
-                        "0.0100231920, 0.0113462370, 0.0148515642, 0.0241252506, 0.0485340300, 0.1124627760, 0.2801368800", \
-                        "0.0105053400, 0.0117750690, 0.0151732242, 0.0242611506, 0.0484260300, 0.1122269760, 0.2799604800", \
-                        "0.0119761020, 0.0131490990, 0.0163716642, 0.0251845506, 0.0489588300, 0.1123313760, 0.2798380800");
+                    values("0.0105506640, 0.0120057930, 0.0156502242, 0.0249343506, 0.0490828500, 0.1126427760, 0.2800126800", \
+                        "0.0102861720, 0.0117475290, 0.0154567242, 0.0248502906, 0.0491087700, 0.1125995760, 0.2799820800", \
+                        "0.0100448460, 0.0114684930, 0.0151599042, 0.0246314106, 0.0490227300, 0.1126607760, 0.2796922800", \
+                        "0.0099332820, 0.0113024250, 0.0149046642, 0.0243273906, 0.0488085300, 0.1126139760, 0.2799424800", \
+                        "0.0100241460, 0.0113471910, 0.0148519242, 0.0241223706, 0.0485264700, 0.1124339760, 0.2799982800", \
+                        "0.0105074820, 0.0117769770, 0.0151752042, 0.0242633106, 0.0484213500, 0.1122107760, 0.2798938800", \
+                        "0.0119775240, 0.0131505930, 0.0163732842, 0.0251863506, 0.0489629700, 0.1123223760, 0.2798020800");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0021833496, -0.0034432074, -0.0068524668, -0.0159704856, -0.0400925322, -0.1036672722, -0.2711117340", \
-                        "-0.0023826474, -0.0036113094, -0.0069646554, -0.0160250616, -0.0401114916, -0.1036698696, -0.2710933254", \
-                        "-0.0026415540, -0.0038606580, -0.0071679996, -0.0161476578, -0.0401679882, -0.1036914966, -0.2710962144", \
-                        "-0.0028411020, -0.0040924170, -0.0074191698, -0.0163516842, -0.0402830982, -0.1037426346, -0.2711146644", \
-                        "-0.0028495260, -0.0041527350, -0.0075688938, -0.0165690666, -0.0404621838, -0.1038396042, -0.2711563002", \
-                        "-0.0024549426, -0.0038271438, -0.0073742580, -0.0165640680, -0.0405964494, -0.1039662684, -0.2712240216", \
-                        "-0.0010337166, -0.0025261308, -0.0063027486, -0.0158383476, -0.0402703362, -0.1039193226, -0.2712502656");
+                    values("-0.0022022028, -0.0034628526, -0.0068803830, -0.0160134192, -0.0402343218, -0.1038171888, -0.2711893338", \
+                        "-0.0023892570, -0.0036182628, -0.0069728994, -0.0160389486, -0.0401417370, -0.1037568114, -0.2712088404", \
+                        "-0.0026460540, -0.0038645100, -0.0071732034, -0.0161540784, -0.0401777460, -0.1037105226, -0.2711492172", \
+                        "-0.0028426500, -0.0040947750, -0.0074217798, -0.0163539324, -0.0402870276, -0.1037493990, -0.2711222550", \
+                        "-0.0028505520, -0.0041539950, -0.0075702618, -0.0165703392, -0.0404643456, -0.1038420900, -0.2711581200", \
+                        "-0.0024553116, -0.0038276406, -0.0073746396, -0.0165647898, -0.0405969732, -0.1039670280, -0.2712238632", \
+                        "-0.0010331586, -0.0025255602, -0.0063018810, -0.0158375952, -0.0402697458, -0.1039188474, -0.2712489642");
                 }
             }
             timing () {
@@ -163,46 +163,46 @@ library ("dulab_nand2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0332379000, 0.0405180000, 0.0587565000, 0.1051090000, 0.2255900000, 0.5418920000, 1.3742300000", \
-                        "0.0381128000, 0.0453986000, 0.0638552000, 0.1106260000, 0.2314460000, 0.5479300000, 1.3804000000", \
-                        "0.0511605000, 0.0582161000, 0.0765178000, 0.1235410000, 0.2448440000, 0.5616660000, 1.3943200000", \
-                        "0.0784420000, 0.0879321000, 0.1078170000, 0.1544480000, 0.2760090000, 0.5933160000, 1.4262900000", \
-                        "0.1227070000, 0.1377740000, 0.1692420000, 0.2278050000, 0.3491050000, 0.6666140000, 1.5000200000", \
-                        "0.1955500000, 0.2193130000, 0.2694530000, 0.3624320000, 0.5196050000, 0.8369650000, 1.6703700000", \
-                        "0.3227000000, 0.3583200000, 0.4353570000, 0.5824240000, 0.8322590000, 1.2330400000, 2.0648100000");
+                    values("0.0332004000, 0.0404640000, 0.0586688000, 0.1049180000, 0.2250970000, 0.5408570000, 1.3731400000", \
+                        "0.0380937000, 0.0453710000, 0.0638107000, 0.1105320000, 0.2311650000, 0.5469200000, 1.3779600000", \
+                        "0.0511569000, 0.0582076000, 0.0765004000, 0.1234980000, 0.2447150000, 0.5611260000, 1.3918500000", \
+                        "0.0784369000, 0.0879244000, 0.1078150000, 0.1544320000, 0.2759530000, 0.5930660000, 1.4249900000", \
+                        "0.1226890000, 0.1377640000, 0.1692300000, 0.2277980000, 0.3490810000, 0.6664980000, 1.4994300000", \
+                        "0.1955310000, 0.2192970000, 0.2694330000, 0.3624120000, 0.5195930000, 0.8369160000, 1.6701000000", \
+                        "0.3226730000, 0.3582980000, 0.4353250000, 0.5823970000, 0.8322300000, 1.2330200000, 2.0646800000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0244486000, 0.0293706000, 0.0418855000, 0.0741258000, 0.1583960000, 0.3799310000, 0.9630270000", \
-                        "0.0284121000, 0.0334202000, 0.0461074000, 0.0785291000, 0.1629130000, 0.3845020000, 0.9676570000", \
-                        "0.0377815000, 0.0434412000, 0.0561581000, 0.0887809000, 0.1733550000, 0.3950480000, 0.9782660000", \
-                        "0.0500692000, 0.0587297000, 0.0772035000, 0.1129170000, 0.1975830000, 0.4194010000, 1.0027000000", \
-                        "0.0618555000, 0.0752676000, 0.1038170000, 0.1581230000, 0.2542220000, 0.4758180000, 1.0590900000", \
-                        "0.0636238000, 0.0843414000, 0.1285990000, 0.2127380000, 0.3589780000, 0.6072360000, 1.1896000000", \
-                        "0.0306922000, 0.0621290000, 0.1297950000, 0.2597440000, 0.4862080000, 0.8603480000, 1.4930400000");
+                    values("0.0244119000, 0.0293226000, 0.0418084000, 0.0739627000, 0.1579700000, 0.3790860000, 0.9621500000", \
+                        "0.0283953000, 0.0334033000, 0.0460740000, 0.0784581000, 0.1626930000, 0.3836390000, 0.9656450000", \
+                        "0.0377689000, 0.0434319000, 0.0561444000, 0.0887507000, 0.1732600000, 0.3946410000, 0.9762340000", \
+                        "0.0500558000, 0.0587183000, 0.0771954000, 0.1129050000, 0.1975410000, 0.4192260000, 1.0017500000", \
+                        "0.0618399000, 0.0752554000, 0.1038040000, 0.1581050000, 0.2542060000, 0.4757390000, 1.0586800000", \
+                        "0.0635865000, 0.0843044000, 0.1285760000, 0.2127150000, 0.3589520000, 0.6072060000, 1.1894200000", \
+                        "0.0306201000, 0.0620758000, 0.1297430000, 0.2596980000, 0.4861630000, 0.8603040000, 1.4929700000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0287009000, 0.0381331000, 0.0630276000, 0.1286110000, 0.3013180000, 0.7560690000, 1.9534800000", \
-                        "0.0286934000, 0.0381341000, 0.0630257000, 0.1286110000, 0.3013170000, 0.7560690000, 1.9534800000", \
-                        "0.0301917000, 0.0386111000, 0.0630207000, 0.1286110000, 0.3013180000, 0.7560690000, 1.9534800000", \
-                        "0.0442206000, 0.0503535000, 0.0691185000, 0.1288810000, 0.3013170000, 0.7560690000, 1.9534800000", \
-                        "0.0712348000, 0.0808086000, 0.1015590000, 0.1482920000, 0.3025570000, 0.7560690000, 1.9534800000", \
-                        "0.1170700000, 0.1324820000, 0.1643170000, 0.2239570000, 0.3480300000, 0.7577280000, 1.9534800000", \
-                        "0.1918040000, 0.2163490000, 0.2683490000, 0.3632470000, 0.5228460000, 0.8531870000, 1.9540900000");
+                    values("0.0287140000, 0.0381422000, 0.0630374000, 0.1286290000, 0.3013390000, 0.7560940000, 1.9535400000", \
+                        "0.0287145000, 0.0381532000, 0.0630344000, 0.1286240000, 0.3013360000, 0.7561070000, 1.9535400000", \
+                        "0.0302419000, 0.0386366000, 0.0630345000, 0.1286310000, 0.3013410000, 0.7561080000, 1.9535400000", \
+                        "0.0442853000, 0.0504037000, 0.0691474000, 0.1289000000, 0.3013390000, 0.7561060000, 1.9535500000", \
+                        "0.0713135000, 0.0808962000, 0.1016590000, 0.1483620000, 0.3026080000, 0.7561180000, 1.9535400000", \
+                        "0.1172120000, 0.1326050000, 0.1644520000, 0.2240790000, 0.3481260000, 0.7578140000, 1.9535700000", \
+                        "0.1920250000, 0.2165400000, 0.2685040000, 0.3634430000, 0.5230850000, 0.8533560000, 1.9542600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0200827000, 0.0263344000, 0.0427635000, 0.0859573000, 0.1996070000, 0.4988050000, 1.2866000000", \
-                        "0.0199187000, 0.0262599000, 0.0427553000, 0.0859570000, 0.1996070000, 0.4988050000, 1.2866000000", \
-                        "0.0243415000, 0.0292388000, 0.0436414000, 0.0859454000, 0.1996070000, 0.4988050000, 1.2866000000", \
-                        "0.0369448000, 0.0430429000, 0.0568940000, 0.0912311000, 0.1996020000, 0.4988050000, 1.2866000000", \
-                        "0.0601131000, 0.0686415000, 0.0871373000, 0.1250090000, 0.2139260000, 0.4988050000, 1.2866000000", \
-                        "0.1006100000, 0.1137220000, 0.1413780000, 0.1942930000, 0.2935550000, 0.5288310000, 1.2866000000", \
-                        "0.1716570000, 0.1918470000, 0.2346490000, 0.3152870000, 0.4563070000, 0.7101040000, 1.3413100000");
+                    values("0.0201229000, 0.0263707000, 0.0427890000, 0.0859845000, 0.1996450000, 0.4988560000, 1.2867300000", \
+                        "0.0199514000, 0.0262788000, 0.0427742000, 0.0859867000, 0.1996350000, 0.4988710000, 1.2867200000", \
+                        "0.0243965000, 0.0292857000, 0.0436944000, 0.0859764000, 0.1996460000, 0.4988730000, 1.2867200000", \
+                        "0.0370335000, 0.0431138000, 0.0569692000, 0.0912849000, 0.1996490000, 0.4988550000, 1.2867200000", \
+                        "0.0601693000, 0.0687240000, 0.0872248000, 0.1251090000, 0.2140250000, 0.4988840000, 1.2867400000", \
+                        "0.1006800000, 0.1138050000, 0.1414720000, 0.1944080000, 0.2937360000, 0.5289870000, 1.2867300000", \
+                        "0.1718260000, 0.1919970000, 0.2348020000, 0.3154210000, 0.4564940000, 0.7104340000, 1.3416500000");
                 }
             }
             internal_power () {
@@ -210,24 +210,24 @@ library ("dulab_nand2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0132732360, 0.0146336490, 0.0181738242, 0.0274131306, 0.0516167100, 0.1152509760, 0.2826964800", \
-                        "0.0131049360, 0.0144807930, 0.0180535842, 0.0273342906, 0.0515717100, 0.1152239760, 0.2826910800", \
-                        "0.0129187080, 0.0142937550, 0.0178811442, 0.0272073906, 0.0514988100, 0.1151861760, 0.2826784800", \
-                        "0.0128125080, 0.0141670710, 0.0177250842, 0.0270428706, 0.0513798300, 0.1151231760, 0.2826514800", \
-                        "0.0128864160, 0.0142115310, 0.0177121242, 0.0269471106, 0.0512451900, 0.1150241760, 0.2826010800", \
-                        "0.0133331760, 0.0146205270, 0.0180397242, 0.0271344906, 0.0512624700, 0.1149449760, 0.2825344800", \
-                        "0.0147110940, 0.0159364890, 0.0192235842, 0.0280812906, 0.0518645700, 0.1151915760, 0.2825704800");
+                    values("0.0133125840, 0.0146661750, 0.0181846242, 0.0273816306, 0.0515025900, 0.1150943760, 0.2825182800", \
+                        "0.0131524200, 0.0145211850, 0.0180811242, 0.0273292506, 0.0515083500, 0.1149701760, 0.2823634800", \
+                        "0.0129647160, 0.0143352270, 0.0179131842, 0.0272176506, 0.0514741500, 0.1150511760, 0.2820520800", \
+                        "0.0128511720, 0.0142022970, 0.0177533442, 0.0270576306, 0.0513746100, 0.1150637760, 0.2823436800", \
+                        "0.0129136860, 0.0142378830, 0.0177335442, 0.0269607906, 0.0512469900, 0.1149989760, 0.2824606800", \
+                        "0.0133489080, 0.0146360250, 0.0180541242, 0.0271476306, 0.0512653500, 0.1149341760, 0.2824660800", \
+                        "0.0147188520, 0.0159444090, 0.0192315042, 0.0280888506, 0.0518732100, 0.1151843760, 0.2825326800");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0021369870, -0.0034194006, -0.0068547438, -0.0159908112, -0.0401214726, -0.1036997658, -0.2711447676", \
-                        "-0.0022929930, -0.0035475246, -0.0069381540, -0.0160307244, -0.0401345100, -0.1037003166, -0.2711267892", \
-                        "-0.0025138530, -0.0037522476, -0.0070983504, -0.0161254782, -0.0401776200, -0.1037164158, -0.2711275596", \
-                        "-0.0027195660, -0.0039748050, -0.0073198494, -0.0162946476, -0.0402705918, -0.1037573460, -0.2711418030", \
-                        "-0.0028288800, -0.0041125590, -0.0075064698, -0.0165061890, -0.0404297712, -0.1038408714, -0.2711771946", \
-                        "-0.0027108720, -0.0040359150, -0.0075047598, -0.0166076514, -0.0405936828, -0.1039670946, -0.2712413790", \
-                        "-0.0018005778, -0.0032280912, -0.0068809626, -0.0162321066, -0.0404721756, -0.1040027508, -0.2712946122");
+                    values("-0.0021521610, -0.0034361082, -0.0068786172, -0.0160273188, -0.0402579882, -0.1038468096, -0.2712134754", \
+                        "-0.0023000958, -0.0035550936, -0.0069471684, -0.0160452954, -0.0401630238, -0.1037800746, -0.2712318624", \
+                        "-0.0025175754, -0.0037557864, -0.0071028270, -0.0161316756, -0.0401877900, -0.1037331144, -0.2711753928", \
+                        "-0.0027207000, -0.0039767130, -0.0073219716, -0.0162981414, -0.0402746112, -0.1037636046, -0.2711491560", \
+                        "-0.0028290600, -0.0041129190, -0.0075087738, -0.0165080772, -0.0404311338, -0.1038436272, -0.2711797866", \
+                        "-0.0027125820, -0.0040360230, -0.0075054258, -0.0166086054, -0.0405947628, -0.1039675644, -0.2712417318", \
+                        "-0.0018013590, -0.0032273568, -0.0068799006, -0.0162317160, -0.0404718588, -0.1040026284, -0.2712939264");
                 }
             }
             timing () {
@@ -237,46 +237,46 @@ library ("dulab_nand2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0421792000, 0.0490230000, 0.0665631000, 0.1117780000, 0.2296000000, 0.5389420000, 1.3528500000", \
-                        "0.0474729000, 0.0543819000, 0.0720608000, 0.1174590000, 0.2354220000, 0.5448380000, 1.3588200000", \
-                        "0.0606674000, 0.0675637000, 0.0852913000, 0.1308710000, 0.2490670000, 0.5586400000, 1.3727200000", \
-                        "0.0915952000, 0.0992861000, 0.1169840000, 0.1624530000, 0.2807990000, 0.5905970000, 1.4048300000", \
-                        "0.1450570000, 0.1570660000, 0.1837210000, 0.2367040000, 0.3547000000, 0.6645350000, 1.4789300000", \
-                        "0.2325250000, 0.2515650000, 0.2939890000, 0.3777470000, 0.5263580000, 0.8358770000, 1.6500700000", \
-                        "0.3803830000, 0.4095370000, 0.4756090000, 0.6085890000, 0.8446170000, 1.2331900000, 2.0458800000");
+                    values("0.0421178000, 0.0489499000, 0.0664576000, 0.1115650000, 0.2291160000, 0.5380240000, 1.3519900000", \
+                        "0.0474383000, 0.0543411000, 0.0720060000, 0.1173330000, 0.2351120000, 0.5437580000, 1.3562800000", \
+                        "0.0606441000, 0.0675431000, 0.0852658000, 0.1308050000, 0.2489180000, 0.5580730000, 1.3701500000", \
+                        "0.0915759000, 0.0992665000, 0.1169640000, 0.1624160000, 0.2807300000, 0.5903390000, 1.4035000000", \
+                        "0.1449910000, 0.1570140000, 0.1836850000, 0.2366840000, 0.3546630000, 0.6644120000, 1.4783300000", \
+                        "0.2324370000, 0.2514900000, 0.2939390000, 0.3777060000, 0.5263390000, 0.8358240000, 1.6498000000", \
+                        "0.3802580000, 0.4094180000, 0.4755280000, 0.6085400000, 0.8445810000, 1.2331700000, 2.0457500000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0292326000, 0.0340724000, 0.0464840000, 0.0786448000, 0.1628740000, 0.3843910000, 0.9675050000", \
-                        "0.0333053000, 0.0382354000, 0.0507906000, 0.0830908000, 0.1674040000, 0.3889620000, 0.9721210000", \
-                        "0.0415514000, 0.0468632000, 0.0596418000, 0.0921687000, 0.1766550000, 0.3983020000, 0.9815110000", \
-                        "0.0544703000, 0.0615680000, 0.0775208000, 0.1124330000, 0.1973370000, 0.4192270000, 1.0025500000", \
-                        "0.0692970000, 0.0803793000, 0.1042510000, 0.1510630000, 0.2443770000, 0.4671030000, 1.0508200000", \
-                        "0.0756327000, 0.0937154000, 0.1321970000, 0.2050150000, 0.3331030000, 0.5761730000, 1.1615400000", \
-                        "0.0475967000, 0.0769246000, 0.1392380000, 0.2563380000, 0.4561160000, 0.7875470000, 1.4140300000");
+                    values("0.0292166000, 0.0340457000, 0.0464320000, 0.0785249000, 0.1625110000, 0.3835600000, 0.9666210000", \
+                        "0.0333071000, 0.0382348000, 0.0507815000, 0.0830521000, 0.1672550000, 0.3881090000, 0.9702170000", \
+                        "0.0415576000, 0.0468693000, 0.0596483000, 0.0921705000, 0.1766380000, 0.3981280000, 0.9798920000", \
+                        "0.0544572000, 0.0615594000, 0.0775199000, 0.1124380000, 0.1973330000, 0.4191840000, 1.0020700000", \
+                        "0.0692837000, 0.0803640000, 0.1042360000, 0.1510520000, 0.2443850000, 0.4670920000, 1.0506900000", \
+                        "0.0755993000, 0.0936805000, 0.1321610000, 0.2049890000, 0.3330850000, 0.5761820000, 1.1615000000", \
+                        "0.0475610000, 0.0768743000, 0.1391740000, 0.2562600000, 0.4560490000, 0.7875100000, 1.4140300000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0370594000, 0.0462677000, 0.0705843000, 0.1347970000, 0.3039620000, 0.7492900000, 1.9215800000", \
-                        "0.0370530000, 0.0462657000, 0.0705835000, 0.1347960000, 0.3039630000, 0.7492900000, 1.9215800000", \
-                        "0.0371654000, 0.0461541000, 0.0705768000, 0.1347970000, 0.3039630000, 0.7492900000, 1.9215800000", \
-                        "0.0470769000, 0.0541047000, 0.0744789000, 0.1348370000, 0.3039630000, 0.7492900000, 1.9215800000", \
-                        "0.0749310000, 0.0838991000, 0.1038530000, 0.1516380000, 0.3049620000, 0.7492900000, 1.9215800000", \
-                        "0.1230420000, 0.1371300000, 0.1671150000, 0.2249950000, 0.3484200000, 0.7510030000, 1.9215800000", \
-                        "0.2006690000, 0.2239360000, 0.2733350000, 0.3647600000, 0.5210450000, 0.8460780000, 1.9224800000");
+                    values("0.0370879000, 0.0462770000, 0.0705941000, 0.1347990000, 0.3039720000, 0.7493150000, 1.9216400000", \
+                        "0.0370847000, 0.0462894000, 0.0705961000, 0.1347980000, 0.3039700000, 0.7493160000, 1.9216200000", \
+                        "0.0371955000, 0.0461791000, 0.0705994000, 0.1348030000, 0.3039720000, 0.7493110000, 1.9216400000", \
+                        "0.0471240000, 0.0541622000, 0.0745230000, 0.1348500000, 0.3039770000, 0.7493120000, 1.9216200000", \
+                        "0.0750050000, 0.0839929000, 0.1039450000, 0.1516940000, 0.3049950000, 0.7493290000, 1.9216400000", \
+                        "0.1231480000, 0.1372620000, 0.1672360000, 0.2251210000, 0.3485130000, 0.7510860000, 1.9216600000", \
+                        "0.2008660000, 0.2241270000, 0.2734980000, 0.3649620000, 0.5212710000, 0.8462410000, 1.9226400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0201256000, 0.0263573000, 0.0427674000, 0.0859573000, 0.1996060000, 0.4988030000, 1.2866000000", \
-                        "0.0201657000, 0.0263743000, 0.0427701000, 0.0859580000, 0.1996060000, 0.4988030000, 1.2866000000", \
-                        "0.0221811000, 0.0278054000, 0.0432933000, 0.0859630000, 0.1996060000, 0.4988020000, 1.2866000000", \
-                        "0.0310782000, 0.0366606000, 0.0507901000, 0.0890313000, 0.1996150000, 0.4988030000, 1.2866000000", \
-                        "0.0505560000, 0.0573451000, 0.0732345000, 0.1102700000, 0.2082580000, 0.4988060000, 1.2866000000", \
-                        "0.0880305000, 0.0974947000, 0.1187790000, 0.1633640000, 0.2601570000, 0.5174700000, 1.2866000000", \
-                        "0.1584330000, 0.1719540000, 0.2026950000, 0.2650700000, 0.3845520000, 0.6360990000, 1.3215100000");
+                    values("0.0201522000, 0.0263693000, 0.0427953000, 0.0859876000, 0.1996450000, 0.4988680000, 1.2867200000", \
+                        "0.0202012000, 0.0264012000, 0.0427984000, 0.0859782000, 0.1996410000, 0.4988520000, 1.2866900000", \
+                        "0.0222304000, 0.0278624000, 0.0433294000, 0.0859830000, 0.1996490000, 0.4988480000, 1.2867300000", \
+                        "0.0311596000, 0.0367390000, 0.0508601000, 0.0890851000, 0.1996660000, 0.4988560000, 1.2867200000", \
+                        "0.0506331000, 0.0574521000, 0.0733477000, 0.1103810000, 0.2083670000, 0.4988880000, 1.2867100000", \
+                        "0.0881298000, 0.0976006000, 0.1189080000, 0.1635340000, 0.2603590000, 0.5176660000, 1.2867500000", \
+                        "0.1586780000, 0.1721820000, 0.2029290000, 0.2653290000, 0.3848770000, 0.6364290000, 1.3218400000");
                 }
             }
         }

@@ -1,0 +1,25 @@
+// oai22_1: written by tcl/verilog.tcl from labs/oai22_1/lab.tcl; do not edit.
+`timescale 1ns / 1ps
+module oai22_1 (A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    assign Y = !((A1 | A2) & (B1 | B2));
+    // Delays: oai22_1__tt_025C_1v80.lib cell_rise/cell_fall at index_1[3] = 0.1224740000 ns input slew,
+    // index_2[3] = 0.0060519500 pF load (nearest 0.1 ns and 0.005 pF).
+    specify
+        (A1 => Y) = (0.211834, 0.118086);
+        (A2 => Y) = (0.196866, 0.109521);
+        (B1 => Y) = (0.270556, 0.128591);
+        (B2 => Y) = (0.255155, 0.119786);
+    endspecify
+endmodule
