@@ -13,6 +13,24 @@ set rects [magrects::read $mag]
 set class {li1 li met1 m1}
 set mtype {li1 locali met1 metal1}
 
+# The pin net's shapes on class CLS: the shape under the label on its own layer, or, on the other
+# of li1 and met1, the shapes that share an mcon (viali, in both classes) with it. A pin whose net
+# climbs to met1 is written on met1 (lef write -toplayer), while its label stays on li1.
+proc netshape {rects label cls} {
+    set lcls [expr {[lindex $label 1] eq "locali" ? "li" : "m1"}]
+    set lrect [lindex $label 2]
+    set own {}
+    foreach s [magrects::shapes [magrects::of $rects $lcls]] {
+        foreach r $s { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set own $s } }
+    }
+    if {$cls eq $lcls} { return $own }
+    set vias [expr {[dict exists $rects viali] ? [dict get $rects viali] : {}}]
+    set out {}
+    foreach s [magrects::shapes [magrects::of $rects $cls]] {
+        foreach r $s { if {$r in $vias && $r in $own} { lappend out {*}$s; break } }
+    }
+    return $out
+}
 set f [open $lef]; set text [read $f]; close $f
 set why {}
 set npins 0
@@ -24,15 +42,11 @@ foreach {- pin body} [regexp -all -inline {PIN (\S+)\n(.*?)\n\s*END \1\n} $text]
         if {![dict exists $class $layer]} continue
         incr npins
         set label [lsearch -inline -index 0 [dict get $rects labels] $pin]
-        if {$label eq "" || [lindex $label 1] ne [dict get $mtype $layer]} {
-            lappend why "$pin: no $layer label in the layout"
+        if {$label eq "" || [lindex $label 1] ni {locali metal1}} {
+            lappend why "$pin: no li1 or met1 label in the layout"
             continue
         }
-        set lrect [lindex $label 2]
-        set shape {}
-        foreach s [magrects::shapes [magrects::of $rects [dict get $class $layer]]] {
-            foreach r $s { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set shape $s } }
-        }
+        set shape [netshape $rects $label [dict get $class $layer]]
         set r [list $x1 $y1 $x2 $y2]
         set area [expr {($x2 - $x1) * ($y2 - $y1)}]
         if {abs([magrects::covered $r $shape] - $area) > 1e-6} { lappend why "$pin: $layer $r is off its shape" }
