@@ -12,7 +12,9 @@ CORNERS := tt_025C_1v80 ss_n40C_1v60
 TT    := tt_025C_1v80
 PDKT  := $(PDK_ROOT)/sky130A/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(PDKT)/magic/sky130A.magicrc
-XSCHEM := xschem -n -s -q -x -r --rcfile $(PDKT)/xschem/xschemrc \
+# xschem writes its ~/.xschem at start and stops if HOME cannot hold it (CI runs with an empty or
+# missing HOME): it gets a HOME of its own under the build folder.
+XSCHEM := HOME=$(abspath $(B))/xschem-home xschem -n -s -q -x -r --rcfile $(PDKT)/xschem/xschemrc \
 	--tcl 'set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}'
 RULES := rules.tcl $(L)/lab.tcl
 V     := $(B)/views
@@ -29,6 +31,7 @@ views: $(V)/$(LAB).lef $(V)/$(LAB).cdl $(V)/$(LAB).v $(V)/datasheet.txt \
 # still exits 0 on some paths, so its mark in the netlist is checked too.
 $(B)/sch/$(LAB).spice: $(L)/$(LAB).sch
 	@mkdir -p $(@D)
+	@mkdir -p $(B)/xschem-home
 	$(XSCHEM) -o $(abspath $(@D)) -N $(LAB).spice $(abspath $<) </dev/null >$(@D)/xschem.log 2>&1
 	@! grep -q 'IS MISSING' $@ || { echo "$<: a symbol is missing (see $(@D)/xschem.log)"; rm -f $@; exit 1; }
 

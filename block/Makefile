@@ -63,7 +63,8 @@ $(CELLDIR)/$(1).gds $(CELLDIR)/$(1).lef &: $(ROOT)/labs/$(1)/$(1).mag $(BLOCK_DI
 # The schematic side of LVS: xschem's netlist of the lab's schematic, never the layout.
 $(CELLDIR)/$(1).spice: $(ROOT)/labs/$(1)/$(1).sch
 	mkdir -p $(CELLDIR)
-	cd $(ROOT)/labs/$(1) && xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	mkdir -p $(CELLDIR)/xschem-home
+	cd $(ROOT)/labs/$(1) && HOME=$(CELLDIR)/xschem-home xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
 	    --tcl 'set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}' \
 	    -o $(CELLDIR) -N $(1).spice $(1).sch < /dev/null > $(CELLDIR)/$(1).xschem.log 2>&1
 	test -s $$@ && ! grep -q 'IS MISSING' $$@

@@ -217,8 +217,9 @@ check "euler cli prints key value lines" {[string match "*\ncommon_min_breaks 0\
 # ---- The real schematic, netlisted by xschem, when the kit is here --------------------------------
 need_kit "euler xschem nand2_1"
 set tmp [file join $::root build euler_test]
-file mkdir $tmp
-lassign [run xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+file mkdir $tmp/home
+# xschem needs a HOME it can write ~/.xschem into: one of its own (CI's may be empty or missing).
+lassign [run env HOME=$tmp/home xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
     --tcl {set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}} \
     -o $tmp -N nand2_1.spice [file join $::root labs nand2_1 nand2_1.sch] < /dev/null] rc out
 set r [euler::analyse [file join $tmp nand2_1.spice] nand2_1]
