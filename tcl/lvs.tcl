@@ -52,7 +52,7 @@ if {[file exists $json]} {
     set f [open $json]; set data [::json::json2dict [read $f]]; close $f
     foreach entry $data {
         foreach key {badnets badelements} {
-            if {[dict exists $entry $key] && [llength [dict get $entry $key]]} { lappend why "$key in $key" }
+            if {[dict exists $entry $key] && [llength [dict get $entry $key]]} { lappend why "[llength [dict get $entry $key]] $key" }
         }
         if {[dict exists $entry properties]} { lappend why "property mismatches" }
         if {[string match "*(no matching pin)*" $entry]} { lappend why "unmatched pin" }

@@ -61,9 +61,10 @@ row drc_klayout $ok {} "sky130A_mr.drc feol beol offgrid errors: [join $d {, }]"
 
 # LVS and device count
 set v [expr {[dict exists $lvs lvs] ? [dict get $lvs lvs] : {fail {lvs.tcl gave no verdict}}}]
-row lvs [expr {[lindex $v 0] eq "pass"}] {} [expr {[lindex $v 0] eq "pass" ? "netgen: circuits match uniquely" : [lrange $v 1 end]}]
+# lvs.result lines are text, not lists: joined back so a ';' does not come out braced.
+row lvs [expr {[lindex $v 0] eq "pass"}] {} [expr {[lindex $v 0] eq "pass" ? "netgen: circuits match uniquely" : [join [lrange $v 1 end]]}]
 set v [expr {[dict exists $lvs devices] ? [dict get $lvs devices] : {fail no count}}]
-row devices [expr {[lindex $v 0] eq "pass"}] {} [lrange $v 1 end]
+row devices [expr {[lindex $v 0] eq "pass"}] {} [join [lrange $v 1 end]]
 
 # Simulation after extraction, every corner
 set ok 1
