@@ -84,7 +84,8 @@ $(V)/$(LAB).v: $(V)/$(LAB)__$(TT).lib tcl/verilog.tcl
 	tclsh tcl/verilog.tcl $(L) $< > $@.tmp
 	@mv $@.tmp $@
 # The datasheet's fair column: the kit twin's own layout through the same extraction (tcl/extract.tcl)
-# and char.tcl, under its own pins and function (tcl/kitlab.tcl reads them from the kit's Liberty).
+# and char.tcl, under its own pins and function (tcl/kitlab.tcl reads them from the kit's Liberty),
+# at the documented point only (--points doc), the one point the datasheet compares.
 KIT   := $(shell sed -n 's/^set lab(kit_cell) *//p' $(L)/lab.tcl)
 K     := $(B)/kit
 $(K)/lab/lab.tcl: $(L)/lab.tcl tcl/kitlab.tcl
@@ -97,7 +98,7 @@ $(K)/$(KIT).rc.spice: tcl/kitrc.tcl tcl/extract.tcl
 $(K)/$(KIT)__%.lib: $(K)/$(KIT).rc.spice $(K)/lab/lab.tcl tcl/char.tcl tcl/spice.tcl
 	tclsh tcl/char.tcl --lab $(K)/lab --netlist $< --subckt $(KIT) --corner $* \
 		--lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
-		--out $@ --work $(K)/char/$* -j $(J)
+		--out $@ --work $(K)/char/$* -j $(J) --points doc
 
 $(V)/datasheet.txt: $(foreach c,$(CORNERS),$(V)/$(LAB)__$(c).lib $(K)/$(KIT)__$(c).lib $(B)/grade/sim_$(c).result) \
 		tcl/datasheet.tcl

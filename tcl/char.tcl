@@ -1,6 +1,7 @@
 # char.tcl: the Liberty file for one corner, from our own ngspice runs.
 #   tclsh tcl/char.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C
 #                      (--area UM2 | --lef FILE) --out FILE.lib --work DIR [-j N] [--pick worst]
+#                      [--points grid|doc]
 # Decks: a screening deck (every arc under every sensitising side-input vector, at the documented
 # point, in one transient) when an arc has more than one vector; then one table deck per arc and
 # chosen vector (the whole 7x7 table in one ngspice foreach/alter loop, so the models load once)
@@ -32,7 +33,8 @@ set o(j) [exec nproc]
 set o(area) ""
 set o(lef) ""
 set o(pick) $::rule(arc_vector)
-sp::opts $argv {lab netlist subckt corner area lef out work j pick} o
+set o(points) grid
+sp::opts $argv {lab netlist subckt corner area lef out work j pick points} o
 if {$o(pick) ni {worst fastest}} { sp::die "--pick $o(pick): give worst (the Liberty's rule) or fastest" }
 if {($o(area) eq "") == ($o(lef) eq "")} { sp::die "char.tcl: give exactly one of --area UM2 or --lef FILE" }
 
@@ -58,6 +60,12 @@ set kitlib [sp::kit_lib $o(corner)]
 if {![file readable $kitlib]} { sp::die "$kitlib: cannot read: the kit Liberty gives the index grid" }
 lassign [lib::grid [lib::kit_cell $kitlib [dict get $labd kit_cell]]] idx1 idx2
 lassign [lib::point $idx1 $idx2] pi pj
+# --points doc: only the documented point, as 1x1 tables. For the kit twin's own layout, which the
+# datasheet reads at that point alone; a library's own Liberty is always the whole grid.
+if {$o(points) eq "doc"} {
+    set idx1 [list [lindex $idx1 $pi]]; set idx2 [list [lindex $idx2 $pj]]
+    set pi 0; set pj 0
+} elseif {$o(points) ne "grid"} { sp::die "--points $o(points): give grid (the default) or doc" }
 
 file mkdir $o(work)
 set work [file normalize $o(work)]
