@@ -20,8 +20,16 @@
 #  - The other order (Y | VGND | Y) puts Y's two terminals under the pads against the same strap;
 #    enclosed left and right they leave the middle VGND li1 a 0.15 um slot, under li.1's 0.17.
 # So the drawing needs 1.40 um and takes the 1.84 um of 4 sites. The spare 0.44 um is left empty at
-# the right rather than spread: wider columns would only add diffusion to Y (0.29 um between the
-# gates) or to the rails.
+# the right rather than spread: wider columns would only add diffusion to Y or to the rails.
+#
+# Delay. A->Y rise is the slow arc: A's pfet, on VPWR, charges n1 and Y through B's. Against the kit
+# layout's 0.2129 ns (tt, same extraction and bench) the first drawing gave 0.2131; Y is kept small:
+#  - the gates stand 0.27 apart (0.05 from Y's nfet contacts), so Y's nfet piece and n1 are 0.27 wide;
+#  - Y's lower nfet contact is enclosed left and right, its upper one above and below by Y's 0.17 um
+#    drop, so Y's nfet li1 is 0.17 wide from y 0.465 up;
+#  - Y's pfet terminal has two contacts at the bottom of the diffusion, its li1 ending at 2.055, away
+#    from the VPWR rail (the third contact near the rail cost 1.2 ps), and Y's pin is there, at the
+#    pull-up's end of Y.
 source [file join [file dirname [info script]] .. .. tcl cellgen.tcl]
 namespace import cellgen::*
 
@@ -29,7 +37,7 @@ begin nor2_1 4 $::env(DULAB_OUT)
 rails
 wells
 
-set gates {0.405 0.845}
+set gates {0.415 0.835}
 diff_row ndiff scnmos    0.135 1.265 0.235 0.885 $gates  ;# W 0.65
 diff_row pdiff scpmoshvt 0.135 1.265 1.485 2.485 $gates  ;# W 1.00
 
@@ -42,36 +50,36 @@ foreach g $gates {
 }
 # Pads in the window between the planes (polycont 0.19 from ndiff, 0.24 from pdiff). Their li1 is
 # 0.17 tall (enclosed left and right), so the nfet li1 below may rise to 0.885 and the pfet li1
-# above start at 1.435. Each pad stands 0.29 from the other gate (relaxed poly 0.25).
-rect poly 0.115 0.995 0.405 1.325   ;# A pad
+# above start at 1.435. Each pad stands 0.42 from the other gate (relaxed poly 0.25).
+rect poly 0.115 0.995 0.415 1.325   ;# A pad
 rect polycont 0.165 1.075 0.335 1.245
-rect poly 0.995 0.995 1.305 1.325   ;# B pad
+rect poly 0.985 0.995 1.305 1.325   ;# B pad
 rect polycont 1.055 1.075 1.225 1.245
 
-# Diffusion contacts: two on every nfet terminal, three on each contacted pfet terminal, 0.06 from
-# each gate.
+# Diffusion contacts: two on every nfet terminal and on Y's pfet terminal, three on VPWR's.
 cuts ndiffc 0.175 {0.295 0.635}        ;# VGND
-cuts ndiffc 0.615 {0.295 0.635}        ;# Y
+cuts ndiffc 0.615 {0.295 0.635}        ;# Y, 0.05 from each gate
 cuts ndiffc 1.055 {0.295 0.635}        ;# VGND
 cuts pdiffc 0.175 {1.545 1.885 2.225}  ;# VPWR
-cuts pdiffc 1.055 {1.545 1.885 2.225}  ;# Y
+cuts pdiffc 1.055 {1.545 1.885}        ;# Y
 
-# li1. Y's nfet contacts are enclosed left and right (0.535..0.865), 0.19 from each VGND column and
-# 0.21 above the strap; the VGND columns are enclosed above and below and join the strap.
+# li1. Y's lower nfet contact is enclosed left and right (0.535..0.865), 0.19 from each VGND column
+# and 0.21 above the strap; its upper one is enclosed above and below by Y's drop. The VGND columns
+# are enclosed above and below and join the strap.
 # Between the pads the row is pad 0.33 | 0.20 | Y 0.17 | 0.19 | pad 0.33.
 rect locali 0.175 -0.085 0.345 0.885   ;# VGND left
 rect locali 1.055 -0.085 1.225 0.885   ;# VGND right
-rect locali 0.535 0.295 0.865 0.805    ;# Y at the nfet, enclosed left and right
+rect locali 0.535 0.295 0.865 0.465    ;# Y at the nfet's lower contact
 rect locali 0.615 0.295 0.785 1.605    ;# Y up between the pads
 rect locali 0.615 1.435 1.305 1.605    ;# Y over gate B
-rect locali 0.975 1.435 1.305 2.395    ;# Y at the pfet, enclosed left and right
+rect locali 0.975 1.435 1.305 2.055    ;# Y at the pfet, enclosed left and right
 rect locali 0.175 1.465 0.345 2.805    ;# VPWR
 rect locali 0.085 1.075 0.415 1.245    ;# A
 rect locali 0.975 1.075 1.305 1.245    ;# B
 
 pin A    locali 0.085 1.075 0.415 1.245    input  signal
 pin B    locali 0.975 1.075 1.305 1.245    input  signal
-pin Y    locali 0.615 0.295 0.785 1.435    output signal
+pin Y    locali 0.975 1.435 1.305 2.055    output signal
 pin VPWR metal1 0 2.48 1.84 2.96           inout  power
 pin VGND metal1 0 -0.24 1.84 0.24          inout  ground
 pin VPB  nwell  0.1 2.3 0.4 2.6            inout  power

@@ -11,55 +11,52 @@ rect -38 261 406 582
 << pwell >>
 rect 0 0 368 261
 << scnmos >>
-rect 81 47 111 177
-rect 169 47 199 177
+rect 83 47 113 177
+rect 167 47 197 177
 << scpmoshvt >>
-rect 81 297 111 497
-rect 169 297 199 497
+rect 83 297 113 497
+rect 167 297 197 497
 << ndiff >>
-rect 27 161 81 177
+rect 27 161 83 177
 rect 27 127 35 161
-rect 69 127 81 161
-rect 27 93 81 127
+rect 69 127 83 161
+rect 27 93 83 127
 rect 27 59 35 93
-rect 69 59 81 93
-rect 27 47 81 59
-rect 111 161 169 177
-rect 111 127 123 161
-rect 157 127 169 161
-rect 111 93 169 127
-rect 111 59 123 93
-rect 157 59 169 93
-rect 111 47 169 59
-rect 199 161 253 177
-rect 199 127 211 161
+rect 69 59 83 93
+rect 27 47 83 59
+rect 113 161 167 177
+rect 113 127 123 161
+rect 157 127 167 161
+rect 113 93 167 127
+rect 113 59 123 93
+rect 157 59 167 93
+rect 113 47 167 59
+rect 197 161 253 177
+rect 197 127 211 161
 rect 245 127 253 161
-rect 199 93 253 127
-rect 199 59 211 93
+rect 197 93 253 127
+rect 197 59 211 93
 rect 245 59 253 93
-rect 199 47 253 59
+rect 197 47 253 59
 << pdiff >>
-rect 27 479 81 497
+rect 27 479 83 497
 rect 27 445 35 479
-rect 69 445 81 479
-rect 27 411 81 445
+rect 69 445 83 479
+rect 27 411 83 445
 rect 27 377 35 411
-rect 69 377 81 411
-rect 27 343 81 377
+rect 69 377 83 411
+rect 27 343 83 377
 rect 27 309 35 343
-rect 69 309 81 343
-rect 27 297 81 309
-rect 111 297 169 497
-rect 199 479 253 497
-rect 199 445 211 479
-rect 245 445 253 479
-rect 199 411 253 445
-rect 199 377 211 411
+rect 69 309 83 343
+rect 27 297 83 309
+rect 113 297 167 497
+rect 197 411 253 497
+rect 197 377 211 411
 rect 245 377 253 411
-rect 199 343 253 377
-rect 199 309 211 343
+rect 197 343 253 377
+rect 197 309 211 343
 rect 245 309 253 343
-rect 199 297 253 309
+rect 197 297 253 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
@@ -71,26 +68,25 @@ rect 211 59 245 93
 rect 35 445 69 479
 rect 35 377 69 411
 rect 35 309 69 343
-rect 211 445 245 479
 rect 211 377 245 411
 rect 211 309 245 343
 << poly >>
-rect 81 497 111 523
-rect 169 497 199 523
-rect 81 265 111 297
-rect 23 249 111 265
+rect 83 497 113 523
+rect 167 497 197 523
+rect 83 265 113 297
+rect 23 249 113 265
 rect 23 215 33 249
-rect 67 215 111 249
-rect 23 199 111 215
-rect 81 177 111 199
-rect 169 265 199 297
-rect 169 249 261 265
-rect 169 215 211 249
+rect 67 215 113 249
+rect 23 199 113 215
+rect 83 177 113 199
+rect 167 265 197 297
+rect 167 249 261 265
+rect 167 215 211 249
 rect 245 215 261 249
-rect 169 199 261 215
-rect 169 177 199 199
-rect 81 21 111 47
-rect 169 21 199 47
+rect 167 199 261 215
+rect 167 177 197 199
+rect 83 21 113 47
+rect 167 21 197 47
 << polycont >>
 rect 33 215 67 249
 rect 211 215 245 249
@@ -103,9 +99,6 @@ rect 339 527 368 561
 rect 35 479 69 527
 rect 35 411 69 445
 rect 35 343 69 377
-rect 195 445 211 479
-rect 245 445 261 479
-rect 195 411 261 445
 rect 195 377 211 411
 rect 245 377 261 411
 rect 195 343 261 377
@@ -117,17 +110,15 @@ rect 123 287 261 309
 rect 17 215 33 249
 rect 67 215 83 249
 rect 35 161 69 177
+rect 35 93 69 127
 rect 123 161 157 287
 rect 195 215 211 249
 rect 245 215 261 249
+rect 123 93 157 127
 rect 211 161 245 177
-rect 35 93 69 127
-rect 107 127 123 161
-rect 157 127 173 161
-rect 107 93 173 127
+rect 211 93 245 127
 rect 107 59 123 93
 rect 157 59 173 93
-rect 211 93 245 127
 rect 35 17 69 59
 rect 211 17 245 59
 rect 0 -17 29 17
@@ -164,7 +155,7 @@ flabel locali 17 215 83 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel locali 195 215 261 249 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 123 59 157 287 0 FreeSans 160 0 0 0 Y
+flabel locali 195 287 261 411 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 0 496 368 592 0 FreeSans 160 0 0 0 VPWR
 port 4 nsew power bidirectional

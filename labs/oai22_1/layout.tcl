@@ -22,7 +22,28 @@
 #    band, and two such columns side by side need a 0.52 pitch. Every zero-break nfet row has
 #    two such pairs (n1 Y n1 VGND n1, Y n1 VGND n1 Y or VGND n1 Y n1 VGND): the five columns
 #    then end at 2.055 where 5 sites allow 1.955.
-# Contact columns at 0.52 pitch, gates centred 0.10 from each: every li1 band 0.19 from the next.
+#
+# Delay. The slow arcs are B1 and B2 rising (the pull-down's ground-side pair) with A1 = A2 = 1:
+# as Y rises it also charges n1 through both A nfets, so the pull-up carries Y, p2 and n1. The A
+# arcs find n1 held at VGND by a B nfet and are about 0.05 ns faster, as the kit's o22ai_1 is
+# unbalanced the other way (its B pair sits next to Y, so its A arcs are the slow ones).
+# Measured on this drawing's extraction at the documented point (tt, B1->Y rise 0.265 ns), each
+# term set to zero in the netlist: n1's wiring is worth 9 ps, n1's junctions 9.5 ps, Y's wiring
+# 10.5 ps, p2's wiring 0.3 ps; B1's VPWR source resistance (three pdiff contacts at 585 ohm each
+# plus li1, 240 ohm) costs 5.5 ps against 24 ohm. So the drawing keeps n1 and Y small:
+#  - Contact columns at 0.52 pitch with each gate 0.05 from the n1 contact beside it: n1's pieces
+#    are 0.26 | 0.27 | 0.26 wide, the spare width going to Y's nfet piece and to VGND's.
+#  - n1's end columns and Y's nfet column enclose only the lower cut left and right (where the
+#    VGND strap is near) and the upper cut above and below, so their li1 is 0.17 wide from
+#    y 0.465 up; Y's upper cut sits 0.08 left of its lower one, which puts Y's drop on it.
+#    A1's and B1's pad li1 are enclosed left and right (0.19 above those columns).
+#  - n1's met1 bar is 0.14 tall (0.23 on the contacts) at y 0.695-0.835, clear of the rail.
+#  - Y's pfet terminal has two cuts at the bottom of the diffusion, its li1 ending at 2.035,
+#    away from the VPWR rail (a third cut near the rail is 1 ps slower); Y's pin is there.
+#  - B1's pfet gate stands 0.10 left of its nfet gate, both joined by B1's pad: p2 is 0.37 wide
+#    and B1's VPWR piece 0.51, its li1 0.58 wide to the strap.
+# Y's drop fixes the pad row: A2's contact 0.19 right of it, then pads 0.25 apart, so B1's pad
+# starts at 1.965 and B1's VPWR piece cannot hold a second column of cuts (0.60 needed).
 source [file join [file dirname [info script]] .. .. tcl cellgen.tcl]
 namespace import cellgen::*
 
@@ -30,67 +51,69 @@ begin oai22_1 6 $::env(DULAB_OUT)
 rails
 wells
 
-set cols  {0.175 0.695 1.215 1.735 2.255}   ;# contact columns (left edges)
-set gates {0.445 0.965 1.485 2.005}         ;# A1 A2 B2 B1
-diff_row ndiff scnmos    0.135 2.465 0.235 0.885 $gates  ;# W 0.65
-diff_row pdiff scpmoshvt 0.135 2.465 1.485 2.485 $gates  ;# W 1.00
+set gn {0.395 1.025 1.445 2.065}            ;# A1 A2 B2 B1 over the nfets
+set gp {0.395 1.025 1.445 1.965}            ;# and over the pfets (B1 0.10 to the left)
+diff_row ndiff scnmos    0.135 2.475 0.235 0.885 $gn  ;# W 0.65
+diff_row pdiff scpmoshvt 0.135 2.625 1.485 2.485 $gp  ;# W 1.00
 
-# Poly: gates run 0.13 past each diffusion, to 0.105 from the cell edge.
-foreach g $gates {
-    set g2 [expr {$g + 0.15}]
-    rect poly $g 0.105 $g2 0.235
-    rect poly $g 0.885 $g2 1.485
-    rect poly $g 2.485 $g2 2.615
+# Poly: gates run 0.13 past each diffusion, to 0.105 from the cell edge, and into their pads.
+foreach g $gn {
+    rect poly $g 0.105 [expr {$g + 0.15}] 0.235
+    rect poly $g 0.885 [expr {$g + 0.15}] 0.995
 }
-# Pads in the one band the poly contacts fit in. A1's pad reaches out to the left (its li1 to
-# the 0.23 track) so Y's drop passes between A1 and A2; the others sit on their gate, 0.05 in,
-# which leaves their poly 0.25 from the next gate and their li1 on a track.
-rect poly 0.225 0.995 0.595 1.325       ;# A1
-rect polycont 0.275 1.075 0.445 1.245
-foreach g [lrange $gates 1 end] {
-    rect poly $g 0.995 [expr {$g + 0.27}] 1.325
-    rect polycont [expr {$g + 0.05}] 1.075 [expr {$g + 0.22}] 1.245
+foreach g $gp {
+    rect poly $g 1.325 [expr {$g + 0.15}] 1.485
+    rect poly $g 2.485 [expr {$g + 0.15}] 2.615
 }
+# Pads in the one band the poly contacts fit in, 0.25 apart. A1's reaches out to the left (Y's
+# drop passes between A1 and A2), A2's to the left of its gate, B2's to the right; B1's holds
+# both of B1's gates.
+rect poly 0.125 0.995 0.545 1.325 ; rect polycont 0.175 1.075 0.345 1.245   ;# A1
+rect poly 0.925 0.995 1.195 1.325 ; rect polycont 0.975 1.075 1.145 1.245   ;# A2
+rect poly 1.445 0.995 1.715 1.325 ; rect polycont 1.495 1.075 1.665 1.245   ;# B2
+rect poly 1.965 0.995 2.235 1.325 ; rect polycont 2.015 1.075 2.185 1.245   ;# B1
 
-# Diffusion contacts: two on every nfet terminal, three on every contacted pfet terminal.
-foreach c $cols { cuts ndiffc $c {0.295 0.635} }
-foreach c [lindex $cols 0] { cuts pdiffc $c {1.545 1.885 2.225} }   ;# VPWR
-cuts pdiffc [lindex $cols 2] {1.545 1.885 2.225}                    ;# Y
-cuts pdiffc [lindex $cols 4] {1.545 1.885 2.225}                    ;# VPWR
+# Diffusion contacts: two on every nfet terminal and on Y's pfet terminal, three on each VPWR.
+cuts ndiffc 0.175 {0.295 0.635}     ;# n1
+cuts ndiffc 0.695 {0.295}           ;# Y, lower
+cuts ndiffc 0.615 {0.635}           ;# Y, upper, under the drop
+cuts ndiffc 1.225 {0.295 0.635}     ;# n1
+cuts ndiffc 1.825 {0.275 0.615}     ;# VGND
+cuts ndiffc 2.265 {0.295 0.635}     ;# n1
+cuts pdiffc 0.175 {1.545 1.885 2.225}   ;# VPWR
+cuts pdiffc 1.225 {1.525 1.865}         ;# Y
+cuts pdiffc 2.165 {1.545 1.885 2.225}   ;# VPWR
 
-# li1. A lower nfet cut off the VGND net is enclosed left and right (see the top), so those
-# columns are 0.33 bands; VGND's column reaches the strap instead.
-rect locali 0.095 0.295 0.425 0.805     ;# n1
-rect locali 0.615 0.295 0.945 0.805     ;# Y at the nfet
-rect locali 1.135 0.295 1.465 0.805     ;# n1
-rect locali 1.655 0.295 1.985 0.805     ;# VGND, 0.19 below B2's pad
-rect locali 1.735 -0.085 1.905 0.295    ;# VGND to the strap
-rect locali 2.175 0.295 2.505 0.805     ;# n1
-rect locali 0.645 0.805 0.815 1.715     ;# Y up between A1's and A2's pads
-rect locali 0.645 1.545 1.465 1.715     ;# Y across gate A2 over the pfet, 0.22 above A2's pad
-rect locali 1.135 1.545 1.465 2.395     ;# Y at the pfet
-rect locali 0.095 1.545 0.425 2.805     ;# VPWR left, 0.22 above A1's pad
-rect locali 2.175 1.545 2.505 2.805     ;# VPWR right
-rect locali 0.195 0.995 0.445 1.325     ;# A1
-foreach g [lrange $gates 1 end] {
-    rect locali [expr {$g + 0.05}] 0.995 [expr {$g + 0.22}] 1.325   ;# A2 B2 B1
-}
+# li1, 0.19 apart and from the straps.
+rect locali 0.095 0.295 0.425 0.465 ; rect locali 0.175 0.465 0.345 0.885   ;# n1
+rect locali 0.615 0.295 0.945 0.465 ; rect locali 0.615 0.465 0.785 1.685   ;# Y and its drop
+rect locali 1.145 0.295 1.475 0.805                                         ;# n1, 0.19 below A2/B2
+rect locali 1.825 -0.085 1.995 0.865                                        ;# VGND to the strap
+rect locali 2.185 0.295 2.515 0.465 ; rect locali 2.265 0.465 2.435 0.885   ;# n1
+rect locali 0.095 1.075 0.425 1.245     ;# A1
+rect locali 0.975 0.995 1.155 1.325     ;# A2
+rect locali 1.495 0.995 1.665 1.325     ;# B2
+rect locali 1.935 1.075 2.265 1.245     ;# B1
+rect locali 0.615 1.515 1.475 1.685     ;# Y across gate A2 over the pfet, 0.19 above A2's pad
+rect locali 1.145 1.515 1.475 2.035     ;# Y at the pfet
+rect locali 0.095 1.545 0.425 2.805     ;# VPWR left
+rect locali 2.085 1.545 2.665 2.805     ;# VPWR right
 
 # n1's three pieces on one met1 bar, the only met1 inside the cell: li1 cannot join the left
 # piece to the middle one around Y, which leaves the row between them, and a li1 bridge over
-# VGND's column would need the band that B2's and B1's pads fill. The bar keeps 0.195 from
-# the VGND rail and clear of every pin's track point (all at y 1.19).
-foreach i {0 2 4} {
-    set c [lindex $cols $i]
-    rect viali $c 0.465 [expr {$c + 0.17}] 0.635
+# VGND's column would need the band that B2's and B1's pads fill. The bar keeps clear of the
+# VGND rail and of every pin's access point (all at y 1.16-1.19).
+foreach c {0.175 1.225 2.265} {
+    rect viali $c 0.635 [expr {$c + 0.17}] 0.805
+    rect metal1 [expr {$c - 0.06}] 0.605 [expr {$c + 0.23}] 0.835
 }
-rect metal1 0.115 0.435 2.485 0.665
+rect metal1 0.115 0.695 2.495 0.835
 
-pin A1   locali 0.195 0.995 0.445 1.325    input  signal
-pin A2   locali 1.015 0.995 1.185 1.325    input  signal
-pin B1   locali 2.055 0.995 2.225 1.325    input  signal
-pin B2   locali 1.535 0.995 1.705 1.325    input  signal
-pin Y    locali 0.645 0.805 0.815 1.545    output signal
+pin A1   locali 0.095 1.075 0.425 1.245    input  signal
+pin A2   locali 0.975 0.995 1.155 1.325    input  signal
+pin B1   locali 1.935 1.075 2.265 1.245    input  signal
+pin B2   locali 1.495 0.995 1.665 1.325    input  signal
+pin Y    locali 1.145 1.515 1.475 2.035    output signal
 pin VPWR metal1 0 2.48 2.76 2.96           inout  power
 pin VGND metal1 0 -0.24 2.76 0.24          inout  ground
 pin VPB  nwell  0.1 2.3 0.4 2.6            inout  power

@@ -11,143 +11,139 @@ rect -38 261 590 582
 << pwell >>
 rect 0 0 552 261
 << scnmos >>
-rect 89 47 119 177
-rect 193 47 223 177
-rect 297 47 327 177
-rect 401 47 431 177
+rect 79 47 109 177
+rect 205 47 235 177
+rect 289 47 319 177
+rect 413 47 443 177
 << scpmoshvt >>
-rect 89 297 119 497
-rect 193 297 223 497
-rect 297 297 327 497
-rect 401 297 431 497
+rect 79 297 109 497
+rect 205 297 235 497
+rect 289 297 319 497
+rect 393 297 423 497
 << ndiff >>
-rect 27 161 89 177
+rect 27 161 79 177
 rect 27 127 35 161
-rect 69 127 89 161
-rect 27 93 89 127
+rect 69 127 79 161
+rect 27 93 79 127
 rect 27 59 35 93
-rect 69 59 89 93
-rect 27 47 89 59
-rect 119 161 193 177
-rect 119 127 139 161
-rect 173 127 193 161
-rect 119 93 193 127
-rect 119 59 139 93
-rect 173 59 193 93
-rect 119 47 193 59
-rect 223 161 297 177
-rect 223 127 243 161
-rect 277 127 297 161
-rect 223 93 297 127
-rect 223 59 243 93
-rect 277 59 297 93
-rect 223 47 297 59
-rect 327 161 401 177
-rect 327 127 347 161
-rect 381 127 401 161
-rect 327 93 401 127
-rect 327 59 347 93
-rect 381 59 401 93
-rect 327 47 401 59
-rect 431 161 493 177
-rect 431 127 451 161
-rect 485 127 493 161
-rect 431 93 493 127
-rect 431 59 451 93
-rect 485 59 493 93
-rect 431 47 493 59
+rect 69 59 79 93
+rect 27 47 79 59
+rect 109 161 205 177
+rect 109 127 123 161
+rect 157 127 205 161
+rect 109 93 205 127
+rect 109 59 139 93
+rect 173 59 205 93
+rect 109 47 205 59
+rect 235 161 289 177
+rect 235 127 245 161
+rect 279 127 289 161
+rect 235 93 289 127
+rect 235 59 245 93
+rect 279 59 289 93
+rect 235 47 289 59
+rect 319 157 413 177
+rect 319 123 365 157
+rect 399 123 413 157
+rect 319 89 413 123
+rect 319 55 365 89
+rect 399 55 413 89
+rect 319 47 413 55
+rect 443 161 495 177
+rect 443 127 453 161
+rect 487 127 495 161
+rect 443 93 495 127
+rect 443 59 453 93
+rect 487 59 495 93
+rect 443 47 495 59
 << pdiff >>
-rect 27 479 89 497
+rect 27 479 79 497
 rect 27 445 35 479
-rect 69 445 89 479
-rect 27 411 89 445
+rect 69 445 79 479
+rect 27 411 79 445
 rect 27 377 35 411
-rect 69 377 89 411
-rect 27 343 89 377
+rect 69 377 79 411
+rect 27 343 79 377
 rect 27 309 35 343
-rect 69 309 89 343
-rect 27 297 89 309
-rect 119 297 193 497
-rect 223 479 297 497
-rect 223 445 243 479
-rect 277 445 297 479
-rect 223 411 297 445
-rect 223 377 243 411
-rect 277 377 297 411
-rect 223 343 297 377
-rect 223 309 243 343
-rect 277 309 297 343
-rect 223 297 297 309
-rect 327 297 401 497
-rect 431 479 493 497
-rect 431 445 451 479
-rect 485 445 493 479
-rect 431 411 493 445
-rect 431 377 451 411
-rect 485 377 493 411
-rect 431 343 493 377
-rect 431 309 451 343
-rect 485 309 493 343
-rect 431 297 493 309
+rect 69 309 79 343
+rect 27 297 79 309
+rect 109 297 205 497
+rect 235 407 289 497
+rect 235 373 245 407
+rect 279 373 289 407
+rect 235 339 289 373
+rect 235 305 245 339
+rect 279 305 289 339
+rect 235 297 289 305
+rect 319 297 393 497
+rect 423 479 525 497
+rect 423 445 433 479
+rect 467 445 525 479
+rect 423 411 525 445
+rect 423 377 433 411
+rect 467 377 525 411
+rect 423 343 525 377
+rect 423 309 433 343
+rect 467 309 525 343
+rect 423 297 525 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
-rect 139 127 173 161
+rect 123 127 157 161
 rect 139 59 173 93
-rect 243 127 277 161
-rect 243 59 277 93
-rect 347 127 381 161
-rect 347 59 381 93
-rect 451 127 485 161
-rect 451 59 485 93
+rect 245 127 279 161
+rect 245 59 279 93
+rect 365 123 399 157
+rect 365 55 399 89
+rect 453 127 487 161
+rect 453 59 487 93
 << pdiffc >>
 rect 35 445 69 479
 rect 35 377 69 411
 rect 35 309 69 343
-rect 243 445 277 479
-rect 243 377 277 411
-rect 243 309 277 343
-rect 451 445 485 479
-rect 451 377 485 411
-rect 451 309 485 343
+rect 245 373 279 407
+rect 245 305 279 339
+rect 433 445 467 479
+rect 433 377 467 411
+rect 433 309 467 343
 << poly >>
-rect 89 497 119 523
-rect 193 497 223 523
-rect 297 497 327 523
-rect 401 497 431 523
-rect 89 265 119 297
-rect 45 249 119 265
-rect 45 215 55 249
-rect 89 215 119 249
-rect 45 199 119 215
-rect 89 177 119 199
-rect 193 265 223 297
-rect 297 265 327 297
-rect 401 265 431 297
-rect 193 249 247 265
-rect 193 215 203 249
-rect 237 215 247 249
-rect 193 199 247 215
-rect 297 249 351 265
-rect 297 215 307 249
-rect 341 215 351 249
-rect 297 199 351 215
-rect 401 249 455 265
-rect 401 215 411 249
-rect 445 215 455 249
-rect 401 199 455 215
-rect 193 177 223 199
-rect 297 177 327 199
-rect 401 177 431 199
-rect 89 21 119 47
-rect 193 21 223 47
-rect 297 21 327 47
-rect 401 21 431 47
+rect 79 497 109 523
+rect 205 497 235 523
+rect 289 497 319 523
+rect 393 497 423 523
+rect 79 265 109 297
+rect 205 265 235 297
+rect 289 265 319 297
+rect 393 265 423 297
+rect 25 249 109 265
+rect 25 215 35 249
+rect 69 215 109 249
+rect 25 199 109 215
+rect 185 249 239 265
+rect 185 215 195 249
+rect 229 215 239 249
+rect 185 199 239 215
+rect 289 249 343 265
+rect 289 215 299 249
+rect 333 215 343 249
+rect 289 199 343 215
+rect 393 249 447 265
+rect 393 215 403 249
+rect 437 215 447 249
+rect 393 199 447 215
+rect 79 177 109 199
+rect 205 177 235 199
+rect 289 177 319 199
+rect 413 177 443 199
+rect 79 21 109 47
+rect 205 21 235 47
+rect 289 21 319 47
+rect 413 21 443 47
 << polycont >>
-rect 55 215 89 249
-rect 203 215 237 249
-rect 307 215 341 249
-rect 411 215 445 249
+rect 35 215 69 249
+rect 195 215 229 249
+rect 299 215 333 249
+rect 403 215 437 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -157,58 +153,59 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 19 479 85 527
-rect 435 479 501 527
 rect 19 445 35 479
 rect 69 445 85 479
 rect 19 411 85 445
 rect 19 377 35 411
 rect 69 377 85 411
+rect 417 479 533 527
+rect 417 445 433 479
+rect 467 445 533 479
+rect 417 411 533 445
 rect 19 343 85 377
-rect 227 445 243 479
-rect 277 445 293 479
-rect 227 411 293 445
-rect 227 377 243 411
-rect 277 377 293 411
-rect 227 343 293 377
 rect 19 309 35 343
 rect 69 309 85 343
-rect 129 309 243 343
-rect 277 309 293 343
-rect 435 445 451 479
-rect 485 445 501 479
-rect 435 411 501 445
-rect 435 377 451 411
-rect 485 377 501 411
-rect 435 343 501 377
-rect 435 309 451 343
-rect 485 309 501 343
-rect 39 249 89 265
-rect 39 215 55 249
-rect 39 199 89 215
-rect 129 161 163 309
-rect 203 249 237 265
-rect 203 199 237 215
-rect 307 249 341 265
-rect 307 199 341 215
-rect 411 249 445 265
-rect 411 199 445 215
-rect 19 59 35 161
-rect 69 59 85 161
-rect 123 127 139 161
-rect 173 127 189 161
-rect 123 93 189 127
+rect 229 373 245 407
+rect 279 373 295 407
+rect 229 339 295 373
+rect 229 337 245 339
+rect 123 305 245 337
+rect 279 305 295 339
+rect 417 377 433 411
+rect 467 377 533 411
+rect 417 343 533 377
+rect 417 309 433 343
+rect 467 309 533 343
+rect 123 303 295 305
+rect 19 215 35 249
+rect 69 215 85 249
+rect 35 161 69 177
+rect 35 93 69 127
+rect 123 161 157 303
+rect 195 249 231 265
+rect 229 215 231 249
+rect 195 199 231 215
+rect 299 249 333 265
+rect 387 215 403 249
+rect 437 215 453 249
+rect 299 199 333 215
+rect 123 93 157 127
+rect 229 127 245 161
+rect 279 127 295 161
+rect 229 93 295 127
+rect 19 59 35 93
+rect 69 59 85 93
 rect 123 59 139 93
 rect 173 59 189 93
-rect 227 59 243 161
-rect 277 59 293 161
-rect 331 127 347 161
-rect 381 127 397 161
-rect 331 93 397 127
-rect 331 59 347 93
-rect 381 59 397 93
-rect 435 59 451 161
-rect 485 59 501 161
-rect 347 17 381 59
+rect 229 59 245 93
+rect 279 59 295 93
+rect 365 157 399 173
+rect 365 89 399 123
+rect 453 161 487 177
+rect 453 93 487 127
+rect 437 59 453 93
+rect 487 59 503 93
+rect 365 17 399 55
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -223,9 +220,9 @@ rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
-rect 35 93 69 127
-rect 243 93 277 127
-rect 451 93 485 127
+rect 35 127 69 161
+rect 245 127 279 161
+rect 453 127 487 161
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -242,12 +239,18 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 23 127 497 133
-rect 23 93 35 127
-rect 69 93 243 127
-rect 277 93 451 127
-rect 485 93 497 127
-rect 23 87 497 93
+rect 23 161 499 167
+rect 23 127 35 161
+rect 69 139 245 161
+rect 69 127 81 139
+rect 23 121 81 127
+rect 233 127 245 139
+rect 279 139 453 161
+rect 279 127 291 139
+rect 233 121 291 127
+rect 441 127 453 139
+rect 487 127 499 161
+rect 441 121 499 127
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -258,15 +261,15 @@ rect 431 -17 489 17
 rect 523 -17 552 17
 rect 0 -48 552 -17
 << labels >>
-flabel locali 39 199 89 265 0 FreeSans 160 0 0 0 A1
+flabel locali 19 215 85 249 0 FreeSans 160 0 0 0 A1
 port 1 nsew signal input
-flabel locali 203 199 237 265 0 FreeSans 160 0 0 0 A2
+flabel locali 195 199 231 265 0 FreeSans 160 0 0 0 A2
 port 2 nsew signal input
-flabel locali 411 199 445 265 0 FreeSans 160 0 0 0 B1
+flabel locali 387 215 453 249 0 FreeSans 160 0 0 0 B1
 port 3 nsew signal input
-flabel locali 307 199 341 265 0 FreeSans 160 0 0 0 B2
+flabel locali 299 199 333 265 0 FreeSans 160 0 0 0 B2
 port 4 nsew signal input
-flabel locali 129 161 163 309 0 FreeSans 160 0 0 0 Y
+flabel locali 229 303 295 407 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
 flabel metal1 0 496 552 592 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional

@@ -17,12 +17,12 @@ case inner_node_cut ci:inner_node_cut {drc_magic drc_klayout lvs sim euler} \
     "n1, the node between the series pfets (nor2's inputs are interchangeable in function). Each pfet
      keeps its device, so the device count holds, but n1 splits in two: LVS fails, Y is never pulled
      up (sim) and the pfet row has a break (euler). The cut cannot be drawn DRC-clean: each pfet's
-     diffusion must still run 0.25 um past its gate (poly.7), and the 0.29 um between the gates cannot
+     diffusion must still run 0.25 um past its gate (poly.7), and the 0.27 um between the gates cannot
      hold two such ends and diff/tap.3's 0.27 um. Here each end stops 0.02 um past its gate and both
-     decks report the 0.25 um gap (diff/tap.3). (Ends of 0.01 um leave a legal 0.27 um gap and pass
+     decks report the 0.23 um gap (diff/tap.3). (Cutting all 0.27 um leaves a legal gap and passes
      both decks, but only because Magic's poly.7 leaves out the sc hvt pfet and the KLayout deck has
      no poly.7: that edit would hide a real rule fault, so it is not used.)" {
-    erase_um pdiff 0.575 1.485 0.825 2.485
+    erase_um pdiff 0.585 1.485 0.815 2.485
 }
 case one_contact_less planted:one_contact_less {contacts} \
     "the upper of the left VGND nfet terminal's two contacts: LVS still matches, one yield point lost" {
@@ -31,7 +31,7 @@ case one_contact_less planted:one_contact_less {contacts} \
     paint_um locali 0.175 0.635 0.345 0.805
 }
 case poly_relaxed planted:poly_relaxed {spacing} \
-    "gate A's poly gains a 0.06 um shoulder between the planes, 0.23 um from gate B: legal for poly.2
+    "gate A's poly gains a 0.04 um shoulder between the planes, 0.23 um from gate B: legal for poly.2
      (0.21, and 0.11 um from ndiff against poly.4's 0.075), under the course's 0.25" {
-    paint_um poly 0.555 0.995 0.615 1.325
+    paint_um poly 0.565 0.995 0.605 1.325
 }
