@@ -15,7 +15,7 @@ module nor2_1 (A, B, Y
     // Delays: nor2_1__tt_025C_1v80.lib cell_rise/cell_fall at index_1[3] = 0.1224740000 ns input slew,
     // index_2[3] = 0.0065600900 pF load (nearest 0.1 ns and 0.005 pF).
     specify
-        (A => Y) = (0.213075, 0.084473);
-        (B => Y) = (0.199048, 0.078704);
+        (A => Y) = (0.211154, 0.084084);
+        (B => Y) = (0.197319, 0.078301);
     endspecify
 endmodule

@@ -49,23 +49,23 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
     }
     cell ("nor2_1") {
         leakage_power () {
-            value : 0.0000052361;
+            value : 0.0000051778;
             when : "!A&!B";
         }
         leakage_power () {
-            value : -0.0000000083;
+            value : -0.0000000125;
             when : "!A&B";
         }
         leakage_power () {
-            value : -0.0000000014;
+            value : -0.0000000028;
             when : "A&!B";
         }
         leakage_power () {
-            value : -0.0000000014;
+            value : -0.0000000028;
             when : "A&B";
         }
         area : 5.0048000000;
-        cell_leakage_power : 0.0000013062;
+        cell_leakage_power : 0.0000012899;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,17 +88,17 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0024003281;
-            rise_capacitance : 0.0024009375;
-            fall_capacitance : 0.0023997187;
+            capacitance : 0.0024060687;
+            rise_capacitance : 0.0024066687;
+            fall_capacitance : 0.0024054688;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0010718112, -0.0011742768, -0.0013061600, -0.0014053472, -0.0014714448, -0.0015194400, -0.0015573776");
+                    values("-0.0010749520, -0.0011786672, -0.0013100528, -0.0014081168, -0.0014735600, -0.0015211600, -0.0015588736");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0010141584, 0.0011541136, 0.0012973200, 0.0014011632, 0.0014681952, 0.0015171200, 0.0015554176");
+                    values("0.0010176000, 0.0011583728, 0.0013013632, 0.0014040560, 0.0014704016, 0.0015187648, 0.0015568592");
                 }
             }
             max_transition : 5.0000000000;
@@ -107,17 +107,17 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0025296906;
-            rise_capacitance : 0.0025295875;
-            fall_capacitance : 0.0025297937;
+            capacitance : 0.0025317906;
+            rise_capacitance : 0.0025316875;
+            fall_capacitance : 0.0025318937;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0000449573, -0.0000449624, -0.0000450325, -0.0000449990, -0.0000449794, -0.0000449950, -0.0000449899");
+                    values("-0.0000476029, -0.0000476651, -0.0000477413, -0.0000477106, -0.0000476923, -0.0000477080, -0.0000477034");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0000441192, 0.0000446866, 0.0000450045, 0.0000448926, 0.0000449438, 0.0000449632, 0.0000449686");
+                    values("0.0000468653, 0.0000474198, 0.0000477234, 0.0000476110, 0.0000476592, 0.0000476776, 0.0000476826");
                 }
             }
             max_transition : 5.0000000000;
@@ -136,24 +136,24 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.0104142720, 0.0114365152, 0.0139871168, 0.0203525568, 0.0363617920, 0.0767923840, 0.1786995200", \
-                        "0.0102773920, 0.0113050752, 0.0138781568, 0.0202963968, 0.0363819520, 0.0768376640, 0.1785523200", \
-                        "0.0101626400, 0.0111772192, 0.0137347968, 0.0201658368, 0.0363131520, 0.0768864640, 0.1788851200", \
-                        "0.0101051200, 0.0111074592, 0.0136399168, 0.0200352768, 0.0361798720, 0.0768688640, 0.1791843200", \
-                        "0.0100880320, 0.0110841152, 0.0136018368, 0.0199666368, 0.0360638720, 0.0767823040, 0.1794771200", \
-                        "0.0100998080, 0.0110918112, 0.0136016768, 0.0199487168, 0.0360125120, 0.0766898240, 0.1796739200", \
-                        "0.0101240800, 0.0111142112, 0.0136195968, 0.0199583168, 0.0360037120, 0.0766458240, 0.1796339200");
+                    values("0.0101715200, 0.0111944992, 0.0137443968, 0.0201075968, 0.0361142720, 0.0765435840, 0.1784515200", \
+                        "0.0100364960, 0.0110648672, 0.0136378368, 0.0200541568, 0.0361361920, 0.0765903040, 0.1783027200", \
+                        "0.0099248960, 0.0109398592, 0.0134975168, 0.0199275968, 0.0360712320, 0.0766418240, 0.1786371200", \
+                        "0.0098690240, 0.0108716192, 0.0134043968, 0.0197992768, 0.0359422720, 0.0766277440, 0.1789379200", \
+                        "0.0098521440, 0.0108484992, 0.0133666368, 0.0197314368, 0.0358280320, 0.0765447040, 0.1792355200", \
+                        "0.0098633760, 0.0108556352, 0.0133656768, 0.0197128768, 0.0357766720, 0.0764531840, 0.1794355200", \
+                        "0.0098866240, 0.0108770112, 0.0133826368, 0.0197215168, 0.0357669120, 0.0764088640, 0.1793955200");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("-0.0014424976, -0.0024269648, -0.0049216640, -0.0112376448, -0.0272489552, -0.0679037552, -0.1707737296", \
-                        "-0.0014864304, -0.0024666240, -0.0049556576, -0.0112713168, -0.0272810096, -0.0678743840, -0.1707897600", \
-                        "-0.0015762848, -0.0025484304, -0.0050228208, -0.0113214672, -0.0273218464, -0.0679100640, -0.1708150624", \
-                        "-0.0017205120, -0.0026816944, -0.0051341024, -0.0114003328, -0.0273702544, -0.0679379072, -0.1708332160", \
-                        "-0.0018813248, -0.0028430064, -0.0052902288, -0.0115308672, -0.0274559856, -0.0679827936, -0.1708543504", \
-                        "-0.0019956592, -0.0029642448, -0.0054252896, -0.0116808096, -0.0275936960, -0.0680745040, -0.1709008096", \
-                        "-0.0020622112, -0.0030365184, -0.0055086672, -0.0117861424, -0.0277294144, -0.0682141872, -0.1709979616");
+                    values("-0.0015066912, -0.0024911504, -0.0049858992, -0.0113018688, -0.0273134560, -0.0679682400, -0.1708383552", \
+                        "-0.0015512800, -0.0025312848, -0.0050201264, -0.0113356944, -0.0273453824, -0.0679387904, -0.1708544416", \
+                        "-0.0016421248, -0.0026138832, -0.0050876112, -0.0113857936, -0.0273860032, -0.0679742016, -0.1708792240", \
+                        "-0.0017877584, -0.0027482992, -0.0051996368, -0.0114648112, -0.0274342672, -0.0680018032, -0.1708970944", \
+                        "-0.0019478880, -0.0029091184, -0.0053558064, -0.0115955472, -0.0275199792, -0.0680465504, -0.1709180896", \
+                        "-0.0020606752, -0.0030291664, -0.0054898416, -0.0117450000, -0.0276575072, -0.0681381200, -0.1709644160", \
+                        "-0.0021262000, -0.0031004256, -0.0055724528, -0.0118497024, -0.0277927920, -0.0682775152, -0.1710613600");
                 }
             }
             timing () {
@@ -163,46 +163,46 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.1373840000, 0.1632310000, 0.2275770000, 0.3882160000, 0.7926400000, 1.8155700000, 4.4098400000", \
-                        "0.1449280000, 0.1708770000, 0.2357400000, 0.3974220000, 0.8029830000, 1.8269500000, 4.4194700000", \
-                        "0.1732300000, 0.1988390000, 0.2633170000, 0.4252880000, 0.8321220000, 1.8576800000, 4.4518900000", \
-                        "0.2545760000, 0.2799050000, 0.3437810000, 0.5049260000, 0.9116600000, 1.9386000000, 4.5352000000", \
-                        "0.4721430000, 0.5010980000, 0.5670860000, 0.7277020000, 1.1334200000, 2.1598400000, 4.7576300000", \
-                        "1.0003200000, 1.0462600000, 1.1448300000, 1.3446200000, 1.7599700000, 2.7861800000, 5.3835200000", \
-                        "2.2490600000, 2.3403700000, 2.5266600000, 2.8652800000, 3.4527700000, 4.5504400000, 7.1511200000");
+                    values("0.1333420000, 0.1592160000, 0.2235580000, 0.3841500000, 0.7885140000, 1.8113700000, 4.4056100000", \
+                        "0.1409310000, 0.1669070000, 0.2317800000, 0.3934240000, 0.7989010000, 1.8227900000, 4.4152000000", \
+                        "0.1693090000, 0.1949360000, 0.2594270000, 0.4213810000, 0.8281320000, 1.8535800000, 4.4476900000", \
+                        "0.2506520000, 0.2759970000, 0.3398880000, 0.5010310000, 0.9077280000, 1.9345600000, 4.5310200000", \
+                        "0.4674270000, 0.4967150000, 0.5631630000, 0.7237940000, 1.1295100000, 2.1558700000, 4.7535400000", \
+                        "0.9926290000, 1.0394800000, 1.1392800000, 1.3402100000, 1.7560600000, 2.7822500000, 5.3795400000", \
+                        "2.2336600000, 2.3272200000, 2.5166000000, 2.8583300000, 3.4479500000, 4.5465600000, 7.1472200000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.0240181000, 0.0277551000, 0.0368010000, 0.0587400000, 0.1129440000, 0.2493340000, 0.5958020000", \
-                        "0.0324811000, 0.0361687000, 0.0451829000, 0.0671513000, 0.1215120000, 0.2579960000, 0.6027790000", \
-                        "0.0555252000, 0.0598637000, 0.0691652000, 0.0909367000, 0.1453300000, 0.2821080000, 0.6276100000", \
-                        "0.0995029000, 0.1071810000, 0.1235770000, 0.1552040000, 0.2127520000, 0.3494460000, 0.6954900000", \
-                        "0.1773970000, 0.1916390000, 0.2218710000, 0.2793450000, 0.3783870000, 0.5399620000, 0.8853750000", \
-                        "0.3044710000, 0.3326520000, 0.3916300000, 0.5010710000, 0.6840420000, 0.9728450000, 1.4215700000", \
-                        "0.4569630000, 0.5176040000, 0.6421620000, 0.8655840000, 1.2225500000, 1.7617300000, 2.5690300000");
+                    values("0.0235387000, 0.0273004000, 0.0363786000, 0.0583585000, 0.1126420000, 0.2492340000, 0.5962190000", \
+                        "0.0320086000, 0.0357154000, 0.0447587000, 0.0667676000, 0.1212090000, 0.2578940000, 0.6031940000", \
+                        "0.0549136000, 0.0593355000, 0.0687442000, 0.0905486000, 0.1450220000, 0.2820010000, 0.6280200000", \
+                        "0.0983552000, 0.1061570000, 0.1227770000, 0.1546710000, 0.2124270000, 0.3493230000, 0.6958840000", \
+                        "0.1751700000, 0.1896690000, 0.2203320000, 0.2782930000, 0.3777970000, 0.5397850000, 0.8857220000", \
+                        "0.2999330000, 0.3286880000, 0.3885760000, 0.4990050000, 0.6828240000, 0.9723330000, 1.4217500000", \
+                        "0.4470360000, 0.5090240000, 0.6356830000, 0.8612680000, 1.2200600000, 1.7605500000, 2.5688900000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.1138340000, 0.1459640000, 0.2273610000, 0.4334390000, 0.9555660000, 2.2790000000, 5.6340000000", \
-                        "0.1138320000, 0.1459670000, 0.2273610000, 0.4334410000, 0.9555670000, 2.2789900000, 5.6340000000", \
-                        "0.1138390000, 0.1459710000, 0.2273640000, 0.4334430000, 0.9555680000, 2.2790000000, 5.6339900000", \
-                        "0.1140050000, 0.1460180000, 0.2273540000, 0.4334500000, 0.9555730000, 2.2790000000, 5.6340000000", \
-                        "0.1372180000, 0.1644080000, 0.2370860000, 0.4339360000, 0.9555810000, 2.2790000000, 5.6340100000", \
-                        "0.2250170000, 0.2567720000, 0.3302270000, 0.4999660000, 0.9701400000, 2.2790300000, 5.6340100000", \
-                        "0.4578590000, 0.5037200000, 0.6000770000, 0.7957140000, 1.2233300000, 2.3547200000, 5.6340900000");
+                    values("0.1093530000, 0.1414880000, 0.2228860000, 0.4289830000, 0.9511420000, 2.2746500000, 5.6298700000", \
+                        "0.1093530000, 0.1414880000, 0.2228870000, 0.4289840000, 0.9511400000, 2.2746500000, 5.6298700000", \
+                        "0.1093530000, 0.1414930000, 0.2228930000, 0.4289860000, 0.9511430000, 2.2746500000, 5.6298700000", \
+                        "0.1095550000, 0.1415380000, 0.2228870000, 0.4289910000, 0.9511470000, 2.2746600000, 5.6298700000", \
+                        "0.1335970000, 0.1606620000, 0.2330380000, 0.4295730000, 0.9511550000, 2.2746600000, 5.6298700000", \
+                        "0.2206970000, 0.2527750000, 0.3266160000, 0.4965080000, 0.9660150000, 2.2746800000, 5.6298900000", \
+                        "0.4518830000, 0.4985830000, 0.5958690000, 0.7921680000, 1.2201200000, 2.3508700000, 5.6299600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.0188876000, 0.0231890000, 0.0340025000, 0.0614451000, 0.1314720000, 0.3097730000, 0.7621980000", \
-                        "0.0183885000, 0.0227899000, 0.0338046000, 0.0613857000, 0.1314810000, 0.3097700000, 0.7622050000", \
-                        "0.0242052000, 0.0273760000, 0.0362489000, 0.0615690000, 0.1314710000, 0.3097740000, 0.7621990000", \
-                        "0.0434992000, 0.0487982000, 0.0600616000, 0.0816676000, 0.1377880000, 0.3097830000, 0.7622330000", \
-                        "0.0849574000, 0.0943340000, 0.1136650000, 0.1495590000, 0.2116840000, 0.3417300000, 0.7622640000", \
-                        "0.1813010000, 0.1984560000, 0.2327380000, 0.2937840000, 0.3960270000, 0.5647920000, 0.8820290000", \
-                        "0.4235470000, 0.4569760000, 0.5202280000, 0.6258060000, 0.7950370000, 1.0696000000, 1.5194900000");
+                    values("0.0183273000, 0.0226254000, 0.0334795000, 0.0610531000, 0.1313850000, 0.3104520000, 0.7648170000", \
+                        "0.0178223000, 0.0222413000, 0.0332980000, 0.0610022000, 0.1313890000, 0.3104610000, 0.7648620000", \
+                        "0.0237814000, 0.0269453000, 0.0358288000, 0.0612008000, 0.1313800000, 0.3104510000, 0.7648650000", \
+                        "0.0426741000, 0.0481325000, 0.0595797000, 0.0814673000, 0.1377660000, 0.3104610000, 0.7648790000", \
+                        "0.0835653000, 0.0931480000, 0.1127980000, 0.1490210000, 0.2116520000, 0.3424840000, 0.7649240000", \
+                        "0.1787420000, 0.1963400000, 0.2312010000, 0.2928520000, 0.3956020000, 0.5652030000, 0.8846570000", \
+                        "0.4185380000, 0.4529660000, 0.5175850000, 0.6242590000, 0.7942340000, 1.0695400000, 1.5210300000");
                 }
             }
             internal_power () {
@@ -210,24 +210,24 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.0083527200, 0.0093870752, 0.0119506368, 0.0183295168, 0.0343702720, 0.0748248640, 0.1767923200", \
-                        "0.0081598720, 0.0091983552, 0.0117876128, 0.0182200768, 0.0343137920, 0.0748024640, 0.1767411200", \
-                        "0.0080016000, 0.0090217792, 0.0115902528, 0.0180352768, 0.0341917120, 0.0747688640, 0.1768307200", \
-                        "0.0079005280, 0.0089071552, 0.0114460448, 0.0178488768, 0.0340003520, 0.0746903040, 0.1769907200", \
-                        "0.0078310560, 0.0088312672, 0.0113551328, 0.0177263168, 0.0338275520, 0.0745474240, 0.1772387200", \
-                        "0.0077821760, 0.0087774272, 0.0112927968, 0.0176467968, 0.0337168320, 0.0743963840, 0.1773795200", \
-                        "0.0077573440, 0.0087472672, 0.0112534048, 0.0175955968, 0.0336454720, 0.0742935040, 0.1772819200");
+                    values("0.0081270400, 0.0091628352, 0.0117262048, 0.0181032768, 0.0341416320, 0.0745957440, 0.1765635200", \
+                        "0.0079362400, 0.0089759072, 0.0115658848, 0.0179967168, 0.0340873920, 0.0745749440, 0.1765107200", \
+                        "0.0077820000, 0.0088027232, 0.0113718048, 0.0178163968, 0.0339697920, 0.0745443840, 0.1766035200", \
+                        "0.0076833120, 0.0086905472, 0.0112299488, 0.0176328768, 0.0337833920, 0.0744703040, 0.1767667200", \
+                        "0.0076152800, 0.0086158432, 0.0111402208, 0.0175115968, 0.0336126720, 0.0743315840, 0.1770195200", \
+                        "0.0075673280, 0.0085628832, 0.0110786368, 0.0174328768, 0.0335029120, 0.0741819840, 0.1771635200", \
+                        "0.0075435680, 0.0085336032, 0.0110398848, 0.0173821568, 0.0334321920, 0.0740799040, 0.1770675200");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("-0.0012916672, -0.0022587344, -0.0047325984, -0.0110376816, -0.0270516848, -0.0676173248, -0.1704707600", \
-                        "-0.0013347296, -0.0022802560, -0.0047277200, -0.0110082016, -0.0270039824, -0.0676076160, -0.1705278816", \
-                        "-0.0014740576, -0.0023920720, -0.0047918784, -0.0110248544, -0.0269838224, -0.0675521552, -0.1704555664", \
-                        "-0.0016970320, -0.0026091024, -0.0049755232, -0.0111392256, -0.0270328432, -0.0675593504, -0.1704362992", \
-                        "-0.0018908976, -0.0028276704, -0.0052216400, -0.0113687216, -0.0271829584, -0.0676308320, -0.1704613728", \
-                        "-0.0020059296, -0.0029628560, -0.0053990928, -0.0116075952, -0.0274331296, -0.0678030576, -0.1705473776", \
-                        "-0.0020602768, -0.0030295200, -0.0054915056, -0.0117488112, -0.0276533680, -0.0680596768, -0.1707342432");
+                    values("-0.0013590160, -0.0023250000, -0.0047977712, -0.0111029040, -0.0271170816, -0.0676827296, -0.1705363008", \
+                        "-0.0014055920, -0.0023485280, -0.0047939936, -0.0110737024, -0.0270693936, -0.0676731744, -0.1705939712", \
+                        "-0.0015489568, -0.0024634720, -0.0048598816, -0.0110910416, -0.0270496048, -0.0676179392, -0.1705213040", \
+                        "-0.0017713920, -0.0026815792, -0.0050450640, -0.0112062000, -0.0270989104, -0.0676253568, -0.1705023488", \
+                        "-0.0019609216, -0.0028971392, -0.0052901008, -0.0114358608, -0.0272490704, -0.0676967648, -0.1705274528", \
+                        "-0.0020729392, -0.0030294944, -0.0054652160, -0.0116732688, -0.0274986160, -0.0678685744, -0.1706131952", \
+                        "-0.0021250064, -0.0030942144, -0.0055559808, -0.0118131792, -0.0277177680, -0.0681243792, -0.1707994368");
                 }
             }
             timing () {
@@ -237,46 +237,46 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.1207910000, 0.1469420000, 0.2116530000, 0.3725050000, 0.7768590000, 1.7996400000, 4.3935500000", \
-                        "0.1258280000, 0.1520650000, 0.2173820000, 0.3795120000, 0.7852150000, 1.8090000000, 4.4009800000", \
-                        "0.1505990000, 0.1763950000, 0.2412060000, 0.4036470000, 0.8108570000, 1.8363700000, 4.4301900000", \
-                        "0.2299210000, 0.2553450000, 0.3193910000, 0.4807780000, 0.8878010000, 1.9148700000, 4.5110500000", \
-                        "0.4500750000, 0.4816490000, 0.5483750000, 0.7084750000, 1.1139700000, 2.1403700000, 4.7380800000", \
-                        "0.9509380000, 1.0092200000, 1.1287600000, 1.3491400000, 1.7618300000, 2.7856700000, 5.3820700000", \
-                        "2.0917500000, 2.2066400000, 2.4365600000, 2.8451400000, 3.5140700000, 4.6173000000, 7.2078800000");
+                    values("0.1169050000, 0.1431000000, 0.2078210000, 0.3686330000, 0.7729270000, 1.7956400000, 4.3895300000", \
+                        "0.1219860000, 0.1482620000, 0.2136070000, 0.3757040000, 0.7813260000, 1.8050400000, 4.3969200000", \
+                        "0.1468490000, 0.1726730000, 0.2375070000, 0.3999420000, 0.8070750000, 1.8324800000, 4.4262000000", \
+                        "0.2262380000, 0.2516810000, 0.3157470000, 0.4771390000, 0.8841350000, 1.9111000000, 4.5071400000", \
+                        "0.4451170000, 0.4773260000, 0.5447820000, 0.7048700000, 1.1103600000, 2.1367100000, 4.7343100000", \
+                        "0.9417010000, 1.0013100000, 1.1226700000, 1.3449100000, 1.7582400000, 2.7820500000, 5.3784000000", \
+                        "2.0734100000, 2.1912500000, 2.4250600000, 2.8374200000, 3.5091700000, 4.6136800000, 7.2042100000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.0214250000, 0.0248481000, 0.0333608000, 0.0546417000, 0.1082780000, 0.2442250000, 0.5901780000", \
-                        "0.0298199000, 0.0333081000, 0.0419166000, 0.0633212000, 0.1171430000, 0.2531530000, 0.5974630000", \
-                        "0.0507449000, 0.0556312000, 0.0657313000, 0.0872243000, 0.1411780000, 0.2775290000, 0.6225260000", \
-                        "0.0883799000, 0.0974325000, 0.1159390000, 0.1498350000, 0.2086100000, 0.3449420000, 0.6905190000", \
-                        "0.1532780000, 0.1705500000, 0.2054450000, 0.2680840000, 0.3713020000, 0.5354150000, 0.8803970000", \
-                        "0.2518640000, 0.2872260000, 0.3567960000, 0.4775330000, 0.6695010000, 0.9642060000, 1.4162100000", \
-                        "0.3356950000, 0.4145690000, 0.5653610000, 0.8154700000, 1.1924500000, 1.7442100000, 2.5587600000");
+                    values("0.0209772000, 0.0244203000, 0.0329574000, 0.0542788000, 0.1079990000, 0.2441530000, 0.5906280000", \
+                        "0.0293622000, 0.0328762000, 0.0415108000, 0.0629552000, 0.1168620000, 0.2530790000, 0.5979100000", \
+                        "0.0500301000, 0.0550353000, 0.0652920000, 0.0868512000, 0.1408910000, 0.2774470000, 0.6229680000", \
+                        "0.0870226000, 0.0962939000, 0.1150980000, 0.1492970000, 0.2083050000, 0.3448440000, 0.6909420000", \
+                        "0.1506500000, 0.1683430000, 0.2038020000, 0.2670360000, 0.3707380000, 0.5352630000, 0.8807710000", \
+                        "0.2464050000, 0.2827140000, 0.3535440000, 0.4754560000, 0.6683490000, 0.9637400000, 1.4164300000", \
+                        "0.3234100000, 0.4045220000, 0.5583300000, 0.8111960000, 1.1901100000, 1.7431300000, 2.5586900000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.1138300000, 0.1459650000, 0.2273590000, 0.4334420000, 0.9555660000, 2.2789900000, 5.6340000000", \
-                        "0.1138270000, 0.1459640000, 0.2273590000, 0.4334430000, 0.9555660000, 2.2790000000, 5.6340000000", \
-                        "0.1138150000, 0.1459640000, 0.2273630000, 0.4334430000, 0.9555700000, 2.2790000000, 5.6340000000", \
-                        "0.1139540000, 0.1454880000, 0.2273420000, 0.4334540000, 0.9555710000, 2.2790000000, 5.6340000000", \
-                        "0.1590430000, 0.1808650000, 0.2447360000, 0.4342080000, 0.9555830000, 2.2790000000, 5.6340100000", \
-                        "0.3004070000, 0.3327520000, 0.4018520000, 0.5433300000, 0.9763900000, 2.2790300000, 5.6340100000", \
-                        "0.6284760000, 0.6796580000, 0.7875790000, 0.9958080000, 1.3781000000, 2.3889000000, 5.6340800000");
+                    values("0.1093500000, 0.1414840000, 0.2228850000, 0.4289820000, 0.9511410000, 2.2746500000, 5.6298700000", \
+                        "0.1093450000, 0.1414870000, 0.2228870000, 0.4289830000, 0.9511420000, 2.2746500000, 5.6298600000", \
+                        "0.1093300000, 0.1414850000, 0.2228930000, 0.4289860000, 0.9511410000, 2.2746500000, 5.6298700000", \
+                        "0.1097330000, 0.1409550000, 0.2228640000, 0.4289930000, 0.9511480000, 2.2746600000, 5.6298700000", \
+                        "0.1558850000, 0.1777900000, 0.2410550000, 0.4298900000, 0.9511560000, 2.2746600000, 5.6298700000", \
+                        "0.2957850000, 0.3286680000, 0.3985370000, 0.5403620000, 0.9724020000, 2.2746800000, 5.6298900000", \
+                        "0.6213600000, 0.6734110000, 0.7825770000, 0.9921320000, 1.3754700000, 2.3851700000, 5.6299300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012676100, 0.0032136900, 0.0081474400, 0.0206556000, 0.0523667000, 0.1327610000");
-                    values("0.0152046000, 0.0195038000, 0.0304331000, 0.0581866000, 0.1285300000, 0.3068450000, 0.7589640000", \
-                        "0.0152275000, 0.0194553000, 0.0304185000, 0.0581751000, 0.1285190000, 0.3068650000, 0.7589400000", \
-                        "0.0229915000, 0.0261351000, 0.0343478000, 0.0588899000, 0.1285190000, 0.3068540000, 0.7589540000", \
-                        "0.0440139000, 0.0491765000, 0.0601997000, 0.0816645000, 0.1360480000, 0.3068690000, 0.7589460000", \
-                        "0.0914137000, 0.0998669000, 0.1176780000, 0.1517840000, 0.2125850000, 0.3405230000, 0.7589750000", \
-                        "0.2055770000, 0.2193340000, 0.2480690000, 0.3028770000, 0.4002860000, 0.5661900000, 0.8810200000", \
-                        "0.4974630000, 0.5206610000, 0.5672650000, 0.6540980000, 0.8088290000, 1.0749800000, 1.5210700000");
+                    values("0.0145999000, 0.0189494000, 0.0299363000, 0.0578027000, 0.1284500000, 0.3075310000, 0.7616200000", \
+                        "0.0147237000, 0.0189174000, 0.0299308000, 0.0577959000, 0.1284410000, 0.3075580000, 0.7615840000", \
+                        "0.0225018000, 0.0257906000, 0.0339618000, 0.0585454000, 0.1284380000, 0.3075530000, 0.7615730000", \
+                        "0.0432241000, 0.0485098000, 0.0597160000, 0.0814520000, 0.1360360000, 0.3075680000, 0.7616270000", \
+                        "0.0901151000, 0.0987710000, 0.1168410000, 0.1512550000, 0.2125330000, 0.3412580000, 0.7616490000", \
+                        "0.2034130000, 0.2174800000, 0.2466640000, 0.3019580000, 0.3998500000, 0.5665720000, 0.8835670000", \
+                        "0.4935910000, 0.5174530000, 0.5648360000, 0.6524910000, 0.8079230000, 1.0748700000, 1.5225700000");
                 }
             }
         }

@@ -49,11 +49,11 @@ library ("dulab_nor2_1__tt_025C_1v80") {
     }
     cell ("nor2_1") {
         leakage_power () {
-            value : 0.0004147164;
+            value : 0.0004145958;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0000082122;
+            value : 0.0000082075;
             when : "!A&B";
         }
         leakage_power () {
@@ -61,11 +61,11 @@ library ("dulab_nor2_1__tt_025C_1v80") {
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0000008025;
+            value : 0.0000008040;
             when : "A&B";
         }
         area : 5.0048000000;
-        cell_leakage_power : 0.0001073894;
+        cell_leakage_power : 0.0001073585;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,17 +88,17 @@ library ("dulab_nor2_1__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025925056;
-            rise_capacitance : 0.0025933111;
-            fall_capacitance : 0.0025917000;
+            capacitance : 0.0025981917;
+            rise_capacitance : 0.0025989167;
+            fall_capacitance : 0.0025974667;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0019149660, -0.0021069720, -0.0022977360, -0.0024318900, -0.0025224480, -0.0025880760, -0.0026385300");
+                    values("-0.0019242540, -0.0021149280, -0.0023036400, -0.0024361740, -0.0025257240, -0.0025907220, -0.0026407620");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0019698300, 0.0020990520, 0.0022847220, 0.0024236640, 0.0025175880, 0.0025844220, 0.0026353440");
+                    values("0.0019863180, 0.0021101040, 0.0022908060, 0.0024278220, 0.0025210440, 0.0025869420, 0.0026374500");
                 }
             }
             max_transition : 1.5000000000;
@@ -107,17 +107,17 @@ library ("dulab_nor2_1__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0027090389;
-            rise_capacitance : 0.0027092389;
-            fall_capacitance : 0.0027088389;
+            capacitance : 0.0027111722;
+            rise_capacitance : 0.0027113944;
+            fall_capacitance : 0.0027109500;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0000568103, -0.0000569275, -0.0000569560, -0.0000569623, -0.0000569624, -0.0000569594, -0.0000569563");
+                    values("-0.0000601981, -0.0000603459, -0.0000603833, -0.0000603932, -0.0000603949, -0.0000603927, -0.0000603902");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0000558531, 0.0000568814, 0.0000566942, 0.0000567974, 0.0000569338, 0.0000569173, 0.0000569198");
+                    values("0.0000593347, 0.0000603315, 0.0000601454, 0.0000602410, 0.0000603704, 0.0000603535, 0.0000603554");
                 }
             }
             max_transition : 1.5000000000;
@@ -136,24 +136,24 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0146220120, 0.0157855464, 0.0184696920, 0.0246810942, 0.0391716720, 0.0732303720, 0.1534760100", \
-                        "0.0144508500, 0.0156117564, 0.0183159720, 0.0245813742, 0.0391421520, 0.0732372120, 0.1534292100", \
-                        "0.0143125920, 0.0154568844, 0.0181399320, 0.0244116342, 0.0390388320, 0.0732469320, 0.1535840100", \
-                        "0.0142222500, 0.0153529524, 0.0180078120, 0.0242393742, 0.0388579320, 0.0731270520, 0.1536038100", \
-                        "0.0141661800, 0.0152889804, 0.0179275320, 0.0241254342, 0.0386916120, 0.0729434520, 0.1534850100", \
-                        "0.0142285680, 0.0153335124, 0.0179433720, 0.0241002342, 0.0386100720, 0.0727913520, 0.1533068100", \
-                        "0.0149490720, 0.0159868044, 0.0184851720, 0.0244922742, 0.0388379520, 0.0728559720, 0.1532294100");
+                    values("0.0143067240, 0.0154717524, 0.0181548720, 0.0243633942, 0.0388491120, 0.0729031320, 0.1531430100", \
+                        "0.0141390900, 0.0153007344, 0.0180051120, 0.0242678142, 0.0388233720, 0.0729130320, 0.1531016100", \
+                        "0.0140050800, 0.0151497504, 0.0178330320, 0.0241032942, 0.0387259920, 0.0729270720, 0.1532582100", \
+                        "0.0139172760, 0.0150482844, 0.0177036120, 0.0239348142, 0.0385508520, 0.0728134920, 0.1532816100", \
+                        "0.0138619980, 0.0149853924, 0.0176242320, 0.0238223142, 0.0383875920, 0.0726361920, 0.1531718100", \
+                        "0.0139281840, 0.0150325884, 0.0176418720, 0.0237981942, 0.0383071320, 0.0724869720, 0.1529990100", \
+                        "0.0146653380, 0.0156993984, 0.0181928520, 0.0241956342, 0.0385378920, 0.0725533920, 0.1529234100");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("-0.0022886874, -0.0033854868, -0.0059795154, -0.0121126842, -0.0265825458, -0.0606781836, -0.1410274458", \
-                        "-0.0023907996, -0.0034806996, -0.0060615486, -0.0121708926, -0.0266103540, -0.0606692304, -0.1410381108", \
-                        "-0.0025590150, -0.0036355374, -0.0061920090, -0.0122681250, -0.0266719014, -0.0607079772, -0.1410168186", \
-                        "-0.0027613620, -0.0038308536, -0.0063667620, -0.0124047072, -0.0267619086, -0.0607598442, -0.1410454782", \
-                        "-0.0028745100, -0.0039558816, -0.0065083500, -0.0125468298, -0.0268729560, -0.0608260086, -0.1410804738", \
-                        "-0.0026435880, -0.0037597356, -0.0063765000, -0.0125063658, -0.0269038440, -0.0608712714, -0.1411083324", \
-                        "-0.0015370632, -0.0027068652, -0.0054343368, -0.0117611982, -0.0264271428, -0.0606310002, -0.1409960376");
+                    values("-0.0023712156, -0.0034678386, -0.0060616350, -0.0121947462, -0.0266645574, -0.0607602708, -0.1411097022", \
+                        "-0.0024747030, -0.0035639676, -0.0061440732, -0.0122529294, -0.0266922522, -0.0607512114, -0.1411201296", \
+                        "-0.0026445240, -0.0037202976, -0.0062753508, -0.0123503004, -0.0267534828, -0.0607894470, -0.1410982902", \
+                        "-0.0028478160, -0.0039165156, -0.0064510200, -0.0124872138, -0.0268434396, -0.0608410044, -0.1411266870", \
+                        "-0.0029572740, -0.0040388976, -0.0065912220, -0.0126290718, -0.0269543520, -0.0609070230, -0.1411614594", \
+                        "-0.0027197640, -0.0038368296, -0.0064549800, -0.0125862138, -0.0269843940, -0.0609519960, -0.1411892496", \
+                        "-0.0016031412, -0.0027746136, -0.0055051110, -0.0118358118, -0.0265051152, -0.0607108410, -0.1410767640");
                 }
             }
             timing () {
@@ -163,46 +163,46 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0719293000, 0.0832883000, 0.1094670000, 0.1698950000, 0.3107180000, 0.6413800000, 1.4208000000", \
-                        "0.0764962000, 0.0878408000, 0.1141570000, 0.1750170000, 0.3164300000, 0.6476490000, 1.4268000000", \
-                        "0.0885549000, 0.0997334000, 0.1258470000, 0.1867330000, 0.3286320000, 0.6605570000, 1.4405300000", \
-                        "0.1156140000, 0.1267210000, 0.1525700000, 0.2130750000, 0.3548830000, 0.6873400000, 1.4683100000", \
-                        "0.1659250000, 0.1803330000, 0.2109830000, 0.2737980000, 0.4152980000, 0.7476640000, 1.5291900000", \
-                        "0.2511900000, 0.2726430000, 0.3160100000, 0.3985990000, 0.5550590000, 0.8877660000, 1.6694500000", \
-                        "0.3963870000, 0.4291730000, 0.4955520000, 0.6183640000, 0.8312520000, 1.2099300000, 1.9941100000");
+                    values("0.0699130000, 0.0812957000, 0.1074790000, 0.1678910000, 0.3086850000, 0.6393280000, 1.4187500000", \
+                        "0.0745130000, 0.0858759000, 0.1122060000, 0.1730530000, 0.3144280000, 0.6456200000, 1.4247700000", \
+                        "0.0865997000, 0.0977915000, 0.1239180000, 0.1848030000, 0.3266710000, 0.6585530000, 1.4385200000", \
+                        "0.1136310000, 0.1247760000, 0.1506440000, 0.2111540000, 0.3529500000, 0.6853720000, 1.4663200000", \
+                        "0.1632640000, 0.1778760000, 0.2088000000, 0.2718780000, 0.4133850000, 0.7457460000, 1.5272500000", \
+                        "0.2472060000, 0.2690840000, 0.3130480000, 0.3962280000, 0.5531410000, 0.8858780000, 1.6675800000", \
+                        "0.3905140000, 0.4238990000, 0.4911740000, 0.6150340000, 0.8287990000, 1.2080200000, 1.9923000000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0208090000, 0.0235352000, 0.0296543000, 0.0433369000, 0.0744846000, 0.1468800000, 0.3171540000", \
-                        "0.0256905000, 0.0283727000, 0.0344641000, 0.0481711000, 0.0793935000, 0.1518440000, 0.3216700000", \
-                        "0.0366317000, 0.0397051000, 0.0459690000, 0.0595027000, 0.0907552000, 0.1633580000, 0.3335260000", \
-                        "0.0517014000, 0.0564423000, 0.0661510000, 0.0844726000, 0.1172060000, 0.1897780000, 0.3602070000", \
-                        "0.0684018000, 0.0758114000, 0.0910535000, 0.1198150000, 0.1695690000, 0.2510950000, 0.4212880000", \
-                        "0.0783449000, 0.0900155000, 0.1140900000, 0.1596330000, 0.2382560000, 0.3649630000, 0.5629590000", \
-                        "0.0564414000, 0.0747559000, 0.1127780000, 0.1850160000, 0.3099640000, 0.5105250000, 0.8193770000");
+                    values("0.0204275000, 0.0231776000, 0.0293243000, 0.0430472000, 0.0742634000, 0.1468150000, 0.3174580000", \
+                        "0.0253176000, 0.0280143000, 0.0341337000, 0.0478793000, 0.0791703000, 0.1517760000, 0.3219720000", \
+                        "0.0361464000, 0.0392770000, 0.0456410000, 0.0592058000, 0.0905269000, 0.1632850000, 0.3338230000", \
+                        "0.0509389000, 0.0557572000, 0.0655937000, 0.0840838000, 0.1169640000, 0.1896920000, 0.3604910000", \
+                        "0.0671231000, 0.0746594000, 0.0901166000, 0.1191370000, 0.1691690000, 0.2509730000, 0.4215400000", \
+                        "0.0763263000, 0.0881393000, 0.1125290000, 0.1584990000, 0.2375300000, 0.3646570000, 0.5631200000", \
+                        "0.0531062000, 0.0717418000, 0.1102680000, 0.1831360000, 0.3087250000, 0.5098980000, 0.8193620000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0621352000, 0.0769188000, 0.1117610000, 0.1938350000, 0.3871810000, 0.8430050000, 1.9179700000", \
-                        "0.0621358000, 0.0769177000, 0.1117670000, 0.1938320000, 0.3871860000, 0.8430060000, 1.9179700000", \
-                        "0.0621817000, 0.0769444000, 0.1117710000, 0.1938370000, 0.3871870000, 0.8430070000, 1.9179700000", \
-                        "0.0655329000, 0.0791611000, 0.1122900000, 0.1938420000, 0.3871870000, 0.8430110000, 1.9179800000", \
-                        "0.0854424000, 0.0982404000, 0.1268040000, 0.2003940000, 0.3872580000, 0.8430150000, 1.9179800000", \
-                        "0.1301070000, 0.1441640000, 0.1755140000, 0.2447750000, 0.4095530000, 0.8442140000, 1.9179800000", \
-                        "0.2129380000, 0.2317360000, 0.2719380000, 0.3534020000, 0.5198950000, 0.9022870000, 1.9215700000");
+                    values("0.0598523000, 0.0746369000, 0.1094960000, 0.1915920000, 0.3850090000, 0.8410000000, 1.9163500000", \
+                        "0.0598556000, 0.0746391000, 0.1094970000, 0.1915950000, 0.3850140000, 0.8410000000, 1.9163500000", \
+                        "0.0599122000, 0.0746589000, 0.1095000000, 0.1915950000, 0.3850140000, 0.8410010000, 1.9163400000", \
+                        "0.0634971000, 0.0770680000, 0.1100920000, 0.1916050000, 0.3850120000, 0.8409990000, 1.9163500000", \
+                        "0.0835056000, 0.0963623000, 0.1249610000, 0.1983510000, 0.3850960000, 0.8410010000, 1.9163500000", \
+                        "0.1279870000, 0.1421720000, 0.1736560000, 0.2430380000, 0.4076620000, 0.8422460000, 1.9163600000", \
+                        "0.2099080000, 0.2289200000, 0.2695430000, 0.3514710000, 0.5182390000, 0.9005930000, 1.9199900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0169246000, 0.0200321000, 0.0272951000, 0.0443722000, 0.0848715000, 0.1808360000, 0.4074570000", \
-                        "0.0166361000, 0.0196703000, 0.0270625000, 0.0442968000, 0.0848703000, 0.1808410000, 0.4074650000", \
-                        "0.0211950000, 0.0235138000, 0.0294247000, 0.0448752000, 0.0848339000, 0.1808370000, 0.4074490000", \
-                        "0.0333618000, 0.0366651000, 0.0435487000, 0.0566937000, 0.0895293000, 0.1808480000, 0.4074610000", \
-                        "0.0550209000, 0.0600901000, 0.0703881000, 0.0895871000, 0.1234140000, 0.1962590000, 0.4076230000", \
-                        "0.0933889000, 0.1015590000, 0.1177860000, 0.1472470000, 0.1970850000, 0.2794850000, 0.4475770000", \
-                        "0.1615420000, 0.1749400000, 0.2013670000, 0.2484000000, 0.3255460000, 0.4479190000, 0.6436070000");
+                    values("0.0164688000, 0.0196001000, 0.0269123000, 0.0441140000, 0.0849072000, 0.1815570000, 0.4097970000", \
+                        "0.0161983000, 0.0192488000, 0.0266916000, 0.0440609000, 0.0849052000, 0.1815470000, 0.4097980000", \
+                        "0.0209047000, 0.0231921000, 0.0291638000, 0.0446432000, 0.0848701000, 0.1815600000, 0.4097720000", \
+                        "0.0328170000, 0.0362289000, 0.0432181000, 0.0565869000, 0.0896194000, 0.1815540000, 0.4098090000", \
+                        "0.0541615000, 0.0593807000, 0.0698352000, 0.0892581000, 0.1234950000, 0.1970300000, 0.4099210000", \
+                        "0.0920083000, 0.1003420000, 0.1168340000, 0.1466250000, 0.1968560000, 0.2800320000, 0.4499180000", \
+                        "0.1592620000, 0.1729950000, 0.1998560000, 0.2473750000, 0.3250330000, 0.4480410000, 0.6452760000");
                 }
             }
             internal_power () {
@@ -210,24 +210,24 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0108935640, 0.0120823704, 0.0148032720, 0.0210513942, 0.0355776120, 0.0696773520, 0.1500326100", \
-                        "0.0106355520, 0.0118193364, 0.0145599120, 0.0208674342, 0.0354672720, 0.0696089520, 0.1499156100", \
-                        "0.0104398380, 0.0115969284, 0.0143050320, 0.0206141742, 0.0352773720, 0.0695034720, 0.1498760100", \
-                        "0.0103562820, 0.0114843204, 0.0141405120, 0.0203844942, 0.0350284320, 0.0693211320, 0.1497986100", \
-                        "0.0104418900, 0.0115411104, 0.0141430320, 0.0203007942, 0.0348410520, 0.0690901920, 0.1496366100", \
-                        "0.0108734400, 0.0119383164, 0.0144747720, 0.0205209342, 0.0349053120, 0.0689861520, 0.1494494100", \
-                        "0.0121668660, 0.0131686344, 0.0155956320, 0.0214711542, 0.0356069520, 0.0693731520, 0.1495304100");
+                    values("0.0106101180, 0.0118014084, 0.0145231920, 0.0207682542, 0.0352901520, 0.0693857520, 0.1497392100", \
+                        "0.0103557960, 0.0115414704, 0.0142837920, 0.0205895142, 0.0351841320, 0.0693204120, 0.1496222100", \
+                        "0.0101658780, 0.0113239584, 0.0140330520, 0.0203420142, 0.0350008920, 0.0692201520, 0.1495862100", \
+                        "0.0100874880, 0.0112155984, 0.0138719520, 0.0201161142, 0.0347586120, 0.0690453720, 0.1495142100", \
+                        "0.0101782800, 0.0112766364, 0.0138777120, 0.0200345742, 0.0345742920, 0.0688212720, 0.1493612100", \
+                        "0.0106156440, 0.0116788284, 0.0142130520, 0.0202570542, 0.0346396320, 0.0687197520, 0.1491812100", \
+                        "0.0119205360, 0.0129181104, 0.0153396720, 0.0212103342, 0.0353423520, 0.0691062120, 0.1492622100");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("-0.0020162988, -0.0030666870, -0.0056014416, -0.0116750880, -0.0260897274, -0.0601105086, -0.1403517762", \
-                        "-0.0021463740, -0.0031668372, -0.0056533500, -0.0116725140, -0.0260468010, -0.0600828696, -0.1404488214", \
-                        "-0.0023780754, -0.0033804144, -0.0058181634, -0.0117623466, -0.0260652510, -0.0600427782, -0.1403375940", \
-                        "-0.0026414460, -0.0036565092, -0.0060891408, -0.0119757060, -0.0261869760, -0.0600892614, -0.1403264790", \
-                        "-0.0027453420, -0.0038092356, -0.0063122400, -0.0122400108, -0.0264043836, -0.0602147754, -0.1403803314", \
-                        "-0.0024147576, -0.0035463978, -0.0061748118, -0.0122788188, -0.0265723002, -0.0603785664, -0.1404771192", \
-                        "-0.0010748160, -0.0023012478, -0.0051125040, -0.0115158924, -0.0261882702, -0.0602903574, -0.1404913500");
+                    values("-0.0021063780, -0.0031533714, -0.0056853972, -0.0117579078, -0.0261723402, -0.0601933032, -0.1404348750", \
+                        "-0.0022415328, -0.0032578902, -0.0057398436, -0.0117566010, -0.0261302832, -0.0601664922, -0.1405332810", \
+                        "-0.0024758118, -0.0034744050, -0.0059074740, -0.0118478466, -0.0261494280, -0.0601268292, -0.1404217386", \
+                        "-0.0027355860, -0.0037493136, -0.0061792272, -0.0120622806, -0.0262716300, -0.0601736076, -0.1404109890", \
+                        "-0.0028305720, -0.0038952936, -0.0063987480, -0.0123258078, -0.0264889404, -0.0602989974, -0.1404648504", \
+                        "-0.0024886512, -0.0036227196, -0.0062542152, -0.0123608034, -0.0266554098, -0.0604621170, -0.1405613124", \
+                        "-0.0011331324, -0.0023639868, -0.0051815214, -0.0115912710, -0.0262680480, -0.0603723888, -0.1405747890");
                 }
             }
             timing () {
@@ -237,46 +237,46 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0588349000, 0.0704316000, 0.0969276000, 0.1576290000, 0.2985740000, 0.6291800000, 1.4086600000", \
-                        "0.0618927000, 0.0734487000, 0.1001090000, 0.1613560000, 0.3030130000, 0.6342130000, 1.4131800000", \
-                        "0.0728342000, 0.0841234000, 0.1104650000, 0.1717100000, 0.3139700000, 0.6460440000, 1.4258900000", \
-                        "0.1020780000, 0.1127700000, 0.1384890000, 0.1990480000, 0.3410740000, 0.6737530000, 1.4546700000", \
-                        "0.1548190000, 0.1712440000, 0.2042270000, 0.2665180000, 0.4073150000, 0.7394380000, 1.5209200000", \
-                        "0.2402550000, 0.2651890000, 0.3153380000, 0.4075010000, 0.5653040000, 0.8951640000, 1.6754900000", \
-                        "0.3873050000, 0.4234000000, 0.4975100000, 0.6366270000, 0.8749750000, 1.2615800000, 2.0374000000");
+                    values("0.0569428000, 0.0685742000, 0.0950890000, 0.1557750000, 0.2966910000, 0.6272790000, 1.4067700000", \
+                        "0.0600338000, 0.0716162000, 0.0983019000, 0.1595440000, 0.3011630000, 0.6323330000, 1.4113100000", \
+                        "0.0710298000, 0.0823339000, 0.1086940000, 0.1699480000, 0.3121790000, 0.6442080000, 1.4240500000", \
+                        "0.1001960000, 0.1110430000, 0.1367530000, 0.1973190000, 0.3393400000, 0.6719830000, 1.4528700000", \
+                        "0.1519820000, 0.1687290000, 0.2021710000, 0.2648100000, 0.4056060000, 0.7377250000, 1.5191800000", \
+                        "0.2359630000, 0.2613640000, 0.3122030000, 0.4051550000, 0.5636000000, 0.8934670000, 1.6738100000", \
+                        "0.3811510000, 0.4178240000, 0.4928200000, 0.6330430000, 0.8724380000, 1.2598600000, 2.0357100000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0176929000, 0.0201850000, 0.0258739000, 0.0389867000, 0.0695578000, 0.1414980000, 0.3114340000", \
-                        "0.0224996000, 0.0250237000, 0.0308049000, 0.0440360000, 0.0747598000, 0.1467770000, 0.3162210000", \
-                        "0.0312638000, 0.0348449000, 0.0419120000, 0.0553975000, 0.0862416000, 0.1584740000, 0.3282910000", \
-                        "0.0414508000, 0.0472048000, 0.0584975000, 0.0787036000, 0.1126500000, 0.1849110000, 0.3550290000", \
-                        "0.0499560000, 0.0591309000, 0.0771929000, 0.1094430000, 0.1624600000, 0.2461490000, 0.4160730000", \
-                        "0.0466786000, 0.0612658000, 0.0900367000, 0.1414790000, 0.2258370000, 0.3569670000, 0.5576510000", \
-                        "0.0033742200, 0.0265320000, 0.0722716000, 0.1541770000, 0.2886250000, 0.4967760000, 0.8107700000");
+                    values("0.0173404000, 0.0198551000, 0.0255735000, 0.0387204000, 0.0693648000, 0.1414640000, 0.3117750000", \
+                        "0.0221448000, 0.0246903000, 0.0304965000, 0.0437659000, 0.0745631000, 0.1467400000, 0.3165600000", \
+                        "0.0306985000, 0.0343727000, 0.0415537000, 0.0551203000, 0.0860366000, 0.1584300000, 0.3286220000", \
+                        "0.0405365000, 0.0464062000, 0.0578909000, 0.0783012000, 0.1124310000, 0.1848530000, 0.3553470000", \
+                        "0.0484642000, 0.0578294000, 0.0761790000, 0.1087610000, 0.1620790000, 0.2460540000, 0.4163560000", \
+                        "0.0442769000, 0.0591847000, 0.0883931000, 0.1403410000, 0.2251590000, 0.3567040000, 0.5578440000", \
+                        "-0.0004475130, 0.0231971000, 0.0696322000, 0.1523140000, 0.2874760000, 0.4962320000, 0.8108140000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0620934000, 0.0768994000, 0.1117630000, 0.1938330000, 0.3871840000, 0.8430100000, 1.9179700000", \
-                        "0.0620497000, 0.0768821000, 0.1117570000, 0.1938310000, 0.3871860000, 0.8430110000, 1.9179700000", \
-                        "0.0616622000, 0.0767223000, 0.1117380000, 0.1938360000, 0.3871850000, 0.8430090000, 1.9179700000", \
-                        "0.0685611000, 0.0810194000, 0.1126720000, 0.1938070000, 0.3871840000, 0.8430060000, 1.9179700000", \
-                        "0.0976747000, 0.1110280000, 0.1366930000, 0.2037160000, 0.3870860000, 0.8430150000, 1.9179700000", \
-                        "0.1468660000, 0.1650400000, 0.2017070000, 0.2714840000, 0.4204450000, 0.8435470000, 1.9179900000", \
-                        "0.2262320000, 0.2536120000, 0.3087390000, 0.4091250000, 0.5819530000, 0.9298830000, 1.9200600000");
+                    values("0.0598056000, 0.0746201000, 0.1094940000, 0.1915950000, 0.3850120000, 0.8409960000, 1.9163400000", \
+                        "0.0597594000, 0.0745946000, 0.1094920000, 0.1915940000, 0.3850140000, 0.8409980000, 1.9163400000", \
+                        "0.0593284000, 0.0744158000, 0.1094670000, 0.1915920000, 0.3850140000, 0.8410000000, 1.9163500000", \
+                        "0.0667760000, 0.0790947000, 0.1105660000, 0.1915650000, 0.3850140000, 0.8410020000, 1.9163400000", \
+                        "0.0955569000, 0.1090890000, 0.1350750000, 0.2017970000, 0.3849000000, 0.8410010000, 1.9163500000", \
+                        "0.1439100000, 0.1624640000, 0.1995820000, 0.2698040000, 0.4186780000, 0.8415750000, 1.9163600000", \
+                        "0.2218610000, 0.2497170000, 0.3055170000, 0.4068270000, 0.5803400000, 0.9283180000, 1.9184800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0120644000, 0.0151589000, 0.0224701000, 0.0397139000, 0.0804074000, 0.1764040000, 0.4028800000", \
-                        "0.0124981000, 0.0153316000, 0.0224265000, 0.0397160000, 0.0804208000, 0.1764300000, 0.4028740000", \
-                        "0.0183375000, 0.0207598000, 0.0260837000, 0.0408602000, 0.0804192000, 0.1764150000, 0.4028730000", \
-                        "0.0302109000, 0.0337014000, 0.0408227000, 0.0543757000, 0.0860309000, 0.1764390000, 0.4028900000", \
-                        "0.0519889000, 0.0572934000, 0.0678320000, 0.0872326000, 0.1212840000, 0.1929650000, 0.4030310000", \
-                        "0.0910177000, 0.0994109000, 0.1158510000, 0.1453560000, 0.1950920000, 0.2774510000, 0.4442100000", \
-                        "0.1624280000, 0.1757250000, 0.2017270000, 0.2479970000, 0.3243050000, 0.4459730000, 0.6413700000");
+                    values("0.0116096000, 0.0147158000, 0.0220920000, 0.0394737000, 0.0804504000, 0.1771400000, 0.4051930000", \
+                        "0.0120745000, 0.0149340000, 0.0220777000, 0.0394733000, 0.0804637000, 0.1771490000, 0.4051800000", \
+                        "0.0179697000, 0.0204726000, 0.0258079000, 0.0406686000, 0.0804612000, 0.1771490000, 0.4052120000", \
+                        "0.0296703000, 0.0332393000, 0.0404865000, 0.0542451000, 0.0861258000, 0.1771540000, 0.4052030000", \
+                        "0.0510910000, 0.0565341000, 0.0672476000, 0.0869016000, 0.1213360000, 0.1937360000, 0.4053960000", \
+                        "0.0895740000, 0.0981618000, 0.1148890000, 0.1447300000, 0.1948600000, 0.2779760000, 0.4464860000", \
+                        "0.1601020000, 0.1737320000, 0.2002240000, 0.2469670000, 0.3237610000, 0.4460790000, 0.6430460000");
                 }
             }
         }
