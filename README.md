@@ -102,7 +102,9 @@ one contact of two removed, poly spacing under the course margin but legal).
 ## The template (sky130_fd_sc_hd abutment)
 
 Height 2.72 um, width a multiple of the 0.46 um unithd site, met1 rails 0.48 um wide on the cell
-edges, signal pins on li1 covering an hd li1 track point, nfet_01v8 pull-downs and pfet_01v8_hvt
+edges, signal pins on li1 covering an hd li1 track point and with a pin access point as the router
+looks for one (an mcon wholly on the pin's li1, its met1 landing clear of the cell's met1; a pin whose
+net climbs to met1 is written on met1 in the LEF), nfet_01v8 pull-downs and pfet_01v8_hvt
 pull-ups (Magic's sc gate types, which give areaid.standardc from the abutment box), no taps inside,
 VNB labelled on pwell, implant/hvtp/npc hints across the full width with the hd cells' edges.
 DRC runs with the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment array (two
