@@ -84,7 +84,8 @@ proc windows {{scale 1}} {
     foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
     return $d
 }
-# meas lines of one DUT (input node IN, output node OUT) for both edges, named <tag>_<what>.
+# meas lines of one DUT's delays (input node IN, output node OUT) for both edges, named
+# <tag>cell_rise and <tag>cell_fall.
 proc meas {tag in out first} {
     global vdd
     set h [format %.6g [expr {$vdd * $::rule(delay_threshold)}]]
@@ -107,14 +108,15 @@ if {$multi} {
     set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
     set d [sp::header "dulab char $cell $o(corner) screening" $o(corner)]
     set sr [expr {[sp::ramp [lindex $idx1 $pi]] * 1e-9}]; set sc [expr {[lindex $idx2 $pj] * 1e-12}]
-    set ms ""; set tags {}
+    set ms ""; set tags {}; set alters ""
     set k 0
     foreach a $arcs {
         set n 0
         foreach sv [dict get $a sides] {
             lassign $sv v sense
             set tag s${k}_${n}_
-            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr [expr {2*(1.5*$sr + 1e5*$sc + 1.5e-9)}] 1)\n"
+            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr 1n 1)\n"
+            append alters "alter @vs$tag\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
             set m [sp::vecmap $labd $v [dict get $a in] in$tag]
             dict set m [dict get $a out] y$tag
             append d [sp::inst $tag $pins $o(subckt) $m] "cl$tag y$tag 0 $sc\n"
@@ -126,7 +128,7 @@ if {$multi} {
     }
     # Windows twice the table decks': a slow tail must not shift the second edge it screens.
     append d ".control\nset numdgt=8\nlet r = $sr\nlet c = $sc\n" [string map {"  " ""} [windows 2]]
-    append d "tran \$stv \$tsv\n" [string map {"  " ""} $ms]
+    append d $alters "tran \$stv \$tsv\n" [string map {"  " ""} $ms]
     foreach t $tags { foreach e {rise fall} { append d "echo \"R [lindex $t 2]cell_$e\" \$&[lindex $t 2]cell_$e\n" } }
     append d ".endc\n.end\n"
     set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
@@ -189,12 +191,11 @@ proc tabledeck {dir a v points} {
     append d "  alter @va\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
     if {[dict get $a quiet] ne ""} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
     append d "  alter cl = \$cv\n  tran \$stv \$tsv\n"
-    set h [format %.6g [expr {$vdd * $::rule(delay_threshold)}]]
     set lo [format %.6g [expr {$vdd * $::rule(slew_lower)}]]; set hi [format %.6g [expr {$vdd * $::rule(slew_upper)}]]
     set second [expr {$first eq "fall" ? "rise" : "fall"}]
     set names {}
+    append d [meas "" in y $first]
     foreach {inedge edge win} [list rise $first "from=0 to=\$tmv" fall $second "from=\$tmv to=\$tsv"] {
-        append d "  meas tran cell_$edge trig v(in) val=$h $inedge=1 targ v(y) val=$h $edge=1\n"
         if {$edge eq "rise"} {
             append d "  meas tran rise_transition trig v(y) val=$lo rise=1 targ v(y) val=$hi rise=1\n"
         } else {
@@ -254,7 +255,7 @@ puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [exp
 # tail) is run again with windows twice as long, at most rule(char_window_doublings) times.
 # A measure that failed (an edge that never crossed its level in the window) leaves no value; the
 # point is then unsettled, run again, and checked for every value at the end.
-proc collect {k a v dir out points} {
+proc collect {k v out points} {
     global res
     foreach p $points { array unset res "$k,$v,*,[lindex $p 0],[lindex $p 1]" }
     foreach line [split $out \n] {
@@ -282,21 +283,19 @@ proc unsettled {k a v points} {
     }
     return $bad
 }
-set errors {}
 set k 0
 foreach a $arcs {
     dict for {v dir} [dict get $deckof $k] {
-        collect $k $a $v $dir [dict get $outputs $dir] $allpoints
+        collect $k $v [dict get $outputs $dir] $allpoints
     }
     incr k
 }
+# Points to look at: all of every deck at first, then those just run again.
+set errors {}
+set retry {}
+dict for {k vs} $deckof { dict for {v dir} $vs { dict set retry $k $v $allpoints } }
 set pass 0
-while {![llength $errors]} {
-    # Points to look at: all of every deck at first, then those just run again.
-    if {!$pass} {
-        set retry {}
-        dict for {k vs} $deckof { dict for {v dir} $vs { dict set retry $k $v $allpoints } }
-    }
+while 1 {
     set again {}
     dict for {k vs} $retry {
         dict for {v pts} $vs {
@@ -322,7 +321,7 @@ while {![llength $errors]} {
     set routs [sp::run_all [lmap r $rjobs {lindex $r 2}] $o(j)]
     foreach r $rjobs {
         lassign $r k v dir
-        collect $k [lindex $arcs $k] $v $dir [dict get $routs $dir] [dict get $again $k $v]
+        collect $k $v [dict get $routs $dir] [dict get $again $k $v]
     }
     puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
 }
