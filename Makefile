@@ -40,7 +40,7 @@ block: $(LABS)
 
 # The library's abutment bench, from the committed layouts (each equal to its regenerated one).
 abut: build/abut/kdrc.result
-build/abut/kdrc.result: $(foreach l,$(LABS),labs/$(l)/$(l).mag) tcl/abut.tcl tcl/kdrc.tcl
+build/abut/kdrc.result: $(foreach l,$(LABS),labs/$(l)/$(l).mag) tcl/abut.tcl tcl/place.tcl tcl/kdrc.tcl
 	rm -rf build/abut && mkdir -p build/abut
 	cd build/abut && DULAB_CELLS="$(LABS)" DULAB_LABS=$(CURDIR)/labs $(MAGIC) $(CURDIR)/tcl/abut.tcl >abut.log 2>&1 </dev/null
 	@test -s build/abut/abut.result || { cat build/abut/abut.error 2>/dev/null; exit 1; }

@@ -41,7 +41,7 @@ $(B)/gen/$(LAB).mag: $(L)/layout.tcl tcl/cellgen.tcl rules.tcl
 	cd $(@D) && DULAB_OUT=. $(MAGIC) $(abspath $<) >magic.log 2>&1 </dev/null
 	@test -s $@
 
-$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl $(RULES)
+$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl/extract.tcl tcl/place.tcl $(RULES)
 	@mkdir -p $(@D)
 	rm -f $(@D)/magic.error
 	cd $(@D) && DULAB_LAB=$(abspath $(L)) DULAB_MAG=$(abspath $(MAG)) DULAB_OUT=. \

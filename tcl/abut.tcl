@@ -12,6 +12,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root rules.tcl]
 source [file join $root tcl magrects.tcl]
+source [file join $root tcl place.tcl]
 set kitmag [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 set cells $::env(DULAB_CELLS)
 set labs [file normalize $::env(DULAB_LABS)]
@@ -19,7 +20,6 @@ if {[catch {
     addpath $kitmag
     foreach c $cells { addpath [file join $labs $c] }
     drc style drc(full)
-    proc um {v} { format %.3fum $v }
     proc width {file} { lindex [dict get [magrects::read $file] FIXED_BBOX] 2 }
     set H $::rule(cell_height)
     set tap $::rule(tap_cell)
@@ -33,23 +33,12 @@ if {[catch {
     foreach a $cells {
         foreach b $cells {
             incr pairs
-            set slots [list $tap 0 $inv 0 $a 0 $b 0 $a 0 $b 1 $tap 0 $a 1 $b 0 $a 1 $b 1 $inv 0 $tap 0]
+            set slots {}
+            foreach {c m} [list $tap 0 $inv 0 $a 0 $b 0 $a 0 $b 1 $tap 0 $a 1 $b 0 $a 1 $b 1 $inv 0 $tap 0] {
+                lappend slots $c $w($c) $m
+            }
             foreach flipped {0 1} {
-                set y [expr {$row * $H}]
-                set x 0
-                foreach {c mirror} $slots {
-                    # The child's reference point lands on the slot's lower left in the parent.
-                    set o [expr {$mirror ? "h" : ""}][expr {$flipped ? "v" : ""}]
-                    set o [string map {hv 180} $o]
-                    set cx [expr {$mirror ? $w($c) : 0}]
-                    set cy [expr {$flipped ? $H : 0}]
-                    if {$o eq ""} {
-                        getcell $c child 0 0 parent [um $x] [um $y]
-                    } else {
-                        getcell $c $o child [um $cx] [um $cy] parent [um $x] [um $y]
-                    }
-                    set x [expr {$x + $w($c)}]
-                }
+                place_row $slots [expr {$row * $H}] $flipped $H
                 incr row
             }
         }

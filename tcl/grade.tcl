@@ -9,6 +9,7 @@ source [file join $root rules.tcl]
 source [file join $root tcl magrects.tcl]
 source [file join $root tcl gdslayers.tcl]
 source [file join $root tcl extract.tcl]
+source [file join $root tcl place.tcl]
 set labdir [file normalize $::env(DULAB_LAB)]
 source [file join $labdir lab.tcl]
 set cell $lab(cell)
@@ -119,10 +120,7 @@ dict for {p layer} $pinlayer {
     lassign [lindex $found 0] - ltype lrect
     if {$ltype ne $layer} { result template.pin.$p fail "on $ltype, wants $layer"; continue }
     if {$layer ne "locali"} { result template.pin.$p pass "on $layer"; continue }
-    set shape {}
-    foreach sh $lishapes {
-        foreach r $sh { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set shape $sh } }
-    }
+    set shape [magrects::under $lishapes $lrect]
     set track ""
     foreach r $shape { if {[set t [on_track $r]] ne ""} { set track $t; break } }
     # A pin whose net climbs to met1 in the cell is written on met1 in the LEF (lef write
@@ -181,22 +179,8 @@ result drc.bench_tap [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
 set inv sky130_fd_sc_hd__inv_1
 set invw [lindex [dict get [magrects::read [file join $kitmag $inv.mag]] FIXED_BBOX] 2]
 load bench_array -silent
-foreach {row y orient} [list 0 0 {} 1 $H v] {
-    set x 0
-    foreach {c w flip} [list $tap $tapw 0 $inv $invw 0 $cell $W 0 $cell $W 1 $inv $invw 0 $tap $tapw 0] {
-        # Reference points in the child's own coordinates land on the slot's lower left.
-        set o $orient
-        set cx 0; set cy 0
-        if {$flip} { append o h; set cx $w }
-        if {$orient eq "v"} { set cy $H }
-        set o [string map {vh 180 h h v v} $o]
-        if {$o eq ""} {
-            getcell $c child 0 0 parent [um $x] [um $y]
-        } else {
-            getcell $c $o child [um $cx] [um $cy] parent [um $x] [um $y]
-        }
-        set x [expr {$x + $w}]
-    }
+foreach {y flipped} [list 0 0 $H 1] {
+    place_row [list $tap $tapw 0 $inv $invw 0 $cell $W 0 $cell $W 1 $inv $invw 0 $tap $tapw 0] $y $flipped $H
 }
 select top cell
 save bench_array

@@ -19,10 +19,7 @@ set mtype {li1 locali met1 metal1}
 proc netshape {rects label cls} {
     set lcls [expr {[lindex $label 1] eq "locali" ? "li" : "m1"}]
     set lrect [lindex $label 2]
-    set own {}
-    foreach s [magrects::shapes [magrects::of $rects $lcls]] {
-        foreach r $s { if {[magrects::touch $r $lrect] || [magrects::inside $lrect $r]} { set own $s } }
-    }
+    set own [magrects::under [magrects::shapes [magrects::of $rects $lcls]] $lrect]
     if {$cls eq $lcls} { return $own }
     set vias [expr {[dict exists $rects viali] ? [dict get $rects viali] : {}}]
     set out {}

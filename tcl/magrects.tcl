@@ -102,6 +102,15 @@ proc magrects::shapes {rects} {
     return [dict values $groups]
 }
 
+# The shape of SHAPES (a list of rect lists) that a label's rectangle lies on or touches, or {}.
+proc magrects::under {shapes lrect} {
+    set hit {}
+    foreach s $shapes {
+        foreach r $s { if {[touch $r $lrect] || [inside $lrect $r]} { set hit $s } }
+    }
+    return $hit
+}
+
 proc magrects::bbox {rects} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach r $rects {
