@@ -21,8 +21,8 @@ export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.60
 
-# Every lab cell in both row orientations: orient.tcl moves one instance after global placement
-# where the placer put them all in rows of one orientation.
+# Every lab cell in both row orientations: after global placement orient.tcl sets two instances of
+# each lab cell on the nearest N row and the nearest FS row.
 export POST_GLOBAL_PLACE_TCL = $(DULAB_BLOCK_DIR)/orient.tcl
 
 # Determinism: a fixed seed for detailed routing.

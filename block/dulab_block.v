@@ -1,6 +1,6 @@
 // dulab_block: a small registered logic cone in which every lab cell drives and is driven by
-// sky130_fd_sc_hd cells, four instances of each lab cell (the placer puts them in N and FS rows;
-// tests/15_block.test.tcl checks both orientations and hd neighbours on both sides). Hand-written
+// sky130_fd_sc_hd cells, four instances of each lab cell (block/orient.tcl puts two of them on N
+// and FS rows; tests/15_block.test.tcl checks both orientations and hd neighbours on both sides). Hand-written
 // gate-level netlist: the flow skips Yosys (SYNTH_NETLIST_FILES), so every instance here reaches
 // the routed netlist. Power pins are left to the flow's global connections.
 module dulab_block (clk, a0, a1, a2, a3, a4, a5, y0, y1, y2, y3);
