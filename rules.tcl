@@ -69,6 +69,19 @@ set rule(char_steps)       2000
 set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
 set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps
 
+# --- Liberty limits (char.tcl writes them, libcheck.tcl holds the file to them) --------------------
+# Slew limit of every pin, and default_max_transition, in ns: the kit's hd value, which is also the
+# last input slew of its index grid. An output's max_capacitance is the load at which its slowest
+# output transition reaches this.
+set rule(max_transition)   1.5
+# @libcheck: the independent Liberty check's tolerances per entry type go here.
+
+# --- DRC boundary cases (tests/45_drc_bounds) -------------------------------------------------
+# @drc_bounds: each rule a check relies on, as {name layer kind value}, goes here.
+
+# --- Block spec (block/, tests/15_block) --------------------------------------------------------
+# @block_spec: clock, io delays, derates, limits and the corner-RC pairs go here.
+
 # --- Points -------------------------------------------------------------------------------------
 # check -> points; a pass earns them all, a fail none. Yield items lose points per fault.
 set rule(points) {
