@@ -77,7 +77,56 @@ set rule(max_transition)   1.5
 # @libcheck: the independent Liberty check's tolerances per entry type go here.
 
 # --- DRC boundary cases (tests/45_drc_bounds) -------------------------------------------------
-# @drc_bounds: each rule a check relies on, as {name layer kind value}, goes here.
+# Every rule of the layers the template and the reference cells draw, as the grader's two DRC rows
+# see them: {name layer kind value magic klayout}. name is the sky130 rule (a suffix names the
+# device or side drawn); value in um (area in um^2); magic and klayout are the names each deck
+# gives the error for a structure one grid step (drc_grid) short of value, {} where that deck has
+# no such rule. dulab.* is tcl/drcextra.tcl, counted in the drc_magic row with the kit's errors.
+# tests/45_drc_bounds draws each rule just short and exactly at value (tests/cases/drc/draw.tcl).
+set rule(drc_grid) 0.005
+set rule(drc_bounds) {
+    {nwell.1        nwell  width        0.84   nwell.1      nwell.1}
+    {nwell.2a       nwell  spacing      1.27   nwell.2a     nwell.2a}
+    {difftap.1      diff   width        0.15   diff/tap.1   difftap.1_a}
+    {difftap.3      diff   spacing      0.27   diff/tap.3   difftap.3}
+    {difftap.8      pdiff  enclosure    0.18   diff/tap.8   {}}
+    {difftap.9      ndiff  spacing      0.34   diff/tap.9   {}}
+    {poly.1a        poly   width        0.15   poly.1a      poly.1a}
+    {poly.2         poly   spacing      0.21   poly.2       poly.2}
+    {poly.4         poly   spacing      0.075  poly.4       {}}
+    {poly.7.nfet    ndiff  extension    0.25   poly.7       {}}
+    {poly.7.pfet    pdiff  extension    0.25   dulab.poly.7 {}}
+    {poly.8.nfet    poly   extension    0.13   poly.8       {}}
+    {poly.8.pfet    poly   extension    0.13   poly.8       {}}
+    {licon.1        licon  width        0.17   licon.1      {}}
+    {licon.2        licon  spacing      0.17   licon.2      licon.2}
+    {licon.5a       licon  enclosure    0.04   licon.5a     {}}
+    {licon.5c       licon  enclosure    0.06   licon.5c     {}}
+    {licon.8        licon  enclosure    0.05   licon.8      {}}
+    {licon.8a       licon  enclosure    0.08   licon.8a     {}}
+    {licon.11a      licon  spacing      0.05   licon.11     {}}
+    {licon.14       licon  spacing      0.19   licon.14     {}}
+    {licon.9        licon  spacing      0.235  {{licon.9 + psdm.5a}} {}}
+    {li.1           li1    width        0.17   li.1         li.1}
+    {li.3           li1    spacing      0.17   li.3         li.3}
+    {li.5           li1    enclosure    0.08   li.5         li.5}
+    {li.6           li1    area         0.0561 li.6         li.6}
+    {ct.1           mcon   width        0.17   mcon.1       {}}
+    {ct.2           mcon   spacing      0.19   mcon.2       ct.2}
+    {met1.1         met1   width        0.14   met1.1       m1.1}
+    {met1.2         met1   spacing      0.14   met1.2       m1.2}
+    {met1.4         met1   enclosure    0.03   met1.4       791_m1.4}
+    {met1.5         met1   enclosure    0.06   met1.5       m1.5}
+    {met1.6         met1   area         0.083  met1.6       m1.6}
+    {nsd.1          nsdm   width        0.38   {}           nsdm.2}
+    {nsd.2          nsdm   spacing      0.38   {}           nsdm.1}
+    {psd.1          psdm   width        0.38   {}           psdm.2}
+    {psd.2          psdm   spacing      0.38   {}           psdm.1}
+    {hvtp.1         hvtp   width        0.38   {}           hvtp.1}
+    {hvtp.2         hvtp   spacing      0.38   {}           hvtp.2}
+    {npc.1          npc    width        0.27   {}           npc.1}
+    {npc.2          npc    spacing      0.27   {}           npc.2}
+}
 
 # --- Block spec (block/, tests/15_block) --------------------------------------------------------
 # @block_spec: clock, io delays, derates, limits and the corner-RC pairs go here.
