@@ -1,7 +1,8 @@
 # libcmp.tcl: compare two Liberty files, and the Liberty reader every dulab script shares.
 #   tclsh tcl/libcmp.tcl COMMITTED.lib REGENERATED.lib   -> exit 0 same, 1 mismatches, 2 bad input
 # Same means: identical structure (groups, their names and keys, attribute names, table sizes) and
-# every number within rule(lib_tolerance) of its partner. The absolute part of the tolerance
+# every number within rule(lib_tolerance) of the committed one (1 % of the committed value, so the
+# limit is the same distance above and below it). The absolute part of the tolerance
 # (0.5 ps) is a time, so it applies to timing tables only; other numbers (caps, leakage, power, area)
 # get the relative part alone, plus equality for both-zero.
 #
@@ -162,7 +163,7 @@ proc lib::key {node} {
 }
 proc lib::within {a b timing} {
     lassign $::rule(lib_tolerance) rel abs
-    set tol [expr {$rel * max(abs($a), abs($b))}]
+    set tol [expr {$rel * abs($a)}]
     if {$timing} { set tol [expr {max($tol, $abs / $::lib_time_unit)}] }
     expr {abs($a - $b) <= $tol}
 }

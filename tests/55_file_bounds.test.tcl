@@ -69,8 +69,7 @@ proc libcase {cell name lib text toks tok x want} {
     }
 }
 # The four moves of value A against a limit of width D each way: past and inside, above and below.
-# Above, the relative limit is of the larger of the two (libcmp: rel * max(|a|,|b|)), so A moves up
-# to A/(1-rel) at the limit; below, to A*(1-rel).
+# The relative limit is of the committed value A (libcmp: rel * |a|), the same width both ways.
 proc libpairs {cell kind lib text toks tok dup ddown} {
     set a $tok
     foreach {side d sign} [list above $dup 1 below $ddown -1] {
@@ -93,14 +92,14 @@ foreach cell [labs] {
         expr {[llength [dict get $toks [expr {double([lindex $e 0])}]]] == 1 ? $e : [continue]}
     }]
     set timing [lsort -real -index 0 [lsearch -all -inline -index 3 $nums 1]]
-    # A delay where the relative part rules on both sides (rel*a*(1-rel) > abs), the largest;
-    # one where the absolute part rules on both sides (rel*(a+abs) < abs), the smallest.
-    set big [lindex [lmap e $timing { expr {$rel * [lindex $e 0] * (1 - $rel) > $abs * (1 + $margin) ? [lindex $e 0] : [continue]} }] end]
-    set small [lindex [lmap e $timing { expr {$rel * ([lindex $e 0] + $abs * (1 + $margin)) < $abs * (1 - $margin) && [lindex $e 0] > $abs ? [lindex $e 0] : [continue]} }] 0]
+    # A delay where the relative part rules (rel*a > abs), the largest; one where the absolute part
+    # rules (rel*a < abs), the smallest.
+    set big [lindex [lmap e $timing { expr {$rel * [lindex $e 0] > $abs * (1 + $margin) ? [lindex $e 0] : [continue]} }] end]
+    set small [lindex [lmap e $timing { expr {$rel * [lindex $e 0] < $abs * (1 - $margin) && [lindex $e 0] > $abs ? [lindex $e 0] : [continue]} }] 0]
     if {$big eq ""} {
         fail $cell.bound.lib.timing_rel "$lib: no unique delay or slew above [expr {$abs / $rel}] ns"
     } else {
-        libpairs $cell timing_rel $lib $text $toks $big [expr {$big * $rel / (1 - $rel)}] [expr {$big * $rel}]
+        libpairs $cell timing_rel $lib $text $toks $big [expr {$big * $rel}] [expr {$big * $rel}]
     }
     # A file may have no delay that small (bridge5_1's fastest is 0.08 ns): the absolute part is
     # then tested on the labs that have one, and at least one must.
@@ -116,12 +115,12 @@ foreach cell [labs] {
         }]]
         if {![llength $cand]} { fail $cell.bound.lib.$kind "$lib: no unique positive number in [join $where { or }]"; continue }
         set a [lindex $cand 0 0]
-        libpairs $cell $kind $lib $text $toks $a [expr {$a * $rel / (1 - $rel)}] [expr {$a * $rel}]
+        libpairs $cell $kind $lib $text $toks $a [expr {$a * $rel}] [expr {$a * $rel}]
     }
 }
 
 check bound.lib.timing_abs.some_lab {[info exists abs_labs]} \
-    "no lab of [labs] has a unique delay or slew between [expr {$abs}] and [expr {$abs / $rel - $abs}] ns, where 0.5 ps rules"
+    "no lab of [labs] has a unique delay or slew between [expr {$abs}] and [expr {$abs / $rel}] ns, where 0.5 ps rules"
 
 # ---- Verilog specify: the last printed digit, up and down ---------------------------------------
 foreach cell [labs] {
