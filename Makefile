@@ -35,7 +35,7 @@ block: $(LABS)
 	$(MAKE) -C block NUM_CORES=$(CORES) LAB_CELLS="$(LABS)" \
 		CELL_LEFS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).lef)" \
 		CELL_GDS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/grade/$(l).gds)" \
-		CELL_LIBS="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(TT).lib)" \
+		CELL_LIBS="$(foreach c,$(TT) ss_n40C_1v60,$(foreach l,$(LABS),$(CURDIR)/build/$(l)/views/$(l)__$(c).lib))" \
 		CELL_SPICE="$(foreach l,$(LABS),$(CURDIR)/build/$(l)/sch/$(l).spice)"
 
 # The library's abutment bench, from the committed layouts (each equal to its regenerated one).

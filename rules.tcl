@@ -129,7 +129,40 @@ set rule(drc_bounds) {
 }
 
 # --- Block spec (block/, tests/15_block) --------------------------------------------------------
-# @block_spec: clock, io delays, derates, limits and the corner-RC pairs go here.
+# The block's one spec. block/spec.tcl writes the block's SDC from it and hands its corners to the
+# flow and to STA; tests/15_block holds the SDC the flow used, the flow's config, every Liberty's
+# limits and the STA corner set to it. Times in ns, capacitance in pF (the Liberty units); the SDC the
+# flow writes back has 4 decimals, so every figure here has at most 4.
+set rule(block_clock_port)     clk
+set rule(block_clock_period)   10.0
+set rule(block_input_delay)    2.0    ;# after the clock edge, on every input but the clock
+set rule(block_output_delay)   2.0    ;# before the next edge, on every output
+# The block's ports are driven and loaded as a block from the kit's own flow would be: inputs by
+# inv_2 (OpenLane's SYNTH_DRIVING_CELL for hd), outputs loaded by inv_16's input (33.4 fF).
+set rule(block_driving_cell)   {sky130_fd_sc_hd__inv_2 Y}
+set rule(block_output_load)    0.0334
+# On-chip variation on cell delays, on top of each Liberty corner: a lab cell's tables are held to
+# its re-simulation only within rule(resim_tolerance) (5 %), so any cell may run 5 % slower (late
+# paths, setup) or faster (early paths, hold) than its table. Net delays are bounded by the RC
+# corner instead, so they are not derated.
+set rule(block_derate)         {early 0.95 late 1.05}
+# Slew limit on every pin of the block: the Liberty's (each file's default_max_transition and each
+# output's max_transition must equal it). Capacitance: each output's own Liberty max_capacitance
+# (the load at which it reaches max_transition), so the SDC sets no design-wide one.
+set rule(block_max_transition)  $rule(max_transition)
+set rule(block_max_capacitance) liberty
+# Liberty corner -> RC corner it is timed with: typical silicon with nominal wires, slow silicon
+# with the worst (max R and C) wires. The first is the flow's own corner (ORFS places, resizes and
+# extracts at it).
+set rule(block_corners) {
+    tt_025C_1v80 nom
+    ss_n40C_1v60 max
+}
+# RC corner -> the kit's OpenRCX rules (libs.tech/openlane), the calibre-fitted set OpenLane picks.
+set rule(block_rc_rules) {
+    nom rules.openrcx.sky130A.nom.calibre
+    max rules.openrcx.sky130A.max.calibre
+}
 
 # --- Points -------------------------------------------------------------------------------------
 # check -> points; a pass earns them all, a fail none. Yield items lose points per fault.

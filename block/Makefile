@@ -1,15 +1,20 @@
 # dulab_block: the lab cells placed and routed with sky130_fd_sc_hd cells by OpenROAD-flow-scripts,
-# then checked: OpenSTA, Magic DRC (full style), the kit's KLayout deck, Magic + Netgen LVS.
+# then checked: OpenSTA at each corner of the spec, Magic DRC (full style), the kit's KLayout deck,
+# Magic + Netgen LVS. The spec (clock, io, derates, limits, Liberty and RC corners) is rules.tcl's
+# rule(block_*): spec.tcl writes the SDC from it and names the corners used here.
 #   make -C block            the flow to a merged GDS, then every check (same as `make all`)
 #   make -C block block      the flow only          make -C block drc | lvs | sta     one check
+#   make -C block rcx        one SPEF per RC corner of the spec (sta makes them)
 #   make -C block clean      remove this run folder
 # Variables (override on the command line):
 #   NUM_CORES   cores for OpenROAD, KLayout (default: nproc)
 #   RUN         run folder name under build/block/ (one folder per job; default: run)
 #   LAB_CELLS   lab cells in the block (default: every lab under labs/)
 #   CELL_LEFS CELL_GDS CELL_LIBS   the lab cells' views. LEF and GDS default to ones written here
-#               from the committed .mag with Magic; the Liberty to the one characterised in
-#               build/CELL/views/ (make CELL builds it). The top Makefile passes all three.
+#               from the committed .mag with Magic; the Liberty to the ones characterised in
+#               build/CELL/views/ (make CELL builds them), one CELL__CORNER.lib per Liberty corner of
+#               the spec: the flow reads its own corner's, STA every corner's. The top Makefile
+#               passes all three.
 # Every result lives in build/block/$(RUN)/ (gitignored): routed results are never committed.
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -25,27 +30,37 @@ CHECKS     := $(WORK)/checks
 RESULTS    := $(WORK)/results/sky130hd/dulab_block/base
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
-HD_LIB     := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# The spec's corners, the flow's own first, and the RC corner each is timed with.
+SPEC       := tclsh $(BLOCK_DIR)/spec.tcl
+CORNERS    := $(shell $(SPEC) corners)
+$(if $(CORNERS),,$(error block/spec.tcl gave no corners: see rules.tcl rule(block_corners)))
+FLOW_CORNER := $(firstword $(CORNERS))
+RC_OF      = $(shell $(SPEC) rc $(1))
+RC_CORNERS := $(foreach k,$(CORNERS),$(call RC_OF,$(k)))
+FLOW_RCX   := $(shell $(SPEC) rules $(call RC_OF,$(FLOW_CORNER)))
+SDC        := $(WORK)/constraint.sdc
 HD_CDL     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 CELL_LEFS  ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).lef)
 CELL_GDS   ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).gds)
-CELL_LIBS  ?= $(foreach c,$(LAB_CELLS),$(ROOT)/build/$(c)/views/$(c)__tt_025C_1v80.lib)
+CELL_LIBS  ?= $(foreach k,$(CORNERS),$(foreach c,$(LAB_CELLS),$(ROOT)/build/$(c)/views/$(c)__$(k).lib))
+FLOW_LIBS  := $(filter %__$(FLOW_CORNER).lib,$(CELL_LIBS))
 CELL_SPICE ?= $(foreach c,$(LAB_CELLS),$(CELLDIR)/$(c).spice)
 
 FINAL_GDS  := $(RESULTS)/6_final.gds
 FINAL_V    := $(RESULTS)/6_final.v
-FINAL_SPEF := $(RESULTS)/6_final.spef
 
 # The flow's own Makefile is serial (its stages share files): tools use NUM_CORES instead.
+# RCX_RULES goes on the command line: the platform's config.mk sets its own after config.mk.
 ORFS = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_DIR)/config.mk \
        WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES) FLOW_VARIANT=base \
-       DULAB_BLOCK_DIR=$(BLOCK_DIR) DULAB_CELLS="$(LAB_CELLS)" \
-       DULAB_LEFS="$(CELL_LEFS)" DULAB_GDS="$(CELL_GDS)" DULAB_LIBS="$(CELL_LIBS)"
+       DULAB_BLOCK_DIR=$(BLOCK_DIR) DULAB_CELLS="$(LAB_CELLS)" DULAB_SDC=$(SDC) \
+       DULAB_LEFS="$(CELL_LEFS)" DULAB_GDS="$(CELL_GDS)" DULAB_LIBS="$(FLOW_LIBS)" \
+       RCX_RULES=$(FLOW_RCX)
 
-.PHONY: all block cells drc lvs sta clean
+.PHONY: all block cells rcx drc lvs sta clean
 all: block sta drc lvs
 	@echo "dulab_block: all checks passed ($(WORK))"
 
@@ -74,14 +89,20 @@ $(foreach c,$(LAB_CELLS),$(eval $(call cell_rules,$(c))))
 # ---- the flow --------------------------------------------------------------------------------
 block: $(FINAL_GDS)
 
-$(FINAL_GDS): $(CELL_LEFS) $(CELL_GDS) $(CELL_LIBS) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/Makefile $(BLOCK_DIR)/orient.tcl \
-              $(BLOCK_DIR)/dulab_block.v $(BLOCK_DIR)/constraint.sdc
+# The SDC, from the spec. spec.tcl leaves it untouched when its text is the same, and make then
+# sees it unchanged: a rules.tcl edit outside the spec does not rerun the flow.
+$(SDC): $(ROOT)/rules.tcl $(BLOCK_DIR)/spec.tcl
+	mkdir -p $(WORK)
+	$(SPEC) sdc $@
+
+$(FINAL_GDS): $(CELL_LEFS) $(CELL_GDS) $(FLOW_LIBS) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/Makefile $(BLOCK_DIR)/orient.tcl \
+              $(BLOCK_DIR)/dulab_block.v $(SDC)
 	# A fresh flow each time: the flow writes some files once (objects/.../klayout.lyt lists the
 	# LEFs it saw first) and would merge new cells as LEF-less dummies with the wrong flip.
 	rm -rf $(WORK)/objects $(WORK)/results $(WORK)/logs $(WORK)/reports $(CHECKS)
 	mkdir -p $(WORK)
 	printf '%s\n' "liberty $(CELL_LIBS)" "lef $(CELL_LEFS)" "gds $(CELL_GDS)" \
-	    "cells $(LAB_CELLS)" "cores $(NUM_CORES)" > $(WORK)/inputs.txt
+	    "cells $(LAB_CELLS)" "cores $(NUM_CORES)" "sdc $(SDC)" "rcx $(FLOW_RCX)" > $(WORK)/inputs.txt
 	$(ORFS) finish 2>&1 | tee $(WORK)/flow.log
 	test -s $(FINAL_GDS) && test -s $(FINAL_V)
 	tclsh $(BLOCK_DIR)/check.tcl merge $(WORK)/logs/sky130hd/dulab_block/base/6_1_merge.log
@@ -92,11 +113,24 @@ clean:
 # ---- checks: each writes its raw output under $(CHECKS) and a one-line verdict --------------
 CHECK := tclsh $(BLOCK_DIR)/check.tcl
 
-sta: $(FINAL_GDS)
+# One SPEF per RC corner of the spec, extracted from the routed block with the kit's rules for it.
+RCXDIR := $(CHECKS)/rcx
+SPEFS  := $(foreach r,$(RC_CORNERS),$(RCXDIR)/$(r).spef)
+rcx: $(SPEFS)
+$(RCXDIR)/%.spef: $(FINAL_GDS) $(BLOCK_DIR)/rcx.tcl
+	mkdir -p $(RCXDIR)
+	cd $(RCXDIR) && DULAB_ODB=$(RESULTS)/6_final.odb DULAB_RC=$* DULAB_RULES=$$($(SPEC) rules $*) \
+	    DULAB_SPEF=$@.tmp openroad -no_init -no_splash -exit -threads 1 $(BLOCK_DIR)/rcx.tcl > $(RCXDIR)/$*.log 2>&1
+	grep -q '^dulab_rcx rc $* ' $(RCXDIR)/$*.log && mv $@.tmp $@
+
+# STA at every Liberty corner, each with the kit's hd Liberty of that corner, the lab cells' and
+# its RC corner's SPEF, on the SDC the flow wrote back.
+STA_ENV = DULAB_CORNERS="$(CORNERS)" DULAB_CELLS="$(LAB_CELLS)" DULAB_V=$(FINAL_V) DULAB_SDC=$(RESULTS)/6_final.sdc \
+          $(foreach k,$(CORNERS),DULAB_LIBS_$(k)="$$($(SPEC) hdlib $(k)) $(filter %__$(k).lib,$(CELL_LIBS))" \
+              DULAB_RC_$(k)=$(call RC_OF,$(k)) DULAB_SPEF_$(k)=$(RCXDIR)/$(call RC_OF,$(k)).spef)
+sta: $(FINAL_GDS) $(SPEFS) $(CELL_LIBS)
 	mkdir -p $(CHECKS)
-	cd $(CHECKS) && DULAB_LIBS="$(HD_LIB) $(CELL_LIBS)" DULAB_CELLS="$(LAB_CELLS)" DULAB_V=$(FINAL_V) \
-	    DULAB_SDC=$(RESULTS)/6_final.sdc DULAB_SPEF=$(wildcard $(FINAL_SPEF)) \
-	    sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(CHECKS)/sta.log 2>&1
+	cd $(CHECKS) && $(STA_ENV) sta -no_init -exit $(BLOCK_DIR)/sta.tcl > $(CHECKS)/sta.log 2>&1
 	$(CHECK) sta $(CHECKS)/sta.log | tee $(CHECKS)/sta.verdict
 	$(CHECK) cells $(FINAL_V) $(LAB_CELLS) | tee $(CHECKS)/cells.verdict
 

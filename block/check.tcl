@@ -1,4 +1,4 @@
-# check.tcl: verdicts on the block's result files, shared by block/Makefile and tests/50_block.test.tcl.
+# check.tcl: verdicts on the block's result files, shared by block/Makefile and tests/15_block.test.tcl.
 #   tclsh check.tcl sta  STA.log            OpenSTA log from sta.tcl
 #   tclsh check.tcl mdrc MDRC.log           Magic DRC log from mdrc.tcl
 #   tclsh check.tcl kdrc KDRC.out           output of tcl/kdrc.tcl
@@ -7,12 +7,16 @@
 #   tclsh check.tcl cells ROUTED.v CELL...  every named lab cell has an instance in the netlist
 # Prints one line, `PASS what detail` or `FAIL what: why`; exit 0 on PASS, 1 on FAIL.
 # `source check.tcl` with ::dulab_check_lib set defines the procs only.
+source [file join [file dirname [file normalize [info script]]] .. rules.tcl]
 
 proc slurp {f} {
     if {![file readable $f]} { return -code error "no file $f" }
     set h [open $f]; set t [read $h]; close $h; return $t
 }
 # Each verdict proc returns {ok detail}.
+# STA passes when it ran at every corner of the spec (rules.tcl rule(block_corners)), in its order and
+# each with its own RC corner, and at each met setup and hold (slack >= 0) with no pin past its slew
+# or capacitance limit.
 proc verdict_sta {log} {
     set t [slurp $log]
     # Warnings 1259/1261 (table sizes), 1310 (not a number), 198/199 (black box) only warn in
@@ -20,12 +24,30 @@ proc verdict_sta {log} {
     set bad [regexp -all -line -inline {^(?:Warning|Error)[^\n]*} $t]
     if {[llength $bad]} { return [list 0 "[llength $bad] warning/error lines, first: [lindex $bad 0]"] }
     if {[regexp -line {^dulab_sta unlinked (.*)$} $t -> i]} { return [list 0 "unlinked instance $i"] }
-    if {![regexp -line {^dulab_sta setup_wns (\S+)$} $t -> s] || ![regexp -line {^dulab_sta hold_wns (\S+)$} $t -> h]} {
-        return [list 0 "no slack lines: sta did not finish"]
+    set ran [lmap {- c rc} [regexp -all -line -inline {^dulab_sta corner (\S+) rc (\S+) } $t] { list $c $rc }]
+    set spec [lmap {c rc} $::rule(block_corners) { list $c $rc }]
+    if {$ran ne $spec} { return [list 0 "corners and RC '[join $ran {, }]', spec '[join $spec {, }]'"] }
+    set detail {}
+    set fails {}
+    foreach {c rc} $::rule(block_corners) {
+        if {![regexp -line "^dulab_sta result $c (.*)\$" $t -> r]} { return [list 0 "no result at $c: sta did not finish"] }
+        foreach k {setup_wns hold_wns max_slew_violations max_cap_violations} {
+            if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]]} { return [list 0 "no $k at $c"] }
+        }
+        dict with r {
+            lappend detail "$c/$rc setup_wns $setup_wns hold_wns $hold_wns"
+            if {$setup_wns < 0} { lappend fails "negative setup slack $setup_wns ns at $c" }
+            if {$hold_wns < 0}  { lappend fails "negative hold slack $hold_wns ns at $c" }
+            if {$max_slew_violations > 0} { lappend fails "$max_slew_violations pins past max_transition at $c" }
+            if {$max_cap_violations > 0}  { lappend fails "$max_cap_violations pins past max_capacitance at $c" }
+        }
     }
-    if {$s < 0 || $h < 0} { return [list 0 "negative slack: setup $s hold $h ns"] }
+    foreach {- kind u} [regexp -all -line -inline {^dulab_sta extra_uncertainty (\S+) (\S+)$} $t] {
+        lappend detail "with $u ns extra $kind uncertainty"
+    }
+    if {[llength $fails]} { return [list 0 "[join $fails {; }] ([join $detail {; }])"] }
     regexp -line {^dulab_sta cells (\d+)$} $t -> n
-    return [list 1 "cells $n setup_wns $s hold_wns $h"]
+    return [list 1 "cells $n; [join $detail {; }]; no slew or capacitance violations"]
 }
 proc verdict_mdrc {log} {
     set t [slurp $log]

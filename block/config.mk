@@ -1,5 +1,9 @@
 # OpenROAD-flow-scripts design config of dulab_block. Read by $(FLOW_HOME)/Makefile through
-# block/Makefile, which exports DULAB_BLOCK_DIR, DULAB_LEFS, DULAB_GDS, DULAB_LIBS and DULAB_CELLS.
+# block/Makefile, which passes DULAB_BLOCK_DIR, DULAB_LEFS, DULAB_GDS, DULAB_LIBS, DULAB_CELLS and
+# DULAB_SDC, and RCX_RULES itself (the platform's config.mk would override it here).
+# The flow runs at the spec's first Liberty corner (rules.tcl rule(block_corners)): DULAB_LIBS are the
+# lab cells' Liberty of that corner, RCX_RULES the kit's OpenRCX rules of its RC corner, so the
+# flow's own 6_final.spef and final report pair them as the spec does.
 export DESIGN_NAME     = dulab_block
 export DESIGN_NICKNAME = dulab_block
 export PLATFORM        = sky130hd
@@ -7,9 +11,11 @@ export PLATFORM        = sky130hd
 # Hand-written netlist: Yosys is skipped.
 export SYNTH_NETLIST_FILES = $(DULAB_BLOCK_DIR)/dulab_block.v
 export VERILOG_FILES       = $(DULAB_BLOCK_DIR)/dulab_block.v
-export SDC_FILE            = $(DULAB_BLOCK_DIR)/constraint.sdc
+# Written by block/spec.tcl from the spec, into the run folder.
+export SDC_FILE            = $(DULAB_SDC)
 
-# The lab cells: LEF and GDS written from the committed .mag, Liberty from the lab's characterisation.
+# The lab cells: LEF and GDS written from the committed .mag, Liberty from the lab's characterisation
+# at the flow's corner.
 export ADDITIONAL_LEFS = $(DULAB_LEFS)
 export ADDITIONAL_GDS  = $(DULAB_GDS)
 export ADDITIONAL_LIBS = $(DULAB_LIBS)
