@@ -74,7 +74,23 @@ set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1
 # last input slew of its index grid. An output's max_capacitance is the load at which its slowest
 # output transition reaches this.
 set rule(max_transition)   1.5
-# @libcheck: the independent Liberty check's tolerances per entry type go here.
+# @libcheck: tcl/libcheck.tcl's tolerances per entry type, {relative absolute}, absolute in SI units
+# (s, F, W, J). A Liberty figure passes when |Liberty - simulated| <= max(relative x |simulated|,
+# absolute). Measured on nand2_1 tt, libcheck's own benches against char.tcl's Liberty agreed within
+# 0.2 % (timing), 0.1 % (caps), 1.4 % (output internal power) and 2 % (input internal power, VPWR alone).
+# - timing (delays, slews, and the transition at max_capacitance): the issue's re-simulation limit.
+# - capacitance: 2 %, room for a near tie between vectors; 0.02 fF (20 aF) governs only below 1 fF.
+# - leakage: 5 %, or 1 fW: the datasheet's last printed digit (1e-6 nW) and about the resolution of
+#   a supply current read at vdd (0.4 fA); states below it (ss, off stacks) are not told apart.
+# - internal power: 5 %, or 0.1 fJ (1e-4 pJ): the split convention's fall energy crosses zero at
+#   some load, where only an absolute limit means anything; 0.1 fJ is 1/30 of the smallest input
+#   pin energy measured and 0.03 fF switched at 1.8 V.
+set rule(libcheck_tolerance) [list \
+    timing         $rule(resim_tolerance) \
+    capacitance    {0.02 0.02e-15} \
+    leakage        {0.05 1e-15} \
+    internal_power {0.05 0.1e-15} \
+]
 
 # --- DRC boundary cases (tests/45_drc_bounds) -------------------------------------------------
 # Every rule of the layers the template and the reference cells draw, as the grader's two DRC rows
