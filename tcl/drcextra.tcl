@@ -7,11 +7,13 @@
 # poly.7 on hvt pfets (pdiff past the gate): drc(full) checks the diffusion overhang of pfet,
 # scpfet and ppu but of neither scpfethvt nor pfethvt, the types the template's pfet
 # (sky130_fd_pr__pfet_01v8_hvt) is drawn with, and sky130A_mr.drc has no poly.7 at all. Each side
-# of an hvt gate that pdiff touches must have pdiff (or its contact) the rule's full length beyond
-# it along the whole side, as the kit's overhang rule asks of the other pfets.
+# of an hvt gate that pdiff touches must have the rule's full length beyond it along the whole side
+# filled with pdiff, its contact or another pfet gate, as the kit's overhang rule asks of the other
+# pfets (and of nfets, where a series neighbour's gate closer than the rule is accepted too).
 namespace eval drcextra {
     variable hvt  {scpmoshvt pmoshvt}
     variable pdiff {pdiff pdiffc}
+    variable fill {pdiff pdiffc scpmoshvt pmoshvt scpmos pmos pmoslvt}
 }
 
 proc drcextra::value {name} {
@@ -24,6 +26,7 @@ proc drcextra::value {name} {
 proc drcextra::check {cell} {
     variable hvt
     variable pdiff
+    variable fill
     # A flat copy on disk, read as rectangles (the cell may hold subcells).
     load $cell
     set copy ${cell}_drcextra
@@ -36,6 +39,8 @@ proc drcextra::check {cell} {
     foreach t $hvt { if {[dict exists $rects $t]} { lappend gates {*}[dict get $rects $t] } }
     set diff {}
     foreach t $pdiff { if {[dict exists $rects $t]} { lappend diff {*}[dict get $rects $t] } }
+    set filled {}
+    foreach t $fill { if {[dict exists $rects $t]} { lappend filled {*}[dict get $rects $t] } }
 
     set d [value poly.7.pfet]
     set e 0.001
@@ -51,7 +56,7 @@ proc drcextra::check {cell} {
             if {[magrects::covered $sliver $diff] <= 0} continue
             lassign $band a b c f
             set area [expr {($c - $a) * ($f - $b)}]
-            if {[magrects::covered $band $diff] < $area - 1e-6} { lappend boxes $band }
+            if {[magrects::covered $band $filled] < $area - 1e-6} { lappend boxes $band }
         }
     }
     set why {}

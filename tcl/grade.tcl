@@ -147,6 +147,9 @@ if {[dict exists $layers 81/4]} {
 result template.areaid [expr {$ok ? "pass" : "fail"}] "areaid.standardc 81/4 [expr {[dict exists $layers 81/4] ? [dict get $layers 81/4] : {missing}}]"
 
 # --- DRC ----------------------------------------------------------------------------------------
+# The kit's drc(full) errors and dulab's own (tcl/drcextra.tcl: rules neither kit deck checks, such
+# as poly.7 on hvt pfets), counted together in the drc_magic row.
+source [file join $root tcl drcextra.tcl]
 proc drc_count {c} {
     load $c
     select top cell
@@ -154,7 +157,8 @@ proc drc_count {c} {
     drc catchup
     set n [drc list count total]
     set why [lrange [lmap {w boxes} [drc listall why] {string range $w 0 60}] 0 3]
-    list $n $why
+    lassign [drcextra::check $c] n2 why2
+    list [expr {$n + $n2}] [concat $why [lmap {w boxes} $why2 {string range $w 0 60}]]
 }
 lassign [drc_count $cell] n why
 result drc.lone info "$n (tap faults of a lone cell are expected)"

@@ -113,3 +113,28 @@ foreach row $::rule(drc_bounds) {
     }
 }
 puts "  drc_bounds: rules one deck does not check (the other catches them): [join $unchecked {, }]"
+
+# dulab's own rule through the grader itself: nand2_1 with its rightmost pfet's diffusion one grid
+# step short of poly.7 (no contact there) must fail grade.tcl's DRC on dulab.poly.7 alone, the kit's
+# drc(full) finding nothing; at poly.7 it must pass.
+set lab nand2_1
+set ext [lindex [lsearch -inline -index 0 $::rule(drc_bounds) poly.7.pfet] 3]
+foreach side {below at} {
+    set d $b/pfet_$side
+    set env(DULAB_LAB) $lab
+    set env(DULAB_EXT) [expr {$side eq "below" ? $ext - $::rule(drc_grid) : $ext}]
+    set env(DULAB_OUT) $d/in
+    lassign [run {*}$magic [file join $::root tests cases drc pfet_short.tcl] </dev/null] rc out
+    lassign [run make -s -f lab.mk LAB=$lab J=1 MAG=$d/in/$lab.mag OUT=$d/grade $d/grade/magic.result] rc out
+    set res [readfile $d/grade/magic.result]
+    set tap [lindex [regexp -inline -line {^drc\.bench_tap .*$} $res] 0]
+    set array [lindex [regexp -inline -line {^drc\.bench_array .*$} $res] 0]
+    set names [lsort -unique [regexp -all -inline {\([^()]*\)} "[lindex $tap 2] [lindex $array 2]"]]
+    if {$side eq "below"} {
+        check drc_bounds.poly.7.pfet.below.grade {[lindex $tap 1] eq "fail" && [lindex $array 1] eq "fail" && $names eq {(dulab.poly.7)}} \
+            "$lab with [format %.3f $env(DULAB_EXT)] um of pdiff past its pfet: '$tap' '$array' (wanted dulab.poly.7 alone) [string range $out 0 300]"
+    } else {
+        check drc_bounds.poly.7.pfet.at.grade {[lindex $tap 1] eq "pass" && [lindex $array 1] eq "pass"} \
+            "$lab with [format %.3f $env(DULAB_EXT)] um of pdiff past its pfet: '$tap' '$array' [string range $out 0 300]"
+    }
+}
