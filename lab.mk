@@ -19,9 +19,9 @@ XSCHEM := HOME=$(abspath $(B))/xschem-home xschem -n -s -q -x -r --rcfile $(PDKT
 RULES := rules.tcl $(L)/lab.tcl
 V     := $(B)/views
 
-.PHONY: all grade views layout
+.PHONY: all grade views layout libcheck
 .DELETE_ON_ERROR:
-all: grade views
+all: grade views libcheck
 grade: $(OUT)/report.txt
 layout: $(B)/gen/$(LAB).mag
 views: $(V)/$(LAB).lef $(V)/$(LAB).cdl $(V)/$(LAB).v $(V)/datasheet.txt \
@@ -103,4 +103,33 @@ $(K)/$(KIT)__%.lib: $(K)/$(KIT).rc.spice $(K)/lab/lab.tcl tcl/char.tcl tcl/spice
 $(V)/datasheet.txt: $(foreach c,$(CORNERS),$(V)/$(LAB)__$(c).lib $(K)/$(KIT)__$(c).lib $(B)/grade/sim_$(c).result) \
 		tcl/datasheet.tcl
 	tclsh tcl/datasheet.tcl --lab $(L) --views $(V) --kitviews $(K) --sims $(B)/grade/sim > $@.tmp
+	@mv $@.tmp $@
+
+# --- Independent check of the Liberty files (tcl/libcheck.tcl) -----------------------------------
+# Its own ngspice benches on the extracted netlist, J decks at a time. What ships is checked: the
+# committed views/<lab> Liberty and datasheet (the regenerated ones until a lab has committed views);
+# the kit twin's doc-point Liberty, whose figures the datasheet's kitlay column prints; and every
+# figure the datasheet prints, against the same measurements. Like the grading steps, a check that
+# fails leaves its verdict (exit code last) and make goes on; tests/35_libcheck reads the results.
+LC    := $(B)/libcheck
+CV    := views/$(LAB)
+LCDEP := tcl/libcheck.tcl tcl/libcmp.tcl rules.tcl
+shipped = $(if $(wildcard $(CV)/$(1)),$(CV)/$(1),$(V)/$(1))
+libcheck: $(foreach c,$(CORNERS),$(LC)/$(c).result $(LC)/kit_$(c).result) $(LC)/datasheet.result
+define LIBCHECK
+$(LC)/$(1).result: $(call shipped,$(LAB)__$(1).lib) $(B)/grade/$(LAB).rc.spice $(L)/lab.tcl $(LCDEP)
+	@mkdir -p $$(@D)
+	tclsh tcl/libcheck.tcl --lab $(L) --netlist $(B)/grade/$(LAB).rc.spice --subckt $(LAB) --corner $(1) \
+		--lib $$< --out $(LC)/$(1) -j $(J) > $$@.tmp 2>&1; echo "exit $$$$?" >> $$@.tmp
+	@mv $$@.tmp $$@
+$(LC)/kit_$(1).result: $(K)/$(KIT)__$(1).lib $(K)/$(KIT).rc.spice $(K)/lab/lab.tcl $(LCDEP)
+	@mkdir -p $$(@D)
+	tclsh tcl/libcheck.tcl --lab $(K)/lab --netlist $(K)/$(KIT).rc.spice --subckt $(KIT) --corner $(1) \
+		--lib $$< --out $(LC)/kit_$(1) -j $(J) > $$@.tmp 2>&1; echo "exit $$$$?" >> $$@.tmp
+	@mv $$@.tmp $$@
+endef
+$(foreach c,$(CORNERS),$(eval $(call LIBCHECK,$(c))))
+$(LC)/datasheet.result: $(call shipped,datasheet.txt) $(foreach c,$(CORNERS),$(LC)/$(c).result $(LC)/kit_$(c).result) $(LCDEP)
+	tclsh tcl/libcheck.tcl --datasheet $< --measured "$(foreach c,$(CORNERS),$(LC)/$(c)/measured.txt)" \
+		--kitmeasured "$(foreach c,$(CORNERS),$(LC)/kit_$(c)/measured.txt)" > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp
 	@mv $@.tmp $@
