@@ -54,19 +54,25 @@ if {![dict exists $cellrects FIXED_BBOX]} {
     result template.bbox [expr {$ok ? "pass" : "fail"}] "${W}x${bH} um, [format %.2f $sites] sites"
 }
 
-# Rails: a met1 shape exactly 0..W wide and rail_width tall, centred on each edge, fully painted.
+# Rails: met1 over the whole band 0..W by rail_width centred on each edge, and no wider along the
+# whole width (the grid strip just outside each side of the band is not wholly met1). A strap that
+# leaves the rail somewhere along it (to a contact, say) does not widen the rail: neighbours abut it.
 set m1 [magrects::of $rects m1]
+proc wholly {band rects} {
+    lassign $band x1 y1 x2 y2
+    expr {abs([magrects::covered $band $rects] - ($x2 - $x1) * ($y2 - $y1)) < 1e-7}
+}
 foreach {rail y} [list VGND 0 VPWR $H] {
     set hw [expr {$::rule(rail_width) / 2.0}]
+    set g $::rule(drc_grid)
     set band [list 0 [expr {$y - $hw}] $W [expr {$y + $hw}]]
-    set shape {}
-    foreach s [magrects::shapes $m1] {
-        foreach r $s { if {[magrects::inside $r $band]} { set shape $s } }
-    }
-    set covered [magrects::covered $band $shape]
-    lassign [magrects::bbox $shape] x1 y1 x2 y2
-    set ok [expr {$shape ne "" && [near $covered [expr {$W * 2 * $hw}]] && [near $y1 [lindex $band 1]] && [near $y2 [lindex $band 3]]}]
-    result template.rail.$rail [expr {$ok ? "pass" : "fail"}] "met1 [format %.3f [expr {$y2 - $y1}]] um"
+    set below [list 0 [expr {$y - $hw - $g}] $W [expr {$y - $hw}]]
+    set above [list 0 [expr {$y + $hw}] $W [expr {$y + $hw + $g}]]
+    set full [expr {$W > 0 && [wholly $band $m1]}]
+    set wider [expr {$W > 0 && ([wholly $below $m1] || [wholly $above $m1])}]
+    result template.rail.$rail [expr {$full && !$wider ? "pass" : "fail"}] \
+        [expr {!$full ? "met1 does not cover 0..[um $W] x [um $::rule(rail_width)] at y [um $y]" :
+               $wider ? "met1 wider than [um $::rule(rail_width)] along the whole cell" : "met1 [um $::rule(rail_width)]"}]
 }
 
 # Pins: every port present; rails on met1, bodies on their wells; each signal on li1 covering an hd
