@@ -119,6 +119,10 @@ puts "  drc_bounds: rules one deck does not check (the other catches them): [joi
 # drc(full) finding nothing; at poly.7 it must pass.
 set lab nand2_1
 set ext [lindex [lsearch -inline -index 0 $::rule(drc_bounds) poly.7.pfet] 3]
+# dulab's rule reads its value from the table, so its own cases cannot see that value drift: it must
+# be the kit's, which the nfet's cases above hold drc(full) to.
+set kit [lindex [lsearch -inline -index 0 $::rule(drc_bounds) poly.7.nfet] 3]
+check drc_bounds.poly.7.pfet.value {$ext == $kit} "dulab's poly.7 on pfets is $ext um, the kit's on nfets $kit um"
 foreach side {below at} {
     set d $b/pfet_$side
     set env(DULAB_LAB) $lab
