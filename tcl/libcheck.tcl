@@ -28,17 +28,20 @@
 #   (rule(arc_vector) worst): a table from a faster vector fails there.
 # - Pin capacitance: charge into the pin over each input edge / vdd, under the vector whose output
 #   edge that input edge makes (the slowest), at the documented point; capacitance their mean.
-# - Output internal energy: energy from the supply and well sources over the window of the output
-#   edge minus load*vdd^2/2. Input pin energy: the same source energy over each input edge of a DUT
-#   whose other inputs hold the first vector (counting, first input the high bit) where no output
-#   moves.
+# - Output internal energy: energy from VPWR and VPB (own sources, both at vdd) over the window of
+#   the output edge minus load*vdd^2/2. The n-well's share is real switching energy (the pfet
+#   junctions and gate-to-well charge move through VPB), so a Liberty counting VPWR alone fails;
+#   VPWR's share alone is kept in measured.txt and its ratio printed as a note. Input pin energy: the
+#   same sources' energy over each input edge of a DUT whose other inputs hold the first vector
+#   (counting, first input the high bit) where no output moves, from the transient with the
+#   smallest load at that slew (the shortest windows).
 # - Leakage: DC operating point per input state with its own source on VPWR, VPB, VGND and VNB;
 #   power delivered by VPWR and VPB. The VPWR current itself is read through the extracted rail
 #   resistor at vdd, where one double-precision step of the node voltage is about 0.4 fA (the floor
 #   at which states collapsed to one value): the supply current is taken instead, by Kirchhoff, as
 #   the current returning through VGND, VNB and the input sources, whose nodes sit near 0 V.
-#   gmin is cut to 1e-16..1e-18 S (the default passes pA through every junction; see lc_gmins).
-#   cell_leakage_power: the mean over states.
+#   The default gmin passes pA through every junction: each state is extrapolated to gmin = 0 from
+#   1e-14 and 1e-15 S (see lc_gmins). cell_leakage_power: the mean over states.
 # - max_capacitance: at the output's max_capacitance and the largest input slew, the slowest output
 #   transition of the Liberty's vectors (every arc and edge) lies within tolerance of the pin's
 #   max_transition, or below it when max_capacitance is the last load index; max_transition on every
@@ -368,43 +371,50 @@ proc lc::leakdeck {dir meta pins subckt block} {
     set vdd [dict get $meta vdd]
     set d [lc::head "libcheck [dict get $meta cell] [dict get $meta corner] leakage" [dict get $meta corner] $block]
     append d ".option itl1=1000 abstol=1e-18\n"
-    append d "vsVPWR nVPWR 0 $vdd\nvsVPB nVPB 0 $vdd\nvsVGND nVGND 0 0\nvsVNB nVNB 0 0\n"
-    set m {VPWR nVPWR VPB nVPB VGND nVGND VNB nVNB}
-    foreach p [dict get $meta inputs] { append d "vi$p ni$p 0 0\n"; dict set m $p ni$p }
-    foreach y [dict get $meta outputs] { dict set m $y no$y }
+    # A source of its own on every supply, well and input pin.
+    set m {}
+    foreach {pin val} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] { append d "vs$pin n$pin 0 $val\n"; dict set m $pin n$pin }
+    foreach p [dict get $meta inputs] { append d "vs$p n$p 0 0\n"; dict set m $p n$p }
+    foreach y [dict get $meta outputs] { dict set m $y o$y }
     append d [lc::xline l $pins $subckt $m] ".control\nset numdgt=12\n"
-    set srcs [concat {vsVPWR vsVPB vsVGND vsVNB} [lmap p [dict get $meta inputs] {format vi%s $p}]]
-    set g 0
-    foreach gmin $::lc_gmins {
-        append d "option gmin=$gmin\n"
-        set n 0
-        foreach v [lc::vectors [llength [dict get $meta inputs]]] {
-            foreach p [dict get $meta inputs] b [split $v ""] { append d "alter vi$p = [expr {$b * $vdd}]\n" }
-            append d "op\n"
+    set n 0
+    foreach v [lc::vectors [llength [dict get $meta inputs]]] {
+        foreach p [dict get $meta inputs] b [split $v ""] { append d "alter vs$p = [expr {$b * $vdd}]\n" }
+        set g 0
+        foreach gmin $::lc_gmins {
+            append d "option gmin=$gmin\nop\n"
             # ngspice prints vector names in lower case.
-            foreach s $srcs { append d "let s${g}_${n}_[string tolower $s] = i($s)\nprint s${g}_${n}_[string tolower $s]\n" }
-            foreach y [dict get $meta outputs] { append d "let s${g}_${n}_o[string tolower $y] = v(no$y)\nprint s${g}_${n}_o[string tolower $y]\n" }
-            incr n
+            foreach p [concat {VPWR VPB VGND VNB} [dict get $meta inputs]] {
+                append d "let s${g}_${n}_[string tolower $p] = i(vs$p)\nprint s${g}_${n}_[string tolower $p]\n"
+            }
+            foreach y [dict get $meta outputs] { append d "let s${g}_${n}_o[string tolower $y] = v(o$y)\nprint s${g}_${n}_o[string tolower $y]\n" }
+            incr g
         }
-        incr g
+        incr n
     }
     append d ".endc\n.end\n"
     lc::spit [file join $dir deck.cir] $d
 }
 
-# Where Newton's matrix is near singular (off stacks at -40 C hold nodes through conductances far
-# below 1e-15 S) one gmin can land on a false operating point: every state is solved at three, and
-# takes the median. Each is small enough that the current gmin passes (gmin x vdd) is below the
-# leakage tolerance's absolute part.
-set ::lc_gmins {1e-16 1e-17 1e-18}
+# gmin (conductance ngspice puts across every junction) passes gmin x vdd through each: the default
+# 1e-12 S gives pA, more than the leakage. Each state is solved at 1e-12 S (a sane start), then at
+# 1e-14 and 1e-15 S, each op starting from the one before (ngspice starts an op from the last
+# solution). Below that, off stacks at -40 C hold nodes through conductances so small that Newton's
+# matrix is near singular and lands on false operating points (bridge5_1 at ss: uA that sum to zero).
+# The current gmin adds is linear in gmin (1e-12 to 1e-15 S agree), so the power is extrapolated to
+# gmin = 0 from the two smallest gmins whose solution holds Kirchhoff: with 1e-14 and 1e-15,
+# P0 = P(1e-15) - (P(1e-14) - P(1e-15)) / 9. Checked on bridge5_1 ss against runs down to 1e-19 S
+# where those converged: within 3e-16 W.
+set ::lc_gmins {1e-12 1e-14 1e-15}
 # Leakage power of one operating point: VPWR and VPB deliver what returns through VGND, VNB and the
-# inputs (Kirchhoff), "" when a current is missing or Kirchhoff fails (a false solution).
+# inputs (Kirchhoff), "" when a current is missing or the currents do not sum to zero within
+# 10 fA (an unconverged solution; the currents read at vdd carry a few fA of rounding).
 proc lc::leakpower {cur srcs vdd} {
     if {[llength [dict keys $cur]] != [llength $srcs]} { return "" }
     set ret 0.0; set sum 0.0; set big 0.0
     foreach s $srcs {
         set i [dict get $cur $s]
-        if {$s ni {vsVPWR vsVPB}} { set ret [expr {$ret + $i}] }
+        if {$s ni {VPWR VPB}} { set ret [expr {$ret + $i}] }
         set sum [expr {$sum + $i}]; set big [expr {max($big, abs($i))}]
     }
     expr {abs($sum) <= 1e-3 * $big + 1e-14 ? $ret * $vdd : ""}
@@ -580,35 +590,39 @@ proc lc::measure {o} {
         }
         if {!$round} {
             set res [lc::printed [lindex [dict get $ran $ldir] 0]]
-            set srcs [concat {vsVPWR vsVPB vsVGND vsVNB} [lmap p [dict get $meta inputs] {format vi%s $p}]]
+            set pinsrc [concat {VPWR VPB VGND VNB} [dict get $meta inputs]]
             set n 0
             foreach v [lc::vectors [llength [dict get $meta inputs]]] {
-                # Each gmin pass: its currents, and the power they give (or "" when a source is
-                # missing or Kirchhoff fails); the state takes the median pass.
+                # Each gmin pass: its currents and the power they give ("" when a source is missing
+                # or Kirchhoff fails).
                 set passes {}
                 for {set g 0} {$g < [llength $::lc_gmins]} {incr g} {
                     set cur {}
-                    foreach s $srcs {
-                        set key s${g}_${n}_[string tolower $s]
-                        if {[dict exists $res $key]} { dict set cur $s [dict get $res $key] }
+                    foreach p $pinsrc {
+                        set key s${g}_${n}_[string tolower $p]
+                        if {[dict exists $res $key]} { dict set cur $p [dict get $res $key] }
                     }
                     set outs {}
                     foreach y [dict get $meta outputs] {
                         set key s${g}_${n}_o[string tolower $y]
                         if {[dict exists $res $key]} { dict set outs $y [dict get $res $key] }
                     }
-                    set pw [lc::leakpower $cur $srcs [dict get $meta vdd]]
-                    if {$pw ne ""} { lappend passes [list $pw $g $cur $outs] }
+                    lappend passes [list [lc::leakpower $cur $pinsrc [dict get $meta vdd]] $cur $outs]
                 }
-                if {![llength $passes]} {
-                    dict set figs leak $v [dict create power "" outputs {} passes {}]
-                } else {
-                    set passes [lsort -real -index 0 $passes]
-                    lassign [lindex $passes [expr {([llength $passes] - 1) / 2}]] pw g cur outs
-                    dict set figs leak $v [dict create power $pw gmin [lindex $::lc_gmins $g] currents $cur outputs $outs \
-                        direct [expr {-([dict get $cur vsVPWR] + [dict get $cur vsVPB]) * [dict get $meta vdd]}] \
-                        passes [lmap p $passes {lindex $p 0}]]
+                # The two valid passes of smallest gmin, extrapolated to gmin = 0. A true operating
+                # point moves by at most (ga - gb) x vdd^2 per junction between them (a cell has far
+                # fewer than 100 junctions); a false one moves by nW.
+                set ok {}
+                foreach p $passes gm $::lc_gmins { if {[lindex $p 0] ne ""} { lappend ok [concat $gm $p] } }
+                set pw ""; set cur {}; set outs {}
+                if {[llength $ok] >= 2} {
+                    lassign [lindex $ok end-1] ga pa
+                    lassign [lindex $ok end] gb pb cur outs
+                    set vdd [dict get $meta vdd]
+                    if {abs($pa - $pb) <= 100 * ($ga - $gb) * $vdd * $vdd} { set pw [expr {$pb - ($pa - $pb) * $gb / ($ga - $gb)}] }
                 }
+                dict set figs leak $v [dict create power $pw outputs $outs currents $cur \
+                    passes [lmap p $passes {lindex $p 0}]]
                 incr n
             }
         }
@@ -937,7 +951,7 @@ proc lc::check {L m} {
         }
         set what "$y: slowest transition at max_capacitance $mc and the largest slew ($why)[expr {$last ? ", the last load index: at most max_transition" : ""}]"
         if {$last && [string is double -strict $worst] && $worst <= $x * $tu} {
-            lc::note max_capacitance 1 $what $worst [expr {$x * $tu}]
+            lc::note max_capacitance 1 "$what: Liberty max_transition [format %.6g [expr {$x * $tu}]] simulated [format %.6g $worst]" $worst [expr {$x * $tu}]
         } else {
             lc::cmp max_capacitance timing $what $worst [expr {$x * $tu}]
         }
@@ -983,8 +997,9 @@ proc lc::verdicts {} {
 # The figures views/<lab>/datasheet.txt prints from our Liberty and from sim.tcl, each within the
 # same tolerance of this measurement plus half a unit of the printed last digit.
 proc lc::printed_tol {sim txt class unit} {
+    set dec ""
     regexp {\.(\d+)} $txt -> dec
-    set half [expr {0.5 * 10.0 ** (-[string length [expr {[info exists dec] ? $dec : ""}]]) * $unit}]
+    set half [expr {0.5 * 10.0 ** (-[string length $dec]) * $unit}]
     lassign [lc::tol $class] rel abs
     expr {abs($txt * $unit - $sim) <= max($rel * abs($sim), $abs) + $half}
 }
@@ -1034,7 +1049,7 @@ proc lc::datasheet {file mfiles kfiles} {
         }
     }
     # Every sensitising vector (from sim.tcl): each vector's delays, and * on a slowest one.
-    foreach {- corner in out side r rm f fm} [regexp -all -inline -line {^(\S+)\s+(\S+)->(\S+)\s+(.*?)\s+rise (\S+)(\*?)\s+fall (\S+)(\*?)\s*$} $txt] {
+    foreach {- corner in out side r rm f fm} [regexp -all -inline -line {^(\S+)\s+(\S+)->(\S+)\s+(.*?)\s+rise ([-0-9.e]+)(\*?)\s+fall ([-0-9.e]+)(\*?)\s*$} $txt] {
         if {![dict exists $ms $corner]} continue
         set m [dict get $ms $corner]
         set meta [dict get $m meta]
@@ -1071,7 +1086,11 @@ proc lc::datasheet {file mfiles kfiles} {
         if {![dict exists $ms $corner]} continue
         set m [dict get $ms $corner]
         set sum 0.0; set n 0
-        dict for {v l} [dict get $m leak] { set sum [expr {$sum + [dict get $l power]}]; incr n }
+        dict for {v l} [dict get $m leak] {
+            if {![string is double -strict [dict get $l power]]} { set n -1; break }
+            set sum [expr {$sum + [dict get $l power]}]; incr n
+        }
+        if {$n <= 0} { lc::note datasheet 0 "$corner cell leakage: a state not measured"; continue }
         set sim [expr {$sum / $n}]
         lc::note datasheet [lc::printed_tol $sim $val leakage 1e-9] "$corner cell leakage: printed $val nW, simulated [format %.3g [expr {$sim * 1e9}]] nW" $sim [expr {$val * 1e-9}]
     }

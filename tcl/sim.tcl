@@ -1,5 +1,5 @@
 # sim.tcl: one ngspice deck per corner: exhaustive truth table plus delay and slew of every arc.
-#   tclsh tcl/sim.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C --out DIR [--resim LIB]
+#   tclsh tcl/sim.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C --out DIR
 # Writes DIR/<corner>.cir (run in DIR/<corner>/) and DIR/<corner>.report.
 # Exit 0: every vector matches the Verilog model (iverilog) and every arc switches;
 # 1: a mismatch; 2: bad input (one line naming the file and the fix).
@@ -10,17 +10,12 @@
 # Arcs: one DUT per arc and sensitising side-input vector (every one, not the first), all in one
 # transient; each arc's worst (slowest) vector per output edge is what a Liberty table must hold.
 # Slew and load are the documented Liberty point (lib::point on the kit grid of the corner), so
-# these delays compare directly with a Liberty entry.
-#
-# --resim LIB (the re-simulation check): this deck is independent of char.tcl's table decks
-# (other windows, fixed step, all arcs at once); every arc's worst cell_rise and worst cell_fall
-# over its vectors must lie within rule(resim_tolerance) of LIB at the same point, taken from
-# LIB's own index: a table taken from a faster vector fails.
+# these delays compare directly with a Liberty entry. The re-simulation check of a Liberty is
+# tcl/libcheck.tcl, which shares no bench code with this file or char.tcl.
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-set o(resim) ""
-sp::opts $argv {lab netlist subckt corner out resim} o
+sp::opts $argv {lab netlist subckt corner out} o
 
 set labd [sp::lab $o(lab)]
 set c [sp::corner $o(corner)]
@@ -31,14 +26,10 @@ set truth [sp::truth $o(lab) [file join $run verilog]]
 set arcs [sp::arcs $labd $truth]
 set ins [dict get $labd inputs]; set outs [dict get $labd outputs]
 
-# The point: from the Liberty under check, else from the kit's grid for this corner.
-set grid [expr {$o(resim) ne "" ? $o(resim) : [sp::kit_lib $o(corner)]}]
-if {![file readable $grid]} { sp::die "$grid: cannot read: give a Liberty file for --resim (or install the kit)" }
-if {$o(resim) ne ""} {
-    if {[catch {lib::cell [lib::load $grid] [dict get $labd cell]} gcell]} { sp::die "$grid: $gcell: give the Liberty char.tcl wrote for this lab" }
-} else {
-    set gcell [lib::kit_cell $grid [dict get $labd kit_cell]]
-}
+# The point: from the kit's grid for this corner, as char.tcl's tables.
+set grid [sp::kit_lib $o(corner)]
+if {![file readable $grid]} { sp::die "$grid: cannot read: install the kit (its Liberty gives the index grid)" }
+set gcell [lib::kit_cell $grid [dict get $labd kit_cell]]
 lassign [lib::grid $gcell] idx1 idx2
 lassign [lib::point $idx1 $idx2] pi pj
 set slew [lindex $idx1 $pi]; set load [lindex $idx2 $pj]
@@ -114,8 +105,6 @@ foreach row $truth {
     append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
     if {!$ok} { incr fail }
 }
-set tol $::rule(resim_tolerance)
-if {$o(resim) ne ""} { append rep "resim against [file normalize $o(resim)]: tolerance [lindex $tol 0] relative or [lindex $tol 1] s, the larger\n" }
 append rep "arcs at input slew $slew ns, load $load pF (index $pi, $pj); delays 50 %, slews 20-80 %, ns; every sensitising vector, then each arc's worst\n"
 set k 0
 foreach a $arcs {
@@ -143,16 +132,6 @@ foreach a $arcs {
         if {![dict exists $worst $w]} { set ok 0; append line " $w none"; continue }
         lassign [dict get $worst $w] x v
         append line " $w [format %.4f [expr {$x*1e9}]] ([sp::sidename $labd $v $in])"
-        if {$o(resim) ne ""} {
-            if {[catch {lindex [lib::table $gcell $out $in $w] 2 $pi $pj} lv] || ![string is double -strict $lv]} {
-                set ok 0; append line " (lib has no $w for $in -> $out)"; continue
-            }
-            set err [expr {abs($x*1e9 - $lv) * 1e-9}]
-            set lim [expr {max([lindex $tol 0] * $lv * 1e-9, [lindex $tol 1])}]
-            set good [expr {$err <= $lim}]
-            if {!$good} { set ok 0 }
-            append line " (lib [format %.4f $lv], [format %+.2f [expr {($x*1e9/$lv - 1)*100}]] %, [expr {$good ? {ok} : {OUT OF TOLERANCE}}])"
-        }
     }
     append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
     if {!$ok} { incr fail }

@@ -66,10 +66,11 @@ foreach cell [labs] {
     set tt ${cell}__tt_025C_1v80.lib
     lassign [run tclsh tcl/verilog.tcl --check $c/$cell.v $c/$tt] rc out
     check $cell.verilog.delays_from_liberty {$rc == 0} "$out"
-    # One arc re-simulated by an independent deck lies within 5 % or 2 ps of the committed table.
-    lassign [run tclsh tcl/sim.tcl --lab labs/$cell --netlist $g/$cell.rc.spice --subckt $cell \
-        --corner tt_025C_1v80 --out build/resim/$cell --resim $c/$tt] rc out
-    check $cell.liberty.resim {$rc == 0} "[lrange [split $out \n] end-4 end]"
+    # Every arc re-simulated by an independent bench (tcl/libcheck.tcl, run by the build) lies within
+    # 5 % or 2 ps of the committed tables; tests/35_libcheck reports every other entry type.
+    lassign [run tclsh tcl/libcheck.tcl --lib $c/$tt --measured build/$cell/libcheck/tt_025C_1v80/measured.txt] rc out
+    check $cell.liberty.resim {[regexp -all -line {^(?:cell_rise|cell_fall|rise_transition|fall_transition)\s+pass} $out] == 4} \
+        {[regexp -all -line -inline {^(?:cell_|rise_tr|fall_tr|  FAIL cell|libcheck:).*} $out]}
 
     # The datasheet compares with the nearest kit cell (reported only).
     set ds [readfile $c/datasheet.txt]

@@ -53,11 +53,14 @@ check char_tt_runs {$rc == 0 && [file exists $b/tt.lib]} "rc $rc: $out"
 puts "# char and sims: [expr {[clock seconds] - $t0}] s"
 if {$rc} { exit 0 }
 
-# sim on the kit netlist at tt, with the re-simulation check against the new Liberty.
-lassign [run {*}$sim --netlist $b/kit.spice --corner $tt --out $b/sim --resim $b/tt.lib] rc out
+# sim on the kit netlist at tt; the re-simulation check of the new Liberty is libcheck's (its own benches).
+lassign [run {*}$sim --netlist $b/kit.spice --corner $tt --out $b/sim] rc out
 # 4 truth-table vectors, and for each of the two arcs its one sensitising vector and its worst line.
 check sim_tt_passes {$rc == 0 && [llength [regexp -all -inline {pass\n} $out]] == 8} "rc $rc: $out"
-check resim_within_tolerance {$rc == 0 && [regexp {cell_fall \S+ \([^)]*\) \(lib \S+, \S+ %, ok\)} $out]} $out
+set libcheck [list tclsh $tcl/libcheck.tcl]
+set timing {^(cell_rise|cell_fall|rise_transition|fall_transition)\s+pass}
+lassign [run {*}$libcheck --lab $lab --netlist $b/kit.spice --subckt $sub --corner $tt --lib $b/tt.lib --out $b/lc] rc out
+check resim_within_tolerance {[regexp -all -line $timing $out] == 4} {$out}
 
 # A Liberty with one delay halved: the first cell_fall value, at the smallest slew and load.
 set good [slurp $b/tt.lib]
@@ -80,8 +83,8 @@ set row [string first "values(\"" $good [string first cell_fall $good]]
 for {set k 0} {$k < $pi} {incr k} { set row [string first \n $good [expr {$row + 1}]] }
 set ps [string first [format %.10f $pv] $good $row]
 spit $b/off.lib [string replace $good $ps [expr {$ps + 11}] [format %.10f [expr {$pv * 1.1}]]]
-lassign [run {*}$sim --netlist $b/kit.spice --corner $tt --out $b/simoff --resim $b/off.lib] rc out
-check resim_catches_10pct {$rc == 1 && [string match *OUT\ OF\ TOLERANCE* $out]} "rc $rc: $out"
+lassign [run {*}$libcheck --lib $b/off.lib --measured $b/lc/measured.txt] rc out
+check resim_catches_10pct {$rc == 1 && [regexp -line {^  FAIL cell_fall A -> Y cell_fall \[\d+,\d+\]} $out]} {rc $rc: $out}
 
 # OpenSTA: the good Liberty passes; one row short by a value fails (OpenSTA itself only warns).
 lassign [run tclsh $tcl/sta_check.tcl $b/tt.lib $b/sta_good] rc out
@@ -118,8 +121,9 @@ lassign [finish $h_w] rcw outw
 lassign [finish $h_f] rcf outf
 check char_worst_and_fastest_run {$rcw == 0 && $rcf == 0} "worst rc $rcw: $outw; fastest rc $rcf: $outf"
 set sim21 [list tclsh $tcl/sim.tcl --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt]
-lassign [run {*}$sim21 --out $b/sim21w --resim $b/a21_worst.lib] rc out
+lassign [run {*}$sim21 --out $b/sim21w] rc out
 check sim_every_vector {[llength [regexp -all -line -inline {^arc B1 -> Y negative_unate vector } $out]] == 3} $out
-check resim_worst_vector_liberty_passes {$rc == 0} $out
-lassign [run {*}$sim21 --out $b/sim21f --resim $b/a21_fast.lib] rc out
-check resim_catches_fastest_vector_liberty {$rc == 1 && [regexp -line {^arc B1 -> Y worst: cell_rise .*OUT OF TOLERANCE} $out]} "rc $rc: $out"
+lassign [run {*}$libcheck --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt --lib $b/a21_worst.lib --out $b/lc21] rc out
+check resim_worst_vector_liberty_passes {[regexp -all -line $timing $out] == 4} {$out}
+lassign [run {*}$libcheck --lib $b/a21_fast.lib --measured $b/lc21/measured.txt] rc out
+check resim_catches_fastest_vector_liberty {$rc == 1 && [regexp -line {^  FAIL cell_rise B1 -> Y cell_rise } $out]} {rc $rc: $out}

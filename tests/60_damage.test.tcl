@@ -113,7 +113,6 @@ foreach cell [labs] {
     check $cell.damage.liberty_halved.libcmp {$halved && $rc == 1} "libcmp: [string range $out 0 300]"
     lassign [run tclsh tcl/verilog.tcl --check views/$cell/$cell.v $d/$tt] rc out
     check $cell.damage.liberty_halved.verilog {$rc == 1} "verilog --check: $out"
-    lassign [run tclsh tcl/sim.tcl --lab labs/$cell --netlist build/$cell/grade/$cell.rc.spice --subckt $cell \
-        --corner tt_025C_1v80 --out build/damage/$cell/resim --resim $d/$tt] rc out
-    check $cell.damage.liberty_halved.resim {$rc == 1} "resim: [lrange [split $out \n] end-3 end]"
+    lassign [run tclsh tcl/libcheck.tcl --lib $d/$tt --measured build/$cell/libcheck/tt_025C_1v80/measured.txt] rc out
+    check $cell.damage.liberty_halved.resim {$rc == 1 && [regexp -line {^cell_fall\s+FAIL} $out]} {libcheck: [regexp -all -line -inline {^(?:cell_fall|libcheck:).*} $out]}
 }
