@@ -5,8 +5,8 @@
 # Decks: a screening deck (every arc under every sensitising side-input vector, at the documented
 # point, in one transient) when an arc has more than one vector; then one table deck per arc and
 # chosen vector (the whole 7x7 table in one ngspice foreach/alter loop, so the models load once)
-# plus one static deck (leakage per input vector). They run in parallel, -j at a time (default:
-# nproc), each in its own folder under --work with one ngspice thread.
+# plus one static deck (leakage per input vector, two DC points each). They run in parallel, -j at
+# a time (default: nproc), each in its own folder under --work with one ngspice thread.
 #
 # Conventions, chosen to read like the kit's own files:
 # - Index grid: the kit Liberty's index_1/index_2 for lab(kit_cell) at this corner.
@@ -19,7 +19,34 @@
 # - Output internal energy: supply energy over the edge minus C*vdd^2/2, the convention the kit's
 #   tables follow (rise and fall power tend to +/- C*vdd^2/2 at large load). Input pin energy:
 #   supply energy with the other inputs at a vector where the output does not move.
-# - Leakage: vdd times the VPWR current in DC, per vector, in nW; the default is the mean.
+# - Leakage, per input vector, in nW: the power the supply and well pins deliver in DC, sum of V*I
+#   over VPWR, VPB, VGND, VNB (and the inputs held at vdd), each pin with a source of its own; an
+#   off pfet's drain leaks into the n-well (VPB), far more than into VPWR (nand2_1 A&B, tt: VPB
+#   3.0 pA, VPWR 0.009 pA). cell_leakage_power is the mean over vectors.
+#   Resolution: a current read at a pin held at vdd passes a small extracted or BSIM body resistor
+#   (0.54 ohm rail, 50 ohm rbpb) whose drop is the difference of two node voltages near vdd, rounded
+#   to 2.2e-16 V: 4e-16 A, more than a whole ss state (2e-18 to 1e-16 A). So each vector is solved
+#   twice, with node 0 at VGND (ground frame) and at VPWR (supply frame: every source shifted by
+#   -vdd; the circuit sees only differences), and read where the pins sit at 0 V: the ground frame
+#   gives vdd x the current returned through VGND, VNB and the low inputs, the supply frame vdd x
+#   the current delivered by VPWR, VPB and the high inputs (equal by KCL, the models having no gate
+#   current). A vector takes the frame at the rail of its off network (output high: the pull-down
+#   is off and its stack nodes sit near VGND, ground frame; output low: supply frame), or the other
+#   frame when that solution draws input current (> leak_input_limit: ngspice's pseudo-transient
+#   fall-back, no DC point). gmin 1e-18 S: 1e-15 adds 1.6e-15 A per reverse-biased junction, more
+#   than an ss state's own leakage (states collapsed to counts of junctions); 1e-21 gave points
+#   off by 1e5 at ss (bridge5_1) and moved no tt figure by 0.1 %. Both frames of every vector are
+#   kept in <work>/<corner>/static/leakage.txt. Over the five labs and their kit twins they agree
+#   to 0.13 % at tt; at ss to 0.3 % above 1e-6 nW, within 2.6x from 1e-7 to 1e-6 nW and 5.1x
+#   below (the method's floor, three decades under the states that set cell_leakage_power).
+# - max_transition of every pin and default_max_transition: rule(max_transition). An output's
+#   max_capacitance is the load at which the slowest output transition of any arc and edge, over
+#   every input slew of the table, reaches rule(max_transition) (linear between the table's load
+#   points), or the last load when none does.
+# - Header as the kit's: switching_power_split_model true (output internal power excludes C*V^2/2,
+#   above); defaults 0 for leakage and pin caps, as every cell and pin states its own; fanout load 1;
+#   in_place_swap_mode match_footprint, with cell_footprint the function (the name less its drive:
+#   dulab__nand2), so a resizer may swap a later nand2_2 in.
 # - Max step: 1/rule(char_steps) of the run, but no less than rule(char_min_step): each
 #   run has at most that many forced steps (a count, not a time limit).
 # - Windows: each edge gets 1.5 ramps + 100 kohm x load + 1.5 ns (with a fixed count of steps a
@@ -38,6 +65,10 @@ sp::opts $argv {lab netlist subckt corner area lef out work j pick points} o
 if {$o(pick) ni {worst fastest}} { sp::die "--pick $o(pick): give worst (the Liberty's rule) or fastest" }
 if {($o(area) eq "") == ($o(lef) eq "")} { sp::die "char.tcl: give exactly one of --area UM2 or --lef FILE" }
 
+# Leakage deck (see the header): ngspice options, and the input current that marks a point as no
+# DC solution.
+set leak_options "gmin=1e-18"
+set leak_input_limit 1e-15
 set labd [sp::lab $o(lab)]
 set cell [dict get $labd cell]
 set c [sp::corner $o(corner)]
@@ -230,19 +261,24 @@ foreach a $arcs {
 set sdir [file join $work $o(corner) static]
 set pins [sp::prepare $sdir $o(netlist) $o(subckt) $labd]
 set d [sp::header "dulab char $cell $o(corner) leakage" $o(corner)]
-# The default gmin (1e-12 S on every junction) passes about 2 pA at 1.8 V: as much as the leakage.
-append d ".option gmin=1e-15\n"
-append d "vs vs 0 $vdd\n"
-set m {VPWR vs}
-foreach i $ins { append d "v_$i n_$i 0 0\n"; dict set m $i n_$i }
-append d [sp::inst s $pins $o(subckt) $m] ".control\n"
+append d ".option $::leak_options\n"
+set m {}
+foreach p [concat $::rule(power_pins) $ins] { append d "v_$p n_$p 0 0\n"; dict set m $p n_$p }
+append d [sp::inst s $pins $o(subckt) $m] ".control\nset numdgt=8\n"
 foreach row $truth {
     lassign $row v
-    foreach i $ins b [split $v ""] { append d "alter v_$i = [expr {$b * $vdd}]\n" }
-    append d "op\necho \"R leak_$v\" \$&i(vs)\n"
+    set lvl [dict create VPWR $vdd VPB $vdd VGND 0 VNB 0]
+    foreach i $ins b [split $v ""] { dict set lvl $i [expr {$b * $vdd}] }
+    foreach {frame ref} [list g 0 s $vdd] {
+        dict for {p x} $lvl { append d "alter v_$p = [expr {$x - $ref}]\n" }
+        # A failed op must leave no vectors behind for the echo to repeat. The figures go to a file
+        # of their own: on the shared pipe ngspice's notes (stderr) can land inside a line.
+        append d "op\necho \"R leak$frame $v\" [join [lmap p [dict keys $lvl] {format {$&i(v_%s)} $p}]] >> leak.out\ndestroy all\n"
+    }
 }
 append d ".endc\n.end\n"
 set fh [open [file join $sdir deck.cir] w]; puts -nonewline $fh $d; close $fh
+file delete [file join $sdir leak.out]
 lappend jobs $sdir
 
 set t0 [clock milliseconds]
@@ -325,11 +361,46 @@ while 1 {
     }
     puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
 }
+# Leakage per vector: see the header. cur(frame,vector) = {pin current ...} as ngspice gives them
+# (current into the source's + node, so a source that delivers current reads negative).
 set leak {}
-foreach line [split [dict get $outputs $sdir] \n] {
-    if {[regexp {^R leak_(\S+)\s+(\S+)} $line -> v i]} { dict set leak $v [expr {-$i * $vdd * 1e9}] }
+set out ""
+if {[file readable [file join $sdir leak.out]]} { set fh [open [file join $sdir leak.out]]; set out [read $fh]; close $fh }
+foreach line [split $out \n] {
+    if {[regexp {^R leak(g|s) (\S+)\s*(.*)$} $line -> frame v rest] && [llength $rest] == [llength $ins] + 4
+        && [lsearch -not -inline [lmap x $rest {string is double -strict $x}] 1] eq ""} {
+        set cur($frame,$v) [join [lmap p [concat {VPWR VPB VGND VNB} $ins] x $rest {list $p $x}]]
+    }
 }
-if {[dict size $leak] != [llength $truth]} { lappend errors "$sdir/ngspice.log: leakage missing" }
+set lrep "# tcl/char.tcl leakage of $cell at $o(corner): per vector, nW from the ground frame (node 0 at VGND,\n"
+append lrep "# vdd x current returned) and the supply frame (node 0 at VPWR, vdd x current delivered), the\n"
+append lrep "# frame used, then each source's current in A in each frame (+ = into the source).\n"
+foreach row $truth {
+    lassign $row v y
+    set hi [dict create VPWR 1 VPB 1 VGND 0 VNB 0]
+    foreach i $ins b [split $v ""] { dict set hi $i $b }
+    set pw {}
+    foreach f {g s} {
+        if {![info exists cur($f,$v)]} { set cur($f,$v) "op failed"; continue }
+        set sum 0; set dc 1
+        dict for {p b} $hi {
+            set x [dict get $cur($f,$v) $p]
+            if {$f eq "g" && !$b} { set sum [expr {$sum + $x}] }
+            if {$f eq "s" && $b} { set sum [expr {$sum - $x}] }
+            if {$p in $ins && abs($x) > $::leak_input_limit} { set dc 0 }
+        }
+        if {$dc} { dict set pw $f [expr {$sum * $vdd * 1e9}] }
+    }
+    # The frame at the rail of the off network; the other when that one has no DC point.
+    set want [expr {[string match *1* $y] ? ([string match *0* $y] ? "" : "g") : "s"}]
+    if {$want eq "" && [dict size $pw] == 2} { set want [expr {[dict get $pw g] > [dict get $pw s] ? "g" : "s"}] }
+    if {![dict exists $pw $want]} { set want [expr {$want eq "g" ? "s" : "g"}] }
+    if {![dict exists $pw $want]} { lappend errors "$sdir/leak.out: no DC point for vector $v in either frame"; continue }
+    dict set leak $v [dict get $pw $want]
+    set fmt [lmap f {g s} {expr {[dict exists $pw $f] ? [format %.6e [dict get $pw $f]] : "-"}}]
+    append lrep "$v y=$y  g [lindex $fmt 0]  s [lindex $fmt 1]  used $want  g: $cur(g,$v)  s: $cur(s,$v)\n"
+}
+set fh [open [file join $sdir leakage.txt] w]; puts -nonewline $fh $lrep; close $fh
 if {[llength $errors]} {
     foreach e [lrange $errors 0 9] { puts stderr "char: $e" }
     exit 1
@@ -369,6 +440,41 @@ proc grid {k nm scale {offset {}}} {
     }
     return $rows
 }
+# An output's max_capacitance: the load at which the slowest output transition of any arc and edge,
+# over every input slew of the table, reaches rule(max_transition) (linear between load points);
+# the last load when none reaches it.
+proc maxcap {out} {
+    global arcs idx2
+    set lim $::rule(max_transition)
+    set cap [lindex $idx2 end]
+    set k 0
+    foreach a $arcs {
+        if {[dict get $a out] eq $out} {
+            foreach nm {rise_transition fall_transition} {
+                foreach row [grid $k $nm 1e9] {
+                    for {set j 0} {$j < [llength $idx2]} {incr j} {
+                        if {[lindex $row $j] < $lim} continue
+                        if {$j == 0} { set c [lindex $idx2 0] } else {
+                            lassign [lrange $row $j-1 $j] t0 t1
+                            lassign [lrange $idx2 $j-1 $j] c0 c1
+                            set c [expr {$c0 + ($lim - $t0) / ($t1 - $t0) * ($c1 - $c0)}]
+                        }
+                        if {$c < $cap} { set cap $c }
+                        break
+                    }
+                }
+            }
+        }
+        incr k
+    }
+    return $cap
+}
+# The footprint resizers swap within: the cell's function, so its name without the drive suffix
+# (nand2_1 and a later nand2_2 share dulab__nand2). A kit cell keeps the kit's own (sky130_fd_sc_hd__nand2).
+proc footprint {cell} {
+    regsub {_[0-9]+$} $cell "" base
+    expr {[string match *__* $base] ? $base : "dulab__$base"}
+}
 proc when {v} {
     global ins
     join [lmap i $ins b [split $v ""] {expr {$b ? $i : "!$i"}}] &
@@ -377,10 +483,23 @@ proc when {v} {
 set libname "dulab_${cell}__$o(corner)"
 set L "/* $cell at $o(corner): written by tcl/char.tcl from ngspice runs on [file tail $o(netlist)] ($o(subckt)); do not edit. */\n"
 append L "library (\"$libname\") \{\n"
+append L "    define(switching_power_split_model,library,string);\n"
 append L "    technology(\"cmos\");\n    delay_model : \"table_lookup\";\n"
 append L "    time_unit : \"1ns\";\n    voltage_unit : \"1V\";\n    leakage_power_unit : \"1nW\";\n"
 append L "    current_unit : \"1mA\";\n    pulling_resistance_unit : \"1kohm\";\n"
 append L "    capacitive_load_unit(1.0000000000, \"pf\");\n"
+append L "    revision : 1.0000000000;\n"
+append L "    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */\n"
+foreach a {default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap} v {0 1 0 0} {
+    append L "    $a : [format %.10f $v];\n"
+}
+append L "    default_leakage_power_density : 0.0000000000;\n"
+append L "    default_output_pin_cap : 0.0000000000;\n"
+append L "    default_max_transition : [format %.10f $::rule(max_transition)];\n"
+append L "    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */\n"
+append L "    in_place_swap_mode : \"match_footprint\";\n"
+append L "    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */\n"
+append L "    switching_power_split_model : \"true\";\n"
 append L "    default_operating_conditions : \"$o(corner)\";\n"
 append L "    operating_conditions (\"$o(corner)\") \{\n        voltage : [format %.10f $vdd];\n"
 append L "        process : 1.0000000000;\n        temperature : [format %.10f [dict get $c temp]];\n"
@@ -407,11 +526,12 @@ append L "        variable_2 : \"total_output_net_capacitance\";\n        index_
 append L "    cell (\"$cell\") \{\n"
 set sum 0
 foreach {v p} $leak {
-    append L "        leakage_power () \{\n            value : [format %.10f $p];\n            when : \"[when $v]\";\n        \}\n"
+    append L "        leakage_power () \{\n            value : [format %.6e $p];\n            when : \"[when $v]\";\n        \}\n"
     set sum [expr {$sum + $p}]
 }
 append L "        area : [format %.10f $area];\n"
-append L "        cell_leakage_power : [format %.10f [expr {$sum / [dict size $leak]}]];\n"
+append L "        cell_footprint : \"[footprint $cell]\";\n"
+append L "        cell_leakage_power : [format %.6e [expr {$sum / [dict size $leak]}]];\n"
 foreach {p type rel} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
     append L "        pg_pin (\"$p\") \{\n            pg_type : \"$type\";\n"
     if {$rel ne ""} { append L "            related_bias_pin : \"$rel\";\n" } else { append L "            physical_connection : \"device_layer\";\n" }
@@ -435,14 +555,15 @@ foreach in $ins {
             append L "            \}\n"
         }
     }
-    append L "            max_transition : [format %.10f [lindex $idx1 end]];\n"
+    append L "            max_transition : [format %.10f $::rule(max_transition)];\n"
     append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n        \}\n"
 }
 foreach out $outs {
     regexp {=\s*(.*)$} [dict get $labd function] -> expr
     set expr [string map {~ ! && & || |} [string trim $expr]]
     append L "        pin (\"$out\") \{\n            direction : \"output\";\n            function : \"$expr\";\n"
-    append L "            max_capacitance : [format %.10f [lindex $idx2 end]];\n"
+    append L "            max_capacitance : [format %.10f [maxcap $out]];\n"
+    append L "            max_transition : [format %.10f $::rule(max_transition)];\n"
     append L "            power_down_function : \"(!VPWR + VGND)\";\n"
     append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
     set k 0

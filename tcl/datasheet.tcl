@@ -144,12 +144,33 @@ foreach corner $corners {
     }
     append P "$line\n"
 }
-append P "\nCell leakage (mean over input states), nW\n"
+append P "\nCell leakage (mean over input states), nW; every supply and well pin (VPWR, VPB, VGND, VNB)\n"
 foreach corner $corners {
     set line [format "%-13s" $corner]
     foreach s {ours kitlay kitlib} {
-        append line " $s [format %.6f [lib::attr [dict get $src $s $corner] cell_leakage_power]];"
+        append line " $s [format %.4g [lib::attr [dict get $src $s $corner] cell_leakage_power]];"
     }
     append P "$line\n"
+}
+# Per input state, where the twin's pins are ours (the when strings pair up). Ratios span decades.
+proc lratio {a b} { if {$a eq "" || $b eq "" || $b == 0} { return "      -" }; format %7.3g [expr {$a / $b}] }
+proc leaks {node} {
+    set r {}
+    foreach g [lib::find $node g leakage_power] { dict set r [lib::attr $g when] [lib::attr $g value] }
+    return $r
+}
+if {$paired} {
+    append P "\nLeakage per input state, nW\n"
+    append P [format "%-13s %-22s %11s %11s %11s %7s %7s\n" corner state ours kitlay kitlib /kitlay /kitlib]
+    foreach corner $corners {
+        set l {}
+        foreach s {ours kitlay kitlib} { dict set l $s [leaks [dict get $src $s $corner]] }
+        foreach w [lsort [dict keys [dict get $l ours]]] {
+            set v [lmap s {ours kitlay kitlib} {expr {[dict exists $l $s $w] ? [dict get $l $s $w] : ""}}]
+            lassign $v vo vl vk
+            append P [format "%-13s %-22s %11s %11s %11s %s %s\n" $corner $w \
+                {*}[lmap x $v {expr {$x eq "" ? "-" : [format %.4g $x]}}] [lratio $vo $vl] [lratio $vo $vk]]
+        }
+    }
 }
 puts -nonewline $P

@@ -1,5 +1,6 @@
 /* aoi21_1 at ss_n40C_1v60: written by tcl/char.tcl from ngspice runs on aoi21_1.rc.spice (aoi21_1); do not edit. */
 library ("dulab_aoi21_1__ss_n40C_1v60") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "ss_n40C_1v60";
     operating_conditions ("ss_n40C_1v60") {
         voltage : 1.6000000000;
@@ -49,39 +63,40 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
     }
     cell ("aoi21_1") {
         leakage_power () {
-            value : 0.0000052180;
+            value : 9.799165e-08;
             when : "!A1&!A2&!B1";
         }
         leakage_power () {
-            value : -0.0000000375;
+            value : 3.949584e-04;
             when : "!A1&!A2&B1";
         }
         leakage_power () {
-            value : 0.0000091357;
+            value : 1.568369e-07;
             when : "!A1&A2&!B1";
         }
         leakage_power () {
-            value : -0.0000000416;
+            value : 3.949584e-04;
             when : "!A1&A2&B1";
         }
         leakage_power () {
-            value : 0.0000052569;
+            value : 1.806779e-07;
             when : "A1&!A2&!B1";
         }
         leakage_power () {
-            value : -0.0000000389;
+            value : 3.949584e-04;
             when : "A1&!A2&B1";
         }
         leakage_power () {
-            value : -0.0000000236;
+            value : 1.559090e-06;
             when : "A1&A2&!B1";
         }
         leakage_power () {
-            value : -0.0000000208;
+            value : 3.949584e-04;
             when : "A1&A2&B1";
         }
         area : 6.2560000000;
-        cell_leakage_power : 0.0000024310;
+        cell_footprint : "dulab__aoi21";
+        cell_leakage_power : 1.977285e-04;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -117,7 +132,7 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
                     values("0.0016722240, 0.0016903520, 0.0016953760, 0.0016976800, 0.0016983200, 0.0016986400, 0.0016988960");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -136,7 +151,7 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
                     values("0.0021394560, 0.0021561920, 0.0021604960, 0.0021618880, 0.0021611040, 0.0021597120, 0.0021582880");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -155,14 +170,15 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
                     values("0.0000638538, 0.0000641768, 0.0000642635, 0.0000641766, 0.0000641970, 0.0000642136, 0.0000642166");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "!((A1 & A2) | B1)";
-            max_capacitance : 0.1159770000;
+            max_capacitance : 0.0230494460;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

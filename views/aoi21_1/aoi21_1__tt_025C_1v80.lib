@@ -1,5 +1,6 @@
 /* aoi21_1 at tt_025C_1v80: written by tcl/char.tcl from ngspice runs on aoi21_1.rc.spice (aoi21_1); do not edit. */
 library ("dulab_aoi21_1__tt_025C_1v80") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "tt_025C_1v80";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8000000000;
@@ -49,39 +63,40 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
     }
     cell ("aoi21_1") {
         leakage_power () {
-            value : 0.0002278458;
+            value : 2.211829e-04;
             when : "!A1&!A2&!B1";
         }
         leakage_power () {
-            value : 0.0000081700;
+            value : 2.707796e-03;
             when : "!A1&!A2&B1";
         }
         leakage_power () {
-            value : 0.0003723930;
+            value : 3.607003e-04;
             when : "!A1&A2&!B1";
         }
         leakage_power () {
-            value : 0.0000081747;
+            value : 2.707796e-03;
             when : "!A1&A2&B1";
         }
         leakage_power () {
-            value : 0.0004148442;
+            value : 4.084100e-04;
             when : "A1&!A2&!B1";
         }
         leakage_power () {
-            value : 0.0000081732;
+            value : 2.707796e-03;
             when : "A1&!A2&B1";
         }
         leakage_power () {
-            value : 0.0000114721;
+            value : 2.179756e-04;
             when : "A1&A2&!B1";
         }
         leakage_power () {
-            value : 0.0000012771;
+            value : 2.701989e-03;
             when : "A1&A2&B1";
         }
         area : 6.2560000000;
-        cell_leakage_power : 0.0001315438;
+        cell_footprint : "dulab__aoi21";
+        cell_leakage_power : 1.504206e-03;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -162,7 +177,8 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!((A1 & A2) | B1)";
-            max_capacitance : 0.0741677000;
+            max_capacitance : 0.0603305749;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -1,5 +1,6 @@
 /* bridge5_1 at ss_n40C_1v60: written by tcl/char.tcl from ngspice runs on bridge5_1.rc.spice (bridge5_1); do not edit. */
 library ("dulab_bridge5_1__ss_n40C_1v60") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "ss_n40C_1v60";
     operating_conditions ("ss_n40C_1v60") {
         voltage : 1.6000000000;
@@ -49,135 +63,136 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
     }
     cell ("bridge5_1") {
         leakage_power () {
-            value : 0.0000051834;
+            value : 1.553602e-08;
             when : "!A&!B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000052278;
+            value : 1.020006e-07;
             when : "!A&!B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0000110065;
+            value : 7.698525e-08;
             when : "!A&!B&!C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000444;
+            value : 1.579835e-03;
             when : "!A&!B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0000051778;
+            value : 1.557867e-08;
             when : "!A&!B&C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000052708;
+            value : 1.806819e-07;
             when : "!A&!B&C&!D&E";
         }
         leakage_power () {
-            value : 0.0000165645;
+            value : 1.326120e-07;
             when : "!A&!B&C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000278;
+            value : 1.579835e-03;
             when : "!A&!B&C&D&E";
         }
         leakage_power () {
-            value : 0.0000052208;
+            value : 1.021618e-07;
             when : "!A&B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000052583;
+            value : 1.806819e-07;
             when : "!A&B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0000110731;
+            value : 2.162985e-07;
             when : "!A&B&!C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000264;
+            value : 1.579824e-03;
             when : "!A&B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0000052458;
+            value : 1.806819e-07;
             when : "!A&B&C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000052791;
+            value : 1.806819e-07;
             when : "!A&B&C&!D&E";
         }
         leakage_power () {
-            value : -0.0000000111;
+            value : 7.924112e-04;
             when : "!A&B&C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000111;
+            value : 1.579845e-03;
             when : "!A&B&C&D&E";
         }
         leakage_power () {
-            value : 0.0000110301;
+            value : 7.612477e-08;
             when : "A&!B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000111106;
+            value : 2.153993e-07;
             when : "A&!B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0000168365;
+            value : 1.371662e-07;
             when : "A&!B&!C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000250;
+            value : 1.579836e-03;
             when : "A&!B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0000165770;
+            value : 1.320389e-07;
             when : "A&!B&C&!D&!E";
         }
         leakage_power () {
-            value : -0.0000000180;
+            value : 7.924128e-04;
             when : "A&!B&C&!D&E";
         }
         leakage_power () {
-            value : 0.0000168421;
+            value : 1.361251e-07;
             when : "A&!B&C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000236;
+            value : 1.579842e-03;
             when : "A&!B&C&D&E";
         }
         leakage_power () {
-            value : -0.0000000028;
+            value : 2.015519e-06;
             when : "A&B&!C&!D&!E";
         }
         leakage_power () {
-            value : -0.0000000028;
+            value : 7.924768e-04;
             when : "A&B&!C&!D&E";
         }
         leakage_power () {
-            value : -0.0000000028;
+            value : 7.924736e-04;
             when : "A&B&!C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000069;
+            value : 1.579840e-03;
             when : "A&B&!C&D&E";
         }
         leakage_power () {
-            value : -0.0000000028;
+            value : 4.980159e-06;
             when : "A&B&C&!D&!E";
         }
         leakage_power () {
-            value : -0.0000000042;
+            value : 7.924176e-04;
             when : "A&B&C&!D&E";
         }
         leakage_power () {
-            value : -0.0000000042;
+            value : 7.924112e-04;
             when : "A&B&C&D&!E";
         }
         leakage_power () {
-            value : -0.0000000069;
+            value : 1.579842e-03;
             when : "A&B&C&D&E";
         }
         area : 12.5120000000;
-        cell_leakage_power : 0.0000047714;
+        cell_footprint : "dulab__bridge5";
+        cell_leakage_power : 5.438243e-04;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -213,7 +228,7 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
                     values("0.0022159200, 0.0022305440, 0.0022316480, 0.0022286880, 0.0022227200, 0.0022170880, 0.0022130880");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -232,7 +247,7 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
                     values("0.0016869440, 0.0017021120, 0.0017058240, 0.0017078240, 0.0017083840, 0.0017087360, 0.0017087680");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -251,7 +266,7 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
                     values("0.0035031520, 0.0035069440, 0.0035078240, 0.0035072320, 0.0035072480, 0.0035069440, 0.0035067040");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -270,7 +285,7 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
                     values("0.0039081600, 0.0039107360, 0.0039102240, 0.0039073920, 0.0039037920, 0.0039014720, 0.0038981600");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -289,14 +304,15 @@ library ("dulab_bridge5_1__ss_n40C_1v60") {
                     values("0.0033824800, 0.0033859840, 0.0033867680, 0.0033850080, 0.0033843040, 0.0033850080, 0.0033856480");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "!((A & B) | (A & C & E) | (D & E) | (B & C & D))";
-            max_capacitance : 0.0885110000;
+            max_capacitance : 0.0115401377;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

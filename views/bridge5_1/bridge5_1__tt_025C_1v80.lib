@@ -1,5 +1,6 @@
 /* bridge5_1 at tt_025C_1v80: written by tcl/char.tcl from ngspice runs on bridge5_1.rc.spice (bridge5_1); do not edit. */
 library ("dulab_bridge5_1__tt_025C_1v80") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_bridge5_1__tt_025C_1v80") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "tt_025C_1v80";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8000000000;
@@ -49,135 +63,136 @@ library ("dulab_bridge5_1__tt_025C_1v80") {
     }
     cell ("bridge5_1") {
         leakage_power () {
-            value : 0.0000436151;
+            value : 3.651863e-05;
             when : "!A&!B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0002421522;
+            value : 2.354676e-04;
             when : "!A&!B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0001919106;
+            value : 1.771996e-04;
             when : "!A&!B&!C&D&!E";
         }
         leakage_power () {
-            value : 0.0000328534;
+            value : 1.082749e-02;
             when : "!A&!B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0000436277;
+            value : 3.651957e-05;
             when : "!A&!B&C&!D&!E";
         }
         leakage_power () {
-            value : 0.0004149954;
+            value : 4.085547e-04;
             when : "!A&!B&C&!D&E";
         }
         leakage_power () {
-            value : 0.0003287034;
+            value : 3.068218e-04;
             when : "!A&!B&C&D&!E";
         }
         leakage_power () {
-            value : 0.0000180230;
+            value : 1.081343e-02;
             when : "!A&!B&C&D&E";
         }
         leakage_power () {
-            value : 0.0002415438;
+            value : 2.348809e-04;
             when : "!A&B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0004149990;
+            value : 4.085547e-04;
             when : "!A&B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0005256630;
+            value : 5.114622e-04;
             when : "!A&B&!C&D&!E";
         }
         leakage_power () {
-            value : 0.0000172097;
+            value : 1.081359e-02;
             when : "!A&B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0004149792;
+            value : 4.085547e-04;
             when : "!A&B&C&!D&!E";
         }
         leakage_power () {
-            value : 0.0004149918;
+            value : 4.085547e-04;
             when : "!A&B&C&!D&E";
         }
         leakage_power () {
-            value : 0.0000198061;
+            value : 5.743064e-03;
             when : "!A&B&C&D&!E";
         }
         leakage_power () {
-            value : 0.0000097485;
+            value : 1.080638e-02;
             when : "!A&B&C&D&E";
         }
         leakage_power () {
-            value : 0.0001920978;
+            value : 1.773324e-04;
             when : "A&!B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0005265468;
+            value : 5.123071e-04;
             when : "A&!B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0003383748;
+            value : 3.161602e-04;
             when : "A&!B&!C&D&!E";
         }
         leakage_power () {
-            value : 0.0000172175;
+            value : 1.081354e-02;
             when : "A&!B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0003287070;
+            value : 3.068362e-04;
             when : "A&!B&C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000197825;
+            value : 5.743154e-03;
             when : "A&!B&C&!D&E";
         }
         leakage_power () {
-            value : 0.0003383658;
+            value : 3.161602e-04;
             when : "A&!B&C&D&!E";
         }
         leakage_power () {
-            value : 0.0000097203;
+            value : 1.080641e-02;
             when : "A&!B&C&D&E";
         }
         leakage_power () {
-            value : 0.0000117109;
+            value : 2.672807e-04;
             when : "A&B&!C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000113753;
+            value : 5.762556e-03;
             when : "A&B&!C&!D&E";
         }
         leakage_power () {
-            value : 0.0000113721;
+            value : 5.762502e-03;
             when : "A&B&!C&D&!E";
         }
         leakage_power () {
-            value : 0.0000015691;
+            value : 1.079964e-02;
             when : "A&B&!C&D&E";
         }
         leakage_power () {
-            value : 0.0000115033;
+            value : 6.650620e-04;
             when : "A&B&C&!D&!E";
         }
         leakage_power () {
-            value : 0.0000065479;
+            value : 5.732210e-03;
             when : "A&B&C&!D&E";
         }
         leakage_power () {
-            value : 0.0000065432;
+            value : 5.732205e-03;
             when : "A&B&C&D&!E";
         }
         leakage_power () {
-            value : 0.0000014457;
+            value : 1.079935e-02;
             when : "A&B&C&D&E";
         }
         area : 12.5120000000;
-        cell_leakage_power : 0.0001627407;
+        cell_footprint : "dulab__bridge5";
+        cell_leakage_power : 3.959055e-03;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -248,7 +263,7 @@ library ("dulab_bridge5_1__tt_025C_1v80") {
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0057670740, 0.0057720420, 0.0057728880, 0.0057728160, 0.0057723480, 0.0057724740, 0.0057724020");
+                    values("0.0057670740, 0.0057720420, 0.0057728880, 0.0057728160, 0.0057723300, 0.0057724740, 0.0057724020");
                 }
             }
             max_transition : 1.5000000000;
@@ -296,7 +311,8 @@ library ("dulab_bridge5_1__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!((A & B) | (A & C & E) | (D & E) | (B & C & D))";
-            max_capacitance : 0.0549416000;
+            max_capacitance : 0.0340700379;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -1,5 +1,6 @@
 /* nand2_1 at ss_n40C_1v60: written by tcl/char.tcl from ngspice runs on nand2_1.rc.spice (nand2_1); do not edit. */
 library ("dulab_nand2_1__ss_n40C_1v60") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "ss_n40C_1v60";
     operating_conditions ("ss_n40C_1v60") {
         voltage : 1.6000000000;
@@ -49,23 +63,24 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
     }
     cell ("nand2_1") {
         leakage_power () {
-            value : 0.0000028422;
+            value : 7.646416e-09;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0000028422;
+            value : 9.035800e-08;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0000071054;
+            value : 6.638488e-08;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0000007105;
+            value : 7.899184e-04;
             when : "A&B";
         }
         area : 3.7536000000;
-        cell_leakage_power : 0.0000033751;
+        cell_footprint : "dulab__nand2";
+        cell_leakage_power : 1.975207e-04;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -101,7 +116,7 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                     values("0.0023037760, 0.0023231840, 0.0023288480, 0.0023303680, 0.0023300000, 0.0023288960, 0.0023276000");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -120,14 +135,15 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                     values("0.0018117280, 0.0018324000, 0.0018385280, 0.0018410400, 0.0018417760, 0.0018421280, 0.0018422720");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "!(A & B)";
-            max_capacitance : 0.2739050000;
+            max_capacitance : 0.0527444569;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -1,5 +1,6 @@
 /* nor2_1 at ss_n40C_1v60: written by tcl/char.tcl from ngspice runs on nor2_1.rc.spice (nor2_1); do not edit. */
 library ("dulab_nor2_1__ss_n40C_1v60") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "ss_n40C_1v60";
     operating_conditions ("ss_n40C_1v60") {
         voltage : 1.6000000000;
@@ -49,23 +63,24 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
     }
     cell ("nor2_1") {
         leakage_power () {
-            value : 0.0000051778;
+            value : 1.806738e-07;
             when : "!A&!B";
         }
         leakage_power () {
-            value : -0.0000000125;
+            value : 3.949584e-04;
             when : "!A&B";
         }
         leakage_power () {
-            value : -0.0000000028;
+            value : 9.356061e-07;
             when : "A&!B";
         }
         leakage_power () {
-            value : -0.0000000028;
+            value : 3.949648e-04;
             when : "A&B";
         }
         area : 5.0048000000;
-        cell_leakage_power : 0.0000012899;
+        cell_footprint : "dulab__nor2";
+        cell_leakage_power : 1.977599e-04;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -101,7 +116,7 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
                     values("0.0010176000, 0.0011583728, 0.0013013632, 0.0014040560, 0.0014704016, 0.0015187648, 0.0015568592");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -120,14 +135,15 @@ library ("dulab_nor2_1__ss_n40C_1v60") {
                     values("0.0000468653, 0.0000474198, 0.0000477234, 0.0000476110, 0.0000476592, 0.0000476776, 0.0000476826");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "!(A | B)";
-            max_capacitance : 0.1327610000;
+            max_capacitance : 0.0245666461;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

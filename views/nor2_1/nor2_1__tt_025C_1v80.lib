@@ -1,5 +1,6 @@
 /* nor2_1 at tt_025C_1v80: written by tcl/char.tcl from ngspice runs on nor2_1.rc.spice (nor2_1); do not edit. */
 library ("dulab_nor2_1__tt_025C_1v80") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_nor2_1__tt_025C_1v80") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "tt_025C_1v80";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8000000000;
@@ -49,23 +63,24 @@ library ("dulab_nor2_1__tt_025C_1v80") {
     }
     cell ("nor2_1") {
         leakage_power () {
-            value : 0.0004145958;
+            value : 4.082652e-04;
             when : "!A&!B";
         }
         leakage_power () {
-            value : 0.0000082075;
+            value : 2.707778e-03;
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.0000058266;
+            value : 1.255597e-04;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.0000008040;
+            value : 2.700734e-03;
             when : "A&B";
         }
         area : 5.0048000000;
-        cell_leakage_power : 0.0001073585;
+        cell_footprint : "dulab__nor2";
+        cell_leakage_power : 1.485584e-03;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -127,7 +142,8 @@ library ("dulab_nor2_1__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!(A | B)";
-            max_capacitance : 0.0860695000;
+            max_capacitance : 0.0651163380;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

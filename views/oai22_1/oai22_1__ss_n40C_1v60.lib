@@ -1,5 +1,6 @@
 /* oai22_1 at ss_n40C_1v60: written by tcl/char.tcl from ngspice runs on oai22_1.rc.spice (oai22_1); do not edit. */
 library ("dulab_oai22_1__ss_n40C_1v60") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_oai22_1__ss_n40C_1v60") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "ss_n40C_1v60";
     operating_conditions ("ss_n40C_1v60") {
         voltage : 1.6000000000;
@@ -49,71 +63,72 @@ library ("dulab_oai22_1__ss_n40C_1v60") {
     }
     cell ("oai22_1") {
         leakage_power () {
-            value : 0.0000028422;
+            value : 1.515670e-08;
             when : "!A1&!A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000028422;
+            value : 1.806909e-07;
             when : "!A1&!A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000028422;
+            value : 1.806909e-07;
             when : "!A1&!A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000028422;
+            value : 1.806909e-07;
             when : "!A1&!A2&B1&B2";
         }
         leakage_power () {
-            value : 0.0000142108;
+            value : 1.294835e-07;
             when : "!A1&A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 7.899184e-04;
             when : "!A1&A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 3.958928e-04;
             when : "!A1&A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 7.899184e-04;
             when : "!A1&A2&B1&B2";
         }
         leakage_power () {
-            value : 0.0000142108;
+            value : 1.294160e-07;
             when : "A1&!A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 3.958928e-04;
             when : "A1&!A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 1.869055e-06;
             when : "A1&!A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 3.958944e-04;
             when : "A1&!A2&B1&B2";
         }
         leakage_power () {
-            value : 0.0000142108;
+            value : 1.319625e-07;
             when : "A1&A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 7.899184e-04;
             when : "A1&A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 3.958928e-04;
             when : "A1&A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 7.899184e-04;
             when : "A1&A2&B1&B2";
         }
         area : 7.5072000000;
-        cell_leakage_power : 0.0000033751;
+        cell_footprint : "dulab__oai22";
+        cell_leakage_power : 2.966290e-04;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -149,7 +164,7 @@ library ("dulab_oai22_1__ss_n40C_1v60") {
                     values("0.0022288960, 0.0022478720, 0.0022524000, 0.0022529120, 0.0022503040, 0.0022470720, 0.0022444480");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -168,7 +183,7 @@ library ("dulab_oai22_1__ss_n40C_1v60") {
                     values("0.0022552800, 0.0022561760, 0.0022558720, 0.0022537920, 0.0022511360, 0.0022483840, 0.0022457600");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -187,7 +202,7 @@ library ("dulab_oai22_1__ss_n40C_1v60") {
                     values("0.0017182720, 0.0017364320, 0.0017414560, 0.0017438560, 0.0017445280, 0.0017448000, 0.0017452000");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -206,14 +221,15 @@ library ("dulab_oai22_1__ss_n40C_1v60") {
                     values("0.0017101120, 0.0017121120, 0.0017126720, 0.0017123040, 0.0017114080, 0.0017116960, 0.0017122880");
                 }
             }
-            max_transition : 5.0000000000;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "!((A1 | A2) & (B1 | B2))";
-            max_capacitance : 0.1091100000;
+            max_capacitance : 0.0231187307;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

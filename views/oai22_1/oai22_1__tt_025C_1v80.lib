@@ -1,5 +1,6 @@
 /* oai22_1 at tt_025C_1v80: written by tcl/char.tcl from ngspice runs on oai22_1.rc.spice (oai22_1); do not edit. */
 library ("dulab_oai22_1__tt_025C_1v80") {
+    define(switching_power_split_model,library,string);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -8,6 +9,19 @@ library ("dulab_oai22_1__tt_025C_1v80") {
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    /* Every cell and pin here states its own leakage and capacitance: the defaults below apply to none. */
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    /* Resizers may swap cells of one cell_footprint in place (the kit's mode). */
+    in_place_swap_mode : "match_footprint";
+    /* Output internal power excludes the load's C*V^2/2, which tools add as switching power. */
+    switching_power_split_model : "true";
     default_operating_conditions : "tt_025C_1v80";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8000000000;
@@ -49,71 +63,72 @@ library ("dulab_oai22_1__tt_025C_1v80") {
     }
     cell ("oai22_1") {
         leakage_power () {
-            value : 0.0000383693;
+            value : 3.544081e-05;
             when : "!A1&!A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0004092732;
+            value : 4.088731e-04;
             when : "!A1&!A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0004092732;
+            value : 4.088731e-04;
             when : "!A1&!A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0004092732;
+            value : 4.088731e-04;
             when : "!A1&!A2&B1&B2";
         }
         leakage_power () {
-            value : 0.0003261384;
+            value : 3.090749e-04;
             when : "!A1&A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000127898;
+            value : 5.413575e-03;
             when : "!A1&A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000127898;
+            value : 2.831458e-03;
             when : "!A1&A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000063949;
+            value : 5.406609e-03;
             when : "!A1&A2&B1&B2";
         }
         leakage_power () {
-            value : 0.0003261384;
+            value : 3.090749e-04;
             when : "A1&!A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000127898;
+            value : 2.831602e-03;
             when : "A1&!A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000063949;
+            value : 2.494885e-04;
             when : "A1&!A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 2.824636e-03;
             when : "A1&!A2&B1&B2";
         }
         leakage_power () {
-            value : 0.0003261384;
+            value : 3.147253e-04;
             when : "A1&A2&!B1&!B2";
         }
         leakage_power () {
-            value : 0.0000063949;
+            value : 5.406721e-03;
             when : "A1&A2&!B1&B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 2.824604e-03;
             when : "A1&A2&B1&!B2";
         }
         leakage_power () {
-            value : 0.0000000000;
+            value : 5.399755e-03;
             when : "A1&A2&B1&B2";
         }
         area : 7.5072000000;
-        cell_leakage_power : 0.0001438849;
+        cell_footprint : "dulab__oai22";
+        cell_leakage_power : 2.211461e-03;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -213,7 +228,8 @@ library ("dulab_oai22_1__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!((A1 | A2) & (B1 | B2))";
-            max_capacitance : 0.0732522000;
+            max_capacitance : 0.0633174986;
+            max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
