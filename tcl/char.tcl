@@ -16,9 +16,10 @@
 #   --pick fastest takes the fastest instead: only for the test that such a Liberty is caught.
 # - Pin capacitance: charge drawn from the input source over each edge / vdd, on the
 #   sensitised arc at the documented point (lib::point); capacitance is the mean of rise and fall.
-# - Output internal energy: supply energy over the edge minus C*vdd^2/2, the convention the kit's
-#   tables follow (rise and fall power tend to +/- C*vdd^2/2 at large load). Input pin energy:
-#   supply energy with the other inputs at a vector where the output does not move.
+# - Output internal energy: supply energy (VPWR and VPB from one source) over the edge minus
+#   C*vdd^2/2, the convention the kit's tables follow (rise and fall power tend to +/- C*vdd^2/2 at
+#   large load). Input pin energy: supply energy with the other inputs at a vector where the output
+#   does not move.
 # - Leakage, per input vector, in nW: the power the supply and well pins deliver in DC, sum of V*I
 #   over VPWR, VPB, VGND, VNB (and the inputs held at vdd), each pin with a source of its own; an
 #   off pfet's drain leaks into the n-well (VPB), far more than into VPWR (nand2_1 A&B, tt: VPB
@@ -41,8 +42,8 @@
 #   below (the method's floor, three decades under the states that set cell_leakage_power).
 # - max_transition of every pin and default_max_transition: rule(max_transition). An output's
 #   max_capacitance is the load at which the slowest output transition of any arc and edge, over
-#   every input slew of the table, reaches rule(max_transition) (linear between the table's load
-#   points), or the last load when none does.
+#   every input slew of the table up to rule(max_transition), reaches rule(max_transition) (linear
+#   between the table's load points), or the last load when none does.
 # - Header as the kit's: switching_power_split_model true (output internal power excludes C*V^2/2,
 #   above); defaults 0 for leakage and pin caps, as every cell and pin states its own; fanout load 1;
 #   in_place_swap_mode match_footprint, with cell_footprint the function (the name less its drive:
@@ -200,12 +201,15 @@ proc tabledeck {dir a v points} {
     append d "vs vs 0 $vdd\nva in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
     set m [sp::vecmap $labd $v $in in]
     dict set m $out y
+    # The well is supplied with the rail: the drain junctions' charge goes through VPB.
     dict set m VPWR vs
+    dict set m VPB vs
     append d [sp::inst s $pins $o(subckt) $m] "cl y 0 1f\n"
     if {[dict get $a quiet] ne ""} {
         append d "vq vq 0 $vdd\nvb inq 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
         set m [sp::vecmap $labd [dict get $a quiet] $in inq]
         dict set m VPWR vq
+        dict set m VPB vq
         append d [sp::inst q $pins $o(subckt) $m]
     }
     set first [dict get $first_of $sense]
@@ -441,17 +445,19 @@ proc grid {k nm scale {offset {}}} {
     return $rows
 }
 # An output's max_capacitance: the load at which the slowest output transition of any arc and edge,
-# over every input slew of the table, reaches rule(max_transition) (linear between load points);
-# the last load when none reaches it.
+# over every input slew of the table up to rule(max_transition), reaches rule(max_transition) (linear
+# between load points); the last load when none reaches it. Slews past the limit are left out: every
+# input pin is itself limited to it (the ss grid's 5 ns row would set a limit no legal net needs).
 proc maxcap {out} {
-    global arcs idx2
+    global arcs idx1 idx2
     set lim $::rule(max_transition)
     set cap [lindex $idx2 end]
     set k 0
     foreach a $arcs {
         if {[dict get $a out] eq $out} {
             foreach nm {rise_transition fall_transition} {
-                foreach row [grid $k $nm 1e9] {
+                foreach row [grid $k $nm 1e9] slew $idx1 {
+                    if {$slew > $lim * (1 + 1e-9)} continue
                     for {set j 0} {$j < [llength $idx2]} {incr j} {
                         if {[lindex $row $j] < $lim} continue
                         if {$j == 0} { set c [lindex $idx2 0] } else {

@@ -48,7 +48,7 @@ foreach b {bench_tap bench_array} {
     if {[lindex $v 0] ne "pass"} { set ok 0 }
     lappend d "$b [lindex $v 1]"
 }
-row drc_magic $ok {} "Magic drc(full) errors: [join $d {, }]"
+row drc_magic $ok {} "Magic drc(full) and dulab.poly.7 errors: [join $d {, }]"
 set d {}
 set ok 1
 foreach b {tap array} {

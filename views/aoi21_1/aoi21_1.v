@@ -17,7 +17,7 @@ module aoi21_1 (A1, A2, B1, Y
     // index_2[3] = 0.0060896500 pF load (nearest 0.1 ns and 0.005 pF).
     specify
         (A1 => Y) = (0.242855, 0.106186);
-        (A2 => Y) = (0.213060, 0.106696);
+        (A2 => Y) = (0.213059, 0.106696);
         (B1 => Y) = (0.220571, 0.076970);
     endspecify
 endmodule

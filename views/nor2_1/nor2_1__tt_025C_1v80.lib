@@ -103,17 +103,17 @@ library ("dulab_nor2_1__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025981917;
-            rise_capacitance : 0.0025989167;
-            fall_capacitance : 0.0025974667;
+            capacitance : 0.0025981722;
+            rise_capacitance : 0.0025989111;
+            fall_capacitance : 0.0025974333;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0019242540, -0.0021149280, -0.0023036400, -0.0024361740, -0.0025257240, -0.0025907220, -0.0026407620");
+                    values("-0.0032304240, -0.0033488280, -0.0034092180, -0.0034382700, -0.0034563420, -0.0034693200, -0.0034791840");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0019863180, 0.0021101040, 0.0022908060, 0.0024278220, 0.0025210440, 0.0025869420, 0.0026374500");
+                    values("0.0033092460, 0.0033525540, 0.0034005240, 0.0034328700, 0.0034533180, 0.0034669980, 0.0034774020");
                 }
             }
             max_transition : 1.5000000000;
@@ -122,17 +122,17 @@ library ("dulab_nor2_1__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0027111722;
-            rise_capacitance : 0.0027113944;
-            fall_capacitance : 0.0027109500;
+            capacitance : 0.0027111389;
+            rise_capacitance : 0.0027113889;
+            fall_capacitance : 0.0027108889;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0000601981, -0.0000603459, -0.0000603833, -0.0000603932, -0.0000603949, -0.0000603927, -0.0000603902");
+                    values("-0.0014453910, -0.0014507676, -0.0014532642, -0.0014543136, -0.0014547816, -0.0014549166, -0.0014550102");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0000593347, 0.0000603315, 0.0000601454, 0.0000602410, 0.0000603704, 0.0000603535, 0.0000603554");
+                    values("0.0014622642, 0.0014591664, 0.0014568318, 0.0014560902, 0.0014559624, 0.0014557428, 0.0014556870");
                 }
             }
             max_transition : 1.5000000000;
@@ -152,24 +152,24 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0143067240, 0.0154717524, 0.0181548720, 0.0243633942, 0.0388491120, 0.0729031320, 0.1531430100", \
-                        "0.0141390900, 0.0153007344, 0.0180051120, 0.0242678142, 0.0388233720, 0.0729130320, 0.1531016100", \
-                        "0.0140050800, 0.0151497504, 0.0178330320, 0.0241032942, 0.0387259920, 0.0729270720, 0.1532582100", \
-                        "0.0139172760, 0.0150482844, 0.0177036120, 0.0239348142, 0.0385508520, 0.0728134920, 0.1532816100", \
-                        "0.0138619980, 0.0149853924, 0.0176242320, 0.0238223142, 0.0383875920, 0.0726361920, 0.1531718100", \
-                        "0.0139281840, 0.0150325884, 0.0176418720, 0.0237981942, 0.0383071320, 0.0724869720, 0.1529990100", \
-                        "0.0146653380, 0.0156993984, 0.0181928520, 0.0241956342, 0.0385378920, 0.0725533920, 0.1529234100");
+                    values("0.0117329040, 0.0128985984, 0.0155785320, 0.0217856142, 0.0362835720, 0.0703564920, 0.1507328100", \
+                        "0.0115524180, 0.0127115604, 0.0154145520, 0.0216727542, 0.0362329920, 0.0703512720, 0.1506932100", \
+                        "0.0114103260, 0.0125528724, 0.0152318520, 0.0214936542, 0.0361012320, 0.0702794520, 0.1505960100", \
+                        "0.0113152320, 0.0124444944, 0.0150959520, 0.0213194142, 0.0359221320, 0.0701656920, 0.1506140100", \
+                        "0.0112477500, 0.0123696504, 0.0150050520, 0.0211971942, 0.0357502320, 0.0699815520, 0.1504952100", \
+                        "0.0112941180, 0.0123977484, 0.0150050520, 0.0211570542, 0.0356575320, 0.0698227920, 0.1503152100", \
+                        "0.0120061080, 0.0130398264, 0.0155324520, 0.0215328942, 0.0358690320, 0.0698749920, 0.1502306100");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("-0.0023712156, -0.0034678386, -0.0060616350, -0.0121947462, -0.0266645574, -0.0607602708, -0.1411097022", \
-                        "-0.0024747030, -0.0035639676, -0.0061440732, -0.0122529294, -0.0266922522, -0.0607512114, -0.1411201296", \
-                        "-0.0026445240, -0.0037202976, -0.0062753508, -0.0123503004, -0.0267534828, -0.0607894470, -0.1410982902", \
-                        "-0.0028478160, -0.0039165156, -0.0064510200, -0.0124872138, -0.0268434396, -0.0608410044, -0.1411266870", \
-                        "-0.0029572740, -0.0040388976, -0.0065912220, -0.0126290718, -0.0269543520, -0.0609070230, -0.1411614594", \
-                        "-0.0027197640, -0.0038368296, -0.0064549800, -0.0125862138, -0.0269843940, -0.0609519960, -0.1411892496", \
-                        "-0.0016031412, -0.0027746136, -0.0055051110, -0.0118358118, -0.0265051152, -0.0607108410, -0.1410767640");
+                    values("0.0002292012, -0.0008622936, -0.0034491762, -0.0095645358, -0.0240004638, -0.0580599954, -0.1383824754", \
+                        "0.0001222110, -0.0009631584, -0.0035363448, -0.0096316974, -0.0240473232, -0.0580656546, -0.1383767946", \
+                        "-0.0000447336, -0.0011194218, -0.0036675054, -0.0097330626, -0.0241170480, -0.0581241618, -0.1383912180", \
+                        "-0.0002421414, -0.0013074534, -0.0038378376, -0.0098668350, -0.0242071650, -0.0581798358, -0.1384372476", \
+                        "-0.0003402234, -0.0014207004, -0.0039700278, -0.0100005912, -0.0243125946, -0.0582459408, -0.1384722180", \
+                        "-0.0000843588, -0.0012003750, -0.0038165490, -0.0099430272, -0.0243318294, -0.0582835806, -0.1384987734", \
+                        "0.0010575360, -0.0001132956, -0.0028429056, -0.0091709226, -0.0238344930, -0.0580298454, -0.1383790500");
                 }
             }
             timing () {
@@ -179,20 +179,20 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0699130000, 0.0812957000, 0.1074790000, 0.1678910000, 0.3086850000, 0.6393280000, 1.4187500000", \
-                        "0.0745130000, 0.0858759000, 0.1122060000, 0.1730530000, 0.3144280000, 0.6456200000, 1.4247700000", \
-                        "0.0865997000, 0.0977915000, 0.1239180000, 0.1848030000, 0.3266710000, 0.6585530000, 1.4385200000", \
-                        "0.1136310000, 0.1247760000, 0.1506440000, 0.2111540000, 0.3529500000, 0.6853720000, 1.4663200000", \
-                        "0.1632640000, 0.1778760000, 0.2088000000, 0.2718780000, 0.4133850000, 0.7457460000, 1.5272500000", \
-                        "0.2472060000, 0.2690840000, 0.3130480000, 0.3962280000, 0.5531410000, 0.8858780000, 1.6675800000", \
-                        "0.3905140000, 0.4238990000, 0.4911740000, 0.6150340000, 0.8287990000, 1.2080200000, 1.9923000000");
+                    values("0.0699129000, 0.0812957000, 0.1074790000, 0.1678910000, 0.3086850000, 0.6393260000, 1.4187200000", \
+                        "0.0745096000, 0.0858738000, 0.1122030000, 0.1730510000, 0.3144270000, 0.6456190000, 1.4247700000", \
+                        "0.0865996000, 0.0977914000, 0.1239180000, 0.1848030000, 0.3266670000, 0.6585520000, 1.4385100000", \
+                        "0.1136310000, 0.1247760000, 0.1506440000, 0.2111540000, 0.3529480000, 0.6853700000, 1.4663100000", \
+                        "0.1632640000, 0.1778760000, 0.2088000000, 0.2718780000, 0.4133850000, 0.7457440000, 1.5272500000", \
+                        "0.2472060000, 0.2690830000, 0.3130480000, 0.3962270000, 0.5531410000, 0.8858770000, 1.6675800000", \
+                        "0.3905140000, 0.4238990000, 0.4911740000, 0.6150330000, 0.8287990000, 1.2080200000, 1.9923000000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0204275000, 0.0231776000, 0.0293243000, 0.0430472000, 0.0742634000, 0.1468150000, 0.3174580000", \
-                        "0.0253176000, 0.0280143000, 0.0341337000, 0.0478793000, 0.0791703000, 0.1517760000, 0.3219720000", \
-                        "0.0361464000, 0.0392770000, 0.0456410000, 0.0592058000, 0.0905269000, 0.1632850000, 0.3338230000", \
+                    values("0.0204280000, 0.0231776000, 0.0293243000, 0.0430472000, 0.0742634000, 0.1468150000, 0.3174580000", \
+                        "0.0253175000, 0.0280143000, 0.0341336000, 0.0478795000, 0.0791703000, 0.1517760000, 0.3219730000", \
+                        "0.0361464000, 0.0392771000, 0.0456412000, 0.0592068000, 0.0905272000, 0.1632850000, 0.3338250000", \
                         "0.0509389000, 0.0557572000, 0.0655937000, 0.0840838000, 0.1169640000, 0.1896920000, 0.3604910000", \
                         "0.0671231000, 0.0746594000, 0.0901166000, 0.1191370000, 0.1691690000, 0.2509730000, 0.4215400000", \
                         "0.0763263000, 0.0881393000, 0.1125290000, 0.1584990000, 0.2375300000, 0.3646570000, 0.5631200000", \
@@ -201,21 +201,21 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0598523000, 0.0746369000, 0.1094960000, 0.1915920000, 0.3850090000, 0.8410000000, 1.9163500000", \
-                        "0.0598556000, 0.0746391000, 0.1094970000, 0.1915950000, 0.3850140000, 0.8410000000, 1.9163500000", \
-                        "0.0599122000, 0.0746589000, 0.1095000000, 0.1915950000, 0.3850140000, 0.8410010000, 1.9163400000", \
-                        "0.0634971000, 0.0770680000, 0.1100920000, 0.1916050000, 0.3850120000, 0.8409990000, 1.9163500000", \
-                        "0.0835056000, 0.0963623000, 0.1249610000, 0.1983510000, 0.3850960000, 0.8410010000, 1.9163500000", \
-                        "0.1279870000, 0.1421720000, 0.1736560000, 0.2430380000, 0.4076620000, 0.8422460000, 1.9163600000", \
-                        "0.2099080000, 0.2289200000, 0.2695430000, 0.3514710000, 0.5182390000, 0.9005930000, 1.9199900000");
+                    values("0.0598523000, 0.0746369000, 0.1094960000, 0.1915900000, 0.3849960000, 0.8409720000, 1.9163400000", \
+                        "0.0598555000, 0.0746391000, 0.1094970000, 0.1915940000, 0.3850010000, 0.8409720000, 1.9163400000", \
+                        "0.0599122000, 0.0746589000, 0.1095000000, 0.1915940000, 0.3850010000, 0.8409740000, 1.9163400000", \
+                        "0.0634972000, 0.0770680000, 0.1100920000, 0.1916050000, 0.3850010000, 0.8409740000, 1.9163400000", \
+                        "0.0835056000, 0.0963623000, 0.1249620000, 0.1983510000, 0.3850930000, 0.8409980000, 1.9163500000", \
+                        "0.1279880000, 0.1421730000, 0.1736560000, 0.2430380000, 0.4076620000, 0.8422440000, 1.9163600000", \
+                        "0.2099090000, 0.2289200000, 0.2695440000, 0.3514710000, 0.5182390000, 0.9005930000, 1.9199900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0164688000, 0.0196001000, 0.0269123000, 0.0441140000, 0.0849072000, 0.1815570000, 0.4097970000", \
-                        "0.0161983000, 0.0192488000, 0.0266916000, 0.0440609000, 0.0849052000, 0.1815470000, 0.4097980000", \
-                        "0.0209047000, 0.0231921000, 0.0291638000, 0.0446432000, 0.0848701000, 0.1815600000, 0.4097720000", \
-                        "0.0328170000, 0.0362289000, 0.0432181000, 0.0565869000, 0.0896194000, 0.1815540000, 0.4098090000", \
+                    values("0.0164690000, 0.0196001000, 0.0269123000, 0.0441140000, 0.0849072000, 0.1815570000, 0.4097970000", \
+                        "0.0161983000, 0.0192487000, 0.0266916000, 0.0440610000, 0.0849052000, 0.1815470000, 0.4097980000", \
+                        "0.0209025000, 0.0231921000, 0.0291642000, 0.0446445000, 0.0848702000, 0.1815600000, 0.4097720000", \
+                        "0.0328170000, 0.0362289000, 0.0432181000, 0.0565869000, 0.0896198000, 0.1815540000, 0.4098090000", \
                         "0.0541615000, 0.0593807000, 0.0698352000, 0.0892581000, 0.1234950000, 0.1970300000, 0.4099210000", \
                         "0.0920083000, 0.1003420000, 0.1168340000, 0.1466250000, 0.1968560000, 0.2800320000, 0.4499180000", \
                         "0.1592620000, 0.1729950000, 0.1998560000, 0.2473750000, 0.3250330000, 0.4480410000, 0.6452760000");
@@ -226,24 +226,24 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0106101180, 0.0118014084, 0.0145231920, 0.0207682542, 0.0352901520, 0.0693857520, 0.1497392100", \
-                        "0.0103557960, 0.0115414704, 0.0142837920, 0.0205895142, 0.0351841320, 0.0693204120, 0.1496222100", \
-                        "0.0101658780, 0.0113239584, 0.0140330520, 0.0203420142, 0.0350008920, 0.0692201520, 0.1495862100", \
-                        "0.0100874880, 0.0112155984, 0.0138719520, 0.0201161142, 0.0347586120, 0.0690453720, 0.1495142100", \
-                        "0.0101782800, 0.0112766364, 0.0138777120, 0.0200345742, 0.0345742920, 0.0688212720, 0.1493612100", \
-                        "0.0106156440, 0.0116788284, 0.0142130520, 0.0202570542, 0.0346396320, 0.0687197520, 0.1491812100", \
-                        "0.0119205360, 0.0129181104, 0.0153396720, 0.0212103342, 0.0353423520, 0.0691062120, 0.1492622100");
+                    values("0.0097024860, 0.0108945144, 0.0136134720, 0.0198534942, 0.0343613520, 0.0684420120, 0.1487942100", \
+                        "0.0094545360, 0.0106394544, 0.0133817940, 0.0196859142, 0.0342745920, 0.0683921520, 0.1486412100", \
+                        "0.0092660220, 0.0104236164, 0.0131325660, 0.0194411142, 0.0340985520, 0.0683115120, 0.1486592100", \
+                        "0.0091880100, 0.0103158864, 0.0129721500, 0.0192161142, 0.0338578920, 0.0681428520, 0.1486052100", \
+                        "0.0092791620, 0.0103776984, 0.0129783600, 0.0191349342, 0.0336741120, 0.0679205520, 0.1484594100", \
+                        "0.0097159680, 0.0107792424, 0.0133137360, 0.0193577742, 0.0337396320, 0.0678195720, 0.1482812100", \
+                        "0.0110210220, 0.0120186324, 0.0144400320, 0.0203108742, 0.0344434320, 0.0682063920, 0.1483622100");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("-0.0021063780, -0.0031533714, -0.0056853972, -0.0117579078, -0.0261723402, -0.0601933032, -0.1404348750", \
-                        "-0.0022415328, -0.0032578902, -0.0057398436, -0.0117566010, -0.0261302832, -0.0601664922, -0.1405332810", \
-                        "-0.0024758118, -0.0034744050, -0.0059074740, -0.0118478466, -0.0261494280, -0.0601268292, -0.1404217386", \
-                        "-0.0027355860, -0.0037493136, -0.0061792272, -0.0120622806, -0.0262716300, -0.0601736076, -0.1404109890", \
-                        "-0.0028305720, -0.0038952936, -0.0063987480, -0.0123258078, -0.0264889404, -0.0602989974, -0.1404648504", \
-                        "-0.0024886512, -0.0036227196, -0.0062542152, -0.0123608034, -0.0266554098, -0.0604621170, -0.1405613124", \
-                        "-0.0011331324, -0.0023639868, -0.0051815214, -0.0115912710, -0.0262680480, -0.0603723888, -0.1405747890");
+                    values("-0.0012160530, -0.0022575240, -0.0047831310, -0.0108460998, -0.0252428839, -0.0592568287, -0.1394972467", \
+                        "-0.0013409478, -0.0023571666, -0.0048363030, -0.0108484974, -0.0252139685, -0.0592304472, -0.1395550973", \
+                        "-0.0015737634, -0.0025728984, -0.0050072310, -0.0109441134, -0.0252430376, -0.0592135225, -0.1394898941", \
+                        "-0.0018341100, -0.0028491012, -0.0052770924, -0.0111600900, -0.0253691676, -0.0592681916, -0.1395007304", \
+                        "-0.0019307358, -0.0029950812, -0.0054986346, -0.0114251526, -0.0255872286, -0.0593964972, -0.1395602086", \
+                        "-0.0015886728, -0.0027225918, -0.0053539398, -0.0114601590, -0.0257546448, -0.0595609848, -0.1396596546", \
+                        "-0.0002329722, -0.0014638356, -0.0042812010, -0.0106909857, -0.0253674684, -0.0594718830, -0.1396737918");
                 }
             }
             timing () {
@@ -256,17 +256,17 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                     values("0.0569428000, 0.0685742000, 0.0950890000, 0.1557750000, 0.2966910000, 0.6272790000, 1.4067700000", \
                         "0.0600338000, 0.0716162000, 0.0983019000, 0.1595440000, 0.3011630000, 0.6323330000, 1.4113100000", \
                         "0.0710298000, 0.0823339000, 0.1086940000, 0.1699480000, 0.3121790000, 0.6442080000, 1.4240500000", \
-                        "0.1001960000, 0.1110430000, 0.1367530000, 0.1973190000, 0.3393400000, 0.6719830000, 1.4528700000", \
+                        "0.1001960000, 0.1110430000, 0.1367540000, 0.1973190000, 0.3393390000, 0.6719840000, 1.4528700000", \
                         "0.1519820000, 0.1687290000, 0.2021710000, 0.2648100000, 0.4056060000, 0.7377250000, 1.5191800000", \
                         "0.2359630000, 0.2613640000, 0.3122030000, 0.4051550000, 0.5636000000, 0.8934670000, 1.6738100000", \
-                        "0.3811510000, 0.4178240000, 0.4928200000, 0.6330430000, 0.8724380000, 1.2598600000, 2.0357100000");
+                        "0.3811510000, 0.4178240000, 0.4928210000, 0.6330450000, 0.8724380000, 1.2598600000, 2.0357100000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values("0.0173404000, 0.0198551000, 0.0255735000, 0.0387204000, 0.0693648000, 0.1414640000, 0.3117750000", \
-                        "0.0221448000, 0.0246903000, 0.0304965000, 0.0437659000, 0.0745631000, 0.1467400000, 0.3165600000", \
-                        "0.0306985000, 0.0343727000, 0.0415537000, 0.0551203000, 0.0860366000, 0.1584300000, 0.3286220000", \
+                        "0.0221447000, 0.0246903000, 0.0304965000, 0.0437659000, 0.0745631000, 0.1467400000, 0.3165600000", \
+                        "0.0306984000, 0.0343728000, 0.0415537000, 0.0551203000, 0.0860366000, 0.1584300000, 0.3286220000", \
                         "0.0405365000, 0.0464062000, 0.0578909000, 0.0783012000, 0.1124310000, 0.1848530000, 0.3553470000", \
                         "0.0484642000, 0.0578294000, 0.0761790000, 0.1087610000, 0.1620790000, 0.2460540000, 0.4163560000", \
                         "0.0442769000, 0.0591847000, 0.0883931000, 0.1403410000, 0.2251590000, 0.3567040000, 0.5578440000", \
@@ -276,20 +276,20 @@ library ("dulab_nor2_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values("0.0598056000, 0.0746201000, 0.1094940000, 0.1915950000, 0.3850120000, 0.8409960000, 1.9163400000", \
-                        "0.0597594000, 0.0745946000, 0.1094920000, 0.1915940000, 0.3850140000, 0.8409980000, 1.9163400000", \
+                        "0.0597594000, 0.0745946000, 0.1094920000, 0.1915940000, 0.3850140000, 0.8409970000, 1.9163400000", \
                         "0.0593284000, 0.0744158000, 0.1094670000, 0.1915920000, 0.3850140000, 0.8410000000, 1.9163500000", \
-                        "0.0667760000, 0.0790947000, 0.1105660000, 0.1915650000, 0.3850140000, 0.8410020000, 1.9163400000", \
+                        "0.0667757000, 0.0790947000, 0.1105660000, 0.1915650000, 0.3850130000, 0.8410030000, 1.9163400000", \
                         "0.0955569000, 0.1090890000, 0.1350750000, 0.2017970000, 0.3849000000, 0.8410010000, 1.9163500000", \
                         "0.1439100000, 0.1624640000, 0.1995820000, 0.2698040000, 0.4186780000, 0.8415750000, 1.9163600000", \
-                        "0.2218610000, 0.2497170000, 0.3055170000, 0.4068270000, 0.5803400000, 0.9283180000, 1.9184800000");
+                        "0.2218610000, 0.2497170000, 0.3055160000, 0.4068250000, 0.5803400000, 0.9283180000, 1.9184800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values("0.0116096000, 0.0147158000, 0.0220920000, 0.0394737000, 0.0804504000, 0.1771400000, 0.4051930000", \
-                        "0.0120745000, 0.0149340000, 0.0220777000, 0.0394733000, 0.0804637000, 0.1771490000, 0.4051800000", \
-                        "0.0179697000, 0.0204726000, 0.0258079000, 0.0406686000, 0.0804612000, 0.1771490000, 0.4052120000", \
-                        "0.0296703000, 0.0332393000, 0.0404865000, 0.0542451000, 0.0861258000, 0.1771540000, 0.4052030000", \
+                    values("0.0116086000, 0.0147158000, 0.0220920000, 0.0394737000, 0.0804504000, 0.1771400000, 0.4051930000", \
+                        "0.0120735000, 0.0149340000, 0.0220777000, 0.0394733000, 0.0804637000, 0.1771490000, 0.4051800000", \
+                        "0.0179688000, 0.0204717000, 0.0258079000, 0.0406686000, 0.0804612000, 0.1771490000, 0.4052120000", \
+                        "0.0296701000, 0.0332393000, 0.0404865000, 0.0542451000, 0.0861258000, 0.1771540000, 0.4052030000", \
                         "0.0510910000, 0.0565341000, 0.0672476000, 0.0869016000, 0.1213360000, 0.1937360000, 0.4053960000", \
                         "0.0895740000, 0.0981618000, 0.1148890000, 0.1447300000, 0.1948600000, 0.2779760000, 0.4464860000", \
                         "0.1601020000, 0.1737320000, 0.2002240000, 0.2469670000, 0.3237610000, 0.4460790000, 0.6430460000");

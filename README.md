@@ -35,7 +35,7 @@ A report (`views/nand2_1/grade.txt` is the reference's):
 
     check        verdict  points  detail
     template     pass   10/10   12 checks
-    drc_magic    pass   15/15   Magic drc(full) errors: bench_tap 0 , bench_array 0
+    drc_magic    pass   15/15   Magic drc(full) and dulab.poly.7 errors: bench_tap 0 , bench_array 0
     drc_klayout  pass   10/10   sky130A_mr.drc feol beol offgrid errors: bench_tap 0, bench_array 0
     lvs          pass   20/20   netgen: circuits match uniquely
     devices      pass    5/5    layout 4 schematic 4
