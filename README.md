@@ -10,7 +10,8 @@ routes in a block with hd cells. The request it answers is `../shared/mission.tx
 ## The two commands
 
 On a machine of this kind (the tools below on PATH, `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE` set)
-nothing needs installing:
+nothing needs installing; `.ci/run` first checks every tool the run calls (`.ci/tools.tcl`: each one's
+version, Debian's package installed for any that is missing and has one, else one line naming it):
 
     make                   # main job: grade every reference lab, regenerate its views into views/<lab>/
     tclsh tests/run.tcl    # the tests (also `make test`; .ci/run calls this): ends `N passed, N failed`
@@ -71,6 +72,15 @@ and poly pads 0.25 um from their neighbours' gates widen aoi21, oai22 and bridge
 bridge5_1's C is the bridge device; its kit twin a221oi_1 is the nearest in function size (five
 inputs, a five-nfet single-stage pull-down), compared on area and worst delays only.
 
+Every gate is tested just past its limit on each side, and just inside (the limits read from `rules.tcl`):
+each DRC rule of the layers the template and the cells draw one grid step short and at the rule, in
+both decks (`tests/45_drc_bounds`); template height, width, rail width and pin position one grid off,
+relaxed spacing one grid under the margin, a terminal just wide enough for two contacts drawn with one
+and one grid narrower, a device more and fewer, a break above the Euler minimum (`tests/50_layout_bounds`);
+Liberty numbers just past 1 % and 0.5 ps, Verilog specify one digit off, the LEF one database unit off,
+a truth-table output just past the logic thresholds (`tests/55_file_bounds`); each libcheck tolerance
+(`tests/35_libcheck`); the block's slack just negative (`tests/15_block`).
+
 Damaged copies of each reference, as a student might hand them in, are in `tests/cases/<lab>/cases.tcl`
 with the exact report rows each must fail (format in `tests/cases/README.md`), including the
 mission's planted errors (bridge device C removed, aoi21 A1/B1 swapped, an added diffusion break,
@@ -86,17 +96,19 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/grade.tcl` | Magic batch: template, DRC benches, GDS, extraction (LVS and RC), LEF, contact/spacing/break counts |
 | `tcl/euler.tcl` | plane graphs from the netlist; Euler-trail minimum per plane and under one gate order; planarity, duality, complement, plane sizes |
 | `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail |
-| `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector; `--resim LIB` re-simulates each arc's worst vector against a Liberty |
-| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each edge's tables from its arc's slowest vector (screened at the documented point), pin caps, leakage, internal power |
+| `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector |
+| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each edge's tables from its arc's slowest vector (screened at the documented point), pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function |
+| `tcl/libcheck.tcl` | the independent check of every Liberty entry type and every figure the datasheet prints, on ngspice benches of its own (no code shared with char.tcl or sim.tcl), tolerances `rule(libcheck_tolerance)`; `--measured` compares another Liberty against a saved measurement without simulating |
 | `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit twin: our Liberty, the twin's own layout through the same extraction and char.tcl (`tcl/kitrc.tcl`, `tcl/kitlab.tcl`), the kit's Liberty, and every sensitising vector's delay |
 | `tcl/extract.tcl` | the one Magic extraction (LVS netlist, and R and C for simulation) of a graded cell and of its kit twin |
 | `tcl/abut.tcl` | the library's abutment bench (`make abut`): every ordered pair of lab cells, each also mirrored, rows flipped, hd cells at the row ends |
 | `tcl/libcmp.tcl`, `tcl/sta_check.tcl`, `tcl/lefcheck.tcl` | Liberty within tolerance; OpenSTA reads it with no warning; LEF pins on their layout shapes |
 | `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted; XOR against every same-size kit cell |
+| `tcl/drcextra.tcl` | dulab's own DRC for a rule the grader relies on that neither kit deck checks (poly.7 on hvt pfets), counted in the drc_magic row |
 | `tcl/cellgen.tcl`, `tcl/magrects.tcl`, `tcl/gdslayers.tcl`, `tcl/report.tcl` | template drawing procs, .mag geometry, GDS layers, the report |
 | `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `abut`, `test`, `grade` |
-| `block/` | ORFS run placing and routing every lab cell with hd cells, then OpenSTA, Magic and KLayout DRC, Magic + netgen LVS of the merged GDS |
-| `tests/` | CI tests; `tests/cases/` inputs the project writes (damaged copies per lab, Euler netlists); `tests/damage_draw.tcl` draws a damaged copy in Magic |
+| `block/` | ORFS run placing and routing every lab cell with hd cells, then OpenSTA at tt (nominal RC) and ss (max RC) from one SPEF per RC corner (`rcx.tcl`), Magic and KLayout DRC, Magic + netgen LVS of the merged GDS; the SDC is written from the spec (`spec.tcl`, `rule(block_*)` in rules.tcl) |
+| `tests/` | CI tests; `tests/cases/` inputs the project writes (damaged copies per lab, boundary cases of the layout gates in `bounds/`, DRC rule structures in `drc/`, Euler netlists); `tests/damage_draw.tcl` draws a damaged copy in Magic |
 | `unmet.txt` | the one list of figures not yet met; CI prints it every run |
 
 ## The template (sky130_fd_sc_hd abutment)
