@@ -1,6 +1,11 @@
 # Test inputs the project writes itself
 
 - `euler/`: small SPICE netlists for `tcl/euler.tcl` (expected figures derived in `tests/20_euler.test.tcl`).
+- `bounds/`: the layout gates at their limits, one grid past and just inside (format in
+  `bounds/README.md`), graded by `tests/50_layout_bounds.test.tcl`.
+- `drc/`: Magic Tcl drawing each DRC rule of `rule(drc_bounds)` one grid step short and at the rule
+  (`draw.tcl`), and nand2_1 with a pfet's diffusion short of poly.7 (`pfet_short.tcl`), for
+  `tests/45_drc_bounds.test.tcl`.
 - `<lab>/cases.tcl`: damaged copies of a lab's reference layout, as a student might hand them in, with
   the verdicts each must get. `tests/damage_draw.tcl` draws one in Magic from `labs/<lab>/<lab>.mag`;
   `tests/60_damage.test.tcl` grades each with `dulab grade` and compares the report.
