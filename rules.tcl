@@ -91,6 +91,10 @@ set rule(libcheck_tolerance) [list \
     leakage        {0.05 1e-15} \
     internal_power {0.05 0.1e-15} \
 ]
+# Vectors whose delay at the documented point lies within 1 % of the slowest are tied with it: which
+# of them a characterisation finds slowest is numerical noise (oai22_1 ss: A1's 0001 and 0010 differ
+# by 0.01 % there, their rise transitions by 6 %), so a table may hold any of them.
+set rule(libcheck_vector_tie) 0.01
 
 # --- DRC boundary cases (tests/45_drc_bounds) -------------------------------------------------
 # Every rule of the layers the template and the reference cells draw, as the grader's two DRC rows

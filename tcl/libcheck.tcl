@@ -40,8 +40,8 @@
 #   resistor at vdd, where one double-precision step of the node voltage is about 0.4 fA (the floor
 #   at which states collapsed to one value): the supply current is taken instead, by Kirchhoff, as
 #   the current returning through VGND, VNB and the input sources, whose nodes sit near 0 V.
-#   The default gmin passes pA through every junction: each state is extrapolated to gmin = 0 from
-#   1e-14 and 1e-15 S (see lc_gmins). cell_leakage_power: the mean over states.
+#   The default gmin passes pA through every junction: each state is walked down to 1e-17 S and
+#   extrapolated to gmin = 0 (see lc_gmins). cell_leakage_power: the mean over states.
 # - max_capacitance: at the output's max_capacitance and the largest input slew, the slowest output
 #   transition of the Liberty's vectors (every arc and edge) lies within tolerance of the pin's
 #   max_transition, or below it when max_capacitance is the last load index; max_transition on every
@@ -379,6 +379,8 @@ proc lc::leakdeck {dir meta pins subckt block} {
     append d [lc::xline l $pins $subckt $m] ".control\nset numdgt=12\n"
     set n 0
     foreach v [lc::vectors [llength [dict get $meta inputs]]] {
+        # reset: each state starts from the circuit as read, never from another state's solution.
+        append d "reset\n"
         foreach p [dict get $meta inputs] b [split $v ""] { append d "alter vs$p = [expr {$b * $vdd}]\n" }
         set g 0
         foreach gmin $::lc_gmins {
@@ -397,15 +399,16 @@ proc lc::leakdeck {dir meta pins subckt block} {
 }
 
 # gmin (conductance ngspice puts across every junction) passes gmin x vdd through each: the default
-# 1e-12 S gives pA, more than the leakage. Each state is solved at 1e-12 S (a sane start), then at
-# 1e-14 and 1e-15 S, each op starting from the one before (ngspice starts an op from the last
-# solution). Below that, off stacks at -40 C hold nodes through conductances so small that Newton's
-# matrix is near singular and lands on false operating points (bridge5_1 at ss: uA that sum to zero).
-# The current gmin adds is linear in gmin (1e-12 to 1e-15 S agree), so the power is extrapolated to
-# gmin = 0 from the two smallest gmins whose solution holds Kirchhoff: with 1e-14 and 1e-15,
-# P0 = P(1e-15) - (P(1e-14) - P(1e-15)) / 9. Checked on bridge5_1 ss against runs down to 1e-19 S
-# where those converged: within 3e-16 W.
-set ::lc_gmins {1e-12 1e-14 1e-15}
+# 1e-12 S gives pA, more than the leakage. Each state is solved at each gmin below in turn, every op
+# starting from the one before (a continuation; ngspice starts an op from the last solution), and a
+# reset between states. At the smallest gmins, off stacks at -40 C hold nodes through conductances so
+# small that Newton's matrix is near singular and an op can land on a false operating point (bridge5_1
+# at ss: uA that still sum to zero); the walk down stops at the first solution that breaks
+# Kirchhoff or jumps by more than 100 junctions' worth of the gmin step. The current gmin adds is
+# close to linear in it, so the power is extrapolated to gmin = 0 from the last two good solutions
+# (1e-16, 1e-17: P0 = P17 - (P16 - P17) / 9). bridge5_1 ss A B C = 1: 4.95 fW, where runs down to
+# 1e-18 S give 4.95 fW and 1e-15 S alone 30 fW.
+set ::lc_gmins {1e-12 1e-14 1e-15 1e-16 1e-17}
 # Leakage power of one operating point: VPWR and VPB deliver what returns through VGND, VNB and the
 # inputs (Kirchhoff), "" when a current is missing or the currents do not sum to zero within
 # 10 fA (an unconverged solution; the currents read at vdd carry a few fA of rounding).
@@ -429,8 +432,9 @@ proc lc::run {dirs n} {
         while {[llength $::lc_left] && $::lc_busy < $n} {
             set dir [lindex $::lc_left 0]
             set ::lc_left [lrange $::lc_left 1 end]
-            # The folder goes to the shell as an argument, never as shell text.
-            set ch [open [list | sh -c {cd "$1" && exec ngspice -b deck.cir 2>&1} sh $dir] r]
+            # The folder goes to the shell as an argument, never as shell text. ngspice's notes go to
+            # stderr (kept apart in ngspice.err: they can land inside a printed line).
+            set ch [open [list | sh -c {cd "$1" && exec ngspice -b deck.cir 2>ngspice.err} sh $dir] r]
             fconfigure $ch -blocking 0
             set ::lc_buf($ch) ""
             set ::lc_t0($ch) [clock milliseconds]
@@ -609,17 +613,24 @@ proc lc::measure {o} {
                     }
                     lappend passes [list [lc::leakpower $cur $pinsrc [dict get $meta vdd]] $cur $outs]
                 }
-                # The two valid passes of smallest gmin, extrapolated to gmin = 0. A true operating
-                # point moves by at most (ga - gb) x vdd^2 per junction between them (a cell has far
-                # fewer than 100 junctions); a false one moves by nW.
-                set ok {}
-                foreach p $passes gm $::lc_gmins { if {[lindex $p 0] ne ""} { lappend ok [concat $gm $p] } }
+                # Down the gmins from the first solution that holds Kirchhoff, while each holds it and
+                # moves by no more than (g_prev - g) x vdd^2 per junction (a cell has far fewer than
+                # 100); then the last two, extrapolated to gmin = 0.
+                set vdd [dict get $meta vdd]
+                set good {}
+                foreach p $passes gm $::lc_gmins {
+                    set pw [lindex $p 0]
+                    if {$pw eq ""} { if {[llength $good]} break; continue }
+                    if {[llength $good] && abs($pw - [lindex $good end 1]) > 100 * ([lindex $good end 0] - $gm) * $vdd * $vdd} break
+                    lappend good [concat $gm $p]
+                }
                 set pw ""; set cur {}; set outs {}
-                if {[llength $ok] >= 2} {
-                    lassign [lindex $ok end-1] ga pa
-                    lassign [lindex $ok end] gb pb cur outs
-                    set vdd [dict get $meta vdd]
-                    if {abs($pa - $pb) <= 100 * ($ga - $gb) * $vdd * $vdd} { set pw [expr {$pb - ($pa - $pb) * $gb / ($ga - $gb)}] }
+                # The DC outputs (for the function check) from the first good solution.
+                if {[llength $good]} { set outs [lindex $good 0 3] }
+                if {[llength $good] >= 2} {
+                    lassign [lindex $good end-1] ga pa
+                    lassign [lindex $good end] gb pb cur
+                    set pw [expr {$pb - ($pa - $pb) * $gb / ($ga - $gb)}]
                 }
                 dict set figs leak $v [dict create power $pw outputs $outs currents $cur \
                     passes [lmap p $passes {lindex $p 0}]]
@@ -677,11 +688,23 @@ proc lc::note {entry ok what {sim ""} {lib ""}} {
         if {![dict exists $verdict $entry hi] || $r > [dict get $verdict $entry hi]} { dict set verdict $entry hi $r }
     }
 }
-proc lc::cmp {entry class what sim lib} {
+proc lc::cmp {entry class what sim lib {tail ""}} {
     if {![string is double -strict $sim]} { lc::note $entry 0 "$what: not measured ($sim)"; return }
     if {![string is double -strict $lib]} { lc::note $entry 0 "$what: Liberty has no value"; return }
     set ok [lc::within $sim $lib $class]
-    lc::note $entry $ok "$what: Liberty [format %.6g $lib] simulated [format %.6g $sim] ([format %+.2f [expr {$lib == 0 ? 0 : ($sim / $lib - 1) * 100}]] %)" $sim $lib
+    lc::note $entry $ok "$what: Liberty [format %.6g $lib] simulated [format %.6g $sim] ([format %+.2f [expr {$lib == 0 ? 0 : ($sim / $lib - 1) * 100}]] %)$tail" $sim $lib
+}
+# The figure NAME at slew S, load C of the candidate vector (of list VS) nearest the Liberty value
+# LV (the first, the slowest, when LV is no number): {value vector}.
+proc lc::nearest_fig {m in out vs s c name lv {offset 0}} {
+    set best ""; set bv ""
+    foreach v $vs {
+        set x [lc::fig $m $in $out $v $s $c $name]
+        if {![string is double -strict $x]} { if {$best eq ""} { set best $x; set bv $v }; continue }
+        set x [expr {$x - $offset}]
+        if {![string is double -strict $best] || ([string is double -strict $lv] && abs($x - $lv) < abs($best - $lv))} { set best $x; set bv $v }
+    }
+    list $best $bv
 }
 set ::lc_entries {function timing_sense cell_rise cell_fall rise_transition fall_transition
     rise_capacitance fall_capacitance capacitance leakage_power cell_leakage_power
@@ -732,6 +755,7 @@ proc lc::check {L m} {
 
     # Per arc: the sense observed, the vector each edge's tables hold, then every table point.
     set chosen {}
+    set ties {}
     foreach a $arcs {
         set in [dict get $a in]; set out [dict get $a out]
         set tm [lc::timing $L $out $in]
@@ -757,7 +781,9 @@ proc lc::check {L m} {
         set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
         set ls [lib::attr $tm timing_sense]
         lc::note timing_sense [expr {$ls eq $sense}] "$in -> $out: Liberty $ls, simulated $sense"
-        # The slowest vector of each output edge at the documented point.
+        # The slowest vector of each output edge at the documented point, and the vectors tied with it
+        # there (within rule(libcheck_vector_tie)): which of those a characterisation finds slowest
+        # is numerical noise, so a table may hold any of them.
         foreach e {rise fall} {
             set best ""
             foreach v [dict get $a vectors] {
@@ -765,10 +791,17 @@ proc lc::check {L m} {
                 if {[string is double -strict $x] && ($best eq "" || $x > $bx)} { set best $v; set bx $x }
             }
             dict set chosen $in,$out,$e $best
+            set tied [list $best]
+            foreach v [dict get $a vectors] {
+                set x [lc::fig $m $in $out $v $ds $dc cell_$e]
+                if {$v ne $best && [string is double -strict $x] && $x >= (1 - $::rule(libcheck_vector_tie)) * $bx} { lappend tied $v }
+            }
+            # (not through expr, which would read a vector such as 0010 as a number)
+            if {$best eq ""} { dict set ties $in,$out,$e "" } else { dict set ties $in,$out,$e $tied }
         }
         foreach type {cell_rise cell_fall rise_transition fall_transition} {
             set e [expr {[string match *rise* $type] ? "rise" : "fall"}]
-            set v [dict get $chosen $in,$out,$e]
+            set vs [dict get $ties $in,$out,$e]
             set g [lindex [lib::find $tm g $type] 0]
             if {$g eq ""} { lc::note $type 0 "$in -> $out: no $type table"; continue }
             lassign [lc::tab $g] i1 i2 rows
@@ -777,8 +810,8 @@ proc lc::check {L m} {
                 set s [expr {[lindex $i1 $i] * $tu}]; set c [expr {[lindex $i2 $j] * $cu}]
                 set lv [lindex $rows $i $j]
                 set lv [expr {[string is double -strict $lv] ? $lv * $tu : ""}]
-                set sv [expr {$v eq "" ? "no vector switched" : [lc::fig $m $in $out $v $s $c $type]}]
-                lc::cmp $type timing "$in -> $out $type \[$i,$j\] (vector $v)" $sv $lv
+                lassign [expr {$vs eq "" ? {"no vector switched" ""} : [lc::nearest_fig $m $in $out $vs $s $c $type $lv]}] sv v
+                lc::cmp $type timing "$in -> $out $type \[$i,$j\]" $sv $lv " (vector $v)"
                 # Another vector slower here than the one the table holds is reported, not failed:
                 # the rule picks the vector at the documented point.
                 foreach w [dict get $a vectors] {
@@ -795,15 +828,14 @@ proc lc::check {L m} {
             set g [expr {$ip eq "" ? "" : [lindex [lib::find $ip g ${e}_power] 0]}]
             if {$g eq ""} { lc::note internal_power 0 "$in -> $out: no ${e}_power"; continue }
             lassign [lc::tab $g] i1 i2 rows
-            set v [dict get $chosen $in,$out,$e]
+            set vs [dict get $ties $in,$out,$e]
             foreach p [lc::points $i1 $i2] {
                 lassign $p i j
                 set s [expr {[lindex $i1 $i] * $tu}]; set c [expr {[lindex $i2 $j] * $cu}]
-                set en [lc::fig $m $in $out $v $s $c energy_$e]
-                set sv [expr {[string is double -strict $en] ? $en - 0.5 * $c * $vdd * $vdd : $en}]
                 set lv [lindex $rows $i $j]
                 set lv [expr {[string is double -strict $lv] ? $lv * [dict get $u energy] : ""}]
-                lc::cmp internal_power internal_power "$in -> $out ${e}_power \[$i,$j\] (vector $v)" $sv $lv
+                lassign [lc::nearest_fig $m $in $out $vs $s $c energy_$e $lv [expr {0.5 * $c * $vdd * $vdd}]] sv v
+                lc::cmp internal_power internal_power "$in -> $out ${e}_power \[$i,$j\]" $sv $lv " (vector $v)"
                 set ev [lc::fig $m $in $out $v $s $c vpwr_energy_$e]
                 if {[string is double -strict $ev] && [string is double -strict $lv]} {
                     set ev [expr {$ev - 0.5 * $c * $vdd * $vdd}]
@@ -943,17 +975,17 @@ proc lc::check {L m} {
             lassign [lc::tab [lindex [lib::find $tm g cell_rise] 0]] i1 i2
             if {abs([lindex $i2 end] - $mc) <= 1e-9 * $mc} { set last 1 }
             foreach e {rise fall} {
-                set v [dict get $chosen [dict get $a in],$y,$e]
-                set t [lc::fig $m [dict get $a in] $y $v [expr {[lindex $i1 end] * $tu}] [expr {$mc * $cu}] ${e}_transition]
+                lassign [lc::nearest_fig $m [dict get $a in] $y [dict get $ties [dict get $a in],$y,$e] [expr {[lindex $i1 end] * $tu}] \
+                    [expr {$mc * $cu}] ${e}_transition [expr {$x * $tu}]] t v
                 if {![string is double -strict $t]} { set worst "none"; set why "[dict get $a in] $e: $t"; break }
                 if {$worst eq "" || $t > $worst} { set worst $t; set why "[dict get $a in] -> $y ${e}_transition, vector $v" }
             }
         }
-        set what "$y: slowest transition at max_capacitance $mc and the largest slew ($why)[expr {$last ? ", the last load index: at most max_transition" : ""}]"
+        set what "$y: slowest transition at max_capacitance $mc and the largest slew[expr {$last ? ", the last load index: at most max_transition" : ""}]"
         if {$last && [string is double -strict $worst] && $worst <= $x * $tu} {
-            lc::note max_capacitance 1 "$what: Liberty max_transition [format %.6g [expr {$x * $tu}]] simulated [format %.6g $worst]" $worst [expr {$x * $tu}]
+            lc::note max_capacitance 1 "$what: Liberty max_transition [format %.6g [expr {$x * $tu}]] simulated [format %.6g $worst] ($why)" $worst [expr {$x * $tu}]
         } else {
-            lc::cmp max_capacitance timing $what $worst [expr {$x * $tu}]
+            lc::cmp max_capacitance timing $what $worst [expr {$x * $tu}] " ($why)"
         }
     }
     return $notes
@@ -1013,7 +1045,9 @@ proc lc::datasheet {file mfiles kfiles} {
     set ks {}
     foreach f $kfiles { set m [lc::load_measured $f]; dict set ks [dict get $m meta corner] $m }
     # The figure a file's Liberty would hold: the slowest vector at the documented point.
-    proc docfig {m in out type} {
+    # With NEAR (a printed value, SI), the vector tied with the slowest (rule(libcheck_vector_tie))
+    # whose figure is nearest it: a Liberty may hold any tied vector.
+    proc docfig {m in out type {near ""}} {
         set meta [dict get $m meta]
         set best ""
         dict for {key f} [dict get $m arc] {
@@ -1032,7 +1066,17 @@ proc lc::datasheet {file mfiles kfiles} {
             if {$i ne $in || $o ne $out || $s2 ne $s || $c2 ne $c} continue
             if {$bv eq "" || [dict get $f cell_$e] > $bx} { set bv $v; set bx [dict get $f cell_$e] }
         }
-        list [dict get $m arc [list $in $out $bv $s $c] $type] $bv $s $c
+        set x [dict get $m arc [list $in $out $bv $s $c] $type]
+        if {$near ne ""} {
+            dict for {key f} [dict get $m arc] {
+                lassign $key i o v s2 c2
+                if {$i ne $in || $o ne $out || $s2 ne $s || $c2 ne $c} continue
+                if {[dict get $f cell_$e] >= (1 - $::rule(libcheck_vector_tie)) * $bx && abs([dict get $f $type] - $near) < abs($x - $near)} {
+                    set x [dict get $f $type]; set bv $v
+                }
+            }
+        }
+        list $x $bv $s $c
     }
     foreach {- corner in out type ours kitlay} [regexp -all -inline -line {^(\S+)\s+(\S+)->(\S+)\s+(cell_rise|cell_fall|rise_transition|fall_transition)\s+(\S+)\s+(\S+)} $txt] {
         foreach col {ours kitlay} src {ms ks} {
@@ -1042,7 +1086,7 @@ proc lc::datasheet {file mfiles kfiles} {
                 if {$col eq "ours"} { lc::note datasheet 0 "$corner: no measurement given" }
                 continue
             }
-            set d [docfig [dict get [set $src] $corner] $in $out $type]
+            set d [docfig [dict get [set $src] $corner] $in $out $type [expr {$val * 1e-9}]]
             if {$d eq ""} { lc::note datasheet 0 "$corner $col $in->$out $type: not measured"; continue }
             set sim [lindex $d 0]
             lc::note datasheet [lc::printed_tol $sim $val timing 1e-9] "$corner $col $in->$out $type: printed $val ns, simulated [format %.4f [expr {$sim * 1e9}]] ns" $sim [expr {$val * 1e-9}]
@@ -1098,7 +1142,14 @@ proc lc::datasheet {file mfiles kfiles} {
     set bad [expr {[dict exists $verdict datasheet bad] ? [dict get $verdict datasheet bad] : {}}]
     set range [expr {[dict exists $verdict datasheet lo] ? [format ", sim/printed %.4f..%.4f" [dict get $verdict datasheet lo] [dict get $verdict datasheet hi]] : ""}]
     set out [format "%-21s %s %d checked%s\n" datasheet [expr {[llength $bad] ? "FAIL" : "pass"}] [dict get $verdict datasheet n] $range]
-    foreach b $bad { append out "  FAIL datasheet $b\n" }
+    if {$::lc_verbose} {
+        foreach it $::lc_items {
+            lassign $it ie ok what sim lib
+            append out "  [expr {$ok ? "pass" : "FAIL"}] datasheet $what | sim=$sim lib=$lib\n"
+        }
+    } else {
+        foreach b $bad { append out "  FAIL datasheet $b\n" }
+    }
     list $out [llength $bad]
 }
 # A pin's capacitance as the Liberty would hold it (mean of rise and fall at the documented point,

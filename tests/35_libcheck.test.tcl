@@ -348,3 +348,29 @@ if {$it eq ""} {
         }
     }
 }
+
+# ---- the datasheet: a printed figure 10 % off is caught, and the rest still pass ------------------
+set ds views/$cell/datasheet.txt
+set ms [lmap c $corners {format build/%s/libcheck/%s/measured.txt $cell $c}]
+set ks [lmap c $corners {format build/%s/libcheck/kit_%s/measured.txt $cell $c}]
+proc dsitems {file ms ks} {
+    lassign [run tclsh tcl/libcheck.tcl --datasheet $file --measured $ms --kitmeasured $ks --verbose 1] rc out
+    set r {}
+    foreach {- ok what} [regexp -all -inline -line {^  (pass|FAIL) datasheet (.*?): printed .*$} $out] { dict set r $what [expr {$ok eq "pass"}] }
+    return $r
+}
+set text [readfile $ds]
+if {![regexp -line -indices {^\S+\s+\S+->\S+\s+cell_rise\s+([0-9.]+)} $text - at]} {
+    fail libcheck.datasheet.damaged "no cell_rise row in $ds"
+} else {
+    set v [string range $text {*}$at]
+    set bad [string replace $text {*}$at [format %.4f [expr {$v * 1.1}]]]
+    set f [open $d/datasheet.txt w]; puts -nonewline $f $bad; close $f
+    set good [dsitems $ds $ms $ks]
+    set dmg [dsitems $d/datasheet.txt $ms $ks]
+    regexp -line {^(\S+)\s+(\S+)\s+cell_rise\s+[0-9.]+} $text - corner arc
+    set key "$corner ours $arc cell_rise"
+    set others [lmap {k ok} $dmg { expr {$k ne $key && $ok != [dict get $good $k] ? $k : [continue]} }]
+    vcheck libcheck.datasheet.figure_10pct_off {[dict exists $good $key] && [dict get $good $key] && [dict exists $dmg $key] && ![dict get $dmg $key] && ![llength $others]} \
+        "$key: as printed [expr {[dict exists $good $key] ? [dict get $good $key] : "missing"}], 10 % off [expr {[dict exists $dmg $key] ? [dict get $dmg $key] : "missing"}]; others changed: $others"
+}
