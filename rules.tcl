@@ -76,8 +76,10 @@ set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1
 set rule(max_transition)   1.5
 # @libcheck: tcl/libcheck.tcl's tolerances per entry type, {relative absolute}, absolute in SI units
 # (s, F, W, J). A Liberty figure passes when |Liberty - simulated| <= max(relative x |simulated|,
-# absolute). Measured on nand2_1 tt, libcheck's own benches against char.tcl's Liberty agreed within
-# 0.2 % (timing), 0.1 % (caps), 1.4 % (output internal power) and 2 % (input internal power, VPWR alone).
+# absolute). Over the five reference cells and their kit twins at tt and ss, libcheck's own benches
+# and char.tcl's Liberty agree within 0.8 % (timing; 0.3 ps where 2 ps governs), 0.8 % (caps),
+# 0.2 % (leakage above 1 fW; 0.3 fW below), 4.3 % (output internal power; 0.06 fJ where 0.1 fJ
+# governs) and 1 % (input internal power).
 # - timing (delays, slews, and the transition at max_capacitance): the issue's re-simulation limit.
 # - capacitance: 2 %, room for a near tie between vectors; 0.02 fF (20 aF) governs only below 1 fF.
 # - leakage: 5 %, or 1 fW: the datasheet's last printed digit (1e-6 nW) and about the resolution of

@@ -33,8 +33,8 @@
 #   junctions and gate-to-well charge move through VPB), so a Liberty counting VPWR alone fails;
 #   VPWR's share alone is kept in measured.txt and its ratio printed as a note. Input pin energy: the
 #   same sources' energy over each input edge of a DUT whose other inputs hold the first vector
-#   (counting, first input the high bit) where no output moves, from the transient with the
-#   smallest load at that slew (the shortest windows).
+#   (counting, first input the high bit) where no output moves, over the windows a zero load would
+#   get (the energy of a slow tail grows with the window).
 # - Leakage: DC operating point per input state with its own source on VPWR, VPB, VGND and VNB;
 #   power delivered by VPWR and VPB. The VPWR current itself is read through the extracted rail
 #   resistor at vdd, where one double-precision step of the node voltage is about 0.4 fA (the floor
@@ -42,7 +42,8 @@
 #   the current returning through VGND, VNB and the input sources, whose nodes sit near 0 V.
 #   The default gmin passes pA through every junction: each state is walked down to 1e-17 S and
 #   extrapolated to gmin = 0 (see lc_gmins). cell_leakage_power: the mean over states.
-# - max_capacitance: at the output's max_capacitance and the largest input slew, the slowest output
+# - max_capacitance: at the output's max_capacitance and the largest input slew (of the grid, but no
+#   more than rule(max_transition): a slower net breaks the slew limit itself), the slowest output
 #   transition of the Liberty's vectors (every arc and edge) lies within tolerance of the pin's
 #   max_transition, or below it when max_capacitance is the last load index; max_transition on every
 #   output and default_max_transition equal rule(max_transition).
@@ -250,6 +251,11 @@ proc lc::opower {L out in} {
     foreach t [lib::find $p g internal_power] { if {[lib::attr $t related_pin] eq $in} { return $t } }
     return ""
 }
+# The largest input slew a legal net has (s): the grid's last, or rule(max_transition) where the grid
+# goes past it (the ss grid's last row is 5 ns).
+proc lc::maxslew {idx1 tu} {
+    expr {min([lindex $idx1 end] * $tu, $::rule(max_transition) * 1e-9)}
+}
 # The points checked on a grid: its corners, its middle and the documented point, as index pairs.
 proc lc::points {idx1 idx2} {
     set n1 [llength $idx1]; set n2 [llength $idx2]
@@ -350,7 +356,10 @@ proc lc::arcdeck {dir meta arc points pins subckt block} {
             lappend names p${n}_${k}_y0
         }
         if {[dict get $arc quiet] ne ""} {
-            foreach {win from to} [list 1 0 $t2 2 $t2 $te] {
+            # The quiet DUT's windows do not grow with the load it does not drive: each input edge's
+            # energy is integrated over the window a zero load would get.
+            set wq [dict get [lc::times $s 0 $scale] w]
+            foreach {win from to} [list 1 0 [expr {$td + $r + $wq}] 2 $t2 [expr {$t2 + $r + $wq}]] {
                 append d "meas tran p${n}_q_e$win integ i(vpq) from=[lc::num $from] to=[lc::num $to]\n"
                 append d "meas tran p${n}_q_w$win integ i(vbq) from=[lc::num $from] to=[lc::num $to]\n"
                 append d "meas tran p${n}_q_y$win find v(yq_$out) at=[lc::num $to]\n"
@@ -532,7 +541,7 @@ proc lc::measure {o} {
         set pts [lmap p $base { concat $p 1 }]
         set mc [lib::attr [lc::pin $L [dict get $a out]] max_capacitance]
         if {[string is double -strict $mc]} {
-            set p [list [expr {[lindex $idx1 end] * $tu}] [expr {$mc * $cu}] 1]
+            set p [list [lc::maxslew $idx1 $tu] [expr {$mc * $cu}] 1]
             if {[lsearch -exact $pts $p] < 0} { lappend pts $p }
         }
         dict set plan $k $pts
@@ -975,7 +984,7 @@ proc lc::check {L m} {
             lassign [lc::tab [lindex [lib::find $tm g cell_rise] 0]] i1 i2
             if {abs([lindex $i2 end] - $mc) <= 1e-9 * $mc} { set last 1 }
             foreach e {rise fall} {
-                lassign [lc::nearest_fig $m [dict get $a in] $y [dict get $ties [dict get $a in],$y,$e] [expr {[lindex $i1 end] * $tu}] \
+                lassign [lc::nearest_fig $m [dict get $a in] $y [dict get $ties [dict get $a in],$y,$e] [lc::maxslew $i1 $tu] \
                     [expr {$mc * $cu}] ${e}_transition [expr {$x * $tu}]] t v
                 if {![string is double -strict $t]} { set worst "none"; set why "[dict get $a in] $e: $t"; break }
                 if {$worst eq "" || $t > $worst} { set worst $t; set why "[dict get $a in] -> $y ${e}_transition, vector $v" }
