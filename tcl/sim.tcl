@@ -1,7 +1,8 @@
 # sim.tcl: one ngspice deck per corner: exhaustive truth table plus delay and slew of every arc.
 #   tclsh tcl/sim.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C --out DIR
 # Writes DIR/<corner>.cir (run in DIR/<corner>/) and DIR/<corner>.report.
-# Exit 0: every vector matches the Verilog model (iverilog) and every arc switches;
+# Exit 0: every vector matches the Verilog model (iverilog) and every arc switches (each edge
+# ends past its logic level, each slew is positive);
 # 1: a mismatch; 2: bad input (one line naming the file and the fix).
 #
 # Truth table: DC operating point per input vector (alter, then op), on its own DUT instance;
@@ -77,6 +78,11 @@ set k 0
 foreach dut $duts {
     set first [expr {[lindex $dut 2] eq "positive_unate" ? "rise" : "fall"}]
     append d [sp::meas_arc a$k in$k y$k $vdd $first]
+    # Where the output sits at the end of each edge's window: an output that never reaches the far
+    # rail has no delay worth the name, whatever crossings the measures found.
+    append d "meas tran a${k}_end1 find v(y$k) at=[expr {$td + $ramp + $w}]\n"
+    append d "meas tran a${k}_end2 find v(y$k) at=[expr {$tstop - 0.01 * $w}]\n"
+    append d "echo \"R a${k}_end1 \$&a${k}_end1\"\necho \"R a${k}_end2 \$&a${k}_end2\"\n"
     incr k
 }
 append d ".endc\n.end\n"
@@ -118,9 +124,19 @@ foreach a $arcs {
             set x [dict get $res a${k}_$w]
             if {![string is double -strict $x]} { set ok 0; append line " $w none"; continue }
             append line " $w [format %.4f [expr {$x*1e9}]]"
+            # A slew is a time between two crossings of one edge: never zero or negative.
+            if {[string match *transition $w] && $x <= 0} { set ok 0; append line " (not an edge)" }
             if {$w in {cell_rise cell_fall} && (![dict exists $worst $w] || $x > [lindex [dict get $worst $w] 0])} {
                 dict set worst $w [list $x $v]
             }
+        }
+        # Each edge ends at its far rail, within the truth table's logic levels.
+        set first [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+        foreach e {end1 end2} edge [list $first [expr {$first eq "rise" ? "fall" : "rise"}]] {
+            set x [expr {[dict exists $res a${k}_$e] ? [dict get $res a${k}_$e] : ""}]
+            set good [expr {[string is double -strict $x] &&
+                            ($edge eq "rise" ? $x > $::rule(logic_high)*$vdd : $x < $::rule(logic_low)*$vdd)}]
+            if {!$good} { set ok 0; append line " $edge ends at [expr {[string is double -strict $x] ? [format %.3f $x] : "none"}] V" }
         }
         append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
         if {!$ok} { incr fail }
