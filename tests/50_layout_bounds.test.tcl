@@ -1,5 +1,5 @@
 # Layout gates at their limits: each case of tests/cases/bounds/<lab>.tcl (format in its README)
-# stands one grid (the kit's MANUFACTURINGGRID) past a gate's limit, and must fail that gate's row,
+# stands one grid (rule(drc_grid), the kit's MANUFACTURINGGRID) past a gate's limit, and must fail that gate's row,
 # or at the limit or just inside it, and must pass it. A case is drawn by tests/damage_draw.tcl and
 # graded only as far as its row needs (lab.mk's magic.result; lvs.result for devices, euler.result
 # for euler), one run folder and one core each, side by side (DULAB_J).
@@ -30,9 +30,13 @@ if {[lindex $argv 0] eq "-job"} {
     exit 0
 }
 
+# One grid step: rules.tcl's, which must be the kit's MANUFACTURINGGRID.
+set grid $::rule(drc_grid)
 set f [open $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
-regexp -line {^\s*MANUFACTURINGGRID\s+(\S+)} [read $f] - grid
+regexp -line {^\s*MANUFACTURINGGRID\s+(\S+)} [read $f] - kitgrid
 close $f
+check layout_bounds.grid_is_kits {[info exists kitgrid] && abs($kitgrid - $grid) < 1e-9} \
+    "rule(drc_grid) $grid, the kit's MANUFACTURINGGRID [expr {[info exists kitgrid] ? $kitgrid : {not found}}]"
 
 # Every gate of issue 6 part 1 with a layout limit, and how many sides it has.
 set gates {height 2 width 2 rail 2 pin_track 1 pin_access 1 poly_space 1 li_space 1 contacts 1 devices 2 euler 1}
