@@ -52,8 +52,8 @@ set rule(slew_lower)       0.2            ;# slew 20-80 %
 set rule(slew_upper)       0.8
 set rule(table_size)       7              ;# 7x7 NLDM tables on the kit's index grid
 # An arc sensitised by several side-input vectors (aoi21 B1 with A1 A2 = 00, 01, 10) is measured
-# under each; its Liberty tables come from the slowest vector of each output edge at the documented
-# point (lib::point), as a sign-off library must not promise a delay some input state misses.
+# under each; each of its delay and transition tables holds the slowest vector at every table point
+# (each table on its own), as a sign-off library must not promise a delay some input state misses.
 set rule(arc_vector)       worst
 # A table point whose output has not settled by the end of its window is rerun with the window
 # doubled, at most this many times (bridge5_1's three-pfet stacks need one doubling at small loads).
@@ -95,7 +95,9 @@ set rule(libcheck_tolerance) [list \
 ]
 # Vectors whose delay at the documented point lies within 1 % of the slowest are tied with it: which
 # of them a characterisation finds slowest is numerical noise (oai22_1 ss: A1's 0001 and 0010 differ
-# by 0.01 % there, their rise transitions by 6 %), so a table may hold any of them.
+# by 0.01 % there, their rise transitions by 6 %), so an output internal power table (from the
+# vector slowest at the documented point) may hold any of them. Delay and transition tables need
+# no tie: they hold the largest over every vector.
 set rule(libcheck_vector_tie) 0.01
 
 # --- DRC boundary cases (tests/45_drc_bounds) -------------------------------------------------

@@ -2,20 +2,21 @@
 #   tclsh tcl/char.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C
 #                      (--area UM2 | --lef FILE) --out FILE.lib --work DIR [-j N] [--pick worst]
 #                      [--points grid|doc]
-# Decks: a screening deck (every arc under every sensitising side-input vector, at the documented
-# point, in one transient) when an arc has more than one vector; then one table deck per arc and
-# chosen vector (the whole 7x7 table in one ngspice foreach/alter loop, so the models load once)
-# plus one static deck (leakage per input vector, two DC points each). They run in parallel, -j at
-# a time (default: nproc), each in its own folder under --work with one ngspice thread.
+# Decks: one table deck per arc, with one DUT per sensitising side-input vector on one input ramp
+# (the whole 7x7 table in one ngspice foreach/alter loop, so the models load once per arc), plus one
+# static deck (leakage per input vector, two DC points each). They run in parallel, -j at a time
+# (default: nproc), each in its own folder under --work with one ngspice thread.
 #
 # Conventions, chosen to read like the kit's own files:
 # - Index grid: the kit Liberty's index_1/index_2 for lab(kit_cell) at this corner.
 # - Slew 20-80 %, delay 50 %; the input is a linear ramp whose 0-100 % time is slew/0.6.
-# - Each arc's side inputs: every vector that sensitises it (sp::arcs) is screened at the documented
-#   point (lib::point); each edge's tables come from its slowest vector there (rule(arc_vector)).
-#   --pick fastest takes the fastest instead: only for the test that such a Liberty is caught.
-# - Pin capacitance: charge drawn from the input source over each edge / vdd, on the
-#   sensitised arc at the documented point (lib::point); capacitance is the mean of rise and fall.
+# - Each arc's side inputs: every vector that sensitises it (sp::arcs) is simulated at every table
+#   point; each delay and transition table holds at each point the slowest vector there, each table
+#   on its own (rule(arc_vector)). --pick fastest takes the fastest instead: only for the test that
+#   such a Liberty is caught.
+# - Pin capacitance: charge drawn through the pin over each edge / vdd, on the sensitised arc at the
+#   documented point (lib::point), under the vector slowest there for the output edge that input edge
+#   makes; capacitance is the mean of rise and fall. Output internal power takes the same vector.
 # - Output internal energy: supply energy (VPWR and VPB from one source) over the edge minus
 #   C*vdd^2/2, the convention the kit's tables follow (rise and fall power tend to +/- C*vdd^2/2 at
 #   large load). Input pin energy: supply energy with the other inputs at a vector where the output
@@ -131,80 +132,29 @@ proc meas {tag in out first} {
 }
 set first_of {positive_unate rise negative_unate fall}
 
-# ---- screening: every vector of every arc with more than one, at the documented point -----------
-set multi 0
-foreach a $arcs { if {[llength [dict get $a sides]] > 1} { set multi 1 } }
-set screened {}
-if {$multi} {
-    set dir [file join $work $o(corner) screen]
-    set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
-    set d [sp::header "dulab char $cell $o(corner) screening" $o(corner)]
-    set sr [expr {[sp::ramp [lindex $idx1 $pi]] * 1e-9}]; set sc [expr {[lindex $idx2 $pj] * 1e-12}]
-    set ms ""; set tags {}; set alters ""
-    set k 0
-    foreach a $arcs {
-        set n 0
-        foreach sv [dict get $a sides] {
-            lassign $sv v sense
-            set tag s${k}_${n}_
-            append d "vs$tag in$tag 0 pulse(0 $vdd 0.1n $sr $sr 1n 1)\n"
-            append alters "alter @vs$tag\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
-            set m [sp::vecmap $labd $v [dict get $a in] in$tag]
-            dict set m [dict get $a out] y$tag
-            append d [sp::inst $tag $pins $o(subckt) $m] "cl$tag y$tag 0 $sc\n"
-            append ms [meas $tag in$tag y$tag [dict get $first_of $sense]]
-            lappend tags [list $k $v $tag]
-            incr n
-        }
-        incr k
-    }
-    # Windows twice the table decks': a slow tail must not shift the second edge it screens.
-    append d ".control\nset numdgt=8\nlet r = $sr\nlet c = $sc\n" [string map {"  " ""} [windows 2]]
-    append d $alters "tran \$stv \$tsv\n" [string map {"  " ""} $ms]
-    foreach t $tags { foreach e {rise fall} { append d "echo \"R [lindex $t 2]cell_$e\" \$&[lindex $t 2]cell_$e\n" } }
-    append d ".endc\n.end\n"
-    set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
-    set sres [sp::results [dict get [sp::run_all [list $dir] 1] $dir]]
-    foreach t $tags {
-        lassign $t k v tag
-        foreach e {rise fall} {
-            set x [expr {[dict exists $sres ${tag}cell_$e] ? [dict get $sres ${tag}cell_$e] : ""}]
-            if {![string is double -strict $x]} { sp::die "$dir/ngspice.log: ${tag}cell_$e failed: the screening deck did not switch" }
-            dict set screened $k $e $v $x
-        }
-    }
-}
-# The vector each arc's edge takes its tables from.
-set chosen {}
-set k 0
-foreach a $arcs {
-    foreach e {rise fall} {
-        if {![dict exists $screened $k]} { dict set chosen $k $e [lindex [dict get $a sides] 0 0]; continue }
-        set best ""
-        dict for {v x} [dict get $screened $k $e] {
-            if {$best eq "" || ($o(pick) eq "worst" ? $x > $bx : $x < $bx)} { set best $v; set bx $x }
-        }
-        dict set chosen $k $e $best
-    }
-    incr k
-}
-
-# ---- table decks: one per arc and chosen vector ---------------------------------------------------
-# A deck runs a list of table points {i j scale} (0-based), each in its own transient whose windows
-# are scale times the usual; one model load per deck.
-proc tabledeck {dir a v points} {
+# ---- table decks: one per arc, one DUT per sensitising vector -------------------------------------
+# Every DUT of an arc hangs on one input ramp (through a 0 V source of its own that reads its pin
+# charge), with its own load and its own supply source (VPWR and VPB), so the models load once per
+# arc and every vector sees the same stimulus. The whole 7x7 table runs in one ngspice foreach/alter
+# loop. A deck runs a list of table points {i j scale} (0-based), each in its own transient whose
+# windows are scale times the usual. Values echo as "R <dut> <name> <i> <j> <value>"; the quiet DUT
+# (an input edge that moves no output) is dut q.
+proc tabledeck {dir a points} {
     global o labd cell vdd idx1 idx2 first_of
     set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
-    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
     set in [dict get $a in]; set out [dict get $a out]
-    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out side inputs $v" $o(corner)]
-    append d "vs vs 0 $vdd\nva in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
-    set m [sp::vecmap $labd $v $in in]
-    dict set m $out y
-    # The well is supplied with the rail: the drain junctions' charge goes through VPB.
-    dict set m VPWR vs
-    dict set m VPB vs
-    append d [sp::inst s $pins $o(subckt) $m] "cl y 0 1f\n"
+    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out, side inputs [join [lmap s [dict get $a sides] {lindex $s 0}] {, }]" $o(corner)]
+    append d "va in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
+    set n 0
+    foreach sv [dict get $a sides] {
+        set m [sp::vecmap $labd [lindex $sv 0] $in in$n]
+        dict set m $out y$n
+        # The well is supplied with the rail: the drain junctions' charge goes through VPB.
+        dict set m VPWR vs$n
+        dict set m VPB vs$n
+        append d "vi$n in$n in 0\nvs$n vs$n 0 $vdd\n" [sp::inst s$n $pins $o(subckt) $m] "cl$n y$n 0 1f\n"
+        incr n
+    }
     if {[dict get $a quiet] ne ""} {
         append d "vq vq 0 $vdd\nvb inq 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
         set m [sp::vecmap $labd [dict get $a quiet] $in inq]
@@ -212,7 +162,6 @@ proc tabledeck {dir a v points} {
         dict set m VPB vq
         append d [sp::inst q $pins $o(subckt) $m]
     }
-    set first [dict get $first_of $sense]
     append d ".control\nset numdgt=8\n"
     append d "set ramps = ( [lmap x $idx1 {expr {[sp::ramp $x] * 1e-9}}] )\n"
     append d "set loads = ( [lmap x $idx2 {expr {$x * 1e-12}}] )\n"
@@ -225,26 +174,38 @@ proc tabledeck {dir a v points} {
     append d [windows \$k]
     append d "  alter @va\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
     if {[dict get $a quiet] ne ""} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
-    append d "  alter cl = \$cv\n  tran \$stv \$tsv\n"
+    for {set x 0} {$x < $n} {incr x} { append d "  alter cl$x = \$cv\n" }
+    append d "  tran \$stv \$tsv\n"
     set lo [format %.6g [expr {$vdd * $::rule(slew_lower)}]]; set hi [format %.6g [expr {$vdd * $::rule(slew_upper)}]]
-    set second [expr {$first eq "fall" ? "rise" : "fall"}]
-    set names {}
-    append d [meas "" in y $first]
-    foreach {inedge edge win} [list rise $first "from=0 to=\$tmv" fall $second "from=\$tmv to=\$tsv"] {
-        if {$edge eq "rise"} {
-            append d "  meas tran rise_transition trig v(y) val=$lo rise=1 targ v(y) val=$hi rise=1\n"
-        } else {
-            append d "  meas tran fall_transition trig v(y) val=$hi fall=1 targ v(y) val=$lo fall=1\n"
+    set echoes ""
+    set x 0
+    foreach sv [dict get $a sides] {
+        set first [dict get $first_of [lindex $sv 1]]
+        set second [expr {$first eq "fall" ? "rise" : "fall"}]
+        set t d${x}_
+        append d [meas $t in y$x $first]
+        foreach {inedge edge win} [list rise $first "from=0 to=\$tmv" fall $second "from=\$tmv to=\$tsv"] {
+            if {$edge eq "rise"} {
+                append d "  meas tran ${t}rise_transition trig v(y$x) val=$lo rise=1 targ v(y$x) val=$hi rise=1\n"
+            } else {
+                append d "  meas tran ${t}fall_transition trig v(y$x) val=$hi fall=1 targ v(y$x) val=$lo fall=1\n"
+            }
+            append d "  meas tran ${t}e_$edge integ i(vs$x) $win\n  meas tran ${t}qin_$inedge integ i(vi$x) $win\n"
+            # The output must have settled on the far rail by the end of each window.
+            append d "  meas tran ${t}end_$edge find v(y$x) at=[expr {$win eq "from=0 to=\$tmv" ? "\$tmv" : "\$tev"}]\n"
+            foreach nm [list cell_$edge ${edge}_transition e_$edge qin_$inedge end_$edge] {
+                append echoes "  echo \"R $x $nm\" \$i \$j \$&$t$nm\n"
+            }
         }
-        append d "  meas tran e_$edge integ i(vs) $win\n  meas tran qin_$inedge integ i(va) $win\n"
-        if {[dict get $a quiet] ne ""} { append d "  meas tran eq_$inedge integ i(vq) $win\n" }
-        # The output must have settled on the far rail by the end of each window.
-        append d "  meas tran end_$edge find v(y) at=[expr {$win eq "from=0 to=\$tmv" ? "\$tmv" : "\$tev"}]\n"
-        lappend names cell_$edge ${edge}_transition e_$edge qin_$inedge end_$edge
-        if {[dict get $a quiet] ne ""} { lappend names eq_$inedge }
+        incr x
     }
-    foreach nm $names { append d "  echo \"R $nm\" \$i \$j \$&$nm\n" }
-    append d "  destroy all\nend\n.endc\n.end\n"
+    if {[dict get $a quiet] ne ""} {
+        foreach {inedge win} [list rise "from=0 to=\$tmv" fall "from=\$tmv to=\$tsv"] {
+            append d "  meas tran q_eq_$inedge integ i(vq) $win\n"
+            append echoes "  echo \"R q eq_$inedge\" \$i \$j \$&q_eq_$inedge\n"
+        }
+    }
+    append d $echoes "  destroy all\nend\n.endc\n.end\n"
     set fh [open [file join $dir deck.cir] w]; puts -nonewline $fh $d; close $fh
 }
 set allpoints {}
@@ -254,12 +215,10 @@ for {set i 0} {$i < [llength $idx1]} {incr i} {
 set jobs {}
 set k 0
 foreach a $arcs {
-    foreach v [lsort -unique [dict values [dict get $chosen $k]]] {
-        set dir [file join $work $o(corner) arc$k.$v]
-        tabledeck $dir $a $v $allpoints
-        lappend jobs $dir
-        dict set deckof $k $v $dir
-    }
+    set dir [file join $work $o(corner) arc$k]
+    tabledeck $dir $a $allpoints
+    lappend jobs $dir
+    dict set deckof $k $dir
     incr k
 }
 set sdir [file join $work $o(corner) static]
@@ -290,80 +249,101 @@ set outputs [sp::run_all $jobs $o(j)]
 puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
 
 # ---- results -------------------------------------------------------------------------------------
-# R name i j value -> res(arc,vector,name,i,j); any missing value stops the run with the deck named.
-# A point whose output has not settled on the far rail by the end of a window (a weak stack's slow
-# tail) is run again with windows twice as long, at most rule(char_window_doublings) times.
-# A measure that failed (an edge that never crossed its level in the window) leaves no value; the
-# point is then unsettled, run again, and checked for every value at the end.
-proc collect {k v out points} {
-    global res
-    foreach p $points { array unset res "$k,$v,*,[lindex $p 0],[lindex $p 1]" }
+# R dut name i j value -> res(arc,vector,name,i,j) (the quiet DUT's under every vector of the arc);
+# any missing value stops the run with the deck named.
+# A point where any DUT's output has not settled on the far rail by the end of a window (a weak
+# stack's slow tail) is run again, every DUT of the arc, with windows twice as long, at most
+# rule(char_window_doublings) times. A measure that failed (an edge that never crossed its level in
+# the window) leaves no value; the point is then unsettled, run again, and checked for every value
+# at the end.
+proc collect {k out points} {
+    global res arcs
+    set vs [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
+    foreach p $points { array unset res "$k,*,*,[lindex $p 0],[lindex $p 1]" }
     foreach line [split $out \n] {
-        if {![regexp {^R (\S+) (\d+) (\d+)\s*(\S*)} $line -> nm i j x]} continue
-        if {[string is double -strict $x]} { set res($k,$v,$nm,[expr {$i-1}],[expr {$j-1}]) $x }
+        if {![regexp {^R (\d+|q) (\S+) (\d+) (\d+)\s*(\S*)} $line -> dut nm i j x]} continue
+        if {![string is double -strict $x]} continue
+        set i [expr {$i-1}]; set j [expr {$j-1}]
+        if {$dut eq "q"} {
+            foreach v $vs { set res($k,$v,$nm,$i,$j) $x }
+        } elseif {$dut < [llength $vs]} { set res($k,[lindex $vs $dut],$nm,$i,$j) $x }
     }
 }
-proc unsettled {k a v points} {
-    global res first_of vdd
-    set sense [lindex [lsearch -inline -index 0 [dict get $a sides] $v] 1]
-    set first [dict get $first_of $sense]
-    set second [expr {$first eq "fall" ? "rise" : "fall"}]
-    set e1 [expr {$first eq "rise" ? $vdd : 0}]
-    set e2 [expr {$vdd - $e1}]
+proc unsettled {k points} {
+    global res first_of vdd arcs
     set bad {}
     foreach p $points {
         lassign $p i j
-        set have 1
-        foreach nm {cell_rise cell_fall rise_transition fall_transition end_rise end_fall} {
-            if {![info exists res($k,$v,$nm,$i,$j)]} { set have 0 }
+        set ok 1
+        foreach sv [dict get [lindex $arcs $k] sides] {
+            lassign $sv v sense
+            set first [dict get $first_of $sense]
+            set second [expr {$first eq "fall" ? "rise" : "fall"}]
+            set e1 [expr {$first eq "rise" ? $vdd : 0}]
+            set e2 [expr {$vdd - $e1}]
+            foreach nm {cell_rise cell_fall rise_transition fall_transition end_rise end_fall} {
+                if {![info exists res($k,$v,$nm,$i,$j)]} { set ok 0 }
+            }
+            if {!$ok || abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
+                set ok 0
+                break
+            }
         }
-        if {!$have || abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
-            lappend bad $p
-        }
+        if {!$ok} { lappend bad $p }
     }
     return $bad
 }
-set k 0
-foreach a $arcs {
-    dict for {v dir} [dict get $deckof $k] {
-        collect $k $v [dict get $outputs $dir] $allpoints
-    }
-    incr k
-}
+dict for {k dir} $deckof { collect $k [dict get $outputs $dir] $allpoints }
 # Points to look at: all of every deck at first, then those just run again.
 set errors {}
 set retry {}
-dict for {k vs} $deckof { dict for {v dir} $vs { dict set retry $k $v $allpoints } }
+dict for {k dir} $deckof { dict set retry $k $allpoints }
 set pass 0
 while 1 {
     set again {}
-    dict for {k vs} $retry {
-        dict for {v pts} $vs {
-            set bad [unsettled $k [lindex $arcs $k] $v $pts]
-            if {[llength $bad]} { dict set again $k $v [lmap p $bad { lreplace $p 2 2 [expr {2 * [lindex $p 2]}] }] }
-        }
+    dict for {k pts} $retry {
+        set bad [unsettled $k $pts]
+        if {[llength $bad]} { dict set again $k [lmap p $bad { lreplace $p 2 2 [expr {2 * [lindex $p 2]}] }] }
     }
     if {![dict size $again]} break
     incr pass
     if {$pass > $::rule(char_window_doublings)} {
-        dict for {k vs} $again { dict for {v pts} $vs {
-            lappend errors "[dict get $deckof $k $v]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1]) with windows [lindex $pts 0 2] times the usual"
-        } }
+        dict for {k pts} $again {
+            lappend errors "[dict get $deckof $k]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1]) with windows [lindex $pts 0 2] times the usual"
+        }
         break
     }
     set retry $again
     set rjobs {}
-    dict for {k vs} $again { dict for {v pts} $vs {
-        set dir [file join [dict get $deckof $k $v] longer$pass]
-        tabledeck $dir [lindex $arcs $k] $v $pts
-        lappend rjobs [list $k $v $dir]
-    } }
-    set routs [sp::run_all [lmap r $rjobs {lindex $r 2}] $o(j)]
+    dict for {k pts} $again {
+        set dir [file join [dict get $deckof $k] longer$pass]
+        tabledeck $dir [lindex $arcs $k] $pts
+        lappend rjobs [list $k $dir]
+    }
+    set routs [sp::run_all [lmap r $rjobs {lindex $r 1}] $o(j)]
     foreach r $rjobs {
-        lassign $r k v dir
-        collect $k $v [dict get $routs $dir] [dict get $again $k $v]
+        lassign $r k dir
+        collect $k [dict get $routs $dir] [dict get $again $k]
     }
     puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
+}
+# The vector each arc's output edge takes its pin capacitance and internal power from: the slowest
+# of that edge at the documented point (the fastest under --pick fastest).
+set chosen {}
+if {![llength $errors]} {
+    set k 0
+    foreach a $arcs {
+        foreach e {rise fall} {
+            set best ""
+            foreach sv [dict get $a sides] {
+                set v [lindex $sv 0]
+                set x $res($k,$v,cell_$e,$pi,$pj)
+                if {$best eq "" || ($o(pick) eq "worst" ? $x > $bx : $x < $bx)} { set best $v; set bx $x }
+            }
+            dict set chosen $k $e $best
+        }
+        incr k
+    }
 }
 # Leakage per vector: see the header. cur(frame,vector) = {pin current ...} as ngspice gives them
 # (current into the source's + node, so a source that delivers current reads negative).
@@ -417,9 +397,10 @@ proc table {name tmpl idx1 idx2 rows {ind "            "}} {
     set vals [lmap r $rows {format {"%s"} [fmtlist $r]}]
     append s "$ind    values([join $vals ", \\\n$ind        "]);\n$ind\}\n"
 }
-# The vector a quantity of arc k comes from: a table of the output's rise or fall edge from the
-# vector chosen for that edge; the input's charge and quiet energy of an input edge from the vector
-# chosen for the output edge that input edge makes.
+# The vector an energy or charge of arc k comes from: an output edge's internal energy from the
+# vector chosen for that edge (slowest at the documented point); the input's charge and quiet energy
+# of an input edge from the vector chosen for the output edge that input edge makes. Timing tables
+# take no one vector: see grid.
 proc vec {k nm} {
     global chosen arcs first_of
     if {[regexp {_(rise|fall)$|^(rise|fall)_} $nm -> e1 e2]} { set e "$e1$e2" }
@@ -429,14 +410,24 @@ proc vec {k nm} {
     }
     dict get $chosen $k $e
 }
+# A table of quantity NM of arc k. A delay or transition table holds at each point the largest over
+# every sensitising vector of the arc (the smallest under --pick fastest), each table on its own: a
+# sign-off library must not promise a delay or slew that some input state misses at any point.
 proc grid {k nm scale {offset {}}} {
-    global res idx1 idx2
-    set v [vec $k $nm]
+    global res idx1 idx2 arcs o
+    if {[regexp {^(cell_(rise|fall)|(rise|fall)_transition)$} $nm]} {
+        set vs [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
+    } else { set vs [list [vec $k $nm]] }
     set rows {}
     for {set i 0} {$i < [llength $idx1]} {incr i} {
         set r {}
         for {set j 0} {$j < [llength $idx2]} {incr j} {
-            set x [expr {$res($k,$v,$nm,$i,$j) * $scale}]
+            set x ""
+            foreach v $vs {
+                set y $res($k,$v,$nm,$i,$j)
+                if {$x eq "" || ($o(pick) eq "worst" ? $y > $x : $y < $x)} { set x $y }
+            }
+            set x [expr {$x * $scale}]
             if {$offset ne ""} { set x [expr {$x - [lindex $offset $j]}] }
             lappend r $x
         }

@@ -24,10 +24,14 @@
 #   rule(delay_threshold) of vdd, slews between rule(slew_lower) and rule(slew_upper); load a capacitor.
 # - Which output edge follows which input edge is observed (the output's level before and after each
 #   input edge), per vector; timing_sense follows (both senses seen: non_unate).
-# - Each output edge's tables hold the slowest vector of that edge at the documented point
-#   (rule(arc_vector) worst): a table from a faster vector fails there.
+# - Each delay and transition table holds, at every point, the largest of that quantity over every
+#   sensitising vector there, each table on its own (rule(arc_vector) worst): a table holding a
+#   faster vector at any point checked fails there.
 # - Pin capacitance: charge into the pin over each input edge / vdd, under the vector whose output
-#   edge that input edge makes (the slowest), at the documented point; capacitance their mean.
+#   edge that input edge makes (the slowest at the documented point), at the documented point;
+#   capacitance their mean. Output internal power: under the slowest vector of its output edge at
+#   the documented point, or one tied with it there (rule(libcheck_vector_tie)): which of near-equal
+#   vectors a characterisation finds slowest is numerical noise, and their energies differ.
 # - Output internal energy: energy from VPWR and VPB (own sources, both at vdd) over the window of
 #   the output edge minus load*vdd^2/2. The n-well's share is real switching energy (the pfet
 #   junctions and gate-to-well charge move through VPB), so a Liberty counting VPWR alone fails;
@@ -44,7 +48,7 @@
 #   extrapolated to gmin = 0 (see lc_gmins). cell_leakage_power: the mean over states.
 # - max_capacitance: at the output's max_capacitance and the largest input slew (of the grid, but no
 #   more than rule(max_transition): a slower net breaks the slew limit itself), the slowest output
-#   transition of the Liberty's vectors (every arc and edge) lies within tolerance of the pin's
+#   transition of every vector (every arc and edge) lies within tolerance of the pin's
 #   max_transition, or below it when max_capacitance is the last load index; max_transition on every
 #   output and default_max_transition equal rule(max_transition).
 # - Windows: each input edge holds for 2 ramps + 2 ns + 200 kohm x load; an output not within 2 % of
@@ -726,6 +730,18 @@ proc lc::class {entry} {
         default { return timing }
     }
 }
+# The largest figure NAME at slew S, load C over every vector of VS: {value vector}, or {why ""}
+# when any vector has no figure there (the largest is then unknown).
+proc lc::slowest_fig {m in out vs s c name} {
+    set best ""; set bv ""
+    foreach v $vs {
+        set x [lc::fig $m $in $out $v $s $c $name]
+        if {![string is double -strict $x]} { return [list "vector $v: $x" ""] }
+        if {$best eq "" || $x > $best} { set best $x; set bv $v }
+    }
+    if {$best eq ""} { return [list "no vector" ""] }
+    list $best $bv
+}
 # A measured arc figure at slew/load (SI): matched on the printed 7 digits of each.
 proc lc::fig {m in out v s c name} {
     set key [list $in $out $v [lc::num $s] [lc::num $c]]
@@ -792,7 +808,8 @@ proc lc::check {L m} {
         lc::note timing_sense [expr {$ls eq $sense}] "$in -> $out: Liberty $ls, simulated $sense"
         # The slowest vector of each output edge at the documented point, and the vectors tied with it
         # there (within rule(libcheck_vector_tie)): which of those a characterisation finds slowest
-        # is numerical noise, so a table may hold any of them.
+        # is numerical noise, so the internal power tables may hold any of them. (Delay and
+        # transition tables need no such choice: they hold the largest over every vector.)
         foreach e {rise fall} {
             set best ""
             foreach v [dict get $a vectors] {
@@ -809,8 +826,6 @@ proc lc::check {L m} {
             if {$best eq ""} { dict set ties $in,$out,$e "" } else { dict set ties $in,$out,$e $tied }
         }
         foreach type {cell_rise cell_fall rise_transition fall_transition} {
-            set e [expr {[string match *rise* $type] ? "rise" : "fall"}]
-            set vs [dict get $ties $in,$out,$e]
             set g [lindex [lib::find $tm g $type] 0]
             if {$g eq ""} { lc::note $type 0 "$in -> $out: no $type table"; continue }
             lassign [lc::tab $g] i1 i2 rows
@@ -819,16 +834,8 @@ proc lc::check {L m} {
                 set s [expr {[lindex $i1 $i] * $tu}]; set c [expr {[lindex $i2 $j] * $cu}]
                 set lv [lindex $rows $i $j]
                 set lv [expr {[string is double -strict $lv] ? $lv * $tu : ""}]
-                lassign [expr {$vs eq "" ? {"no vector switched" ""} : [lc::nearest_fig $m $in $out $vs $s $c $type $lv]}] sv v
-                lc::cmp $type timing "$in -> $out $type \[$i,$j\]" $sv $lv " (vector $v)"
-                # Another vector slower here than the one the table holds is reported, not failed:
-                # the rule picks the vector at the documented point.
-                foreach w [dict get $a vectors] {
-                    set x [lc::fig $m $in $out $w $s $c $type]
-                    if {$w ne $v && [string is double -strict $x] && [string is double -strict $sv] && ![lc::within $sv $x timing] && $x > $sv} {
-                        lappend notes "note: $in -> $out $type \[$i,$j\]: vector $w [format %.4g $x] s is slower than the table's vector $v [format %.4g $sv] s"
-                    }
-                }
+                lassign [lc::slowest_fig $m $in $out [dict get $a vectors] $s $c $type] sv v
+                lc::cmp $type timing "$in -> $out $type \[$i,$j\]" $sv $lv " (slowest of [llength [dict get $a vectors]] vectors: $v)"
             }
         }
         # Output internal power: the same vectors' source energy over each output edge minus C vdd^2/2.
@@ -974,7 +981,7 @@ proc lc::check {L m} {
             lc::note max_capacitance 0 "$y: max_capacitance '$mc' and max_transition '$x' are both needed"
             continue
         }
-        # The slowest output transition of the Liberty's vectors at (largest slew, max_capacitance).
+        # The slowest output transition of every vector at (largest slew, max_capacitance).
         set worst ""; set why ""
         set last 0
         foreach a $arcs {
@@ -984,8 +991,8 @@ proc lc::check {L m} {
             lassign [lc::tab [lindex [lib::find $tm g cell_rise] 0]] i1 i2
             if {abs([lindex $i2 end] - $mc) <= 1e-9 * $mc} { set last 1 }
             foreach e {rise fall} {
-                lassign [lc::nearest_fig $m [dict get $a in] $y [dict get $ties [dict get $a in],$y,$e] [lc::maxslew $i1 $tu] \
-                    [expr {$mc * $cu}] ${e}_transition [expr {$x * $tu}]] t v
+                lassign [lc::slowest_fig $m [dict get $a in] $y [dict get $a vectors] [lc::maxslew $i1 $tu] \
+                    [expr {$mc * $cu}] ${e}_transition] t v
                 if {![string is double -strict $t]} { set worst "none"; set why "[dict get $a in] $e: $t"; break }
                 if {$worst eq "" || $t > $worst} { set worst $t; set why "[dict get $a in] -> $y ${e}_transition, vector $v" }
             }
@@ -1053,12 +1060,10 @@ proc lc::datasheet {file mfiles kfiles} {
     foreach f $mfiles { set m [lc::load_measured $f]; dict set ms [dict get $m meta corner] $m }
     set ks {}
     foreach f $kfiles { set m [lc::load_measured $f]; dict set ks [dict get $m meta corner] $m }
-    # The figure a file's Liberty would hold: the slowest vector at the documented point.
-    # With NEAR (a printed value, SI), the vector tied with the slowest (rule(libcheck_vector_tie))
-    # whose figure is nearest it: a Liberty may hold any tied vector.
-    proc docfig {m in out type {near ""}} {
+    # The figure a file's Liberty would hold at the documented point: the largest over every
+    # sensitising vector there. {value vector slew load}, "" when not measured.
+    proc docfig {m in out type} {
         set meta [dict get $m meta]
-        set best ""
         dict for {key f} [dict get $m arc] {
             lassign $key i o v s c
             if {$i ne $in || $o ne $out || ![dict exists $f $type]} continue
@@ -1068,24 +1073,13 @@ proc lc::datasheet {file mfiles kfiles} {
         # The documented point of the measured grid: nearest 0.1 ns and 5 fF among the points.
         set ss [lsort -unique -real [lmap p $pts {lindex $p 0}]]; set cs [lsort -unique -real [lmap p $pts {lindex $p 1}]]
         set s [lindex $ss [lib::nearest $ss 0.1e-9]]; set c [lindex $cs [lib::nearest $cs 0.005e-12]]
-        set e [expr {[string match *rise* $type] ? "rise" : "fall"}]
-        set bv ""
-        dict for {key f} [dict get $m arc] {
-            lassign $key i o v s2 c2
-            if {$i ne $in || $o ne $out || $s2 ne $s || $c2 ne $c} continue
-            if {$bv eq "" || [dict get $f cell_$e] > $bx} { set bv $v; set bx [dict get $f cell_$e] }
+        foreach a [lc::arcs $meta] {
+            if {[dict get $a in] ne $in || [dict get $a out] ne $out} continue
+            lassign [lc::slowest_fig $m $in $out [dict get $a vectors] $s $c $type] x bv
+            if {$bv eq ""} { return "" }
+            return [list $x $bv $s $c]
         }
-        set x [dict get $m arc [list $in $out $bv $s $c] $type]
-        if {$near ne ""} {
-            dict for {key f} [dict get $m arc] {
-                lassign $key i o v s2 c2
-                if {$i ne $in || $o ne $out || $s2 ne $s || $c2 ne $c} continue
-                if {[dict get $f cell_$e] >= (1 - $::rule(libcheck_vector_tie)) * $bx && abs([dict get $f $type] - $near) < abs($x - $near)} {
-                    set x [dict get $f $type]; set bv $v
-                }
-            }
-        }
-        list $x $bv $s $c
+        return ""
     }
     foreach {- corner in out type ours kitlay} [regexp -all -inline -line {^(\S+)\s+(\S+)->(\S+)\s+(cell_rise|cell_fall|rise_transition|fall_transition)\s+(\S+)\s+(\S+)} $txt] {
         foreach col {ours kitlay} src {ms ks} {
@@ -1095,7 +1089,7 @@ proc lc::datasheet {file mfiles kfiles} {
                 if {$col eq "ours"} { lc::note datasheet 0 "$corner: no measurement given" }
                 continue
             }
-            set d [docfig [dict get [set $src] $corner] $in $out $type [expr {$val * 1e-9}]]
+            set d [docfig [dict get [set $src] $corner] $in $out $type]
             if {$d eq ""} { lc::note datasheet 0 "$corner $col $in->$out $type: not measured"; continue }
             set sim [lindex $d 0]
             lc::note datasheet [lc::printed_tol $sim $val timing 1e-9] "$corner $col $in->$out $type: printed $val ns, simulated [format %.4f [expr {$sim * 1e9}]] ns" $sim [expr {$val * 1e-9}]

@@ -37,7 +37,7 @@ proc finish {ch} {
 set sim [list tclsh $tcl/sim.tcl --lab $lab --subckt $sub]
 set t0 [clock seconds]
 set h_char [bg tclsh $tcl/char.tcl --lab $lab --netlist $b/kit.spice --subckt $sub --corner $tt \
-    --area 3.7536 --out $b/tt.lib --work $b/char]
+    --area 3.7536 --out $b/tt.lib --work $b/char -j 2]
 set h_ss [bg {*}$sim --netlist $b/kit.spice --corner $ss --out $b/sim]
 set h_cut [bg {*}$sim --netlist $b/cut.spice --corner $tt --out $b/simcut]
 
@@ -107,16 +107,16 @@ lassign [run iverilog -DUSE_POWER_PINS -o $b/pp.vvp $b/nand2_1.v] rc out
 check verilog_power_pins_compile {$rc == 0} $out
 
 # Every sensitising vector: the kit's a21oi_1 netlist as lab aoi21_1, whose B1 arc is sensitised by
-# A1 A2 = 00, 01 and 10. sim.tcl measures all three; char.tcl's tables take the slowest, and a
-# Liberty built from the fastest one fails the re-simulation on B1's cell_rise.
+# A1 A2 = 00, 01 and 10. sim.tcl measures all three; char.tcl's tables take the slowest at each
+# point, and a Liberty built from the fastest at each point fails the re-simulation on B1's cell_rise.
 set sub21 sky130_fd_sc_hd__a21oi_1
 regexp "\n(.subckt $sub21 .*?\n.ends)" $kit -> a21
 spit $b/a21.spice $a21\n
 set lab21 [file join $::root labs aoi21_1]
 set h_w [bg tclsh $tcl/char.tcl --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt \
-    --area 4.9952 --out $b/a21_worst.lib --work $b/char21w]
+    --area 4.9952 --out $b/a21_worst.lib --work $b/char21w -j 2]
 set h_f [bg tclsh $tcl/char.tcl --lab $lab21 --netlist $b/a21.spice --subckt $sub21 --corner $tt \
-    --area 4.9952 --out $b/a21_fast.lib --work $b/char21f --pick fastest]
+    --area 4.9952 --out $b/a21_fast.lib --work $b/char21f -j 2 --pick fastest]
 lassign [finish $h_w] rcw outw
 lassign [finish $h_f] rcf outf
 check char_worst_and_fastest_run {$rcw == 0 && $rcf == 0} "worst rc $rcw: $outw; fastest rc $rcf: $outf"

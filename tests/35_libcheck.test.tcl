@@ -249,6 +249,51 @@ if {![file exists $m21] || ![file exists $l21]} {
     vcheck libcheck.damaged.fastest_vector {$n > 0 && ![entry_ok $out cell_rise]} "$n points set: [lindex [regexp -inline -line {^cell_rise .*} $out] 0]"
 }
 
+# The documented point's choice taken for every point: bridge5_1's delay and transition tables each
+# holding, at every point libcheck checks, the vector slowest at the documented point (what char.tcl
+# wrote before rule(arc_vector) asked for the slowest at every point). Every point where another
+# vector is slower by more than the timing tolerance must fail, and only those.
+set m5 build/bridge5_1/libcheck/$tt/measured.txt
+set l5 views/bridge5_1/bridge5_1__$tt.lib
+if {![file exists $m5] || ![file exists $l5]} {
+    fail libcheck.damaged.docpoint_vector "$m5 or $l5 missing: make -f lab.mk LAB=bridge5_1 libcheck"
+} else {
+    set mrec {}
+    foreach line [split [readfile $m5] \n] { if {[lindex $line 0] eq "arc"} { dict set mrec [lindex $line 1] [lindex $line 2] } }
+    lassign [items $l5 $m5] b5 out
+    set tnames {cell_rise cell_fall rise_transition fall_transition}
+    set okbase 1
+    foreach e $tnames { if {![entry_ok $out $e]} { set okbase 0 } }
+    vcheck libcheck.damaged.docpoint_vector.baseline {$okbase} [regexp -all -inline -line {^(cell|rise|fall)_\S+ .*} $out]
+    set t5 [lib::load $l5]
+    lassign [dict get $::rule(libcheck_tolerance) timing] rel abs
+    set ch {}; set want {}
+    dict for {k v} $b5 {
+        lassign $k e what
+        if {$e ni $tnames || ![regexp {^(\S+) -> (\S+) \S+ \[(\d+),(\d+)\]} $what -> in y i j]} continue
+        lassign [lib::table [lib::cell $t5] $y $in $e] i1 i2
+        lassign [lib::point $i1 $i2] pi pj
+        set f [list [format %.6e [expr {[lindex $i1 $i] * 1e-9}]] [format %.6e [expr {[lindex $i2 $j] * 1e-12}]]]
+        set dp [list [format %.6e [expr {[lindex $i1 $pi] * 1e-9}]] [format %.6e [expr {[lindex $i2 $pj] * 1e-12}]]]
+        set edge [expr {[string match *rise* $e] ? "rise" : "fall"}]
+        # The vector slowest at the documented point for this edge, and the slowest here.
+        set dv ""; set mx ""
+        dict for {key fg} $mrec {
+            lassign $key kin kout vec ks kc
+            if {$kin ne $in || $kout ne $y} continue
+            if {[list $ks $kc] eq $dp && ($dv eq "" || [dict get $fg cell_$edge] > $dx)} { set dv $vec; set dx [dict get $fg cell_$edge] }
+            if {[list $ks $kc] eq $f && ($mx eq "" || [dict get $fg $e] > $mx)} { set mx [dict get $fg $e] }
+        }
+        set x [dict get $mrec [list $in $y $dv {*}$f] $e]
+        lappend ch [list $e $what $x]
+        if {abs($mx - $x) > max($rel * abs($mx), $abs)} { lappend want [list $e $what] }
+    }
+    lassign [items [damaged $t5 bridge5_1 $ch $d/bridge5_docpoint.lib] $m5] r5 -
+    set got [lmap {k v} $r5 { expr {[lindex $k 0] in $tnames && ![lindex $v 0] ? $k : [continue]} }]
+    vcheck libcheck.damaged.docpoint_vector {[llength $want] > 0 && [lsort $got] eq [lsort $want]} \
+        "[llength $ch] points set to the documented point's vector, [llength $want] of them beyond tolerance of the slowest: want failing [lsort $want], got [lsort $got]"
+}
+
 # ---- boundary cases: each tolerance just past and just inside its limit, above and below, on its
 # relative and its absolute part ---------------------------------------------------------------------
 # An item of each class in each regime: relative (rel x |sim| well above abs) and absolute (well
