@@ -253,43 +253,54 @@ puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [exp
 # any missing value stops the run with the deck named.
 # A point where any DUT's output has not settled on the far rail by the end of a window (a weak
 # stack's slow tail) is run again, every DUT of the arc, with windows twice as long, at most
-# rule(char_window_doublings) times. A measure that failed (an edge that never crossed its level in
-# the window) leaves no value; the point is then unsettled, run again, and checked for every value
-# at the end.
+# rule(char_window_doublings) times; only the unsettled vectors take the new figures (a settled one
+# keeps its run with the shorter window, whose max step is finer). A measure that failed (an edge
+# that never crossed its level in the window) leaves no value; the point is then unsettled, run
+# again, and checked for every value at the end.
+# A point is {i j scale ?vectors?}: vectors, when given, are those whose figures the run replaces.
 proc collect {k out points} {
     global res arcs
     set vs [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
-    foreach p $points { array unset res "$k,*,*,[lindex $p 0],[lindex $p 1]" }
+    set take {}
+    foreach p $points {
+        lassign $p i j - pv
+        if {![llength $pv]} { set pv $vs }
+        dict set take $i,$j $pv
+        foreach v $pv { array unset res "$k,$v,*,$i,$j" }
+    }
     foreach line [split $out \n] {
         if {![regexp {^R (\d+|q) (\S+) (\d+) (\d+)\s*(\S*)} $line -> dut nm i j x]} continue
         if {![string is double -strict $x]} continue
         set i [expr {$i-1}]; set j [expr {$j-1}]
+        if {![dict exists $take $i,$j]} continue
+        set pv [dict get $take $i,$j]
         if {$dut eq "q"} {
-            foreach v $vs { set res($k,$v,$nm,$i,$j) $x }
-        } elseif {$dut < [llength $vs]} { set res($k,[lindex $vs $dut],$nm,$i,$j) $x }
+            foreach v $pv { set res($k,$v,$nm,$i,$j) $x }
+        } elseif {$dut < [llength $vs] && [lindex $vs $dut] in $pv} { set res($k,[lindex $vs $dut],$nm,$i,$j) $x }
     }
 }
+# The points of arc k where some vector has not settled, each as {i j scale vectors-unsettled}.
 proc unsettled {k points} {
     global res first_of vdd arcs
     set bad {}
     foreach p $points {
-        lassign $p i j
-        set ok 1
+        lassign $p i j scale
+        set bv {}
         foreach sv [dict get [lindex $arcs $k] sides] {
             lassign $sv v sense
             set first [dict get $first_of $sense]
             set second [expr {$first eq "fall" ? "rise" : "fall"}]
             set e1 [expr {$first eq "rise" ? $vdd : 0}]
             set e2 [expr {$vdd - $e1}]
+            set ok 1
             foreach nm {cell_rise cell_fall rise_transition fall_transition end_rise end_fall} {
                 if {![info exists res($k,$v,$nm,$i,$j)]} { set ok 0 }
             }
             if {!$ok || abs($res($k,$v,end_$first,$i,$j) - $e1) > 0.05*$vdd || abs($res($k,$v,end_$second,$i,$j) - $e2) > 0.05*$vdd} {
-                set ok 0
-                break
+                lappend bv $v
             }
         }
-        if {!$ok} { lappend bad $p }
+        if {[llength $bv]} { lappend bad [list $i $j $scale $bv] }
     }
     return $bad
 }
@@ -309,7 +320,7 @@ while 1 {
     incr pass
     if {$pass > $::rule(char_window_doublings)} {
         dict for {k pts} $again {
-            lappend errors "[dict get $deckof $k]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1]) with windows [lindex $pts 0 2] times the usual"
+            lappend errors "[dict get $deckof $k]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1], vectors [lindex $pts 0 3]) with windows [lindex $pts 0 2] times the usual"
         }
         break
     }

@@ -157,17 +157,17 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
         }
         pin ("B1") {
             direction : "input";
-            capacitance : 0.0025607875;
+            capacitance : 0.0025607969;
             rise_capacitance : 0.0025608312;
-            fall_capacitance : 0.0025607437;
+            fall_capacitance : 0.0025607625;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0013094080, -0.0013129888, -0.0013139120, -0.0013149184, -0.0013150576, -0.0013151776, -0.0013151424");
+                    values("-0.0013094096, -0.0013129888, -0.0013139120, -0.0013150688, -0.0013150848, -0.0013151936, -0.0013151424");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0013209600, 0.0013181840, 0.0013163392, 0.0013161456, 0.0013163616, 0.0013163040, 0.0013162480");
+                    values("0.0013209600, 0.0013181840, 0.0013163376, 0.0013161456, 0.0013162656, 0.0013163040, 0.0013162480");
                 }
             }
             max_transition : 1.5000000000;
@@ -177,7 +177,7 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "!((A1 & A2) | B1)";
-            max_capacitance : 0.0314134290;
+            max_capacitance : 0.0314134164;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -335,24 +335,24 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012393800, 0.0030721100, 0.0076150100, 0.0188757000, 0.0467883000, 0.1159770000");
-                    values("0.0097365760, 0.0107198976, 0.0131161792, 0.0189823872, 0.0334160640, 0.0689679360, 0.1562742400", \
-                        "0.0095858880, 0.0105709216, 0.0129852992, 0.0188897472, 0.0333744640, 0.0689535360, 0.1562550400", \
-                        "0.0094208640, 0.0103977696, 0.0128065792, 0.0187267072, 0.0332671040, 0.0689484160, 0.1564374400", \
-                        "0.0093095680, 0.0102739776, 0.0126608192, 0.0185507072, 0.0330917440, 0.0688967360, 0.1566902400", \
-                        "0.0092502720, 0.0102085056, 0.0125788992, 0.0184407872, 0.0329381440, 0.0687858560, 0.1570630400", \
-                        "0.0092225600, 0.0101777056, 0.0125414592, 0.0183871872, 0.0328533440, 0.0686656960, 0.1572966400", \
-                        "0.0092230080, 0.0101744896, 0.0125312192, 0.0183679872, 0.0328155840, 0.0685952960, 0.1572374400");
+                    values("0.0097353600, 0.0107173216, 0.0131140992, 0.0189822272, 0.0334159040, 0.0689677760, 0.1562742400", \
+                        "0.0095849600, 0.0105686656, 0.0129828992, 0.0188897472, 0.0333743040, 0.0689535360, 0.1562550400", \
+                        "0.0094208160, 0.0103963936, 0.0128038592, 0.0187265472, 0.0332669440, 0.0689482560, 0.1564374400", \
+                        "0.0093094880, 0.0102739296, 0.0126580992, 0.0185502272, 0.0330915840, 0.0688967360, 0.1566902400", \
+                        "0.0092495520, 0.0102077856, 0.0125784192, 0.0184406272, 0.0329376640, 0.0687858560, 0.1570630400", \
+                        "0.0092225600, 0.0101774976, 0.0125411392, 0.0183867072, 0.0328530240, 0.0686653760, 0.1572966400", \
+                        "0.0092230080, 0.0101744896, 0.0125312192, 0.0183678272, 0.0328155840, 0.0685951360, 0.1572374400");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012393800, 0.0030721100, 0.0076150100, 0.0188757000, 0.0467883000, 0.1159770000");
-                    values("-0.0009543728, -0.0018850416, -0.0042047568, -0.0100003648, -0.0244026656, -0.0601085296, -0.1486032493", \
-                        "-0.0010043200, -0.0019107024, -0.0042101552, -0.0099871968, -0.0243777120, -0.0600937312, -0.1486478272", \
-                        "-0.0011291472, -0.0020127840, -0.0042678112, -0.0099992288, -0.0243583392, -0.0600577280, -0.1486059666", \
-                        "-0.0013368816, -0.0022132912, -0.0044374736, -0.0101039168, -0.0244007936, -0.0600615856, -0.1485903563", \
-                        "-0.0015241584, -0.0024245872, -0.0046757200, -0.0103278896, -0.0245497040, -0.0601344544, -0.1486175232", \
-                        "-0.0016357296, -0.0025565472, -0.0048497232, -0.0105624128, -0.0247991584, -0.0603116880, -0.1487098128", \
-                        "-0.0016875712, -0.0026214256, -0.0049384096, -0.0106997456, -0.0250140944, -0.0605688288, -0.1489057312");
+                    values("-0.0009542896, -0.0018850272, -0.0042047568, -0.0100003616, -0.0244025424, -0.0601085296, -0.1486024723", \
+                        "-0.0010043200, -0.0019107024, -0.0042101552, -0.0099871936, -0.0243777120, -0.0600937312, -0.1486478272", \
+                        "-0.0011291472, -0.0020127840, -0.0042678112, -0.0099992256, -0.0243583392, -0.0600577280, -0.1486059666", \
+                        "-0.0013366896, -0.0022130768, -0.0044373168, -0.0101039168, -0.0244007936, -0.0600615856, -0.1485903563", \
+                        "-0.0015241264, -0.0024245408, -0.0046756784, -0.0103278336, -0.0245496016, -0.0601344544, -0.1486175232", \
+                        "-0.0016357424, -0.0025565504, -0.0048497264, -0.0105624112, -0.0247991488, -0.0603116432, -0.1487097872", \
+                        "-0.0016875712, -0.0026214256, -0.0049384096, -0.0106997456, -0.0250140928, -0.0605688048, -0.1489057120");
                 }
             }
             timing () {
@@ -362,44 +362,44 @@ library ("dulab_aoi21_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012393800, 0.0030721100, 0.0076150100, 0.0188757000, 0.0467883000, 0.1159770000");
-                    values("0.1640290000, 0.1905710000, 0.2549170000, 0.4112210000, 0.7944380000, 1.7403300000, 4.0831400000", \
-                        "0.1699070000, 0.1965420000, 0.2613270000, 0.4185860000, 0.8029220000, 1.7497000000, 4.0915800000", \
-                        "0.1942420000, 0.2206650000, 0.2852820000, 0.4429350000, 0.8285960000, 1.7770200000, 4.1205800000", \
-                        "0.2728340000, 0.2989450000, 0.3630080000, 0.5198900000, 0.9054930000, 1.8553500000, 4.2011300000", \
-                        "0.5019490000, 0.5282810000, 0.5911860000, 0.7470930000, 1.1313900000, 2.0805800000, 4.4277000000", \
-                        "1.0494800000, 1.0968700000, 1.1977800000, 1.3928300000, 1.7783900000, 2.7252500000, 5.0709600000", \
-                        "2.2861500000, 2.3765500000, 2.5662100000, 2.9236500000, 3.5347300000, 4.5549800000, 6.8951300000");
+                    values("0.1640010000, 0.1905140000, 0.2548700000, 0.4112210000, 0.7944380000, 1.7403300000, 4.0831400000", \
+                        "0.1698870000, 0.1964930000, 0.2612760000, 0.4185870000, 0.8029220000, 1.7497000000, 4.0915800000", \
+                        "0.1942410000, 0.2206350000, 0.2852240000, 0.4429340000, 0.8285960000, 1.7770200000, 4.1205800000", \
+                        "0.2728330000, 0.2989430000, 0.3629450000, 0.5198820000, 0.9054930000, 1.8553500000, 4.2011400000", \
+                        "0.5019300000, 0.5282630000, 0.5911710000, 0.7470880000, 1.1313900000, 2.0805800000, 4.4277000000", \
+                        "1.0494800000, 1.0968500000, 1.1977600000, 1.3928100000, 1.7783700000, 2.7252400000, 5.0709600000", \
+                        "2.2861500000, 2.3765500000, 2.5662100000, 2.9236400000, 3.5347200000, 4.5549600000, 6.8951000000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012393800, 0.0030721100, 0.0076150100, 0.0188757000, 0.0467883000, 0.1159770000");
-                    values("0.0208504000, 0.0242613000, 0.0324989000, 0.0525458000, 0.1018070000, 0.2237310000, 0.5268130000", \
-                        "0.0292859000, 0.0327516000, 0.0410738000, 0.0612276000, 0.1106540000, 0.2326750000, 0.5343300000", \
+                    values("0.0208494000, 0.0242611000, 0.0324989000, 0.0525458000, 0.1018060000, 0.2237310000, 0.5268140000", \
+                        "0.0292859000, 0.0327516000, 0.0410738000, 0.0612275000, 0.1106540000, 0.2326750000, 0.5343300000", \
                         "0.0500845000, 0.0549963000, 0.0648914000, 0.0851491000, 0.1346970000, 0.2570150000, 0.5595960000", \
-                        "0.0872559000, 0.0963256000, 0.1144250000, 0.1469940000, 0.2021010000, 0.3243800000, 0.6274040000", \
-                        "0.1509320000, 0.1682320000, 0.2023780000, 0.2626500000, 0.3606410000, 0.5145530000, 0.8170920000", \
+                        "0.0872556000, 0.0963251000, 0.1144250000, 0.1469940000, 0.2021010000, 0.3243800000, 0.6274040000", \
+                        "0.1509320000, 0.1682320000, 0.2023780000, 0.2626490000, 0.3606410000, 0.5145530000, 0.8170920000", \
                         "0.2463750000, 0.2818340000, 0.3500510000, 0.4664360000, 0.6492080000, 0.9265770000, 1.3469400000", \
                         "0.3223140000, 0.4014270000, 0.5495140000, 0.7913430000, 1.1515400000, 1.6728900000, 2.4333000000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012393800, 0.0030721100, 0.0076150100, 0.0188757000, 0.0467883000, 0.1159770000");
-                    values("0.1429010000, 0.1757400000, 0.2567300000, 0.4566140000, 0.9506740000, 2.1736000000, 5.2031500000", \
-                        "0.1428880000, 0.1757410000, 0.2567310000, 0.4566150000, 0.9506730000, 2.1736000000, 5.2031500000", \
-                        "0.1428540000, 0.1757260000, 0.2567310000, 0.4566180000, 0.9506750000, 2.1736000000, 5.2031500000", \
-                        "0.1423760000, 0.1755200000, 0.2567190000, 0.4566250000, 0.9506800000, 2.1736000000, 5.2031500000", \
-                        "0.1664550000, 0.1932870000, 0.2642610000, 0.4560750000, 0.9506920000, 2.1736100000, 5.2031600000", \
-                        "0.3021540000, 0.3352820000, 0.4047530000, 0.5478010000, 0.9682760000, 2.1736400000, 5.2031800000", \
-                        "0.6115900000, 0.6670100000, 0.7798230000, 0.9889580000, 1.3605400000, 2.2928300000, 5.2032400000");
+                    values("0.1428730000, 0.1757030000, 0.2567290000, 0.4566150000, 0.9506750000, 2.1736000000, 5.2031500000", \
+                        "0.1428680000, 0.1757040000, 0.2567300000, 0.4566160000, 0.9506740000, 2.1736000000, 5.2031600000", \
+                        "0.1428540000, 0.1756950000, 0.2567190000, 0.4566190000, 0.9506760000, 2.1736000000, 5.2031500000", \
+                        "0.1423760000, 0.1755200000, 0.2566840000, 0.4566240000, 0.9506810000, 2.1736000000, 5.2031600000", \
+                        "0.1664670000, 0.1932970000, 0.2642650000, 0.4560740000, 0.9506930000, 2.1736100000, 5.2031600000", \
+                        "0.3021540000, 0.3352930000, 0.4047740000, 0.5478180000, 0.9682800000, 2.1736400000, 5.2031800000", \
+                        "0.6195520000, 0.6703590000, 0.7798230000, 0.9889680000, 1.3605500000, 2.2928400000, 5.2032400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012393800, 0.0030721100, 0.0076150100, 0.0188757000, 0.0467883000, 0.1159770000");
-                    values("0.0175291000, 0.0222288000, 0.0337490000, 0.0611398000, 0.1263940000, 0.2866660000, 0.6836070000", \
+                    values("0.0175291000, 0.0222288000, 0.0337490000, 0.0611398000, 0.1263940000, 0.2866660000, 0.6836100000", \
                         "0.0175935000, 0.0221384000, 0.0337108000, 0.0611345000, 0.1263910000, 0.2866490000, 0.6836040000", \
                         "0.0264132000, 0.0292663000, 0.0378423000, 0.0620085000, 0.1263950000, 0.2866680000, 0.6836370000", \
-                        "0.0539563000, 0.0577824000, 0.0668191000, 0.0857645000, 0.1351470000, 0.2866840000, 0.6836300000", \
-                        "0.1136220000, 0.1189990000, 0.1319790000, 0.1601100000, 0.2140130000, 0.3259620000, 0.6846850000", \
+                        "0.0539567000, 0.0577829000, 0.0668196000, 0.0857645000, 0.1351470000, 0.2866840000, 0.6836300000", \
+                        "0.1136220000, 0.1189990000, 0.1319800000, 0.1601110000, 0.2140130000, 0.3259620000, 0.6846850000", \
                         "0.2533340000, 0.2598560000, 0.2777300000, 0.3199100000, 0.4039800000, 0.5538250000, 0.8271060000", \
                         "0.6054710000, 0.6106820000, 0.6316690000, 0.6907540000, 0.8191250000, 1.0564300000, 1.4617600000");
                 }

@@ -157,17 +157,17 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
         }
         pin ("B1") {
             direction : "input";
-            capacitance : 0.0027407139;
-            rise_capacitance : 0.0027406167;
+            capacitance : 0.0027407111;
+            rise_capacitance : 0.0027406111;
             fall_capacitance : 0.0027408111;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0015195240, -0.0015232158, -0.0015251652, -0.0015259878, -0.0015262794, -0.0015263910, -0.0015263712");
+                    values("-0.0015195240, -0.0015232158, -0.0015251652, -0.0015259914, -0.0015263010, -0.0015264054, -0.0015264018");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0015323544, 0.0015302502, 0.0015280362, 0.0015275340, 0.0015275142, 0.0015273018, 0.0015274026");
+                    values("0.0015322608, 0.0015302448, 0.0015279894, 0.0015275340, 0.0015275142, 0.0015273018, 0.0015273450");
                 }
             }
             max_transition : 1.5000000000;
@@ -335,24 +335,24 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0128228220, 0.0139315302, 0.0164442564, 0.0221180670, 0.0350269020, 0.0645975000, 0.1325251260", \
-                        "0.0126104580, 0.0137210202, 0.0162451764, 0.0219634470, 0.0349403220, 0.0645492600, 0.1324549260", \
-                        "0.0123970860, 0.0134951922, 0.0160079364, 0.0217370070, 0.0347668020, 0.0644601600, 0.1324567260", \
-                        "0.0122705460, 0.0133486002, 0.0158264964, 0.0215120070, 0.0345304620, 0.0642841200, 0.1323919260", \
-                        "0.0123116760, 0.0133689042, 0.0158050764, 0.0214214670, 0.0343517220, 0.0640652400, 0.1322263260", \
-                        "0.0126871380, 0.0137189862, 0.0161054964, 0.0216317070, 0.0344269620, 0.0639833400, 0.1320571260", \
-                        "0.0138648060, 0.0148550022, 0.0171620964, 0.0225520470, 0.0351356220, 0.0644068800, 0.1321849260");
+                    values("0.0128227500, 0.0139314402, 0.0164440764, 0.0221182470, 0.0350234820, 0.0645953400, 0.1325233260", \
+                        "0.0126104580, 0.0137210202, 0.0162451764, 0.0219634470, 0.0349369020, 0.0645469200, 0.1324531260", \
+                        "0.0123969420, 0.0134951022, 0.0160077564, 0.0217370070, 0.0347637420, 0.0644580000, 0.1324567260", \
+                        "0.0122704380, 0.0133486002, 0.0158263164, 0.0215120070, 0.0345281220, 0.0642823200, 0.1323901260", \
+                        "0.0123116400, 0.0133687422, 0.0158050764, 0.0214214670, 0.0343517220, 0.0640636200, 0.1322263260", \
+                        "0.0126871380, 0.0137189862, 0.0161054964, 0.0216317070, 0.0344267820, 0.0639833400, 0.1320553260", \
+                        "0.0138648420, 0.0148550382, 0.0171620964, 0.0225520470, 0.0351356220, 0.0644068800, 0.1321849260");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("-0.0014485752, -0.0024444270, -0.0048024036, -0.0103213476, -0.0231123348, -0.0526122108, -0.1204898490", \
-                        "-0.0015614766, -0.0025324506, -0.0048432672, -0.0103143186, -0.0230719248, -0.0525561426, -0.1204744230", \
+                    values("-0.0014485482, -0.0024443946, -0.0048024054, -0.0103212864, -0.0231123348, -0.0526122108, -0.1204898490", \
+                        "-0.0015614748, -0.0025324524, -0.0048432672, -0.0103143096, -0.0230719248, -0.0525561426, -0.1204744230", \
                         "-0.0017571114, -0.0027143298, -0.0049877334, -0.0103890114, -0.0230827824, -0.0525227040, -0.1204099452", \
-                        "-0.0019900134, -0.0029614302, -0.0052294410, -0.0105830100, -0.0231936066, -0.0525637260, -0.1204055946", \
-                        "-0.0020855736, -0.0031027986, -0.0054379692, -0.0108317898, -0.0234029340, -0.0526885812, -0.1204632954", \
-                        "-0.0017644842, -0.0028459620, -0.0052990866, -0.0108601506, -0.0235589220, -0.0528499170, -0.1205637624", \
-                        "-0.0004722138, -0.0016374690, -0.0042549932, -0.0100921284, -0.0231516252, -0.0527386644, -0.1205682948");
+                        "-0.0019900170, -0.0029614320, -0.0052294410, -0.0105830064, -0.0231936066, -0.0525637278, -0.1204055946", \
+                        "-0.0020855700, -0.0031027950, -0.0054379656, -0.0108317898, -0.0234029376, -0.0526885812, -0.1204632954", \
+                        "-0.0017644500, -0.0028458576, -0.0052990812, -0.0108601452, -0.0235589166, -0.0528499170, -0.1205637624", \
+                        "-0.0004721670, -0.0016373952, -0.0042549014, -0.0100921212, -0.0231516162, -0.0527386608, -0.1205682948");
                 }
             }
             timing () {
@@ -362,19 +362,19 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0817661000, 0.0935221000, 0.1198950000, 0.1790040000, 0.3127460000, 0.6181070000, 1.3197100000", \
-                        "0.0850951000, 0.0968663000, 0.1233900000, 0.1829200000, 0.3172660000, 0.6232200000, 1.3246700000", \
-                        "0.0957142000, 0.1073620000, 0.1337510000, 0.1933740000, 0.3282530000, 0.6350190000, 1.3372900000", \
-                        "0.1239990000, 0.1354000000, 0.1614110000, 0.2205710000, 0.3553090000, 0.6626420000, 1.3659100000", \
-                        "0.1878510000, 0.2015300000, 0.2296440000, 0.2876780000, 0.4213850000, 0.7282070000, 1.4319600000", \
-                        "0.2920110000, 0.3127080000, 0.3551660000, 0.4358630000, 0.5790660000, 0.8838250000, 1.5863600000", \
+                    values("0.0817662000, 0.0935222000, 0.1198960000, 0.1790070000, 0.3127160000, 0.6180870000, 1.3197000000", \
+                        "0.0850953000, 0.0968663000, 0.1233900000, 0.1829200000, 0.3172370000, 0.6232000000, 1.3246600000", \
+                        "0.0957140000, 0.1073610000, 0.1337510000, 0.1933740000, 0.3282270000, 0.6350010000, 1.3372800000", \
+                        "0.1239990000, 0.1354000000, 0.1614100000, 0.2205710000, 0.3552890000, 0.6626260000, 1.3659000000", \
+                        "0.1878510000, 0.2015300000, 0.2296440000, 0.2876780000, 0.4213850000, 0.7281950000, 1.4319500000", \
+                        "0.2920110000, 0.3127080000, 0.3551660000, 0.4358630000, 0.5790650000, 0.8838250000, 1.5863500000", \
                         "0.4641120000, 0.4947250000, 0.5582050000, 0.6802960000, 0.8953300000, 1.2501100000, 1.9483000000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0173745000, 0.0198619000, 0.0253444000, 0.0376062000, 0.0654115000, 0.1290600000, 0.2757380000", \
-                        "0.0222626000, 0.0247482000, 0.0302976000, 0.0426653000, 0.0706154000, 0.1344110000, 0.2806940000", \
+                    values("0.0173742000, 0.0198616000, 0.0253445000, 0.0376054000, 0.0654115000, 0.1290600000, 0.2757380000", \
+                        "0.0222625000, 0.0247482000, 0.0302976000, 0.0426652000, 0.0706154000, 0.1344110000, 0.2806940000", \
                         "0.0310255000, 0.0345864000, 0.0414315000, 0.0540768000, 0.0821262000, 0.1461090000, 0.2928060000", \
                         "0.0412260000, 0.0468856000, 0.0577934000, 0.0769701000, 0.1085460000, 0.1725480000, 0.3194680000", \
                         "0.0496567000, 0.0586693000, 0.0760825000, 0.1066780000, 0.1563760000, 0.2337580000, 0.3804580000", \
@@ -384,19 +384,19 @@ library ("dulab_aoi21_1__tt_025C_1v80") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
-                    values("0.0829594000, 0.0981654000, 0.1330320000, 0.2129820000, 0.3965030000, 0.8181310000, 1.7875600000", \
-                        "0.0829021000, 0.0981314000, 0.1330250000, 0.2129810000, 0.3965050000, 0.8181320000, 1.7875600000", \
-                        "0.0826195000, 0.0979762000, 0.1329850000, 0.2129810000, 0.3965070000, 0.8181320000, 1.7875600000", \
-                        "0.0837508000, 0.0980778000, 0.1321050000, 0.2129160000, 0.3965080000, 0.8181310000, 1.7875700000", \
-                        "0.1098110000, 0.1210450000, 0.1487430000, 0.2185290000, 0.3963030000, 0.8181350000, 1.7875600000", \
-                        "0.1607470000, 0.1780220000, 0.2130800000, 0.2795520000, 0.4255580000, 0.8186420000, 1.7875800000", \
+                    values("0.0829594000, 0.0981654000, 0.1330320000, 0.2129820000, 0.3964920000, 0.8181250000, 1.7875600000", \
+                        "0.0829021000, 0.0981314000, 0.1330250000, 0.2129810000, 0.3964940000, 0.8181270000, 1.7875600000", \
+                        "0.0826196000, 0.0979763000, 0.1329850000, 0.2129810000, 0.3964910000, 0.8181260000, 1.7875600000", \
+                        "0.0837504000, 0.0980778000, 0.1321050000, 0.2129160000, 0.3964880000, 0.8181230000, 1.7875600000", \
+                        "0.1098110000, 0.1210450000, 0.1487440000, 0.2185290000, 0.3963030000, 0.8181230000, 1.7875600000", \
+                        "0.1607470000, 0.1780220000, 0.2130800000, 0.2795530000, 0.4255580000, 0.8186420000, 1.7875700000", \
                         "0.2465070000, 0.2723610000, 0.3238790000, 0.4184920000, 0.5829140000, 0.9069270000, 1.7921000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011503900, 0.0026467800, 0.0060896500, 0.0140109000, 0.0322360000, 0.0741677000");
                     values("0.0157997000, 0.0191971000, 0.0267160000, 0.0432764000, 0.0804910000, 0.1656740000, 0.3614220000", \
-                        "0.0163002000, 0.0194008000, 0.0266538000, 0.0432604000, 0.0805057000, 0.1656530000, 0.3614270000", \
+                        "0.0163002000, 0.0194008000, 0.0266539000, 0.0432604000, 0.0805057000, 0.1656530000, 0.3614270000", \
                         "0.0232609000, 0.0251111000, 0.0304911000, 0.0445973000, 0.0804700000, 0.1656770000, 0.3614120000", \
                         "0.0388937000, 0.0414751000, 0.0471242000, 0.0585996000, 0.0869816000, 0.1658440000, 0.3614610000", \
                         "0.0669681000, 0.0705500000, 0.0783022000, 0.0940539000, 0.1235660000, 0.1853440000, 0.3625050000", \

@@ -169,7 +169,7 @@ library ("dulab_nand2_1__ss_n40C_1v60") {
                         "-0.0009086720, -0.0020388160, -0.0053277498, -0.0149255890, -0.0426912397, -0.1223613408, -0.3503695232", \
                         "-0.0010439856, -0.0021956496, -0.0055159680, -0.0151069674, -0.0428039222, -0.1224106014, -0.3503917968", \
                         "-0.0011320304, -0.0022971520, -0.0056479200, -0.0152876896, -0.0429882638, -0.1225241557, -0.3504420859", \
-                        "-0.0011767248, -0.0023534352, -0.0057265040, -0.0154051184, -0.0431638960, -0.1227082184, -0.3505547837");
+                        "-0.0011767248, -0.0023534352, -0.0057265040, -0.0154051184, -0.0431638960, -0.1227082186, -0.3505547837");
                 }
             }
             timing () {

@@ -164,12 +164,12 @@ library ("dulab_nand2_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
                     values("-0.0009708718, -0.0022253378, -0.0056342113, -0.0147438554, -0.0389087248, -0.1024802921, -0.2698285381", \
-                        "-0.0011598804, -0.0023876352, -0.0057396481, -0.0147997903, -0.0388852862, -0.1024462822, -0.2698660472", \
+                        "-0.0011598804, -0.0023876352, -0.0057396481, -0.0147997903, -0.0388852861, -0.1024462822, -0.2698660472", \
                         "-0.0014182344, -0.0026363376, -0.0059437440, -0.0149231281, -0.0389425177, -0.1024640116, -0.2698596020", \
                         "-0.0016166682, -0.0028672416, -0.0061940664, -0.0151269138, -0.0390579984, -0.1025166929, -0.2698845404", \
                         "-0.0016251390, -0.0029282166, -0.0063441090, -0.0153441090, -0.0392371092, -0.1026140956, -0.2699287740", \
                         "-0.0012299328, -0.0026019684, -0.0061490736, -0.0153390402, -0.0393710634, -0.1027404360, -0.2699972541", \
-                        "0.0001920402, -0.0013002318, -0.0050767380, -0.0146121928, -0.0390443515, -0.1026933701, -0.2700234697");
+                        "0.0001920402, -0.0013002318, -0.0050767380, -0.0146121928, -0.0390443515, -0.1026933700, -0.2700234697");
                 }
             }
             timing () {
