@@ -97,7 +97,7 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/euler.tcl` | plane graphs from the netlist; Euler-trail minimum per plane and under one gate order; planarity, duality, complement, plane sizes |
 | `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail |
 | `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector |
-| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each edge's tables from its arc's slowest vector (screened at the documented point), pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function |
+| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each delay and transition table holding at every point the slowest sensitising vector there, pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function |
 | `tcl/libcheck.tcl` | the independent check of every Liberty entry type and every figure the datasheet prints, on ngspice benches of its own (no code shared with char.tcl or sim.tcl), tolerances `rule(libcheck_tolerance)`; `--measured` compares another Liberty against a saved measurement without simulating |
 | `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit twin: our Liberty, the twin's own layout through the same extraction and char.tcl (`tcl/kitrc.tcl`, `tcl/kitlab.tcl`), the kit's Liberty, and every sensitising vector's delay |
 | `tcl/extract.tcl` | the one Magic extraction (LVS netlist, and R and C for simulation) of a graded cell and of its kit twin |
