@@ -760,7 +760,6 @@ proc lc::check {L m} {
     set tu [dict get $u time]; set cu [dict get $u cap]
     set arcs [lc::arcs $meta]
     set cell [dict get $L cell]
-    set notes {}
 
     # function: the Liberty's against the lab's on every vector; the DC outputs against both.
     foreach y [dict get $meta outputs] {
@@ -1004,7 +1003,6 @@ proc lc::check {L m} {
             lc::cmp max_capacitance timing $what $worst [expr {$x * $tu}] " ($why)"
         }
     }
-    return $notes
 }
 
 proc lc::verdicts {} {
@@ -1207,13 +1205,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set m [lc::load_measured $mfile]
     set meta [dict get $m meta]
     set L [lc::liberty [dict get $o lib] [dict get $meta cell]]
-    set notes [lc::check $L $m]
+    lc::check $L $m
     lassign [lc::verdicts] txt fail
     set head "libcheck [dict get $meta cell] [dict get $meta corner]: [file normalize [dict get $o lib]] against [file normalize $mfile]\n"
     if {[dict exists $m fail]} { dict for {k why} [dict get $m fail] { append head "unmeasured: $k: $why\n" } }
     set cost [dict get $m cost]
     append txt "cost: [dict get $cost decks] decks, [format %.1f [dict get $cost core_seconds]] core-s\n"
-    foreach n [lrange [lsort -unique $notes] 0 9] { append txt "$n\n" }
     append txt "result: [expr {$fail ? "FAIL" : "pass"}] ($fail failing entry types)\n"
     if {[dict get $o out] ne ""} { file mkdir [dict get $o out]; lc::spit [file join [dict get $o out] report.txt] $head$txt }
     puts -nonewline $head$txt
