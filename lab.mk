@@ -52,7 +52,9 @@ $(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).rc.spice $(OUT)/$(LAB).lef $(OUT)/bench_ta
 $(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(B)/sch/$(LAB).spice tcl/lvs.tcl
 	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(B)/sch/$(LAB).spice $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true
 	@mv $@.tmp $@
+# euler needs only the schematic: it can run before any other step has made the output folder.
 $(OUT)/euler.result: $(B)/sch/$(LAB).spice tcl/euler.tcl
+	@mkdir -p $(@D)
 	tclsh tcl/euler.tcl $< $(LAB) > $@.tmp 2>&1 || echo "error exit $$?" >> $@.tmp
 	@mv $@.tmp $@
 $(OUT)/kdrc_%.result: $(OUT)/bench_%.gds tcl/kdrc.tcl
