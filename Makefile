@@ -7,10 +7,14 @@
 #   make grade LAB=nand2_1 MAG=path/to/nand2_1.mag     grade a student's layout (or bin/dulab)
 #   make clean
 LABS    := $(notdir $(wildcard labs/*))
-# J: ngspice decks one characterisation runs at once; CORES: threads of the whole-machine steps
-# (OpenROAD, KLayout on the abutment bench).
-J       ?= $(shell nproc)
-CORES   ?= $(shell nproc)
+# J: ngspice decks one characterisation or Liberty check runs at once; CORES: threads of the
+# whole-machine steps (OpenROAD, KLayout on the abutment bench). Both default to make's own -jN
+# (MAKEFLAGS holds it while this file is read), else to every core: `make -jN` caps make's jobs,
+# each job's decks and each tool's threads at N. make runs up to N jobs, so the machine's peak
+# is N jobs of up to N decks each; give J=1 as well (`make -jN J=1`) for N cores in all.
+MAKE_J  := $(patsubst -j%,%,$(lastword $(filter -j%,$(MAKEFLAGS))))
+J       ?= $(or $(MAKE_J),$(shell nproc))
+CORES   ?= $(or $(MAKE_J),$(shell nproc))
 TT      := tt_025C_1v80
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

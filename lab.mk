@@ -1,23 +1,31 @@
 # lab.mk: one lab, from its schematic and layout through grading to its views.
-#   make -f lab.mk LAB=nand2_1 [MAG=student.mag] [OUT=folder] [J=cores] grade|views|all
+#   make -f lab.mk LAB=nand2_1 [MAG=student.mag] [OUT=folder] [SCHD=folder] [J=cores] grade|views|all
 # Without MAG the lab's own reference layout is graded. Each step writes a .result file that
 # report.tcl reads; a step that fails still leaves its verdict, so the report is always whole.
+# MAG and OUT are make words: bin/dulab hands in only plain paths (a copy of the student's file
+# under a fixed name in OUT), never the student's own path.
 LAB   ?= nand2_1
 L     := labs/$(LAB)
 B     := build/$(LAB)
 MAG   ?= $(L)/$(LAB).mag
 OUT   ?= $(B)/grade
-J     ?= $(shell nproc)
+# Cores: J ngspice decks per characteriser or Liberty check; by default make's own -jN (MAKEFLAGS
+# holds it while this file is read), so `make -jN` caps both; else every core.
+J     ?= $(or $(patsubst -j%,%,$(lastword $(filter -j%,$(MAKEFLAGS)))),$(shell nproc))
 CORNERS := tt_025C_1v80 ss_n40C_1v60
 TT    := tt_025C_1v80
 PDKT  := $(PDK_ROOT)/sky130A/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(PDKT)/magic/sky130A.magicrc
 # xschem writes its ~/.xschem at start and stops if HOME cannot hold it (CI runs with an empty or
-# missing HOME): it gets a HOME of its own under the build folder.
-XSCHEM := HOME=$(abspath $(B))/xschem-home xschem -n -s -q -x -r --rcfile $(PDKT)/xschem/xschemrc \
+# missing HOME): it gets a HOME of its own beside the netlist.
+XSCHEM = HOME=$(abspath $(@D))/xschem-home xschem -n -s -q -x -r --rcfile $(PDKT)/xschem/xschemrc \
 	--tcl 'set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}'
 RULES := rules.tcl $(L)/lab.tcl
 V     := $(B)/views
+# The schematic's netlist the grade compares with. bin/dulab gives SCHD=$(OUT)/sch, so a grade
+# writes nothing outside its run folder and grades side by side never write one file.
+SCHD  ?= $(B)/sch
+SCH   := $(SCHD)/$(LAB).spice
 
 .PHONY: all grade views layout libcheck
 .DELETE_ON_ERROR:
@@ -29,9 +37,8 @@ views: $(V)/$(LAB).lef $(V)/$(LAB).cdl $(V)/$(LAB).v $(V)/datasheet.txt \
 
 # The schematic is the source of truth: xschem writes it as a subcircuit. A missing symbol
 # still exits 0 on some paths, so its mark in the netlist is checked too.
-$(B)/sch/$(LAB).spice: $(L)/$(LAB).sch
-	@mkdir -p $(@D)
-	@mkdir -p $(B)/xschem-home
+$(sort $(B)/sch/$(LAB).spice $(SCH)): $(L)/$(LAB).sch
+	@mkdir -p $(@D)/xschem-home
 	$(XSCHEM) -o $(abspath $(@D)) -N $(LAB).spice $(abspath $<) </dev/null >$(@D)/xschem.log 2>&1
 	@! grep -q 'IS MISSING' $@ || { echo "$<: a symbol is missing (see $(@D)/xschem.log)"; rm -f $@; exit 1; }
 
@@ -49,11 +56,11 @@ $(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl
 	@test -s $@ || { cat $(@D)/magic.error 2>/dev/null; exit 1; }
 $(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).rc.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds: $(OUT)/magic.result
 
-$(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(B)/sch/$(LAB).spice tcl/lvs.tcl
-	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(B)/sch/$(LAB).spice $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true
+$(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(SCH) tcl/lvs.tcl
+	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(SCH) $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true
 	@mv $@.tmp $@
 # euler needs only the schematic: it can run before any other step has made the output folder.
-$(OUT)/euler.result: $(B)/sch/$(LAB).spice tcl/euler.tcl
+$(OUT)/euler.result: $(SCH) tcl/euler.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/euler.tcl $< $(LAB) > $@.tmp 2>&1 || echo "error exit $$?" >> $@.tmp
 	@mv $@.tmp $@
@@ -65,7 +72,13 @@ $(OUT)/sim_%.result: $(OUT)/$(LAB).rc.spice tcl/sim.tcl tcl/spice.tcl tcl/verilo
 		echo "exit $$?" >> $@.tmp
 	@mv $@.tmp $@
 
-$(OUT)/report.txt: $(OUT)/magic.result $(OUT)/lvs.result $(OUT)/euler.result \
+# Copy check: the cell's GDS (grade.tcl writes it before magic.result) against every kit hd cell;
+# the exit code is the verdict (0 distinct, 1 a kit cell within rules.tcl's copy limits, 2 error).
+$(OUT)/copy.result: $(OUT)/magic.result tcl/kxor.tcl tcl/kxor.py rules.tcl
+	tclsh tcl/kxor.tcl $(OUT)/$(LAB).gds $(LAB) > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp
+	@mv $@.tmp $@
+
+$(OUT)/report.txt: $(OUT)/magic.result $(OUT)/lvs.result $(OUT)/euler.result $(OUT)/copy.result \
 		$(OUT)/kdrc_tap.result $(OUT)/kdrc_array.result $(foreach c,$(CORNERS),$(OUT)/sim_$(c).result) \
 		tcl/report.tcl
 	tclsh tcl/report.tcl $(L) $(abspath $(MAG)) $(@D) > $@.tmp
