@@ -146,7 +146,10 @@ check hostile.canary {[file exists $top/canary]} "build/hostile/canary was delet
 set pwned [lsearch -all -inline -glob [concat {*}[lrange $after 1 end] [tree $top]] *pwned*]
 set pwned [lmap p $pwned { expr {[regexp {/in/} $p] ? [continue] : $p} }]
 check hostile.nothing_ran {$pwned eq {}} {files a name would have made: $pwned}
+# build/'s top level is searched for a planted name above but not compared whole: in CI other
+# tests make their own build/ folders while this one runs.
 foreach k {tracked checkout_top build_top hostile} a $before b $after {
+    if {$k eq "build_top"} continue
     check hostile.outside.$k {$a eq $b} {changed during the runs: [list $a] -> [list $b]}
 }
 puts "# hostile: [dict size $cases] cases, -j $j, [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
