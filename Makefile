@@ -51,8 +51,12 @@ build/abut/kdrc.result: $(foreach l,$(LABS),labs/$(l)/$(l).mag) tcl/abut.tcl tcl
 	tclsh tcl/kdrc.tcl -threads $(CORES) build/abut/abut.gds abut build/abut/abut.lyrdb > $@.tmp 2>&1 || true
 	@mv $@.tmp $@
 
+# The path reaches bin/dulab through the environment, quoted by the shell, never as recipe text.
+grade: export DULAB_ARG_LAB := $(value LAB)
+grade: export DULAB_ARG_MAG := $(value MAG)
+grade: export DULAB_ARG_OUT := $(value OUT)
 grade:
-	bin/dulab grade $(LAB) $(MAG) $(if $(OUT),-o $(OUT))
+	bin/dulab grade "$$DULAB_ARG_LAB" "$$DULAB_ARG_MAG" $${DULAB_ARG_OUT:+-o "$$DULAB_ARG_OUT"}
 
 test:
 	tclsh tests/run.tcl -j $(J)
