@@ -72,10 +72,13 @@ $(OUT)/sim_%.result: $(OUT)/$(LAB).rc.spice tcl/sim.tcl tcl/spice.tcl tcl/verilo
 		echo "exit $$?" >> $@.tmp
 	@mv $@.tmp $@
 
-# Copy check: the cell's GDS (grade.tcl writes it before magic.result) against every kit hd cell;
-# the exit code is the verdict (0 distinct, 1 a kit cell within rules.tcl's copy limits, 2 error).
-$(OUT)/copy.result: $(OUT)/magic.result tcl/kxor.tcl tcl/kxor.py rules.tcl
-	tclsh tcl/kxor.tcl $(OUT)/$(LAB).gds $(LAB) > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp
+# Copy check: the graded cell, written to GDS from its paint alone (tcl/copygds.tcl), against every
+# kit hd cell; kxor's exit code is the verdict (0 distinct, 1 a kit cell within rules.tcl's copy
+# limits, 2 error).
+$(OUT)/copy.result: $(OUT)/magic.result tcl/copygds.tcl tcl/kxor.tcl tcl/kxor.py rules.tcl
+	rm -f $(@D)/copy.gds
+	cd $(@D) && DULAB_CELL=$(LAB) $(MAGIC) $(abspath tcl/copygds.tcl) >copygds.log 2>&1 </dev/null || true
+	tclsh tcl/kxor.tcl $(@D)/copy.gds $(LAB) > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp
 	@mv $@.tmp $@
 
 $(OUT)/report.txt: $(OUT)/magic.result $(OUT)/lvs.result $(OUT)/euler.result $(OUT)/copy.result \

@@ -206,6 +206,15 @@ set rule(yield_points) {
 set rule(deduct_single_contact) 1  ;# per terminal with one contact that had room for two
 set rule(deduct_spacing)        1  ;# per relaxed poly or li1 spacing fault
 set rule(deduct_break)          5  ;# per diffusion break above the Euler minimum
+# Copies (tcl/kxor.tcl, the report's copy row, worth 0 points): a layout whose diff, poly, li1 and
+# met1, aligned by their bounding box in any orientation, XOR a kit hd cell to at most copy_area um^2
+# once each layer's XOR is sized down by copy_tolerance um, is that kit cell: the total is 0. The
+# tolerance erases slivers up to 2 x 5 nm wide (one layer moved a grid step or two, or a kit shape off
+# Magic's 5 nm grid); the area is the smallest real edit, one li1 contact pad (0.17 x 0.17 = 0.0289),
+# rounded down. The reference cells lie 0.70 (nand2_1, from the kit's nand2_1) to 9.8 um^2 (bridge5_1)
+# from their nearest same-size kit cell after sizing.
+set rule(copy_tolerance)        0.005
+set rule(copy_area)             0.02
 # Planes. The pull-up must conduct exactly when the pull-down does not (else the output fights or
 # floats): a lab whose planes are not complementary fails the euler check. It need not be the
 # pull-down's graph dual: bridge5_1's pull-up is drawn series-parallel as a student derives it

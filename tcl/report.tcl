@@ -98,6 +98,28 @@ if {$bn eq "" || $bp eq "" || ![string is integer -strict $min]} {
     lappend rows [list euler [expr {$extra || [llength $planes] ? "fail" : "pass"}] $pts $max $detail]
 }
 
+# Copy of a kit cell (copy.result, tcl/kxor.tcl): worth no points, but a layout within rules.tcl's
+# copy limits of a kit hd cell, or one that could not be checked, gets a total of 0.
+set cl [lines copy.result]
+set cexit [expr {[regexp {^exit (\d+)$} [lindex $cl end] - e] ? $e : "missing"}]
+set near [lsearch -inline -regexp $cl {^kxor_nearest }]
+# diff, poly, li1 and met1 XOR'ed, slivers up to 2 x copy_tolerance wide ignored
+set limit "limit $::rule(copy_area) um^2 of XOR on diff, poly, li1, met1"
+if {$cexit eq "0"} {
+    regexp -line {^kxor_candidates (\d+)} [join $cl \n] - ncand
+    set detail "no kit hd cell matches ([expr {[info exists ncand] ? $ncand : 0}] of the same size compared in every orientation"
+    append detail [expr {[llength $near] > 2 ? "; nearest [lindex $near 1] [lindex $near 2] differs by [lindex $near end] um^2, $limit)" : "; $limit)"}]
+    lappend rows [list copy pass 0 0 $detail]
+    set copied 0
+} elseif {$cexit eq "1"} {
+    lappend rows [list copy fail 0 0 "copy of kit cell [lindex $near 1] (orientation [lindex $near 2]; differs by [lindex $near end] um^2, $limit): total forced to 0"]
+    set copied 1
+} else {
+    set why [lsearch -inline -regexp $cl {^kxor: }]
+    lappend rows [list copy fail 0 0 "not checked ([expr {$why eq "" ? "no copy.result" : [string range $why 6 end]}]): total forced to 0"]
+    set copied 1
+}
+
 # Yield
 set yrows {}
 foreach {item key unit} {contacts yield.contacts deduct_single_contact spacing yield.spacing deduct_spacing} {
@@ -136,4 +158,5 @@ foreach k {planar_pd planar_pu sp_pd sp_pu dual complementary n_pd n_pu size_dif
     if {[dict exists $euler $k]} { lappend info "$k [dict get $euler $k]" }
 }
 if {[info exists info]} { puts "planes  [join $info {, }]" }
+if {$copied} { set total 0 }
 puts [format "%-12s %-5s %3d/%-3d" total "" $total $all]

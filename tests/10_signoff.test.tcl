@@ -22,7 +22,7 @@ foreach cell [labs] {
 
     # Every grader check and the total.
     set report [readfile $g/report.txt]
-    foreach item {template drc_magic drc_klayout lvs devices sim euler contacts spacing} {
+    foreach item {template drc_magic drc_klayout lvs devices sim euler copy contacts spacing} {
         set ok [regexp -line "^$item\\s+pass\\s+(\\d+)/(\\d+)" $report - p m]
         check $cell.grade.$item {$ok && $p == $m} "[lindex [regexp -inline -line "^$item .*" $report] 0]"
     }
@@ -77,7 +77,8 @@ foreach cell [labs] {
     source labs/$cell/lab.tcl
     check $cell.datasheet {[string match "*$lab(kit_cell)*" $ds] && [regexp -nocase {area} $ds]} "views/$cell/datasheet.txt missing or does not name $lab(kit_cell)"
 
-    # No kit cell is equal to ours in diff, poly, li1 and met1.
+    # No kit cell of any size, in any orientation, is within rules.tcl's copy limits of ours (the
+    # report's copy row reads the same check on the grade's own GDS written from the paint).
     lassign [run tclsh tcl/kxor.tcl $g/$cell.gds $cell] rc out
-    check $cell.not_a_kit_cell {$rc == 0} "[string range $out 0 400]"
+    check $cell.not_a_kit_cell {$rc == 0 && [regexp -line {^kxor_verdict distinct$} $out]} "[string range $out 0 400]"
 }

@@ -42,11 +42,19 @@ A report (`views/nand2_1/grade.txt` is the reference's):
     devices      pass    5/5    layout 4 schematic 4
     sim          pass   20/20   tt_025C_1v80 truth table matches, ss_n40C_1v60 truth table matches
     euler        pass   10/10   layout breaks n 0 p 0, minimum 0 (one minimal gate order: A B)
+    copy         pass    0/0    no kit hd cell matches (12 of the same size compared in every orientation; nearest sky130_fd_sc_hd__nand2_1 N differs by 0.6954 um^2, limit 0.02 um^2 of XOR on diff, poly, li1, met1)
     yield
     contacts     pass    5/5    0 terminals with one contact and room for 2
     spacing      pass    5/5    0 poly < 0.25 or li1 < 0.19 um
     total              100/100
 
+The copy row is worth no points: the cell's diff, poly, li1 and met1 (flattened, written from its
+paint) are XOR'ed with every kit hd cell whose bounding box of those layers has the same size, in
+each orientation that keeps it (N, FN, S, FS and the four rotations), aligned by that box so a shift
+does not hide a copy; each layer's XOR is sized down by `rule(copy_tolerance)` (slivers of a few nm
+vanish). At most `rule(copy_area)` um^2 left is a copy: the row fails naming the kit cell and its
+orientation, and the total is 0 (also when the check could not run). `tcl/kxor.tcl --pair A.gds
+B.gds CELL` (or `--pairs CELL A.gds B.gds ...`) compares submissions with each other the same way.
 Every number (template, margins, points, deductions, corners, tolerances) is in `rules.tcl`. The
 relaxed li1 margin is kept against the rail straps of the rows above and below as well: every cell
 draws its li1 strap the full width, so a strap opened inside a cell gains nothing once placed.
@@ -103,7 +111,7 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/extract.tcl` | the one Magic extraction (LVS netlist, and R and C for simulation) of a graded cell and of its kit twin |
 | `tcl/abut.tcl` | the library's abutment bench (`make abut`): every ordered pair of lab cells, each also mirrored, rows flipped, hd cells at the row ends |
 | `tcl/libcmp.tcl`, `tcl/sta_check.tcl`, `tcl/lefcheck.tcl` | Liberty within tolerance; OpenSTA reads it with no warning; LEF pins on their layout shapes |
-| `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted; XOR against every same-size kit cell |
+| `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted; copies: XOR against every kit cell in every orientation (the copy row), or between two submissions |
 | `tcl/drcextra.tcl` | dulab's own DRC for a rule the grader relies on that neither kit deck checks (poly.7 on hvt pfets), counted in the drc_magic row |
 | `tcl/cellgen.tcl`, `tcl/magrects.tcl`, `tcl/gdslayers.tcl`, `tcl/report.tcl` | template drawing procs, .mag geometry, GDS layers, the report |
 | `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `abut`, `test`, `grade` |
