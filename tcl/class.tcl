@@ -40,6 +40,13 @@ proc ::class::safe {name} {
     expr {$s eq "" ? "x" : $s}
 }
 
+# A name as printed: control characters as \xNN (as bin/dulab prints them), so a line stays one line.
+proc ::class::shown {p} {
+    set cm {}
+    foreach c [lsort -unique [regexp -all -inline {[\x00-\x1f\x7f]} $p]] { lappend cm $c [format {\x%02x} [scan $c %c]] }
+    string map $cm $p
+}
+
 # sha256 of a file: the path is one argument of exec (absolute, so never read as a redirection).
 # A file that cannot be read has no hash: the grader says why.
 proc ::class::sha {path} {
@@ -69,7 +76,7 @@ proc ::class::parse {report} {
 
 # The class-level report of one attempt: who, which file, then the grade or the reason.
 proc ::class::student_report {name rel lab k meta} {
-    set t "dulab class report\nstudent  $name\nfile     $rel\nlab      $lab\nattempt  $k\n"
+    set t "dulab class report\nstudent  [shown $name]\nfile     $rel\nlab      $lab\nattempt  $k\n"
     append t "sha256   [dict get $meta sha]\nstatus   [dict get $meta status]\n"
     if {[dict get $meta status] eq "graded"} {
         return "$t\n[dict get $meta report]"
@@ -95,8 +102,21 @@ proc ::class::finish {s meta} {
 proc ::class::done {s ch} {
     variable running
     variable buf
-    append buf($ch) [read $ch]
-    if {![eof $ch]} { return }
+    if {[catch {append buf($ch) [read $ch]}] == 0 && ![eof $ch]} { return }
+    # Whatever goes wrong here is this student's row (status error), never the class's stop.
+    set bad [catch {collect $s $ch} err]
+    catch {close $ch}
+    unset -nocomplain buf($ch)
+    incr running -1
+    if {$bad} {
+        finish $s [dict create lab [dict get $s lab] sha [dict get $s sha] max [dict get $s max] \
+            file [dict get $s rel] total 0 rows {} status error reason "dulab class: [lindex [split $err \n] 0]"]
+    }
+}
+
+proc ::class::collect {s ch} {
+    variable running
+    variable buf
     fconfigure $ch -blocking 1
     set rc 0
     if {[catch {close $ch} err opts]} {
@@ -105,8 +125,6 @@ proc ::class::done {s ch} {
     }
     set out [regsub {\n?child process exited abnormally$} $buf($ch) {}]
     set out [encoding convertfrom utf-8 $out]
-    unset buf($ch)
-    incr running -1
     writef [file join [dict get $s adir] grade.out] $out
     set meta [dict create lab [dict get $s lab] sha [dict get $s sha] max [dict get $s max] file [dict get $s rel]]
     # What was graded is the copy the grader made: its hash is the one a re-run compares with.
@@ -119,7 +137,9 @@ proc ::class::done {s ch} {
     set last [lindex [split [string trim $out] \n] end]
     regsub {^dulab: } $last {} last
     # The grader names the file it read: give the student's own path instead of the copy's.
-    set last [string map [list [dict get $s path] [dict get $s rel]] $last]
+    # (It prints control characters as \xNN.)
+    set p [dict get $s path]
+    set last [string map [list $p [dict get $s rel] [shown $p] [dict get $s rel]] $last]
     if {$rc == 0 && [file exists $rfile] && [set p [parse [readf $rfile]]] ne {}} {
         lassign $p rows total max
         dict set meta status graded; dict set meta total $total; dict set meta max $max
@@ -180,17 +200,18 @@ proc ::class::main {argv} {
     set unchanged 0
     foreach name $names {
         set sdir [file join $out [dict get $map $name]]
-        set src [file join $folder $name]
+        # "./": a name starting with ~ would otherwise be a home folder to file join.
+        set src [file join $folder ./$name]
         set f [file join $src $cellname.mag]
         # No <cell>.mag: the first other .mag goes to the grader, which says what is wrong with its name.
         if {![file exists $f]} {
             set other [lsort [glob -nocomplain -directory $src -tails *.mag]]
-            set f [expr {[llength $other] ? [file join $src [lindex $other 0]] : ""}]
+            set f [expr {[llength $other] ? [file join $src ./[lindex $other 0]] : ""}]
         }
-        set rel [expr {$f eq "" ? "$name/" : [file join $name [file tail $f]]}]
+        set rel [shown [expr {$f eq "" ? "$name/" : "$name/[file tail $f]"}]]
         set sha [expr {$f eq "" ? "none" : [file isfile $f] ? [sha $f] : "notafile"}]
         foreach o [lsort [glob -nocomplain -directory $src -types f -tails *.mag]] {
-            if {[file join $src $o] ne $f} { lappend sha [list $o [sha [file join $src $o]]] }
+            if {[file join $src ./$o] ne $f} { lappend sha [list $o [sha [file join $src ./$o]]] }
         }
         file mkdir $sdir
         lassign [latest $sdir] k meta
@@ -232,7 +253,7 @@ proc ::class::main {argv} {
             }
             incr running
             set buf($ch) ""
-            fconfigure $ch -blocking 0
+            fconfigure $ch -blocking 0 -translation binary
             fileevent $ch readable [list ::class::done $s $ch]
         }
         if {$running} { vwait ::class::running }
