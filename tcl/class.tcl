@@ -182,6 +182,10 @@ proc ::class::main {argv} {
     if {$out eq ""} { set out [file join $root build classes [safe [file tail $folder]]-$lab] }
     set out [file normalize $out]
     if {[file exists $out] && ![file isdirectory $out]} { die "$out: is a file; give a folder with -o" }
+    # Each run folder under OUT reaches make (bin/dulab's rule): OUT must be a plain path.
+    if {![regexp {^[A-Za-z0-9._+@/-]+$} $out]} {
+        die "[shown $out]: the output folder must be a plain path (letters, digits and ._+@-/); give another with -o"
+    }
     file mkdir $out
     set max 0
     foreach {- p} [concat $::rule(points) $::rule(yield_points)] { incr max $p }
