@@ -19,11 +19,6 @@ set kitmag [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 # Any Tcl error ends the run with magic.error, so the driver never mistakes it for a grade.
 file mkdir $out
 if {[catch {
-file copy -force [file normalize $::env(DULAB_MAG)] [file join $out $cell.mag]
-cd $out
-addpath $kitmag
-# Subcells the student drew beside the top cell are found where the top cell lies.
-addpath [file dirname [file normalize $::env(DULAB_MAG)]]
 set results {}
 proc result {check verdict args} {
     lappend ::results [list $check $verdict {*}$args]
@@ -31,7 +26,79 @@ proc result {check verdict args} {
 proc um {v} { format %.3fum $v }
 proc near {a b} { expr {abs($a - $b) < 0.0005} }
 
+# --- Subcells: only the student's own, from the layout's folder, flattened first ---------------
+# Magic follows a `use` line's path field and its search path (the kit's libraries among them), so
+# every `use` is read here, whatever its whitespace: a cell that is a kit cell, a name the grader
+# uses itself, or not a .mag in the layout's own folder is refused and its instance dropped from
+# the copy. The legal ones are copied to src/ with the path field dropped, so nothing else is read.
+set stu [file normalize $::env(DULAB_MAG)]
+set studir [file dirname $stu]
+set kitlibs [glob -nocomplain -types d -directory [file join $::env(PDK_ROOT) sky130A libs.ref] */mag]
+proc subcell_refusal {name} {
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} { return "not a plain cell name (letters, digits, _)" }
+    foreach d $::kitlibs {
+        if {[file exists [file join $d $name.mag]]} { return "a kit cell ([file tail [file dirname $d]]); draw the cell yourself" }
+    }
+    if {$name eq $::cell || [regexp {^bench_|_flat|_drcextra} $name]} { return "a name the grader uses; rename it" }
+    set f [file join $::studir $name.mag]
+    if {![file isfile $f]} { return "no $name.mag in the layout's folder" }
+    # A link could lead anywhere, a kit file among them: the file itself is handed in.
+    if {[file type $f] eq "link"} { return "$name.mag is a link; put the file itself in the folder" }
+    return ""
+}
+proc vet_uses {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set keep {}; set skip 0
+    foreach line [split $text \n] {
+        # A refused instance's own lines go with it.
+        if {$skip && [regexp {^\s*(timestamp|transform|box|array)\s} $line]} continue
+        set skip 0
+        if {[regexp {^\s*use\s+(\S+)(?:\s+(\S+))?} $line - name inst]} {
+            set why [subcell_refusal $name]
+            if {$why ne ""} {
+                if {$name ni $::refusednames} { lappend ::refusednames $name; lappend ::refused "use of $name: $why" }
+                set skip 1
+                continue
+            }
+            if {$name ni $::subcells} { lappend ::subcells $name }
+            set line "use $name $inst"
+        }
+        lappend keep $line
+    }
+    join $keep \n
+}
+set refused {}; set refusednames {}; set subcells {}
+file mkdir [file join $out src]
+set top [vet_uses $stu]
+for {set i 0} {$i < [llength $subcells]} {incr i} {
+    set s [lindex $subcells $i]
+    set f [open [file join $out src $s.mag] w]; puts -nonewline $f [vet_uses [file join $studir $s.mag]]; close $f
+}
+cd $out
+addpath [file join $out src]
+addpath $kitmag
 drc style drc(full)
+if {![llength $subcells]} {
+    set f [open $cell.mag w]; puts -nonewline $f $top; close $f
+} else {
+    # The top as drawn is read under another name and flattened; the flat copy, with the top's
+    # properties (flatten drops them), becomes the graded $cell.mag: extraction, LVS, GDS and LEF
+    # then see the same single cell as a flat drawing would give.
+    set f [open [file join src ${cell}_drawn.mag] w]; puts -nonewline $f $top; close $f
+    load ${cell}_drawn
+    flatten ${cell}_drawn_flat
+    load ${cell}_drawn_flat
+    save ${cell}_drawn_flat
+    set f [open ${cell}_drawn_flat.mag]; set flat [read $f]; close $f
+    set flat [string range $flat 0 [expr {[string first "<< end >>" $flat] - 1}]]
+    regsub {<< properties >>.*} $flat {} flat
+    set props [expr {[regexp {<< properties >>.*?(?=<< end >>)} $top p] ? $p : ""}]
+    set f [open $cell.mag w]; puts $f "$flat$props<< end >>"; close $f
+}
+result template.subcells [expr {[llength $refused] ? "fail" : "pass"}] [expr {[llength $refused] ?
+    "[join $refused {; }]; only cells from the layout's own folder may be used" :
+    [llength $subcells] ? "[llength $subcells] from the layout's folder ([join $subcells {, }]), flattened" : "none"}]
+
 load $cell
 set H $::rule(cell_height)
 
@@ -52,6 +119,37 @@ if {![dict exists $cellrects FIXED_BBOX]} {
     set sites [expr {$W / $::rule(site_width)}]
     set ok [expr {$bx1 == 0 && $by1 == 0 && [near $bH $H] && [near $sites [expr {round($sites)}]]}]
     result template.bbox [expr {$ok ? "pass" : "fail"}] "${W}x${bH} um, [format %.2f $sites] sites"
+    result template.width [expr {[near $sites $lab(sites)] ? "pass" : "fail"}] \
+        "[format %g [expr {round($sites * 100) / 100.0}]] sites, the lab asks $lab(sites) (lab.tcl lab(sites))"
+}
+
+# Nothing outside the abutment box but what the template itself draws there, as the hd cells and
+# dulab's reference cells do: the nwell rule(nwell_overhang) past the sides and the top; the met1
+# rails rule(rail_width)/2 and their li1 straps (and vias) rule(li_rail_width)/2 past the bottom and
+# top edges; the kit cells' pwell down to the li1 strap's edge. Anything else, anywhere, fails.
+# The edges are the abutment box's own (FIXED_BBOX), whatever template.bbox says of its size.
+if {$W > 0} {
+    set ov $::rule(nwell_overhang)
+    set mh [expr {$::rule(rail_width) / 2.0}]
+    set lh [expr {$::rule(li_rail_width) / 2.0}]
+    set allowed [dict create nwell [list [expr {-$ov}] 0 [expr {$W + $ov}] [expr {$bH + $ov}]] \
+        metal1 [list 0 [expr {-$mh}] $W [expr {$bH + $mh}]] pwell [list 0 [expr {-$lh}] $W $bH]]
+    foreach ty {locali viali} { dict set allowed $ty [list 0 [expr {-$lh}] $W [expr {$bH + $lh}]] }
+    set outside {}
+    dict for {ty rs} $rects {
+        if {$ty in {labels FIXED_BBOX}} continue
+        lassign [expr {[dict exists $allowed $ty] ? [dict get $allowed $ty] : [list 0 0 $W $bH]}] ax1 ay1 ax2 ay2
+        set box {}
+        foreach r $rs {
+            lassign $r x1 y1 x2 y2
+            if {$x1 >= $ax1 - 1e-6 && $y1 >= $ay1 - 1e-6 && $x2 <= $ax2 + 1e-6 && $y2 <= $ay2 + 1e-6} continue
+            set box [expr {$box eq "" ? $r : [list [expr {min([lindex $box 0], $x1)}] [expr {min([lindex $box 1], $y1)}] \
+                [expr {max([lindex $box 2], $x2)}] [expr {max([lindex $box 3], $y2)}]]}]
+        }
+        if {$box ne ""} { lappend outside "$ty ([join [lmap v $box {format %g $v}] {, }]) um, allowed ([join [lmap v [list $ax1 $ay1 $ax2 $ay2] {format %g $v}] {, }])" }
+    }
+    result template.outside [expr {[llength $outside] ? "fail" : "pass"}] \
+        [expr {[llength $outside] ? "outside the abutment box: [join $outside {; }]" : "every shape within the box and the template's overhangs"}]
 }
 
 # Rails: met1 over the whole band 0..W by rail_width centred on each edge, and no wider along the

@@ -18,22 +18,28 @@ set json [file join $outdir lvs.json]
 file delete -force $report $json
 catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $setup $report -json >& [file join $outdir netgen.log]}
 
-# Transistor fingers of the subckt, by model: m and nf multiply.
+# Transistor fingers of the subckt, by model (the card's last word without '='): m and nf multiply.
 proc fets {file cell} {
     set f [open $file]; set text [read $f]; close $f
     set text [string map [list "\n+" " "] $text]
-    set in 0; set n 0
+    set in 0; set n [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line - name]} { set in [expr {$name eq $cell}]; continue }
         if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
         if {!$in || ![regexp -nocase {^[xm]\S*\s.*(nfet|pfet)} $line]} continue
+        set model [lindex [lmap w [regexp -all -inline {\S+} $line] { expr {[string match *=* $w] ? [continue] : $w} }] end]
         set mult 1
         foreach key {m nf mult} {
             if {[regexp -nocase "\\s$key=(\[0-9.e+-\]+)" $line - v]} { set mult [expr {$mult * $v}] }
         }
-        incr n [expr {int(round($mult))}]
+        dict incr n $model [expr {int(round($mult))}]
     }
     return $n
+}
+# "2 nfet_01v8 + 2 pfet_01v8_hvt": counts by model, the kit's primitive prefix left off.
+proc counts {d} {
+    if {![dict size $d]} { return "no devices" }
+    join [lmap m [lsort [dict keys $d]] { format "%d %s" [dict get $d $m] [regsub {^sky130_fd_pr__} $m {}] }] " + "
 }
 
 set why {}
@@ -64,5 +70,16 @@ set why [lsort -unique $why]
 puts "lvs [expr {$why eq {} ? {pass} : {fail}}] [join $why {; }]"
 set nl [fets $lay $cell]
 set ns [fets $sch $cell]
-puts "devices [expr {$nl == $ns && $ns > 0 ? {pass} : {fail}}] layout $nl schematic $ns"
-exit [expr {$why eq {} && $nl == $ns && $ns > 0 ? 0 : 1}]
+# A model the schematic does not have is named against the one of its kind the lab asks for, with
+# the rules.tcl entry that sets it.
+set dev {}
+foreach m [lsort [dict keys $nl]] {
+    if {[dict exists $ns $m]} continue
+    set kind [string tolower [regexp -inline -nocase {[np]fet} $m]]
+    set asked [lmap s [dict keys $ns] { expr {[string match -nocase *$kind* $s] ? $s : [continue]} }]
+    set rk [lmap k {nfet pfet} { expr {$::rule($k) in $asked ? "rule($k)" : [continue]} }]
+    lappend dev "layout has $m, the lab asks [expr {$asked eq {} ? "no $kind" : [join $asked { or }]}][expr {$rk eq {} ? {} : " (rules.tcl [join $rk { }])"}]"
+}
+set ok [expr {[dict size $ns] > 0 && [lsort -stride 2 $nl] eq [lsort -stride 2 $ns]}]
+puts "devices [expr {$ok ? {pass} : {fail}}] layout [counts $nl], schematic [counts $ns][expr {$dev eq {} ? {} : "; [join $dev {; }]"}]"
+exit [expr {$why eq {} && $ok ? 0 : 1}]

@@ -150,7 +150,10 @@ foreach c $cases {
             devices.* {
                 set l [readfile $dir/grade/lvs.result]
                 set d [expr {$f eq "devices.more" ? 1 : -1}]
-                set ok [expr {[regexp -line {^devices \S+ layout (\d+) schematic (\d+)} $l - nl ns] && $nl == $ns + $d}]
+                # lvs.tcl counts by model ("layout 2 nfet_01v8 + 2 pfet_01v8_hvt, schematic ..."): summed.
+                set sum {s { tcl::mathop::+ 0 {*}[regexp -all -inline {\m\d+\M} $s] }}
+                set ok [expr {[regexp -line {^devices \S+ layout (.*), schematic ([^;]*)} $l - sl ss]
+                    && [apply $sum $sl] == [apply $sum $ss] + $d}]
                 check $id.$f $ok "lvs.result: [regexp -inline -line {^devices .*} $l], wanted the layout [expr {$d > 0 ? "one more" : "one fewer"}]"
             }
             euler.one_break {

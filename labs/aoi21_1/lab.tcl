@@ -6,6 +6,9 @@ set lab(outputs)  {Y}
 set lab(function) {Y = !((A1 & A2) | B1)}
 # The nearest sky130_fd_sc_hd cell, for the datasheet only.
 set lab(kit_cell) sky130_fd_sc_hd__a21oi_1
+# Width in unithd sites, the committed .mag's FIXED_BBOX (2.30 um); the grader fails any other width:
+# one more than the kit a21oi_1: A2's poly pad needs the relaxed spacing to A1 and B1 (layout.tcl).
+set lab(sites)    5
 # Sizing: nfets 0.65 um, pfet_01v8_hvt 1.00 um, the kit a21oi_1's own widths, so the datasheet
 # compares two layouts of one sizing. 0.65 is the widest nfet the template allows (0.34 um from the
 # hd nwell edge and a legal poly-contact window between the planes, see nand2_1/lab.tcl); 1.00 is

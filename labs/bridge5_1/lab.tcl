@@ -9,6 +9,9 @@ set lab(function) {Y = !((A & B) | (A & C & E) | (D & E) | (B & C & D))}
 # a221oi_1 is the one with the same shape of problem: five inputs, one inverting stage, five nfets
 # in its pull-down and three pfets in series on its longest pull-up path (7 sites, 3.22 um).
 set lab(kit_cell) sky130_fd_sc_hd__a221oi_1
+# Width in unithd sites, the committed .mag's FIXED_BBOX (4.60 um); the grader fails any other width:
+# the kit a221oi_1 is 7: eight gate columns (order C E E C D D A B) and their contacts (layout.tcl).
+set lab(sites)    10
 #
 # Pull-down: the five-nfet bridge, which is not series-parallel. Y -A- n1 -B- VGND and
 # Y -D- n2 -E- VGND, with C joining n1 and n2, so the conducting paths are A.B, D.E, A.C.E and

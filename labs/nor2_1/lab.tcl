@@ -6,6 +6,9 @@ set lab(outputs)  {Y}
 set lab(function) {Y = !(A | B)}
 # The nearest sky130_fd_sc_hd cell, for the datasheet only.
 set lab(kit_cell) sky130_fd_sc_hd__nor2_1
+# Width in unithd sites, the committed .mag's FIXED_BBOX (1.84 um); the grader fails any other width:
+# one more than the kit nor2_1: three contacted nfet terminals with two contacts each (layout.tcl).
+set lab(sites)    4
 # Sizing: two 0.65 um nfets in parallel against two 1.00 um pfet_01v8_hvt in series (0.50 um
 # effective). The series pfets make the rise the slow edge, and widening them does not fit: 0.65 and
 # 1.00 are the widest single fingers the template allows (a poly-contact window 0.19 um from ndiff and

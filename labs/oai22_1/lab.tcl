@@ -9,6 +9,9 @@ set lab(outputs)  {Y}
 set lab(function) {Y = !((A1 | A2) & (B1 | B2))}
 # The nearest sky130_fd_sc_hd cell, for the datasheet only.
 set lab(kit_cell) sky130_fd_sc_hd__o22ai_1
+# Width in unithd sites, the committed .mag's FIXED_BBOX (2.76 um); the grader fails any other width:
+# one more than the kit o22ai_1: no zero-break oai22 fits 5 sites with the relaxed spacings (layout.tcl).
+set lab(sites)    6
 # Sizing: 0.65 um nfets and 1.00 um pfet_01v8_hvt, the sizes of sky130_fd_sc_hd__o22ai_1, so the
 # datasheet compares the two at equal devices and the delay difference is the layout's alone.
 # 0.65 and 1.00 are the widest single fingers the template allows (see labs/nand2_1/lab.tcl).

@@ -12,13 +12,13 @@ case inputs_swapped_a2_b1 ci:inputs_swapped {lvs sim} \
      LVS fails at pin matching and the truth table differs" {
     swap_labels A2 B1
 }
-case added_break planted:added_break {euler} \
+case added_break planted:added_break {template euler} \
     "B1's nfet moved onto its own diffusion, as a student who broke the nfet row after Y would
      draw it: the cell grows to 6 sites (box, rails, wells and hints widened with it), the first
      island ends 0.06 past Y's contacts and the second starts 0.27 on with its own two Y contacts
      under Y's li1. B1's poly keeps its pfet gate and drops a new nfet gate from the pad.
      Connectivity is the reference's, so LVS, the simulation and the yield counts pass; the nfet
-     row has a break the Euler minimum (0) does not" {
+     row has a break the Euler minimum (0) does not, and 6 sites are not the lab's 5 (template.width)" {
     property FIXED_BBOX 0 0 276 272
     property MASKHINTS_NSDM 0 -19 276 101.5
     property MASKHINTS_PSDM 0 135.5 276 291

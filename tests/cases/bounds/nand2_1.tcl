@@ -14,8 +14,9 @@ case rail_vpwr_thin past:rail:template {template.rail.VPWR} \
     set y [expr {$rule(cell_height) + $rule(rail_width) / 2.0}]
     erase_um metal1 0 [expr {$y - $grid}] $W $y
 }
-case rail_vpwr_wide past:rail:template {template.rail.VPWR} \
-    "VPWR's met1 one grid past rule(rail_width) at its outer edge" {
+case rail_vpwr_wide past:rail:template {template.rail.VPWR template.outside} \
+    "VPWR's met1 one grid past rule(rail_width) at its outer edge, so one grid past the rail's
+     allowed reach above the box" {
     set y [expr {$rule(cell_height) + $rule(rail_width) / 2.0}]
     paint_um metal1 0 $y $W [expr {$y + $grid}]
 }

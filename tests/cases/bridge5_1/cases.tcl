@@ -14,13 +14,14 @@ case bridge_device_removed planted:bridge_device_removed {lvs devices sim} \
     erase_um poly 1.78 0.105 1.93 0.995
     erase_um ndiff 1.765 0.235 2.035 0.885
 }
-case added_break planted:added_break {euler} \
+case added_break planted:added_break {template euler} \
     "B's nfet moved onto its own diffusion, as a student who broke the nfet row between A and B
      would draw it: the cell grows to 11 sites (box, rails, straps, wells and hints widened with
      it), the second island ends 0.04 past n1's contacts and the third starts 0.27 on with its own
      two n1 contacts, joined to the first by li1, then B's new gate and two VGND contacts. B's pad
      drops a poly bar to the new gate. Connectivity is the reference's, so LVS, the simulation and
-     the yield counts pass; the nfet row has two breaks where the Euler minimum is one" {
+     the yield counts pass; the nfet row has two breaks where the Euler minimum is one, and 11 sites
+     are not the lab's 10 (template.width)" {
     property FIXED_BBOX 0 0 506 272
     property MASKHINTS_NSDM 0 -19 506 101.5
     property MASKHINTS_PSDM 0 135.5 506 291

@@ -35,11 +35,11 @@ grade is never overwritten. The student's file is only read; grading works on a 
 A report (`views/nand2_1/grade.txt` is the reference's):
 
     check        verdict  points  detail
-    template     pass   10/10   12 checks
+    template     pass   10/10   15 checks
     drc_magic    pass   15/15   Magic drc(full) and dulab.poly.7 errors: bench_tap 0 , bench_array 0
     drc_klayout  pass   10/10   sky130A_mr.drc feol beol offgrid errors: bench_tap 0, bench_array 0
     lvs          pass   20/20   netgen: circuits match uniquely
-    devices      pass    5/5    layout 4 schematic 4
+    devices      pass    5/5    layout 2 nfet_01v8 + 2 pfet_01v8_hvt, schematic 2 nfet_01v8 + 2 pfet_01v8_hvt
     sim          pass   20/20   tt_025C_1v80 truth table matches, ss_n40C_1v60 truth table matches
     euler        pass   10/10   layout breaks n 0 p 0, minimum 0 (one minimal gate order: A B)
     copy         pass    0/0    no kit hd cell matches (12 of the same size compared in every orientation; nearest sky130_fd_sc_hd__nand2_1 N differs by 0.6954 um^2, limit 0.02 um^2 of XOR on diff, poly, li1, met1)
@@ -121,12 +121,18 @@ one contact of two removed, poly spacing under the course margin but legal).
 
 ## The template (sky130_fd_sc_hd abutment)
 
-Height 2.72 um, width a multiple of the 0.46 um unithd site, met1 rails 0.48 um wide on the cell
+Height 2.72 um, width the lab's own number of 0.46 um unithd sites (`lab(sites)` in its lab.tcl), met1 rails 0.48 um wide on the cell
 edges, signal pins on li1 covering an hd li1 track point and with a pin access point as the router
 looks for one (an mcon wholly on the pin's li1, its met1 landing clear of the cell's met1; a pin whose
 net climbs to met1 is written on met1 in the LEF), nfet_01v8 pull-downs and pfet_01v8_hvt
 pull-ups (Magic's sc gate types, which give areaid.standardc from the abutment box), no taps inside,
 VNB labelled on pwell, implant/hvtp/npc hints across the full width with the hd cells' edges.
+No shape outside the abutment box but what the hd cells draw there (template.outside): nwell
+rule(nwell_overhang) past the sides and top, the met1 rails rule(rail_width)/2 and their li1 straps
+rule(li_rail_width)/2 past the bottom and top edges, pwell down to the li1 strap's edge. Subcells
+only from the layout's own folder (template.subcells: a `use` of a kit cell, however written, is
+refused), flattened before anything is checked or extracted. The devices row counts transistors per
+model on both sides and names a model the schematic does not have (pfet_01v8 for rule(pfet)).
 DRC runs with the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment array (two
 rows sharing VPWR, the upper flipped; each row tap | inv_1 | cell | mirrored cell | inv_1 | tap).
 `make abut` puts every ordered pair of lab cells side by side in all four mirrorings, each pair in

@@ -6,6 +6,9 @@
 - `drc/`: Magic Tcl drawing each DRC rule of `rule(drc_bounds)` one grid step short and at the rule
   (`draw.tcl`), and nand2_1 with a pfet's diffusion short of poly.7 (`pfet_short.tcl`), for
   `tests/45_drc_bounds.test.tcl`.
+- `template/`: the template checks that cannot be fooled (issue 7 part 3): nand2_1 drawn wider, with
+  shapes outside the box, with pfet_01v8, hierarchical, and with `use` lines of kit cells
+  (`nand2_1.tcl` for `tests/damage_draw.tcl`, `text.tcl` written as text), for `tests/52_template.test.tcl`.
 - `<lab>/cases.tcl`: damaged copies of a lab's reference layout, as a student might hand them in, with
   the verdicts each must get. `tests/damage_draw.tcl` draws one in Magic from `labs/<lab>/<lab>.mag`;
   `tests/60_damage.test.tcl` grades each with `dulab grade` and compares the report.
