@@ -279,8 +279,10 @@ proc ::class::main {argv} {
             set r [lsearch -inline -index 0 [dict get $m rows] $c]
             expr {$r eq "" ? 0 : [lindex $r 1]}
         }]
-        append csv [csv::join [concat [list $name [dict get $map $name] $lab [dict get $m total] [dict get $m max]] \
-            $pts [list [dict get $st($name) k] [dict get $m status] [dict get $m reason]]]]\n
+        # A student's name or the reason may start like a spreadsheet formula: a leading ' keeps it text.
+        set cells [concat [list $name [dict get $map $name] $lab [dict get $m total] [dict get $m max]] \
+            $pts [list [dict get $st($name) k] [dict get $m status] [dict get $m reason]]]
+        append csv [csv::join [lmap c $cells { expr {[regexp {^[=+@-]} $c] && ![string is double -strict $c] ? "'$c" : $c} }]]\n
         lappend totals [dict get $m total]
         dict incr count [dict get $m status]
     }

@@ -241,6 +241,11 @@ set taps [magrects::of $rects tap]
 result template.notap [expr {[llength $taps] ? "fail" : "pass"}] "[llength $taps] tap rectangles"
 
 # --- GDS, and areaid.standardc, which Magic writes only from FIXED_BBOX with sc devices -------
+# GDS_FILE, GDS_START and GDS_END make Magic copy bytes out of the named file instead of writing the
+# shapes: a submission could so name any file on the machine (a kit cell's own gives a GDS KLayout
+# cannot read). The grade writes what is drawn.
+load $cell
+foreach p {GDS_FILE GDS_START GDS_END} { property $p "" }
 gds write $cell.gds
 set layers [gdslayers $cell.gds]
 set ok 0
