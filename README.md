@@ -29,8 +29,23 @@ developing (CI leaves it unset).
 
 The report is written to `folder/report.txt` (default `build/grades/...`) and printed. The file must
 be named after the lab's cell and carry every port (A, B, Y, VPWR, VGND, VPB, VNB for nand2_1); bad
-input stops at once with one line naming the file and the fix, and a folder that already holds a
-grade is never overwritten. The student's file is only read; grading works on a copy.
+input stops at once with one line `dulab: FILE: what; fix` and exit code 2, and a folder that already
+holds a grade is never overwritten. The student's file is only read: its bytes (and those of its own
+subcells, from its folder) are copied to `folder/in/`, and only that fixed name reaches make, so a path
+with spaces, quotes, `$`, `;`, backquotes or non-ASCII is data, never code (`tests/65_hostile`).
+Subcells are allowed from the student's own folder only, flattened before grading. `-j N` caps the
+cores; `make -jN` passes N down as J (the ngspice decks of one characterisation) unless J is given.
+
+A whole class, one run folder and one core per student:
+
+    bin/dulab class nand2_1 FOLDER [-o OUT] [-j N]
+
+grades every `FOLDER/<student>/nand2_1.mag` side by side into `OUT/sNNN-<name>/attempt-K/`, and writes
+`OUT/gradebook.csv` (student, folder, lab, total, each check's points, attempt, status, reason) and
+`OUT/summary.txt` (count, mean, median, range, a histogram, and near-identical pairs for the staff,
+not deducted). Run again, an unchanged file is not re-graded; a changed one is graded as a new
+attempt and the old kept; a refused file gets a 0 row with its one-line reason; a crash in one never
+stops the others. `bench/grade_time.tcl` prints one grade's time on one core and a class of 16's.
 
 A report (`views/nand2_1/grade.txt` is the reference's):
 
