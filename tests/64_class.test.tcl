@@ -76,7 +76,9 @@ foreach w $want {
             lappend diff "$k [expr {[dict exists $g $k] ? [dict get $g $k] : {(no column)}}] (want $v)"
         }
     }
-    check class.book.[lindex [split $name] 0] {$diff eq {}} "[list $name]: [join $diff {; }]"
+    # The message is a variable: check substitutes its text once more, and names hold $ and [].
+    set msg "[list $name]: [join $diff {; }]"
+    check class.book.[lindex [split $name] 0] {$diff eq {}} {$msg}
     # A student who lost every mark still has a one-line reason naming the fix, and a report.
     if {[dict get $g status] ne "graded"} {
         set r [dict get $g reason]

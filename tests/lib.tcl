@@ -1,6 +1,8 @@
 # Shared by every tests/*.test.tcl: each test prints one line per assertion, which tests/run.tcl counts.
 #   PASS name | FAIL name: why | NOKIT name
 set ::root [file normalize [file join [file dirname [info script]] ..]]
+# Case files and the names tests make are UTF-8, as bin/dulab reads them, whatever the CI's locale.
+encoding system utf-8
 source [file join $::root rules.tcl]
 
 proc pass {name} { puts "PASS $name" }
