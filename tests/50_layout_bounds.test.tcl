@@ -80,20 +80,12 @@ foreach cell [lsort -unique [lmap c $cases {lindex $c 0}]] {
     catch {exec make -f lab.mk LAB=$cell build/$cell/sch/$cell.spice >& /dev/null}
 }
 set j [expr {[info exists env(DULAB_J)] ? $env(DULAB_J) : [exec nproc]}]
-set queue [dict keys $runs]
-set running {}
-while {[llength $queue] || [llength $running]} {
-    while {[llength $queue] && [llength $running] < $j} {
-        set key [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        lassign $key cell
-        lassign [dict get $runs $key] first need
-        lappend running [open |[list tclsh $self -job $cell $first [file normalize build/bounds/$cell/$first] {*}$need] r]
-    }
-    set ch [lindex $running 0]
-    set running [lrange $running 1 end]
-    read $ch; catch {close $ch}
+proc start {key} {
+    lassign $key cell
+    lassign [dict get $::runs $key] first need
+    open |[list tclsh $::self -job $cell $first [file normalize build/bounds/$cell/$first] {*}$need] r
 }
+pool [dict keys $runs] $j start
 
 # magic.result and lvs.result: one Tcl list a line, check verdict detail...
 proc entries {file} {

@@ -40,17 +40,8 @@ if {[lindex $argv 0] eq "-job"} {
 
 set j [expr {[info exists env(DULAB_J)] ? $env(DULAB_J) : [exec nproc]}]
 catch {exec make -f lab.mk LAB=$cell build/$cell/sch/$cell.spice >& /dev/null}
-set queue [lmap c $cases {lindex $c 0}]
-set running {}
-while {[llength $queue] || [llength $running]} {
-    while {[llength $queue] && [llength $running] < $j} {
-        lappend running [open |[list tclsh $self -job [lindex $queue 0]] r]
-        set queue [lrange $queue 1 end]
-    }
-    set ch [lindex $running 0]
-    set running [lrange $running 1 end]
-    read $ch; catch {close $ch}
-}
+proc start {name} { open |[list tclsh $::self -job $name] r }
+pool [lmap c $cases {lindex $c 0}] $j start
 
 proc entries {file} {
     set out [dict create]

@@ -54,17 +54,7 @@ proc start {c} {
         tclsh bin/dulab grade $cell [list $d/in/$cell.mag] -o [list $d/grade] -j 1 >[list $d/grade.log] 2>&1"
     open "|sh -c [list $cmd] 2>@1"
 }
-set queue $cases
-set running {}
-while {[llength $queue] || [llength $running]} {
-    while {[llength $queue] && [llength $running] < $j} {
-        lappend running [start [lindex $queue 0]]
-        set queue [lrange $queue 1 end]
-    }
-    set ch [lindex $running 0]
-    set running [lrange $running 1 end]
-    read $ch; catch {close $ch}
-}
+pool $cases $j start
 foreach c $cases {
     lassign $c cell name kind fails why
     set report [readfile build/damage/$cell/$name/grade/report.txt]

@@ -29,17 +29,7 @@ proc start {c} {
         >[list $::b/$c/grade.log] 2>&1; echo \$? >[list $::b/$c/grade.rc]"
     open "|sh -c [list $cmd] 2>@1"
 }
-set queue [concat $cases symlink]
-set running {}
-while {[llength $queue] || [llength $running]} {
-    while {[llength $queue] && [llength $running] < $j} {
-        lappend running [start [lindex $queue 0]]
-        set queue [lrange $queue 1 end]
-    }
-    set ch [lindex $running 0]
-    set running [lrange $running 1 end]
-    read $ch; catch {close $ch}
-}
+pool [concat $cases symlink] $j start
 foreach c $cases {
     set report [readfile $b/$c/grade/report.txt]
     set ok [regexp -line {^total\s+(\d+)/(\d+)} $report - p m]

@@ -17,6 +17,20 @@ proc need_kit {name} {
         exit 0
     }
 }
+# Run START on each of ITEMS, at most J at a time. START (a command prefix) opens a pipe and returns
+# its channel; each is read to its end and closed, its verdicts left in the files it writes.
+proc pool {items j start} {
+    set running {}
+    while {[llength $items] || [llength $running]} {
+        while {[llength $items] && [llength $running] < $j} {
+            lappend running [uplevel 1 [list {*}$start [lindex $items 0]]]
+            set items [lrange $items 1 end]
+        }
+        set ch [lindex $running 0]
+        set running [lrange $running 1 end]
+        read $ch; catch {close $ch}
+    }
+}
 # Run a command; return {exit-code output}.
 proc run {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
