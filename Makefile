@@ -31,7 +31,7 @@ install: $(LABS)
 		mkdir -p views/$$lab; \
 		cp build/$$lab/views/* views/$$lab/; \
 		cp build/$$lab/grade/report.txt views/$$lab/grade.txt; \
-		echo "views/$$lab: $$(tail -1 views/$$lab/grade.txt)"; \
+		echo "views/$$lab: $$(grep "^total" views/$$lab/grade.txt)"; \
 	done
 
 # The block routes the views rebuilt here, not the committed ones.

@@ -206,6 +206,10 @@ set rule(yield_points) {
 set rule(deduct_single_contact) 1  ;# per terminal with one contact that had room for two
 set rule(deduct_spacing)        1  ;# per relaxed poly or li1 spacing fault
 set rule(deduct_break)          5  ;# per diffusion break above the Euler minimum
+# The report's faults section names at most this many faults of one kind (one DRC rule, one
+# yield kind, one corner's failing vectors), then how many more: enough to find and fix the first,
+# short enough to read.
+set rule(report_first)          3
 # Copies (tcl/kxor.tcl, the report's copy row, worth 0 points): a layout whose diff, poly, li1 and
 # met1, aligned by their bounding box in any orientation, XOR a kit hd cell to at most copy_area um^2
 # once each layer's XOR is sized down by copy_tolerance um, is that kit cell: the total is 0. The

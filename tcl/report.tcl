@@ -13,9 +13,22 @@ proc lines {name} {
     split [string trim $t] \n
 }
 # magic.result and lvs.result hold Tcl lists, one a line: check verdict detail...
+# A line `fault ROW TEXT` in any result file is not a check but one fault a student can act on,
+# in words (coordinates in um, in the cell's own frame): it is printed under ROW in the faults
+# section, in the order the step wrote it.
 proc entries {name} {
     set out [dict create]
-    foreach l [lines $name] { if {[catch {dict set out [lindex $l 0] [lrange $l 1 end]}]} continue }
+    foreach l [lines $name] {
+        if {[string match "fault *" $l]} continue
+        if {[catch {dict set out [lindex $l 0] [lrange $l 1 end]}]} continue
+    }
+    return $out
+}
+proc faults {name} {
+    set out {}
+    foreach l [lines $name] {
+        if {[regexp {^fault (\S+) (.*)$} $l - row text]} { lappend out [list $row $text] }
+    }
     return $out
 }
 set magic [entries magic.result]
@@ -160,3 +173,24 @@ foreach k {planar_pd planar_pu sp_pd sp_pu dual complementary n_pd n_pu size_dif
 if {[info exists info]} { puts "planes  [join $info {, }]" }
 if {$copied} { set total 0 }
 puts [format "%-12s %-5s %3d/%-3d" total "" $total $all]
+
+# What to fix: every step's fault lines, under their rows in report order. A row that failed with
+# no fault line of its own still says why, from its detail.
+set found {}
+foreach f [lsort [glob -nocomplain -tails -directory $run *.result]] { lappend found {*}[faults $f] }
+set order [concat [lmap r $rows { lindex $r 0 }] [lmap r $yrows { lindex $r 0 }]]
+set out {}
+foreach r [concat $rows $yrows] {
+    lassign $r c v p m d
+    set mine [lmap x $found { expr {[lindex $x 0] eq $c ? [lindex $x 1] : [continue]} }]
+    if {$v eq "fail" && ![llength $mine]} { set mine [list $d] }
+    foreach t $mine { lappend out [format "%-12s %s" $c $t] }
+}
+foreach x $found {
+    if {[lindex $x 0] ni $order} { lappend out [format "%-12s %s" {*}$x] }
+}
+if {[llength $out]} {
+    puts ""
+    puts "faults (what to fix; x, y in um from the cell's lower left corner)"
+    puts [join $out \n]
+}
