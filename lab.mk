@@ -48,13 +48,28 @@ $(B)/gen/$(LAB).mag: $(L)/layout.tcl tcl/cellgen.tcl rules.tcl
 	cd $(@D) && DULAB_OUT=. $(MAGIC) $(abspath $<) >magic.log 2>&1 </dev/null
 	@test -s $@
 
-$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl/extract.tcl tcl/place.tcl tcl/drcextra.tcl $(RULES)
+# A Magic that stops without its result (a Tcl error in magic.error, or a crash) still leaves a
+# magic.result: one failing template line saying why, so the report is whole and says it.
+$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl/extract.tcl tcl/place.tcl tcl/drcextra.tcl \
+		tcl/magicfail.tcl $(RULES)
 	@mkdir -p $(@D)
-	rm -f $(@D)/magic.error
-	cd $(@D) && DULAB_LAB=$(abspath $(L)) DULAB_MAG=$(abspath $(MAG)) DULAB_OUT=. \
-		$(MAGIC) $(abspath tcl/grade.tcl) >magic.log 2>&1 </dev/null
-	@test -s $@ || { cat $(@D)/magic.error 2>/dev/null; exit 1; }
-$(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).rc.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds: $(OUT)/magic.result
+	rm -f $(@D)/magic.error $(@D)/magic.step
+	cd $(@D) && { DULAB_LAB=$(abspath $(L)) DULAB_MAG=$(abspath $(MAG)) DULAB_OUT=. \
+		$(MAGIC) $(abspath tcl/grade.tcl) >magic.log 2>&1 </dev/null; rc=$$?; \
+		test -s magic.result || tclsh $(abspath tcl/magicfail.tcl) -error magic.error -as template.magic \
+			magic.log $$rc magic.step > magic.result; }
+$(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds: $(OUT)/magic.result
+
+# The netlist with R and C, from a Magic of its own (tcl/parasitics.tcl): a crash there costs only
+# the simulation, whose row then says why.
+$(OUT)/rcx.result: $(OUT)/magic.result tcl/parasitics.tcl tcl/extract.tcl tcl/magicfail.tcl
+	rm -f $(@D)/$(LAB).rc.spice $(@D)/parasitics.error
+	cd $(@D) && { DULAB_CELL=$(LAB) $(MAGIC) $(abspath tcl/parasitics.tcl) >parasitics.log 2>&1 </dev/null; rc=$$?; \
+		if test -s $(LAB).rc.spice; then echo "rcx pass" > rcx.result.tmp; \
+		else echo "fault sim no netlist with parasitics: $$(tclsh $(abspath tcl/magicfail.tcl) -error parasitics.error \
+			parasitics.log $$rc 'extracting R and C')" > rcx.result.tmp; fi; \
+		mv rcx.result.tmp rcx.result; }
+$(OUT)/$(LAB).rc.spice: $(OUT)/rcx.result
 
 $(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(SCH) tcl/lvs.tcl
 	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(SCH) $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true

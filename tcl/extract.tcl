@@ -1,15 +1,22 @@
 # extract.tcl: the one extraction every dulab cell and its kit twin go through. Sourced in Magic.
-#   rcx CELL   in the run folder (Magic writes the .ext files beside the loaded cell):
-#              CELL.lvs.spice (devices only, for LVS) and CELL.rc.spice (R and C, for simulation)
-# Both come from the same run so the graded cell and the kit layout it is compared with see the
-# same parasitic extraction.
-proc rcx {cell} {
+#   lvsx CELL  in the run folder (Magic writes the .ext files beside the loaded cell):
+#              CELL.lvs.spice (devices only, for LVS)
+#   rcx CELL   then CELL.rc.spice (R and C, for simulation)
+# The graded cell and the kit layout it is compared with see the same parasitic extraction. A grade
+# runs rcx in a Magic of its own (tcl/parasitics.tcl): extresist has crashed Magic (segmentation
+# fault) on layouts whose ports short, and such a crash must cost the simulation only.
+proc lvsx {cell} {
     load $cell
     select top cell
     extract do local
     extract all
     ext2spice lvs
     ext2spice -o $cell.lvs.spice
+}
+proc rcx {cell} {
+    load $cell
+    select top cell
+    extract do local
     extract do capacitance
     extract do coupling
     extract do resistance
@@ -22,4 +29,16 @@ proc rcx {cell} {
     ext2spice cthresh 0
     ext2spice extresist on
     ext2spice -o $cell.rc.spice
+}
+
+# The devices of an extraction as {model gate-net x y}: x, y the lower left corner of the device's
+# gate in um. A .ext counts in the internal units of the .mag it was extracted from (UNIT um each).
+proc ext_devices {extfile unit} {
+    set f [open $extfile]; set text [read $f]; close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ .*?"[^"]*" "([^"]*)"} $line - model x y gate]} continue
+        lappend out [list $model $gate [expr {round($x * $unit * 1000) / 1000.0}] [expr {round($y * $unit * 1000) / 1000.0}]]
+    }
+    return $out
 }

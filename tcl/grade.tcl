@@ -16,8 +16,12 @@ set cell $lab(cell)
 set out [file normalize $::env(DULAB_OUT)]
 set kitmag [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 
-# Any Tcl error ends the run with magic.error, so the driver never mistakes it for a grade.
+# Any Tcl error ends the run with magic.error, so the driver never mistakes it for a grade. Each
+# phase is written to magic.step as it starts: should Magic itself crash, tcl/magicfail.tcl says
+# in which.
 file mkdir $out
+proc gstep {what} { set f [open [file join $::out magic.step] w]; puts $f $what; close $f }
+gstep "reading the layout"
 if {[catch {
 set results {}
 proc result {check verdict args} {
@@ -103,6 +107,7 @@ load $cell
 set H $::rule(cell_height)
 
 # --- Template -----------------------------------------------------------------------------------
+gstep "checking the template"
 # Flat copy for the geometric counts: subcells are flattened, the original stays as drawn.
 flatten ${cell}_flat
 load ${cell}_flat
@@ -256,6 +261,7 @@ if {[dict exists $layers 81/4]} {
 result template.areaid [expr {$ok ? "pass" : "fail"}] "areaid.standardc 81/4 [expr {[dict exists $layers 81/4] ? [dict get $layers 81/4] : {missing}}]"
 
 # --- DRC ----------------------------------------------------------------------------------------
+gstep "checking DRC"
 # The kit's drc(full) errors and dulab's own (tcl/drcextra.tcl: rules neither kit deck checks, such
 # as poly.7 on hvt pfets), counted together in the drc_magic row.
 source [file join $root tcl drcextra.tcl]
@@ -302,28 +308,92 @@ flatten bench_array_flat
 lassign [drc_count bench_array_flat] n why
 result drc.bench_array [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
 
-# --- Extraction: for LVS, then with parasitics for simulation ---------------------------------
-rcx $cell
+# --- Extraction for LVS (with parasitics for simulation: tcl/parasitics.tcl, a Magic of its own) --
+gstep "extracting for LVS"
+lvsx $cell
 
 # --- LEF ----------------------------------------------------------------------------------------
+gstep "writing the LEF"
 lef write $cell.lef -toplayer
 
 # --- Yield and Euler counts on the flat copy -----------------------------------------------------
+gstep "counting contacts, spacings and breaks"
+# Each fault is also said in words, where a student finds it: a `fault ROW TEXT` line (report.tcl
+# prints them), coordinates in um from the cell's lower left corner, the nearest gates named by the
+# input that drives them (from the extraction, which counts in the flat .mag's internal units).
+proc fault {row text} { lappend ::faultlines "fault $row $text" }
+set faultlines {}
+proc fxy {v} { format %.3f $v }
+proc fbox {r} { lassign $r x1 y1 x2 y2; return "([fxy $x1], [fxy $y1]) to ([fxy $x2], [fxy $y2])" }
+proc ffirst {items} { lrange $items 0 [expr {$::rule(report_first) - 1}] }
+proc fmore {row items what} {
+    set n [expr {[llength $items] - $::rule(report_first)}]
+    if {$n > 0} { fault $row "and $n more $what" }
+}
+set f [open ${cell}_flat.mag]; set t [read $f]; close $f
+set unit [expr {[regexp -line {^magscale (\d+) (\d+)} $t - ma mb] ? 0.01 * $ma / double($mb) : 0.01}]
+set gatenet [dict create]
+foreach d [ext_devices $cell.ext $unit] {
+    lassign $d model net x y
+    dict set gatenet "[fxy $x] [fxy $y]" $net
+}
+# The input driving a gate rect, found by its lower left corner.
+proc gname {g} {
+    set k "[fxy [lindex $g 0]] [fxy [lindex $g 1]]"
+    expr {[dict exists $::gatenet $k] ? [dict get $::gatenet $k] : "?"}
+}
+set planename {n "n-diffusion (nfets)" p "p-diffusion (pfets)"}
+
 set singles [magrects::single_contacts $rects]
 result yield.contacts count [llength $singles] $singles
+foreach s [ffirst $singles] {
+    lassign $s pl b cuts room
+    set plane [string index $pl 0]
+    set by [lmap g [magrects::of $rects ${plane}gate] { expr {[magrects::touch $g $b] ? [gname $g] : [continue]} }]
+    set where [expr {[llength $by] == 0 ? "" : [llength $by] == 1 ? ", beside the gate of [lindex $by 0]" :
+        ", between the gates of [join [lsort $by] { and }]"}]
+    fault contacts "[dict get $planename $plane] terminal at [fbox $b]$where: $cuts contact, room for $room; draw at least $::rule(contacts_min)"
+}
+fmore contacts $singles "terminals with one contact"
 # The cells of the rows above and below draw their li1 strap the full width along the shared rails
 # (the kit's cells and dulab's alike), so the relaxed li1 margin is kept against that strap whatever
 # this cell draws there: a strap opened inside the cell gains nothing once the cell is placed.
 set ctx $rects
 set lw [expr {$::rule(li_rail_width) / 2.0}]
-foreach y [list 0 $H] { dict lappend ctx locali [list 0 [expr {$y - $lw}] $W [expr {$y + $lw}]] }
+set straps {}
+foreach y [list 0 $H] rail {VGND VPWR} {
+    set r [list 0 [expr {$y - $lw}] $W [expr {$y + $lw}]]
+    dict lappend ctx locali $r
+    dict set straps $r $rail
+}
 set sp {}
 foreach {class r} [list poly $::rule(poly_space_relaxed) li $::rule(li_space_relaxed)] {
     foreach v [magrects::spacing $ctx $class $r] { lappend sp [list $class {*}$v] }
 }
 result yield.spacing count [llength $sp] $sp
+foreach s [ffirst $sp] {
+    lassign $s class d a b
+    set layer [expr {$class eq "li" ? "li1" : "poly"}]
+    set margin [expr {$class eq "li" ? $::rule(li_space_relaxed) : $::rule(poly_space_relaxed)}]
+    set names [lmap r [list $a $b] { expr {[dict exists $straps $r] ? "the [dict get $straps $r] rail strap" : "the $layer at [fbox $r]"} }]
+    fault spacing "$layer $d um apart, under the course's $margin, at [fbox [magrects::gap $a $b]]: between [join $names { and }]"
+}
+fmore spacing $sp "spacings under the margin"
+# Breaks, and the gate order each plane is drawn in (| a break), for the report to set against the
+# Euler minimum: {gates and bars} {{x1 x2 left right} per break}.
 foreach plane {n p} {
     result breaks.$plane count [magrects::breaks $rects $plane]
+    set order {}; set gaps {}; set prev {}
+    foreach isl [magrects::islands $rects $plane] {
+        lassign $isl b gates
+        if {$prev ne ""} {
+            lappend order |
+            lappend gaps [list [fxy [lindex $prev 0 2]] [fxy [lindex $b 0]] [gname [lindex $prev 1 end]] [gname [lindex $gates 0]]]
+        }
+        lappend order {*}[lmap g $gates { gname $g }]
+        set prev $isl
+    }
+    result order.$plane info $order $gaps
 }
 
 } err]} {
@@ -334,5 +404,6 @@ foreach plane {n p} {
 }
 set f [open [file join $out magic.result] w]
 foreach r $results { puts $f $r }
+foreach r $faultlines { puts $f $r }
 close $f
 quit -noprompt

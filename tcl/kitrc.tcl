@@ -10,6 +10,7 @@ set src [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag $kit.ma
 if {[catch {
     if {![file readable $src]} { error "$src: no such kit layout: name a sky130_fd_sc_hd cell in lab(kit_cell)" }
     file copy -force $src $kit.mag
+    lvsx $kit
     rcx $kit
 } err]} {
     puts stderr "kitrc.tcl: $err"

@@ -218,3 +218,29 @@ proc magrects::spacing {rects class margin} {
     }
     return $out
 }
+
+# Diffusion islands of a plane that hold a gate, left to right: {bbox gates}, gates the plane's
+# gate rects on that island, left to right. The same islands magrects::breaks counts.
+proc magrects::islands {rects plane} {
+    set gates [of $rects ${plane}gate]
+    set out {}
+    foreach shape [shapes [concat [of $rects ${plane}diff_term] $gates]] {
+        set mine [lsort -real -index 0 [lmap g $gates { expr {$g in $shape ? $g : [continue]} }]]
+        if {[llength $mine]} { lappend out [list [bbox $shape] $mine] }
+    }
+    lsort -real -index {0 0} $out
+}
+
+# The box between two rects: in each axis the gap between them, or where they overlap.
+proc magrects::gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set out {}
+    foreach {lo1 hi1 lo2 hi2} [list $ax1 $ax2 $bx1 $bx2 $ay1 $ay2 $by1 $by2] {
+        if {$hi1 <= $lo2} { lappend out $hi1 $lo2 } elseif {$hi2 <= $lo1} { lappend out $hi2 $lo1 } else {
+            lappend out [expr {max($lo1, $lo2)}] [expr {min($hi1, $hi2)}]
+        }
+    }
+    lassign $out x1 x2 y1 y2
+    list $x1 $y1 $x2 $y2
+}

@@ -37,6 +37,9 @@ set euler [dict create]
 foreach l [lines euler.result] { if {[llength $l] >= 2} { dict set euler [lindex $l 0] [lrange $l 1 end] } }
 
 set rows {}
+# Fault lines from every step's result files, and those this report adds (euler).
+set found {}
+foreach f [lsort [glob -nocomplain -tails -directory $run *.result]] { lappend found {*}[faults $f] }
 proc row {check ok points detail} {
     set max [dict get $::rule(points) $check]
     lappend ::rows [list $check [expr {$ok ? "pass" : "fail"}] [expr {$ok ? $max : 0}] $max $detail]
@@ -48,7 +51,7 @@ set n 0
 dict for {k v} $magic {
     if {![string match template.* $k]} continue
     incr n
-    if {[lindex $v 0] ne "pass"} { lappend bad "$k: [lrange $v 1 end]" }
+    if {[lindex $v 0] ne "pass"} { lappend bad "$k: [join [lrange $v 1 end]]" }
 }
 if {$n == 0} { set bad [list "grade.tcl gave no result: [join [lines magic.error]]"] }
 row template [expr {$bad eq {}}] {} [expr {$bad eq {} ? "$n checks" : [join $bad {; }]}]
@@ -109,6 +112,18 @@ if {$bn eq "" || $bp eq "" || ![string is integer -strict $min]} {
     }
     if {[llength $planes]} { set pts 0; append detail "; planes [join $planes {, }]" }
     lappend rows [list euler [expr {$extra || [llength $planes] ? "fail" : "pass"}] $pts $max $detail]
+    # Where the breaks are: each plane's gate order as drawn (| a break) and each break's place,
+    # against one order that reaches the minimum in both planes.
+    if {$extra} {
+        foreach plane {n p} name {"n-diffusion (nfets)" "p-diffusion (pfets)"} {
+            if {![dict exists $magic order.$plane]} continue
+            lassign [dict get $magic order.$plane] - order gaps
+            if {![llength $gaps]} continue
+            set at [lmap g $gaps { lassign $g x1 x2 l r; format "between the gates of %s and %s at x %s to %s" $l $r $x1 $x2 }]
+            lappend found [list euler "$name drawn in the gate order [join $order { }]: [llength $gaps] break[expr {[llength $gaps] > 1 ? "s" : ""}], [join $at {; }]"]
+        }
+        lappend found [list euler "the Euler minimum is $min break[expr {$min == 1 ? "" : "s"}] in both planes together, with the gate order [dict get $euler common_order] in each; share diffusion where a break is not needed"]
+    }
 }
 
 # Copy of a kit cell (copy.result, tcl/kxor.tcl): worth no points, but a layout within rules.tcl's
@@ -144,7 +159,8 @@ foreach {item key unit} {contacts yield.contacts deduct_single_contact spacing y
     lassign [dict get $magic $key] - n list
     set pts [expr {max(0, $max - $::rule($unit) * $n)}]
     set what [expr {$item eq "contacts" ? "terminals with one contact and room for $::rule(contacts_min)" : "poly < $::rule(poly_space_relaxed) or li1 < $::rule(li_space_relaxed) um"}]
-    lappend yrows [list $item [expr {$n ? "fail" : "pass"}] $pts $max "$n $what[expr {$n ? ": [lrange $list 0 2]" : ""}]"]
+    # Where each one is: the faults section, from grade.tcl's fault lines.
+    lappend yrows [list $item [expr {$n ? "fail" : "pass"}] $pts $max "$n $what"]
 }
 
 set total 0; set all 0
@@ -171,13 +187,13 @@ foreach k {planar_pd planar_pu sp_pd sp_pu dual complementary n_pd n_pu size_dif
     if {[dict exists $euler $k]} { lappend info "$k [dict get $euler $k]" }
 }
 if {[info exists info]} { puts "planes  [join $info {, }]" }
-if {$copied} { set total 0 }
+# A grade.tcl that did not finish (template.magic, written by lab.mk from tcl/magicfail.tcl) has left
+# some rows unchecked: nothing it did not check may earn points, so the total is 0 with the reason.
+if {$copied || [dict exists $magic template.magic]} { set total 0 }
 puts [format "%-12s %-5s %3d/%-3d" total "" $total $all]
 
 # What to fix: every step's fault lines, under their rows in report order. A row that failed with
 # no fault line of its own still says why, from its detail.
-set found {}
-foreach f [lsort [glob -nocomplain -tails -directory $run *.result]] { lappend found {*}[faults $f] }
 set order [concat [lmap r $rows { lindex $r 0 }] [lmap r $yrows { lindex $r 0 }]]
 set out {}
 foreach r [concat $rows $yrows] {
