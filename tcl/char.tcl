@@ -143,7 +143,7 @@ proc tabledeck {dir a points} {
     global o labd cell vdd idx1 idx2 first_of
     set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
     set in [dict get $a in]; set out [dict get $a out]
-    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out, side inputs [join [lmap s [dict get $a sides] {lindex $s 0}] {, }]" $o(corner)]
+    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out, side inputs [join [lmap s [dict get $a sides] {lindex $s 0}] {, }]" $o(corner) $dir]
     append d "va in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
     set n 0
     foreach sv [dict get $a sides] {
@@ -223,7 +223,7 @@ foreach a $arcs {
 }
 set sdir [file join $work $o(corner) static]
 set pins [sp::prepare $sdir $o(netlist) $o(subckt) $labd]
-set d [sp::header "dulab char $cell $o(corner) leakage" $o(corner)]
+set d [sp::header "dulab char $cell $o(corner) leakage" $o(corner) $sdir]
 append d ".option $::leak_options\n"
 set m {}
 foreach p [concat $::rule(power_pins) $ins] { append d "v_$p n_$p 0 0\n"; dict set m $p n_$p }

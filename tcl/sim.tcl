@@ -43,7 +43,7 @@ set td 0.1e-9
 set w [expr {1.5 * $ramp + 1e5 * $cl + 2e-9}]
 set tstop [expr {$td + 2 * $ramp + 2 * $w}]
 
-set d [sp::header "dulab sim [dict get $labd cell] $o(corner)" $o(corner)]
+set d [sp::header "dulab sim [dict get $labd cell] $o(corner)" $o(corner) $run]
 append d "* truth table DUT\n"
 foreach i $ins { append d "vtt_$i tt_$i 0 0\n" }
 set m {}

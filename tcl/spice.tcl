@@ -5,8 +5,11 @@
 set ::root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $::root rules.tcl]
 source [file join $::root tcl verilog.tcl]
+source [file join $::root tcl models.tcl]
 
-namespace eval sp {}
+namespace eval sp {
+    variable source
+}
 
 proc sp::die {msg} { puts stderr $msg; exit 2 }
 
@@ -70,6 +73,7 @@ proc sp::prepare {dir netlist subckt labd} {
     file mkdir $dir
     sp::spiceinit $dir
     set f [open [file join $dir dut.spice] w]; puts -nonewline $f $block; close $f
+    set ::sp::source([file normalize $dir]) $netlist
     return $pins
 }
 proc sp::spiceinit {dir} {
@@ -79,10 +83,18 @@ proc sp::spiceinit {dir} {
     close $f
 }
 
-proc sp::header {title corner} {
+# The deck of run folder DIR (sp::prepare wrote its dut.spice) loads the kit's model section cut
+# down to the devices dut.spice calls (tcl/models.tcl), written into DIR: ngspice reads the whole
+# combined library in 5-9 s, the cut in a tenth of a second, with the same figures.
+proc sp::header {title corner dir} {
     set c [sp::corner $corner]
+    set dir [file normalize $dir]
+    set dut [file join $dir dut.spice]
+    set f [open $dut]; set devices [models::devices [read $f]]; close $f
+    set from [expr {[info exists ::sp::source($dir)] ? $::sp::source($dir) : $dut}]
+    if {[catch {models::write [dict get $c lib] $devices [file join $dir models.spice] $from} e]} { sp::die $e }
     set s "* $title\n"
-    append s ".lib [file join [sp::kit] libs.tech combined sky130.lib.spice] [dict get $c lib]\n"
+    append s ".include models.spice\n"
     append s ".include dut.spice\n.temp [dict get $c temp]\n"
     append s ".option method=gear\n"
     append s "vvdd vdd 0 [dict get $c vdd]\n"
