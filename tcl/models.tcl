@@ -127,7 +127,7 @@ proc models::text {section devices {netlist ""}} {
         if {![dict exists $defs $d]} {
             if {$d in $models} continue
             set who [expr {$netlist eq "" ? "" : "$netlist: "}]
-            error "${who}device $d is not defined in section '$section' of $lib: use a device of the kit's model library"
+            error "${who}device $d is not defined in model section '$section' of $lib: use a device that section defines"
         }
         dict set want $d 1
         foreach body [dict get $defs $d] {

@@ -120,6 +120,7 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/euler.tcl` | plane graphs from the netlist; Euler-trail minimum per plane and under one gate order; planarity, duality, complement, plane sizes |
 | `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail |
 | `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector |
+| `tcl/models.tcl` | the kit's model section of a corner cut to the devices a deck calls, written into the run folder by `sp::header` (`tcl/spice.tcl`) for sim.tcl's and char.tcl's decks; a device the section does not define stops the run with one line naming netlist and device |
 | `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each delay and transition table holding at every point the slowest sensitising vector there, pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function |
 | `tcl/libcheck.tcl` | the independent check of every Liberty entry type and every figure the datasheet prints, on ngspice benches of its own (no code shared with char.tcl or sim.tcl), tolerances `rule(libcheck_tolerance)`; `--measured` compares another Liberty against a saved measurement without simulating |
 | `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit twin: our Liberty, the twin's own layout through the same extraction and char.tcl (`tcl/kitrc.tcl`, `tcl/kitlab.tcl`), the kit's Liberty, and every sensitising vector's delay |
@@ -167,3 +168,12 @@ xschemrc; ngspice 45 with `libs.tech/combined/sky130.lib.spice`; Icarus Verilog 
 truth table); KLayout 0.30 with `libs.tech/klayout/drc/sky130A_mr.drc`, and `$PYTHON_EXE` (klayout
 module) for the XOR; OpenROAD-flow-scripts in `$FLOW_HOME` (platform sky130hd) and OpenSTA; tclsh
 8.6 with tcllib (json). Every package the mission names is served here: none was replaced.
+
+ngspice spends 4-8 s reading the whole combined library, and a cell calls two of its devices. So
+sim.tcl's and char.tcl's decks `.include` a cut of the corner's section instead (`tcl/models.tcl`,
+read from the kit as it lies at every run and written into the run folder in under 0.1 s): every
+card of the section and of the files it includes, in order, with only the `.subckt` blocks the
+netlist never reaches left out. ngspice loads it in about 0.1 s and prints the same figures to 16
+digits (`tests/32_models`, each corner); the Liberty files char.tcl writes are byte-identical
+(nand2_1, bridge5_1, both corners). libcheck.tcl, their independent check, still loads the whole
+library.
