@@ -8,6 +8,7 @@ source [file join $::root tcl verilog.tcl]
 source [file join $::root tcl models.tcl]
 
 namespace eval sp {
+    # run folder -> the netlist its dut.spice was cut from, so a model error names that file
     variable source
 }
 
