@@ -82,7 +82,7 @@ $(OUT)/euler.result: $(SCH) tcl/euler.tcl
 $(OUT)/kdrc_%.result: $(OUT)/bench_%.gds tcl/kdrc.tcl
 	tclsh tcl/kdrc.tcl -threads 1 $(abspath $<) bench_$* $(abspath $(@D))/bench_$*.lyrdb > $@.tmp 2>&1 || true
 	@mv $@.tmp $@
-$(OUT)/sim_%.result: $(OUT)/$(LAB).rc.spice tcl/sim.tcl tcl/spice.tcl tcl/verilog.tcl
+$(OUT)/sim_%.result: $(OUT)/$(LAB).rc.spice tcl/sim.tcl tcl/spice.tcl tcl/models.tcl tcl/verilog.tcl
 	tclsh tcl/sim.tcl --lab $(L) --netlist $< --subckt $(LAB) --corner $* --out $(@D)/sim > $@.tmp 2>&1; \
 		echo "exit $$?" >> $@.tmp
 	@mv $@.tmp $@
@@ -109,7 +109,7 @@ $(V)/$(LAB).lef: $(B)/grade/$(LAB).lef
 $(V)/$(LAB).cdl: $(B)/sch/$(LAB).spice
 	@mkdir -p $(@D)
 	grep -v '^\*\* sch_path' $< > $@
-$(V)/$(LAB)__%.lib: $(B)/grade/$(LAB).rc.spice $(B)/grade/$(LAB).lef tcl/char.tcl tcl/spice.tcl
+$(V)/$(LAB)__%.lib: $(B)/grade/$(LAB).rc.spice $(B)/grade/$(LAB).lef tcl/char.tcl tcl/spice.tcl tcl/models.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/char.tcl --lab $(L) --netlist $< --subckt $(LAB) --corner $* --lef $(B)/grade/$(LAB).lef \
 		--out $@ --work $(B)/char/$* -j $(J)
@@ -128,7 +128,7 @@ $(K)/$(KIT).rc.spice: tcl/kitrc.tcl tcl/extract.tcl
 	rm -f $(@D)/kitrc.error
 	cd $(@D) && DULAB_KIT=$(KIT) $(MAGIC) $(abspath tcl/kitrc.tcl) >kitrc.log 2>&1 </dev/null
 	@test -s $@ || { cat $(@D)/kitrc.error 2>/dev/null; exit 1; }
-$(K)/$(KIT)__%.lib: $(K)/$(KIT).rc.spice $(K)/lab/lab.tcl tcl/char.tcl tcl/spice.tcl
+$(K)/$(KIT)__%.lib: $(K)/$(KIT).rc.spice $(K)/lab/lab.tcl tcl/char.tcl tcl/spice.tcl tcl/models.tcl
 	tclsh tcl/char.tcl --lab $(K)/lab --netlist $< --subckt $(KIT) --corner $* \
 		--lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 		--out $@ --work $(K)/char/$* -j $(J) --points doc
