@@ -95,19 +95,27 @@ set res [sp::results [dict get [sp::run_all [list $run] 1] $run]]
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set fail 0
+# Faults a student can act on, in words, printed after the report (not in it): each failing vector
+# and each input edge of a failing arc, first rule(report_first) of each kind.
+set hi [expr {$::rule(logic_high)*$vdd}]; set lo [expr {$::rule(logic_low)*$vdd}]
+proc volts {x} { string map {-0.000 0.000} [format "%.3f V" $x] }
+proc level {e} { expr {$e ? "above [volts $::hi]" : "below [volts $::lo]"} }
+set vfaults {}; set afaults {}
 set rep "sim [dict get $labd cell] corner $o(corner) netlist [file normalize $o(netlist)] subckt $o(subckt)\n"
 append rep "truth table (DC op; high > [format %.3f [expr {$::rule(logic_high)*$vdd}]] V, low < [format %.3f [expr {$::rule(logic_low)*$vdd}]] V), inputs [join $ins { }] -> [join $outs { }]\n"
 foreach row $truth {
     lassign $row v want
     set line "vector [join [split $v {}] { }] ->"
     set ok 1
+    set seen {}
     foreach y $outs e [split $want ""] {
         set got [expr {[dict exists $res tt_${v}_$y] ? [dict get $res tt_${v}_$y] : ""}]
-        if {![string is double -strict $got]} { set ok 0; append line " $y=$e got none"; continue }
+        if {![string is double -strict $got]} { set ok 0; append line " $y=$e got none"; lappend seen "$y should be $e, ngspice gave no level"; continue }
         set pass [expr {$e ? $got > $::rule(logic_high)*$vdd : $got < $::rule(logic_low)*$vdd}]
-        if {!$pass} { set ok 0 }
+        if {!$pass} { set ok 0; lappend seen "$y should be $e ([level $e]), is [volts $got]" }
         append line " $y=$e got [format %.3f $got] V"
     }
+    if {!$ok} { lappend vfaults "$o(corner): inputs [join [lmap i $ins b [split $v {}] { format %s=%s $i $b }]]: [join $seen {; }]" }
     append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
     if {!$ok} { incr fail }
 }
@@ -140,6 +148,24 @@ foreach a $arcs {
         }
         append rep "$line [expr {$ok ? {pass} : {FAIL}}]\n"
         if {!$ok} { incr fail }
+        # The same measures per input edge: the input rises in the first window, falls in the second.
+        set other [expr {$first eq "rise" ? "fall" : "rise"}]
+        set sides [string map {", " " "} [sp::sidename $labd $v $in]]
+        foreach inedge {rising falling} edge [list $first $other] e {end1 end2} {
+            set dl [dict get $res a${k}_cell_$edge]; set t [dict get $res a${k}_${edge}_transition]
+            set x [expr {[dict exists $res a${k}_$e] ? [dict get $res a${k}_$e] : ""}]
+            set seen {}
+            if {![string is double -strict $dl]} {
+                lappend seen "no 50 % crossing"
+            } elseif {![string is double -strict $t] || $t <= 0} {
+                lappend seen "no 20-80 % edge"
+            }
+            set bad [expr {![string is double -strict $x] || ($edge eq "rise" ? $x <= $hi : $x >= $lo)}]
+            if {![llength $seen] && !$bad} continue
+            # The level at the end, good or bad: an output that never crossed shows where it stayed.
+            lappend seen [expr {[string is double -strict $x] ? "ends at [volts $x]" : "no level at the end"}]
+            lappend afaults "$o(corner): $in $inedge[expr {$sides eq "" ? "" : " with $sides"}]: $out should $edge [level [expr {$edge eq "rise"}]], [join $seen {, }]"
+        }
         incr k
     }
     set line "arc $in -> $out worst:"
@@ -155,4 +181,15 @@ foreach a $arcs {
 append rep "result: [expr {$fail ? {FAIL} : {pass}}] ($fail failing lines); ngspice [format %.1f $secs] s\n"
 set fh [open [file join $o(out) $o(corner).report] w]; puts -nonewline $fh $rep; close $fh
 puts -nonewline $rep
+# ngspice that gave no level at all (a netlist it could not run) is one fault, not one per vector.
+if {$fail && ![dict size $res]} {
+    set vfaults [list "$o(corner): ngspice gave no results (its log: [file tail $o(out)]/$o(corner)/ngspice.log)"]
+    set afaults {}
+}
+foreach {kind list} [list "failing vectors" $vfaults "failing arc edges" $afaults] {
+    foreach f [lrange $list 0 [expr {$::rule(report_first) - 1}]] { puts "fault sim $f" }
+    if {[llength $list] > $::rule(report_first)} {
+        puts "fault sim $o(corner): and [expr {[llength $list] - $::rule(report_first)}] more $kind"
+    }
+}
 exit [expr {$fail ? 1 : 0}]
