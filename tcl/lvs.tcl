@@ -196,7 +196,8 @@ proc lookup {net name} {
 proc first {kind lines} {
     set n $::rule(report_first)
     set out [lrange $lines 0 [expr {$n - 1}]]
-    if {[llength $lines] > $n} { lappend out "and [expr {[llength $lines] - $n}] more $kind" }
+    set more [expr {[llength $lines] - $n}]
+    if {$more > 0} { lappend out "and $more more $kind[expr {$more > 1 ? "s" : ""}]" }
     return $out
 }
 
@@ -311,8 +312,8 @@ foreach pair [part properties] {
 }
 set propf [lsort -dictionary $propf]
 
-foreach line [concat [first "unmatched nets" $netf] [first "unmatched devices" $devf] \
-        [first "pin faults" $pinf] [first "property errors" $propf]] {
+foreach line [concat [first "unmatched net" $netf] [first "unmatched device" $devf] \
+        [first "pin fault" $pinf] [first "property error" $propf]] {
     puts "fault lvs $line"
 }
 
@@ -343,5 +344,5 @@ foreach m [lsort [dict keys [dict merge $nl $ns]]] {
     }
     lappend devcf "[model $m]: $a in the layout, $b in the schematic[expr {$what eq {} ? "" : ": [join $what {; }]"}]"
 }
-foreach line [first "device models" $devcf] { puts "fault devices $line" }
+foreach line [first "device model" $devcf] { puts "fault devices $line" }
 exit [expr {$why eq {} && $ok ? 0 : 1}]

@@ -186,10 +186,9 @@ if {$fail && ![dict size $res]} {
     set vfaults [list "$o(corner): ngspice gave no results (its log: [file tail $o(out)]/$o(corner)/ngspice.log)"]
     set afaults {}
 }
-foreach {kind list} [list "failing vectors" $vfaults "failing arc edges" $afaults] {
+foreach {kind list} [list "failing vector" $vfaults "failing arc edge" $afaults] {
     foreach f [lrange $list 0 [expr {$::rule(report_first) - 1}]] { puts "fault sim $f" }
-    if {[llength $list] > $::rule(report_first)} {
-        puts "fault sim $o(corner): and [expr {[llength $list] - $::rule(report_first)}] more $kind"
-    }
+    set more [expr {[llength $list] - $::rule(report_first)}]
+    if {$more > 0} { puts "fault sim $o(corner): and $more more $kind[expr {$more > 1 ? "s" : ""}]" }
 }
 exit [expr {$fail ? 1 : 0}]

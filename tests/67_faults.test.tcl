@@ -90,7 +90,7 @@ proc threshold {corner which} { expr {$::rule(logic_$which) * [dict get $::rule(
 # Check a corner's vector faults against the vectors that must fail: WANT is a list of
 # {bits expected}, and TEST a command prefix given the expected bit and the level seen.
 proc check_vectors {id corner ins y sim want test} {
-    set got [lmap t $sim { expr {[string match "$corner: inputs *" $t] || [string match "$corner: and * more failing vectors" $t] ? $t : [continue]} }]
+    set got [lmap t $sim { expr {[string match "$corner: inputs *" $t] || [regexp "^$corner: and \\d+ more failing vectors?\$" $t] ? $t : [continue]} }]
     set n [llength $want]
     check $id.$corner.vector_count {$n > 0 && [llength $got] == min($n, $::first) + ($n > $::first)} \
         "[llength $got] vector faults for $n failing vectors: $got"
@@ -102,7 +102,8 @@ proc check_vectors {id corner ins y sim want test} {
         unset -nocomplain level
     }
     if {$n > $::first} {
-        check $id.$corner.vector_more {[lindex $got end] eq "$corner: and [expr {$n - $::first}] more failing vectors"} "last: [lindex $got end]"
+        set more [expr {$n - $::first}]
+        check $id.$corner.vector_more {[lindex $got end] eq "$corner: and $more more failing vector[expr {$more > 1 ? "s" : ""}]"} "last: [lindex $got end]"
     }
 }
 
@@ -158,13 +159,14 @@ foreach c $cases {
                 }
             }
             foreach corner $corners {
-                set got [lmap t $sim { expr {[regexp "^$corner: \\S+ (rising|falling)" $t] || [string match "$corner: and * more failing arc edges" $t] ? $t : [continue]} }]
+                set got [lmap t $sim { expr {[regexp "^$corner: \\S+ (rising|falling)" $t] || [regexp "^$corner: and \\d+ more failing arc edges?\$" $t] ? $t : [continue]} }]
                 set n [llength $arcs]
                 set ok [expr {[llength $got] == min($n, $first) + ($n > $first)}]
                 foreach a [lrange $arcs 0 [expr {$first - 1}]] t $got {
                     if {[string first "$corner: $a" $t] != 0} { set ok 0 }
                 }
-                if {$n > $first && [lindex $got end] ne "$corner: and [expr {$n - $first}] more failing arc edges"} { set ok 0 }
+                set more [expr {$n - $first}]
+                if {$more > 0 && [lindex $got end] ne "$corner: and $more more failing arc edge[expr {$more > 1 ? "s" : ""}]"} { set ok 0 }
                 check $id.sim.$corner.arcs {$ok && $n > 0} "wanted $n failing arc edges starting '[lrange $arcs 0 2]', got: $got"
             }
         }
