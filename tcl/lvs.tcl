@@ -149,20 +149,21 @@ proc places {extfile layout} {
 }
 proc at {key} { expr {[dict exists $::xy $key] ? " at ([dict get $::xy $key])" : ""} }
 # What net NAME reaches, in words: "gate of the pfet between VPWR and Y, drain of 2 nfets gated by B".
-# With PORTS, the form two netlists are compared in: drain and source alike, and a net that is not
-# a pin of both said only as an inner net (the two sides name those differently).
-proc reach {net name {ports ""}} {
-    set say [expr {$ports eq "" ? {{n} { return $n }} : {{n} { upvar ports p; expr {$n in $p ? $n : "an inner net"} }}}]
+# SAME 1 gives the form the two netlists are compared in: drain and source alike (Magic's pick of
+# which is which means nothing), and a net that is not a pin of both only "an inner net" (the two
+# sides name those differently).
+proc reach {net name {same 0}} {
+    set say [list apply {{same n} { expr {!$same || $n in $::both ? $n : "an inner net"} }} $same]
     set seen [dict create]
     foreach d [dict get $net devs] {
         foreach t {g d s b} {
             if {[dict get $d $t] ne $name} continue
             switch $t {
-                g { set key [list 0 gate "between [join [lsort [list [apply $say [dict get $d d]] [apply $say [dict get $d s]]]] { and }]"] }
+                g { set key [list 0 gate "between [join [lsort [list [{*}$say [dict get $d d]] [{*}$say [dict get $d s]]]] { and }]"] }
                 b { set key [list 3 body ""] }
                 default {
-                    set term [expr {$ports ne "" ? "drain or source" : ($t eq "d" ? "drain" : "source")}]
-                    set key [list [expr {$t eq "d" ? 1 : 2}] $term "gated by [apply $say [dict get $d g]]"]
+                    set key [expr {$same ? [list 1 "drain or source"] : $t eq "d" ? [list 1 drain] : [list 2 source]}]
+                    lappend key "gated by [{*}$say [dict get $d g]]"
                 }
             }
             dict incr seen [linsert $key end [kind [dict get $d model]]] [dict get $d mult]
@@ -226,7 +227,7 @@ foreach n [lsort -dictionary -unique $lnet] {
     if {$n ne "(no matching net)" && $n ni $sall} { lappend netf "layout net $n[at node,$n] ([reach $layout $n]) has no match in the schematic" }
 }
 foreach n [lsort -dictionary -unique [concat $lnet $snet]] {
-    if {$n ni $lall || $n ni $sall || [reach $layout $n $both] eq [reach $schematic $n $both]} continue
+    if {$n ni $lall || $n ni $sall || [reach $layout $n 1] eq [reach $schematic $n 1]} continue
     lappend netf "net $n reaches [reach $layout $n] in the layout[at node,$n], but [reach $schematic $n] in the schematic"
 }
 
@@ -279,7 +280,7 @@ proc side {c} {
 }
 if {[llength $pinrows] && ([llength [part badnets]] || [llength [part badelements]])} {
     set names [lsort -dictionary -unique [lmap c [concat {*}$pinrows] { expr {[lindex [side $c] 0] eq "" ? [continue] : [lindex [side $c] 0]} }]]
-    lappend pinf "pins [join $names {, }] not paired while the nets and devices differ: fix those first"
+    if {[llength $names]} { lappend pinf "pins [join $names {, }] not paired while the nets and devices differ: fix those first" }
 } else {
     foreach row $pinrows {
         lassign [side [lindex $row 0]] lp ln
