@@ -39,7 +39,10 @@ foreach l [lines euler.result] { if {[llength $l] >= 2} { dict set euler [lindex
 set rows {}
 # Fault lines from every step's result files, and those this report adds (euler).
 set found {}
-foreach f [lsort [glob -nocomplain -tails -directory $run *.result]] { lappend found {*}[faults $f] }
+# Within a row, in the order of the rule table's corners (tt before ss), then by file name.
+set rfiles [lsort [glob -nocomplain -tails -directory $run *.result]]
+set first [lmap c [dict keys $::rule(corners)] { expr {"sim_$c.result" in $rfiles ? "sim_$c.result" : [continue]} }]
+foreach f [concat $first [lmap f $rfiles { expr {$f in $first ? [continue] : $f} }]] { lappend found {*}[faults $f] }
 proc row {check ok points detail} {
     set max [dict get $::rule(points) $check]
     lappend ::rows [list $check [expr {$ok ? "pass" : "fail"}] [expr {$ok ? $max : 0}] $max $detail]
