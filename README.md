@@ -45,9 +45,17 @@ grades every `FOLDER/<student>/nand2_1.mag` side by side into `OUT/sNNN-<name>/a
 `OUT/summary.txt` (count, mean, median, range, a histogram, and near-identical pairs for the staff,
 not deducted). Run again, an unchanged file is not re-graded; a changed one is graded as a new
 attempt and the old kept; a refused file gets a 0 row with its one-line reason; a crash in one never
-stops the others. `bench/grade_time.tcl` prints one grade's time on one core and a class of 16's.
+stops the others. `bench/grade_time.tcl [LAB] [-j N] [-students S]` prints one grade's time on one core
+with each step's share, a class of 16's, and with `-students S` a course of S students x every lab and what
+that rate gives for 40 x 16 (goals: under 10 s, under 20 min on 8 cores).
 
-A report (`views/nand2_1/grade.txt` is the reference's):
+A report (`views/nand2_1/grade.txt` is the reference's), and one line of each kind below it
+(`tests/67_report` and `tests/67_faults` check the faults section; the same file graded twice gives
+byte-identical reports but for the `layout` line):
+
+    dulab grade report
+    lab     nand2_1
+    layout  labs/nand2_1/nand2_1.mag
 
     check        verdict  points  detail
     template     pass   10/10   15 checks
@@ -61,7 +69,63 @@ A report (`views/nand2_1/grade.txt` is the reference's):
     yield
     contacts     pass    5/5    0 terminals with one contact and room for 2
     spacing      pass    5/5    0 poly < 0.25 or li1 < 0.19 um
+
+    planes  planar_pd 1, planar_pu 1, sp_pd 1, sp_pu 1, dual 1, complementary 1, n_pd 2, n_pu 2, size_diff 0
     total              100/100
+
+### Reading a report
+
+- `lab`: the lab graded. `layout`: the file graded (a student's copy under the run folder's `in/`).
+- `check verdict points detail`: one row a check. A check passes whole or earns nothing, except the
+  yield rows and euler, which lose `rule(deduct_*)` points per fault. Points are `rule(points)`.
+- `template`: the template checks (`tcl/grade.tcl`), counted when all pass, else each failing one
+  named: `template.bbox` (the abutment box, FIXED_BBOX, at 0,0 and 2.72 um high, whole sites),
+  `template.width` (`lab(sites)` sites), `template.outside` (nothing past the box but the template's
+  overhangs), `template.rail.VPWR`/`VGND` (met1 0.48 um over the whole edge, no wider),
+  `template.pin.<P>` (every port; rails on met1, bodies on their wells, signals on li1 over an hd
+  track point with a pin access point), `template.notap` (no tap inside), `template.areaid`
+  (areaid.standardc over the box), `template.subcells` (only the student's own, flattened), and
+  `template.magic` when Magic stopped before the checks ended: its reason (a Tcl error, or the signal
+  and the phase it crashed in, `tcl/magicfail.tcl`); then nothing unchecked earns points: total 0.
+- `drc_magic`: Magic's full-style DRC and dulab's own poly.7 on hvt pfets, errors counted on the cell
+  between two tap cells (`bench_tap`) and on the abutment array (`bench_array`). `drc_klayout`: the
+  kit's KLayout deck, FEOL, BEOL and off-grid, on the same two benches. Pass only on 0 and 0.
+- `lvs`: netgen against the lab's xschem netlist; it passes only on `Circuits match uniquely` with no
+  property error, unmatched pin, net or device. `devices`: transistors per model on each side, equal.
+- `sim`: the Magic-extracted netlist with R and C, simulated at every corner of `rule(corners)`: every
+  input vector's output level against the Verilog model (`rule(logic_high)`, `rule(logic_low)` of
+  vdd), and every arc under every sensitising side-input vector must switch and end at its rail.
+- `euler`: diffusion breaks counted in the layout (`n`, `p`) against the fewest any one gate order
+  gives both planes (`tcl/euler.tcl`), with one such order; the planes must be complementary.
+- `copy`: the XOR against every same-size kit cell (worth 0 points; a copy makes the total 0).
+- `yield`: the course's yield rules, on top of DRC. `contacts`: diffusion terminals with one contact
+  where there is room for `rule(contacts_min)`. `spacing`: poly and li1 pairs closer than the course's
+  margins (`rule(poly_space_relaxed)`, `rule(li_space_relaxed)`), the rail straps of the rows above and
+  below included.
+- `planes`: what euler.tcl found of the schematic: each plane planar (`planar_pd`, `planar_pu`),
+  series-parallel (`sp_pd`, `sp_pu`), the pull-up the pull-down's dual (`dual`) and its complement
+  (`complementary`), the transistors in each (`n_pd`, `n_pu`) and their difference (`size_diff`).
+- `total`: the points earned out of 100.
+- `faults (what to fix ...)`: below the total when anything failed, one line a fault under its row,
+  the first `rule(report_first)` of each kind and then `and N more ...`; x, y in um from the cell's
+  lower left corner, in the cell's own frame whichever bench found it:
+  - `drc_magic`, `drc_klayout`: the rule (Magic's rule id and meaning, or the KLayout deck's
+    category and description), how many on each bench, and where the first ones are, with the
+    neighbour a fault at an edge is seen beside.
+  - `lvs`: nets with no match on the other side, named by the device terminals they reach (a
+    layout net, whose Magic name such as a_109_47# a student cannot find, also by where it lies);
+    transistors with no match (model, gate, the nets it sits between, W and L); pins on the wrong
+    net; property errors with both values. `devices`: how many of a model on each side, and the
+    gates of the missing or extra ones.
+  - `sim`: per corner, each failing vector with its inputs, the level wanted and the level seen;
+    each failing arc edge with its side inputs and what the output did. `no netlist with
+    parasitics: ...` when the RC extraction (`tcl/parasitics.tcl`, a Magic of its own) stopped, with
+    its reason: extresist crashes Magic on layouts whose ports short, and Magic's warnings name them.
+  - `euler`: each plane's gate order as drawn, `|` at a break, where each break lies (between which
+    gates, at which x), and the minimum with one gate order that reaches it.
+  - `contacts`: each terminal by its box and the gates beside it, its contacts and its room.
+    `spacing`: the layer, the distance, where the gap is, and the two shapes (or the rail strap).
+  - a failed row with no fault line of its own repeats its detail.
 
 The copy row is worth no points: the cell's diff, poly, li1 and met1 (flattened, written from its
 paint) are XOR'ed with every kit hd cell whose bounding box of those layers has the same size, in
@@ -118,12 +182,13 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `views/<cell>/` | regenerated views: LEF, CDL, Liberty tt and ss, Verilog with specify delays, datasheet, grade report |
 | `tcl/grade.tcl` | Magic batch: template, DRC benches, GDS, extraction (LVS and RC), LEF, contact/spacing/break counts |
 | `tcl/euler.tcl` | plane graphs from the netlist; Euler-trail minimum per plane and under one gate order; planarity, duality, complement, plane sizes |
-| `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail |
-| `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector |
+| `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail; `fault lvs` lines name unmatched nets on each side (a layout net by the device terminals it reaches and its x, y from the extraction), unpaired transistors (model, gate, W/L), pins netgen could not pair, property errors with both values; `fault devices` names the gates of missing or extra transistors |
+| `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector; `fault sim` lines: each failing vector with its inputs, the level wanted and seen, each failing input edge with its side inputs and what the output did |
 | `tcl/models.tcl` | the kit's model section of a corner cut to the devices a deck calls, written into the run folder by `sp::header` (`tcl/spice.tcl`) for sim.tcl's and char.tcl's decks; a device the section does not define stops the run with one line naming netlist and device |
 | `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each delay and transition table holding at every point the slowest sensitising vector there, pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function |
 | `tcl/libcheck.tcl` | the independent check of every Liberty entry type and every figure the datasheet prints, on ngspice benches of its own (no code shared with char.tcl or sim.tcl), tolerances `rule(libcheck_tolerance)`; `--measured` compares another Liberty against a saved measurement without simulating |
 | `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit twin: our Liberty, the twin's own layout through the same extraction and char.tcl (`tcl/kitrc.tcl`, `tcl/kitlab.tcl`), the kit's Liberty, and every sensitising vector's delay |
+| `tcl/parasitics.tcl`, `tcl/magicfail.tcl` | the RC extraction of a grade in a Magic of its own, so a crash costs only the sim row; why a Magic run stopped, in one line (signal, phase, shorted ports it warned of) |
 | `tcl/extract.tcl` | the one Magic extraction (LVS netlist, and R and C for simulation) of a graded cell and of its kit twin |
 | `tcl/abut.tcl` | the library's abutment bench (`make abut`): every ordered pair of lab cells, each also mirrored, rows flipped, hd cells at the row ends |
 | `tcl/libcmp.tcl`, `tcl/sta_check.tcl`, `tcl/lefcheck.tcl` | Liberty within tolerance; OpenSTA reads it with no warning; LEF pins on their layout shapes |
