@@ -48,13 +48,15 @@ $(B)/gen/$(LAB).mag: $(L)/layout.tcl tcl/cellgen.tcl rules.tcl
 	cd $(@D) && DULAB_OUT=. $(MAGIC) $(abspath $<) >magic.log 2>&1 </dev/null
 	@test -s $@
 
-$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl/extract.tcl tcl/place.tcl tcl/drcextra.tcl $(RULES)
+$(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl/extract.tcl tcl/place.tcl tcl/drcextra.tcl \
+		tcl/drcfault.tcl $(RULES)
 	@mkdir -p $(@D)
 	rm -f $(@D)/magic.error
 	cd $(@D) && DULAB_LAB=$(abspath $(L)) DULAB_MAG=$(abspath $(MAG)) DULAB_OUT=. \
 		$(MAGIC) $(abspath tcl/grade.tcl) >magic.log 2>&1 </dev/null
 	@test -s $@ || { cat $(@D)/magic.error 2>/dev/null; exit 1; }
-$(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).rc.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds: $(OUT)/magic.result
+$(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).rc.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds \
+	$(OUT)/benches.txt: $(OUT)/magic.result
 
 $(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(SCH) tcl/lvs.tcl
 	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(SCH) $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true
@@ -64,8 +66,10 @@ $(OUT)/euler.result: $(SCH) tcl/euler.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/euler.tcl $< $(LAB) > $@.tmp 2>&1 || echo "error exit $$?" >> $@.tmp
 	@mv $@.tmp $@
-$(OUT)/kdrc_%.result: $(OUT)/bench_%.gds tcl/kdrc.tcl
-	tclsh tcl/kdrc.tcl -threads 1 $(abspath $<) bench_$* $(abspath $(@D))/bench_$*.lyrdb > $@.tmp 2>&1 || true
+# The kit's KLayout deck once on both benches (grade.tcl's benches.txt names them): its start-up is
+# most of a run's time.
+$(OUT)/kdrc.result: $(OUT)/benches.txt $(OUT)/bench_tap.gds $(OUT)/bench_array.gds tcl/kdrc.tcl tcl/drcfault.tcl rules.tcl
+	tclsh tcl/kdrc.tcl -threads 1 -benches $(abspath $<) $(abspath $(@D))/benches.lyrdb > $@.tmp 2>&1 || true
 	@mv $@.tmp $@
 $(OUT)/sim_%.result: $(OUT)/$(LAB).rc.spice tcl/sim.tcl tcl/spice.tcl tcl/verilog.tcl
 	tclsh tcl/sim.tcl --lab $(L) --netlist $< --subckt $(LAB) --corner $* --out $(@D)/sim > $@.tmp 2>&1; \
@@ -82,7 +86,7 @@ $(OUT)/copy.result: $(OUT)/magic.result tcl/copygds.tcl tcl/kxor.tcl tcl/kxor.py
 	@mv $@.tmp $@
 
 $(OUT)/report.txt: $(OUT)/magic.result $(OUT)/lvs.result $(OUT)/euler.result $(OUT)/copy.result \
-		$(OUT)/kdrc_tap.result $(OUT)/kdrc_array.result $(foreach c,$(CORNERS),$(OUT)/sim_$(c).result) \
+		$(OUT)/kdrc.result $(foreach c,$(CORNERS),$(OUT)/sim_$(c).result) \
 		tcl/report.tcl
 	tclsh tcl/report.tcl $(L) $(abspath $(MAG)) $(@D) > $@.tmp
 	@mv $@.tmp $@

@@ -257,50 +257,82 @@ result template.areaid [expr {$ok ? "pass" : "fail"}] "areaid.standardc 81/4 [ex
 
 # --- DRC ----------------------------------------------------------------------------------------
 # The kit's drc(full) errors and dulab's own (tcl/drcextra.tcl: rules neither kit deck checks, such
-# as poly.7 on hvt pfets), counted together in the drc_magic row.
+# as poly.7 on hvt pfets), counted together in the drc_magic row. Each rule's errors also become a
+# fault line (tcl/drcfault.tcl): where they lie in the cell's own frame, and beside what.
 source [file join $root tcl drcextra.tcl]
+source [file join $root tcl drcfault.tcl]
+set faults {}
+# -> {count whys errors}: Magic's total, its first why texts (the result's detail), and every
+# rule's boxes {why {box ...} ...} in um in the checked cell's frame, dulab's among them.
 proc drc_count {c} {
     load $c
     select top cell
     drc check
     drc catchup
     set n [drc list count total]
-    set why [lrange [lmap {w boxes} [drc listall why] {string range $w 0 60}] 0 3]
+    set all [drc listall why]
+    set why [lrange [lmap {w boxes} $all {string range $w 0 60}] 0 3]
+    set s [cif scale out]
+    set errors [lmap {w boxes} $all { list $w [lmap b $boxes { lmap v $b { expr {$v * $s} } }] }]
     lassign [drcextra::check $c] n2 why2
-    list [expr {$n + $n2}] [concat $why [lmap {w boxes} $why2 {string range $w 0 60}]]
+    list [expr {$n + $n2}] [concat $why [lmap {w boxes} $why2 {string range $w 0 60}]] [concat {*}$errors $why2]
 }
 lassign [drc_count $cell] n why
 result drc.lone info "$n (tap faults of a lone cell are expected)"
+drcfault::setcell $cell $W $H [expr {[info exists bx1] ? $bx1 : 0}] [expr {[info exists by1] ? $by1 : 0}]
+# Per rule and bench: Magic's count of its boxes (as drc list count counts them: tiles), dulab's
+# own one a box; and its places, boxes nearer than the rule's length as one.
+set drccount [dict create]
+set drcplaces [dict create]
+proc drc_faults {bench errors} {
+    foreach {w boxes} $errors {
+        set own [string match *(dulab.* $w]
+        set name [drcfault::magic_name $w]
+        dict update ::drccount $name c { dict incr c $bench [expr {$own ? [llength $boxes] : [drcfault::tiles $boxes]}] }
+        foreach b [drcfault::merge $boxes [drcfault::reach $w]] { dict lappend ::drcplaces $name {*}[drcfault::locate $bench $b] }
+    }
+}
 
 # Bench: the cell between two tap cells. The flat copy is checked: a hierarchical check would
 # also list the subcell's own lone-cell tap faults.
 set tap $::rule(tap_cell)
 set tapw [lindex [dict get [magrects::read [file join $kitmag $tap.mag]] FIXED_BBOX] 2]
 load bench_tap -silent
-getcell $tap child 0 0 parent 0 0
-getcell $cell child 0 0 parent [um $tapw] 0
-getcell $tap child 0 0 parent [um [expr {$tapw + $W}]] 0
+set slots [list $tap $tapw 0 $cell $W 0 $tap $tapw 0]
+place_row $slots 0 0 $H
+drcfault::bench bench_tap bench_tap.gds [drcfault::row $slots 0 0 $H]
 select top cell
 save bench_tap
 gds write bench_tap.gds
 flatten bench_tap_flat
-lassign [drc_count bench_tap_flat] n why
+lassign [drc_count bench_tap_flat] n why errors
 result drc.bench_tap [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
+drc_faults bench_tap $errors
 
 # Abutment array: two rows sharing VPWR, the upper one flipped, each row
 # tap | inv_1 | cell | cell mirrored | inv_1 | tap, so the cell meets itself, its mirror and an hd cell.
 set inv sky130_fd_sc_hd__inv_1
 set invw [lindex [dict get [magrects::read [file join $kitmag $inv.mag]] FIXED_BBOX] 2]
 load bench_array -silent
+set slots [list $tap $tapw 0 $inv $invw 0 $cell $W 0 $cell $W 1 $inv $invw 0 $tap $tapw 0]
+set insts {}
 foreach {y flipped} [list 0 0 $H 1] {
-    place_row [list $tap $tapw 0 $inv $invw 0 $cell $W 0 $cell $W 1 $inv $invw 0 $tap $tapw 0] $y $flipped $H
+    place_row $slots $y $flipped $H
+    lappend insts {*}[drcfault::row $slots $y $flipped $H]
 }
+drcfault::bench bench_array bench_array.gds $insts
 select top cell
 save bench_array
 gds write bench_array.gds
 flatten bench_array_flat
-lassign [drc_count bench_array_flat] n why
+lassign [drc_count bench_array_flat] n why errors
 result drc.bench_array [expr {$n == 0 ? "pass" : "fail"}] "$n $why"
+drc_faults bench_array $errors
+# The benches as placed, for the KLayout deck's errors (tcl/kdrc.tcl -benches).
+drcfault::save benches.txt
+foreach name [lsort -dictionary [dict keys $drccount]] {
+    lappend faults "fault drc_magic [drcfault::text $name [dict get $drccount $name] [dict get $drcplaces $name]]"
+}
 
 # --- Extraction: for LVS, then with parasitics for simulation ---------------------------------
 rcx $cell
@@ -334,5 +366,7 @@ foreach plane {n p} {
 }
 set f [open [file join $out magic.result] w]
 foreach r $results { puts $f $r }
+# Fault lines are words for the report, not lists (tcl/report.tcl).
+foreach l $faults { puts $f $l }
 close $f
 quit -noprompt

@@ -53,22 +53,22 @@ dict for {k v} $magic {
 if {$n == 0} { set bad [list "grade.tcl gave no result: [join [lines magic.error]]"] }
 row template [expr {$bad eq {}}] {} [expr {$bad eq {} ? "$n checks" : [join $bad {; }]}]
 
-# DRC
+# DRC: the counts per bench (each rule's, with its places, is a fault line of its step).
 set d {}
 set ok 1
 foreach b {bench_tap bench_array} {
     set v [expr {[dict exists $magic drc.$b] ? [dict get $magic drc.$b] : {fail missing}}]
     if {[lindex $v 0] ne "pass"} { set ok 0 }
-    lappend d "$b [lindex $v 1]"
+    lappend d "$b [lindex [split [lindex $v 1]] 0]"
 }
 row drc_magic $ok {} "Magic drc(full) and dulab.poly.7 errors: [join $d {, }]"
 set d {}
 set ok 1
-foreach b {tap array} {
+foreach b {bench_tap bench_array} {
     set n missing
-    foreach l [lines kdrc_$b.result] { regexp {^klayout_drc (\d+)} $l - n }
+    foreach l [lines kdrc.result] { regexp "^klayout_drc $b (\\d+)\$" $l - n }
     if {$n ne "0"} { set ok 0 }
-    lappend d "bench_$b $n"
+    lappend d "$b $n"
 }
 row drc_klayout $ok {} "sky130A_mr.drc feol beol offgrid errors: [join $d {, }]"
 

@@ -34,8 +34,8 @@ foreach cell [labs] {
     foreach bench {tap array} {
         set m [regexp -inline -line "^drc.bench_$bench .*" [readfile $g/magic.result]]
         check $cell.drc.magic.$bench {[lindex $m 0 1] eq "pass" && [lindex $m 0 2] == 0} "Magic: $m"
-        set k [readfile $g/kdrc_$bench.result]
-        check $cell.drc.klayout.$bench {[regexp -line {^klayout_drc 0$} $k]} "KLayout: [string range $k 0 200]"
+        set k [readfile $g/kdrc.result]
+        check $cell.drc.klayout.$bench {[regexp -line "^klayout_drc bench_$bench 0\$" $k]} "KLayout: [string range $k 0 200]"
     }
 
     # LVS against the xschem netlist, and the device count.
