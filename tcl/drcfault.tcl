@@ -9,12 +9,14 @@
 #                                         and size in um, as place_row lays them out
 #   drcfault::row SLOTS Y FLIPPED H       the instances place_row (tcl/place.tcl) makes of SLOTS
 #   drcfault::save FILE / load FILE       the cell and benches, for kdrc.tcl (grade.tcl writes them)
-#   drcfault::locate BENCH BOX            an error in the bench's frame -> {cellbox where}
-#   drcfault::within BENCH BOX            an error KLayout reports in the cell itself (its frame)
-#   drcfault::merge BOXES ?REACH?         boxes nearer than REACH merged: one place per error
+#   drcfault::locate BENCH BOX            an error in the bench's frame -> {cellbox {sides names}}:
+#                                         the cell's edges it crosses, the neighbours it reaches
+#   drcfault::within BENCH BOX            the same of an error KLayout reports in the cell itself
+#   drcfault::merge BOXES                 touching boxes merged: one region each
+#   drcfault::pair REGIONS REACH          each region with its nearest closer than REACH, at most two
 #   drcfault::reach WHY                   the length a Magic rule asks ("< 0.27um"), else 0
 #   drcfault::tiles BOXES                 Magic's count of BOXES (maximal horizontal strips)
-#   drcfault::text NAME COUNTS PLACES     the fault text: COUNTS {bench n ...}, PLACES {cellbox where ...}
+#   drcfault::text NAME COUNTS PLACES     the fault text: COUNTS {bench n ...}, PLACES {cellbox {sides names} ...}
 #   drcfault::magic_name WHY / klayout_name CATEGORY DESCRIPTION    a rule's name in words
 namespace eval drcfault {
     variable cell {}
@@ -156,7 +158,7 @@ proc drcfault::near {bench inst box} {
 proc drcfault::where {sides names} {
     if {![llength $sides]} { return "inside the cell" }
     set t "at its [join $sides { and }] edge[expr {[llength $sides] > 1 ? "s" : ""}]"
-    if {[llength $names]} { append t " beside [join [lsort -unique $names] { and }]" }
+    if {[llength $names]} { append t " beside [join $names { and }]" }
     return $t
 }
 
@@ -165,7 +167,7 @@ proc drcfault::where {sides names} {
 proc drcfault::locate {bench box} {
     variable cell
     set mine [lmap i [instances $bench] { expr {[lindex $i 0] eq [lindex $cell 0] ? $i : [continue]} }]
-    if {![llength $mine]} { return [list $box "in the bench"] }
+    if {![llength $mine]} { return [list $box {{} {}}] }
     set best [lindex $mine 0]; set bo 0.0
     foreach i $mine {
         set o [overlap [grown $box] [slot $i]]
@@ -180,7 +182,7 @@ proc drcfault::locate {bench box} {
     }
     set cbox [to_cell $best $box]
     set s [sides $cbox]
-    list $cbox [where $s [expr {[llength $s] ? [near $bench $best $box] : {}}]]
+    list $cbox [list $s [expr {[llength $s] ? [near $bench $best $box] : {}}]]
 }
 # BOX in the cell's own frame, an error KLayout found the same in every instance of the bench:
 # seen beside whatever any instance has there.
@@ -194,14 +196,12 @@ proc drcfault::within {bench cbox} {
             lappend names {*}[near $bench $i [to_bench $i $cbox]]
         }
     }
-    list $cbox [where $s $names]
+    list $cbox [list $s $names]
 }
 
-# Boxes closer than REACH (um; overlapping or touching at 0) are one error: Magic marks a spacing
-# fault as strips on both sides of the gap, and the gap is under the rule's value.
-proc drcfault::merge {boxes {reach 0}} {
+# Boxes that overlap or touch are one region (Magic marks one fault as several strips).
+proc drcfault::merge {boxes} {
     variable eps
-    set r [expr {$reach > 0 ? $reach - $eps : $eps}]
     set n [llength $boxes]
     for {set i 0} {$i < $n} {incr i} { set up($i) $i }
     set order {}
@@ -214,9 +214,9 @@ proc drcfault::merge {boxes {reach 0}} {
         set keep {}
         foreach a $active {
             lassign [lindex $boxes $a] - ay1 ax2 ay2
-            if {$ax2 < $x1 - $r} continue
+            if {$ax2 < $x1 - $eps} continue
             lappend keep $a
-            if {$ay1 <= $y2 + $r && $ay2 >= $y1 - $r} {
+            if {$ay1 <= $y2 + $eps && $ay2 >= $y1 - $eps} {
                 set ra [root up $a]; set ri [root up $i]
                 if {$ra != $ri} { set up($ra) $ri }
             }
@@ -225,16 +225,61 @@ proc drcfault::merge {boxes {reach 0}} {
     }
     set groups [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $boxes $i] x1 y1 x2 y2
         set r [root up $i]
-        if {[dict exists $groups $r]} {
-            lassign [dict get $groups $r] a b c d
-            dict set groups $r [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-        } else {
-            dict set groups $r [list $x1 $y1 $x2 $y2]
-        }
+        dict set groups $r [expr {[dict exists $groups $r] ? [union [dict get $groups $r] [lindex $boxes $i]] : [lindex $boxes $i]}]
     }
     dict values $groups
+}
+proc drcfault::union {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]
+}
+# Magic marks a spacing fault on both sides of its gap, which is under the rule's length: each
+# region is paired with the nearest one not yet paired closer than REACH (taken by y, then x; the
+# first on a tie), never more than two, so a row of faults stays a row of places.
+proc drcfault::pair {regions reach} {
+    set s [expr {max($reach, 0.05)}]
+    set n [llength $regions]
+    set order [lsort -command drcfault::by_yx -indices $regions]
+    set rank [dict create]
+    set k 0
+    foreach i $order { dict set rank $i $k; incr k }
+    # Regions by the squares of side REACH (0.05 um at least) they cover: only near ones are measured.
+    set grid [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $regions $i] x1 y1 x2 y2
+        for {set gx [expr {int(floor($x1 / $s))}]} {$gx <= int(floor($x2 / $s))} {incr gx} {
+            for {set gy [expr {int(floor($y1 / $s))}]} {$gy <= int(floor($y2 / $s))} {incr gy} { dict lappend grid $gx,$gy $i }
+        }
+    }
+    set done [dict create]
+    set out {}
+    foreach i $order {
+        if {[dict exists $done $i]} continue
+        dict set done $i 1
+        set b [lindex $regions $i]
+        lassign $b x1 y1 x2 y2
+        set near {}
+        for {set gx [expr {int(floor(($x1 - $reach) / $s))}]} {$gx <= int(floor(($x2 + $reach) / $s))} {incr gx} {
+            for {set gy [expr {int(floor(($y1 - $reach) / $s))}]} {$gy <= int(floor(($y2 + $reach) / $s))} {incr gy} {
+                if {[dict exists $grid $gx,$gy]} { lappend near {*}[dict get $grid $gx,$gy] }
+            }
+        }
+        set best ""; set bd $reach
+        foreach rj [lsort -integer -unique [lmap j $near { dict get $rank $j }]] {
+            set j [lindex $order $rj]
+            if {[dict exists $done $j]} continue
+            set d [distance $b [lindex $regions $j]]
+            if {$d < $bd} { set best $j; set bd $d }
+        }
+        if {$best ne ""} {
+            dict set done $best 1
+            set b [union $b [lindex $regions $best]]
+        }
+        lappend out $b
+    }
+    return $out
 }
 proc drcfault::reach {why} {
     expr {[regexp {<\s*([0-9]*\.?[0-9]+)\s*um(?![\^0-9])} $why - v] ? $v : 0}
@@ -248,14 +293,22 @@ proc drcfault::root {var i} {
 # Magic counts an error region as the tiles of its plane: maximal horizontal strips, each merged
 # with the one below when they span the same x. BOXES in any unit.
 proc drcfault::tiles {boxes} {
-    set ys [lsort -real -unique [concat [lmap b $boxes {lindex $b 1}] [lmap b $boxes {lindex $b 3}]]]
+    set at [dict create]
+    set i 0
+    foreach b $boxes {
+        lassign $b - y1 - y2
+        if {$y2 > $y1} { dict lappend at $y1 +$i; dict lappend at $y2 -$i }
+        incr i
+    }
+    # Swept up in y: the boxes spanning each slab are those begun and not yet ended.
+    set active [dict create]
     set n 0
     set prev {}
-    for {set k 0} {$k < [llength $ys] - 1} {incr k} {
-        set lo [lindex $ys $k]; set hi [lindex $ys $k+1]
-        set spans [lsort -real -index 0 [lmap b $boxes {
-            expr {[lindex $b 1] <= $lo && [lindex $b 3] >= $hi ? [list [lindex $b 0] [lindex $b 2]] : [continue]}
-        }]]
+    foreach y [lsort -real [dict keys $at]] {
+        foreach e [dict get $at $y] {
+            if {[string index $e 0] eq "+"} { dict set active [string range $e 1 end] 1 } else { dict unset active [string range $e 1 end] }
+        }
+        set spans [lsort -real -index 0 [lmap k [dict keys $active] { list [lindex $boxes $k 0] [lindex $boxes $k 2] }]]
         set strips {}
         foreach s $spans {
             lassign $s a b
@@ -299,21 +352,25 @@ proc drcfault::klayout_name {cat desc} {
     expr {$d eq "" ? $cat : "$cat ($d)"}
 }
 
-# COUNTS {bench n ...}; PLACES {cellbox where ...}. Places are the same in every instance once in
-# the cell's frame: each is said once (its wheres joined), sorted by y, then x, to 3 decimals.
+# COUNTS {bench n ...}; PLACES {cellbox {sides names} ...}. Places are the same in every instance
+# once in the cell's frame: each is said once (beside all it was seen beside), sorted by y, then x,
+# to 3 decimals.
 proc drcfault::text {name counts places} {
     set c {}
     dict for {b n} $counts { if {$n > 0} { lappend c "$n in $b" } }
     set at [dict create]
+    set side [dict create]
     foreach {box w} $places {
         set key [lmap v $box {um $v}]
-        dict lappend at $key $w
+        lassign $w s names
+        dict set side $key $s
+        dict lappend at $key {*}$names
     }
     set keys [lsort -command drcfault::by_yx [dict keys $at]]
     set first $::rule(report_first)
     set shown {}
     foreach k [lrange $keys 0 [expr {$first - 1}]] {
-        lappend shown "[box_text $k] [join [lsort -unique [dict get $at $k]] { and }]"
+        lappend shown "[box_text $k] [where [dict get $side $k] [lsort -unique [dict get $at $k]]]"
     }
     set t "$name: [join $c {, }]"
     set n [llength $keys]

@@ -281,7 +281,7 @@ lassign [drc_count $cell] n why
 result drc.lone info "$n (tap faults of a lone cell are expected)"
 drcfault::setcell $cell $W $H [expr {[info exists bx1] ? $bx1 : 0}] [expr {[info exists by1] ? $by1 : 0}]
 # Per rule and bench: Magic's count of its boxes (as drc list count counts them: tiles), dulab's
-# own one a box; and its places, boxes nearer than the rule's length as one.
+# own one a box; and its places: touching boxes as one, and a spacing fault's two sides as one.
 set drccount [dict create]
 set drcplaces [dict create]
 proc drc_faults {bench errors} {
@@ -289,7 +289,9 @@ proc drc_faults {bench errors} {
         set own [string match *(dulab.* $w]
         set name [drcfault::magic_name $w]
         dict update ::drccount $name c { dict incr c $bench [expr {$own ? [llength $boxes] : [drcfault::tiles $boxes]}] }
-        foreach b [drcfault::merge $boxes [drcfault::reach $w]] { dict lappend ::drcplaces $name {*}[drcfault::locate $bench $b] }
+        set regions [drcfault::merge $boxes]
+        if {[string match -nocase *spacing* $w]} { set regions [drcfault::pair $regions [drcfault::reach $w]] }
+        foreach b $regions { dict lappend ::drcplaces $name {*}[drcfault::locate $bench $b] }
     }
 }
 
