@@ -227,6 +227,11 @@ set rule(copy_area)             0.02
 set rule(require_complementary) 1
 set rule(require_dual)          0
 
+# --- Speed goals (issue 7), measured by bench/grade_time.tcl, never by a timed test -------------------
+# Its committed record, bench/grade_time.txt, is what tests/70_figures holds unmet.txt against.
+set rule(goal_grade_s)       10   ;# one lab's grade on one core
+set rule(goal_course_min)    20   ;# 40 students x 16 labs on 8 cores
+
 # --- Order ----------------------------------------------------------------------------------------
 # The cells every other check leans on: built, tested and routed first.
 set rule(central_cells) {nand2_1 aoi21_1 oai22_1 bridge5_1 nor2_1}

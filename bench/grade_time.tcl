@@ -4,19 +4,26 @@
 #   - a class of 16 copies of the lab's reference graded by `dulab class` with -j N;
 #   - with -students S: a whole course, S students x every lab there is (`dulab class` per lab, one
 #     after another, -j N each), and what that rate gives for 40 students x 16 labs.
-#   tclsh bench/grade_time.tcl ?LAB? ?-j N? ?-students S?
+#   - with -all: every lab's grade time on one core;
+#   tclsh bench/grade_time.tcl ?LAB? ?-j N? ?-students S? ?-all? ?-record FILE?
+# -record FILE writes the figures as `LAB grade_s SECONDS` lines (and `course_40x16_min MINUTES`), the
+# committed bench/grade_time.txt that tests/70_figures holds unmet.txt's grade_time rows against.
 # The goals (issue 7): one lab under 10 s on one core; 40 x 16 labs under 20 min on 8 cores.
 # Scratch output goes to build/bench/ (replaced each run).
 set root [file normalize [file join [file dirname [info script]] ..]]
 set lab nand2_1
 set j [exec nproc]
 set students 0
+set all 0
+set record ""
 set args $argv
 while {[llength $args]} {
     set args [lassign $args a]
     switch -- $a {
         -j        { set args [lassign $args j] }
         -students { set args [lassign $args students] }
+        -all      { set all 1 }
+        -record   { set args [lassign $args record] }
         default   { set lab $a }
     }
 }
@@ -54,6 +61,20 @@ foreach e $ns {
     set prev $at
 }
 
+set rec {}
+lappend rec [format "%s grade_s %.1f" $lab $t]
+
+# --- Every lab, one core each in turn -------------------------------------------------------------
+if {$all} {
+    foreach l [lsort [lmap x [glob -directory [file join $root labs] -types d *] { file tail $x }]] {
+        if {$l eq $lab} continue
+        lassign [timed taskset -c 0 tclsh $dulab grade $l [file join $root labs $l $l.mag] -o [file join $d one-$l] -j 1] t rc out
+        if {$rc} { puts stderr "grade_time: the grade of $l failed: [lindex [split $out \n] end]"; exit 1 }
+        puts [format "%-44s %7.1f s" "$l grade, one core (taskset -c 0, -j 1)" $t]
+        lappend rec [format "%s grade_s %.1f" $l $t]
+    }
+}
+
 # --- A class of 16 copies of the reference ------------------------------------------------------
 set n 16
 for {set i 1} {$i <= $n} {incr i} {
@@ -84,4 +105,11 @@ if {$students > 0} {
     set per [expr {$total / $count}]
     puts [format "%-44s %7.1f s  (%d grades, %.2f s each at -j %d)" "course of $students x [llength $labs] labs" $total $count $per $j]
     puts [format "%-44s %7.1f min at this rate (goal: under 20 min on 8 cores)" "40 students x 16 labs, -j $j" [expr {640 * $per / 60.0}]]
+    lappend rec [format "course_40x16_min %.1f (j %d, %d students x %d labs measured)" [expr {640 * $per / 60.0}] $j $students [llength $labs]]
+}
+if {$record ne ""} {
+    set f [open $record w]
+    puts $f "# bench/grade_time.tcl [join $argv] on [exec nproc] cores, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+    puts $f [join $rec \n]
+    close $f
 }

@@ -24,11 +24,22 @@ foreach cell [labs] {
         dict set figs "$cell delay_$corner" [expr {$o / $l}]
     }
 }
+# Grade time on one core, from the benchmark's committed record (speed is never a timed test):
+# every lab must be in it, and one over rule(goal_grade_s) is a missed figure.
+set bench [readfile bench/grade_time.txt]
+foreach cell [labs] {
+    if {![regexp -line "^$cell grade_s (\[0-9.\]+)" $bench - s]} {
+        fail figures.$cell.grade_time "no $cell line in bench/grade_time.txt: run tclsh bench/grade_time.tcl -all -record bench/grade_time.txt"
+        continue
+    }
+    # The ratio to the goal, as the other figures' ratio to the kit twin.
+    dict set figs "$cell grade_time" [expr {$s / double($::rule(goal_grade_s))}]
+}
 # One verdict per figure: missed and listed, or met and not listed.
 dict for {key r} $figs {
     set missed [expr {$r > 1 + 1e-9}]
     set listed [dict exists $rows $key]
-    puts "  $key: ratio to the kit twin [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
+    puts "  $key: ratio to [expr {[lindex $key 1] eq "grade_time" ? "the goal" : "the kit twin"}] [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
     check "figures.[join $key .]" {$missed == $listed} \
         "[expr {$missed ? "missed (ratio [format %.2f $r]) but not in unmet.txt" : "met (ratio [format %.2f $r]) but unmet.txt still lists it"}]"
 }
