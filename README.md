@@ -192,7 +192,8 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/extract.tcl` | the one Magic extraction (LVS netlist, and R and C for simulation) of a graded cell and of its kit twin |
 | `tcl/abut.tcl` | the library's abutment bench (`make abut`): every ordered pair of lab cells, each also mirrored, rows flipped, hd cells at the row ends |
 | `tcl/libcmp.tcl`, `tcl/sta_check.tcl`, `tcl/lefcheck.tcl` | Liberty within tolerance; OpenSTA reads it with no warning; LEF pins on their layout shapes |
-| `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted; copies: XOR against every kit cell in every orientation (the copy row), or between two submissions |
+| `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted (`-benches`: both benches of a grade in one run of the deck); copies: XOR against every kit cell in every orientation (the copy row), or between two submissions |
+| `tcl/drcfault.tcl` | DRC errors of the benches as faults: each box back in the cell's frame through its instance, where it is seen, each rule's count and first places (Magic's and KLayout's alike) |
 | `tcl/drcextra.tcl` | dulab's own DRC for a rule the grader relies on that neither kit deck checks (poly.7 on hvt pfets), counted in the drc_magic row |
 | `tcl/cellgen.tcl`, `tcl/magrects.tcl`, `tcl/gdslayers.tcl`, `tcl/report.tcl` | template drawing procs, .mag geometry, GDS layers, the report |
 | `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `abut`, `test`, `grade` |

@@ -9,6 +9,9 @@
 - `template/`: the template checks that cannot be fooled (issue 7 part 3): nand2_1 drawn wider, with
   shapes outside the box, with pfet_01v8, hierarchical, and with `use` lines of kit cells
   (`nand2_1.tcl` for `tests/damage_draw.tcl`, `text.tcl` written as text), for `tests/52_template.test.tcl`.
+- `report/`: nand2_1 with diffusion near either edge, for `tests/67_report.test.tcl`.
+- `crash/`: layouts on which this machine's Magic crashes (extresist on shorted ports), same format as
+  `<lab>/cases.tcl`, for `tests/66_crash.test.tcl`.
 - `<lab>/cases.tcl`: damaged copies of a lab's reference layout, as a student might hand them in, with
   the verdicts each must get. `tests/damage_draw.tcl` draws one in Magic from `labs/<lab>/<lab>.mag`;
   `tests/60_damage.test.tcl` grades each with `dulab grade` and compares the report.
