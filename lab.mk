@@ -43,9 +43,10 @@ $(sort $(B)/sch/$(LAB).spice $(SCH)): $(L)/$(LAB).sch
 	@! grep -q 'IS MISSING' $@ || { echo "$<: a symbol is missing (see $(@D)/xschem.log)"; rm -f $@; exit 1; }
 
 # The reference layout, regenerated from its script; tests compare it with the committed .mag.
-$(B)/gen/$(LAB).mag: $(L)/layout.tcl tcl/cellgen.tcl rules.tcl
+# A generated lab's script (tcl/gen.tcl) reads the schematic's netlist, named by DULAB_SCH.
+$(B)/gen/$(LAB).mag: $(L)/layout.tcl tcl/cellgen.tcl tcl/gen.tcl tcl/euler.tcl rules.tcl $(B)/sch/$(LAB).spice
 	@mkdir -p $(@D)
-	cd $(@D) && DULAB_OUT=. $(MAGIC) $(abspath $<) >magic.log 2>&1 </dev/null
+	cd $(@D) && DULAB_OUT=. DULAB_SCH=$(abspath $(B)/sch/$(LAB).spice) $(MAGIC) $(abspath $<) >magic.log 2>&1 </dev/null
 	@test -s $@
 
 # A Magic that stops without its result (a Tcl error in magic.error, or a crash) still leaves a

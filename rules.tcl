@@ -230,3 +230,28 @@ set rule(require_dual)          0
 # --- Order ----------------------------------------------------------------------------------------
 # The cells every other check leans on: built, tested and routed first.
 set rule(central_cells) {nand2_1 aoi21_1 oai22_1 bridge5_1 nor2_1}
+
+# --- Cell generator (tcl/gen.tcl) -----------------------------------------------------------------
+# The template's y levels, as the five reference cells measured them: the nfet diffusion ends at
+# gen_ndiff_top and the pfet diffusion starts at gen_pdiff_bottom, so the poly contacts fit between
+# (licon.14 0.19 from ndiff, licon.9 + psdm.5a 0.235 from pdiff) at gen_polycont_y.
+set rule(gen_ndiff_top)        0.885
+set rule(gen_pdiff_bottom)     1.485
+set rule(gen_polycont_y)       1.075
+# DRC numbers the generator spaces by (the kit's rules, named): contact to gate inside areaid.sc
+# (licon.11a), diffusion spacing at a break (difftap.3), diffusion past a contact at a row's end
+# (licon.5c), poly past the diffusion (poly.8), poly around a poly contact (licon.8, licon.8a), li1
+# around a contact on two opposite sides (li.5).
+set rule(gen_gate_contact)     0.05
+set rule(gen_diff_space)       0.27
+set rule(gen_contact_diff_end) 0.06
+set rule(gen_poly_endcap)      0.13
+set rule(gen_contact_poly_enc)     0.05
+set rule(gen_contact_poly_enc_end) 0.08
+set rule(li_contact_enc)       0.08
+# li1 kept this far inside the cell's side edges: half of li.3 plus a grid, so two cells abut clean.
+set rule(gen_edge_li)          0.085
+# Implant and well hints across the full width, with the hd cells' and the tap cell's edges (a corner
+# 0.375 um from the tap's opposite implant fails nsdm.1/psdm.1 in the kit's KLayout deck): every
+# reference cell draws these.
+set rule(template_hints)       {NSDM -0.19 1.015  PSDM 1.355 2.91  HVTP 1.25 2.72  NPC 0.975 1.345}
