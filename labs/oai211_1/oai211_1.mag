@@ -1,0 +1,261 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< checkpaint >>
+rect -1260 1842 1812 1852
+rect -1298 -999 1850 1842
+rect -1260 -1308 1812 -999
+<< nwell >>
+rect -38 261 590 582
+<< pwell >>
+rect 0 0 552 261
+<< scnmos >>
+rect 79 47 109 177
+rect 167 47 197 177
+rect 274 47 304 177
+rect 378 47 408 177
+<< scpmoshvt >>
+rect 79 297 109 497
+rect 159 297 189 497
+rect 274 297 304 497
+rect 378 297 408 497
+<< ndiff >>
+rect 27 161 79 177
+rect 27 127 35 161
+rect 69 127 79 161
+rect 27 93 79 127
+rect 27 59 35 93
+rect 69 59 79 93
+rect 27 47 79 59
+rect 109 161 167 177
+rect 109 127 123 161
+rect 157 127 167 161
+rect 109 93 167 127
+rect 109 59 123 93
+rect 157 59 167 93
+rect 109 47 167 59
+rect 197 161 274 177
+rect 197 127 211 161
+rect 245 127 274 161
+rect 197 93 274 127
+rect 197 59 211 93
+rect 245 59 274 93
+rect 197 47 274 59
+rect 304 47 378 177
+rect 408 161 518 177
+rect 408 127 476 161
+rect 510 127 518 161
+rect 408 93 518 127
+rect 408 59 476 93
+rect 510 59 518 93
+rect 408 47 518 59
+<< pdiff >>
+rect 27 479 79 497
+rect 27 445 35 479
+rect 69 445 79 479
+rect 27 411 79 445
+rect 27 377 35 411
+rect 69 377 79 411
+rect 27 343 79 377
+rect 27 309 35 343
+rect 69 309 79 343
+rect 27 297 79 309
+rect 109 297 159 497
+rect 189 411 274 497
+rect 189 377 199 411
+rect 233 377 274 411
+rect 189 343 274 377
+rect 189 309 199 343
+rect 233 309 274 343
+rect 189 297 274 309
+rect 304 485 378 497
+rect 304 451 314 485
+rect 348 451 378 485
+rect 304 417 378 451
+rect 304 383 314 417
+rect 348 383 378 417
+rect 304 297 378 383
+rect 408 411 518 497
+rect 408 377 476 411
+rect 510 377 518 411
+rect 408 343 518 377
+rect 408 309 476 343
+rect 510 309 518 343
+rect 408 297 518 309
+<< ndiffc >>
+rect 35 127 69 161
+rect 35 59 69 93
+rect 123 127 157 161
+rect 123 59 157 93
+rect 211 127 245 161
+rect 211 59 245 93
+rect 476 127 510 161
+rect 476 59 510 93
+<< pdiffc >>
+rect 35 445 69 479
+rect 35 377 69 411
+rect 35 309 69 343
+rect 199 377 233 411
+rect 199 309 233 343
+rect 314 451 348 485
+rect 314 383 348 417
+rect 476 377 510 411
+rect 476 309 510 343
+<< poly >>
+rect 79 497 109 523
+rect 159 497 189 523
+rect 274 497 304 523
+rect 378 497 408 523
+rect 79 265 109 297
+rect 23 249 109 265
+rect 23 215 33 249
+rect 67 215 109 249
+rect 23 199 109 215
+rect 159 265 189 297
+rect 274 265 304 297
+rect 378 265 408 297
+rect 159 249 224 265
+rect 159 215 180 249
+rect 214 215 224 249
+rect 159 199 224 215
+rect 274 249 328 265
+rect 274 215 284 249
+rect 318 215 328 249
+rect 274 199 328 215
+rect 378 249 432 265
+rect 378 215 388 249
+rect 422 215 432 249
+rect 378 199 432 215
+rect 79 177 109 199
+rect 167 177 197 199
+rect 274 177 304 199
+rect 378 177 408 199
+rect 79 21 109 47
+rect 167 21 197 47
+rect 274 21 304 47
+rect 378 21 408 47
+<< polycont >>
+rect 33 215 67 249
+rect 180 215 214 249
+rect 284 215 318 249
+rect 388 215 422 249
+<< locali >>
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 552 561
+rect 35 479 69 527
+rect 35 411 69 445
+rect 314 485 348 527
+rect 35 343 69 377
+rect 35 293 69 309
+rect 199 411 233 427
+rect 199 343 233 377
+rect 314 417 348 451
+rect 314 367 348 383
+rect 476 411 510 427
+rect 476 343 510 377
+rect 233 309 476 321
+rect 199 287 510 309
+rect 17 215 33 249
+rect 67 215 83 249
+rect 164 215 180 249
+rect 214 215 230 249
+rect 268 215 284 249
+rect 318 215 334 249
+rect 372 215 388 249
+rect 422 215 438 249
+rect 35 161 69 177
+rect 35 93 69 127
+rect 123 161 157 177
+rect 123 93 157 127
+rect 211 161 245 177
+rect 211 93 245 127
+rect 476 161 510 287
+rect 476 93 510 127
+rect 19 59 35 93
+rect 69 59 85 93
+rect 195 59 211 93
+rect 245 59 261 93
+rect 460 59 476 93
+rect 510 59 526 93
+rect 123 17 157 59
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 552 17
+<< viali >>
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+rect 35 127 69 161
+rect 211 127 245 161
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+<< metal1 >>
+rect 0 561 552 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 552 561
+rect 0 496 552 527
+rect 23 161 257 167
+rect 23 127 35 161
+rect 69 127 211 161
+rect 245 127 257 161
+rect 23 121 257 127
+rect 0 17 552 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 552 17
+rect 0 -48 552 -17
+<< labels >>
+flabel locali 17 215 83 249 0 FreeSans 160 0 0 0 A1
+port 1 nsew signal input
+flabel locali 164 215 230 249 0 FreeSans 160 0 0 0 A2
+port 2 nsew signal input
+flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 B1
+port 3 nsew signal input
+flabel locali 372 215 438 249 0 FreeSans 160 0 0 0 C1
+port 4 nsew signal input
+flabel locali 476 59 510 177 0 FreeSans 160 0 0 0 Y
+port 5 nsew signal output
+flabel metal1 0 496 552 592 0 FreeSans 160 0 0 0 VPWR
+port 6 nsew power bidirectional
+flabel metal1 0 -48 552 48 0 FreeSans 160 0 0 0 VGND
+port 7 nsew ground bidirectional
+flabel nwell 20 460 80 520 0 FreeSans 160 0 0 0 VPB
+port 8 nsew power bidirectional
+flabel pwell 20 20 80 80 0 FreeSans 160 0 0 0 VNB
+port 9 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 552 544
+string LEFclass CORE
+string LEFsite unithd
+string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 250 552 544
+string MASKHINTS_NPC 0 195 552 269
+string MASKHINTS_NSDM 0 -38 552 203
+string MASKHINTS_PSDM 0 271 552 582
+<< end >>
