@@ -2,6 +2,7 @@
 # schematic netlist, in the gate order euler.tcl's search allows.
 #   In Magic:  source tcl/gen.tcl ; gen::cell LABDIR NETLIST ?-out DIR? ?-order {A B C}? ?-sites N?
 #   In tclsh:  source tcl/gen.tcl ; gen::plan LABDIR NETLIST ?options?   -> the plan as a dict
+#              gen::orders LABDIR NETLIST -> every gate order with its breaks {{order breaks} ...}
 # The plan is plain Tcl (placement, routing, x positions); only gen::cell draws, with cellgen.tcl.
 #
 # Placement. One poly column per input, in one order for both planes (euler.tcl's common order, or
@@ -158,6 +159,8 @@ proc gen::NetOptions {x ncols pcols nslots pslots} {
             if {$k in $pother} continue
             lappend cs $k
         }
+        # At a break the climb can rise from either end's column.
+        foreach k $c { if {$k % 4 && $k ni $pother} { lappend cs $k } }
         lappend cands [concat $cs [list ""]]
     }
     if {![llength $comps]} { set cands {} }
@@ -298,25 +301,32 @@ proc gen::Fits {routes pcols prail} {
     return [list ok $shape]
 }
 
-# Best routing of all nets (branch and bound over each net's options, cheapest first).
+# The cheapest routings of all nets (branch and bound over each net's options, cheapest first):
+# up to gen::keep of them, as {cost routes shape}; the plan keeps the narrowest.
+set gen::keep 6
 proc gen::Route {nets ncols pcols nslots pslots prail} {
     set opts {}
     foreach x $nets { dict set opts $x [NetOptions $x $ncols $pcols $nslots $pslots] }
-    set ::gen::best Inf; set ::gen::bestr ""
+    set ::gen::sols {}
     RouteDfs $nets $opts {} 0 $pcols $prail
-    if {$::gen::bestr eq ""} { return "" }
-    list $::gen::best $::gen::bestr
+    return $::gen::sols
+}
+proc gen::Bound {} {
+    expr {[llength $::gen::sols] < $::gen::keep ? Inf : [lindex $::gen::sols end 0]}
 }
 proc gen::RouteDfs {nets opts routes cost pcols prail} {
     if {![llength $nets]} {
         set f [Fits $routes $pcols $prail]
-        if {$f ne "" && $cost < $::gen::best} { set ::gen::best $cost; set ::gen::bestr [list $routes [lindex $f 1]] }
+        if {$f ne "" && $cost < [Bound]} {
+            lappend ::gen::sols [list $cost $routes [lindex $f 1]]
+            set ::gen::sols [lrange [lsort -integer -index 0 $::gen::sols] 0 [expr {$::gen::keep - 1}]]
+        }
         return
     }
     set x [lindex $nets 0]
     foreach o [dict get $opts $x] {
         set c [expr {$cost + [lindex $o 0]}]
-        if {$c >= $::gen::best} break
+        if {$c >= [Bound]} break
         set r [dict replace $routes $x $o]
         if {[Fits $r $pcols $prail] eq ""} continue
         RouteDfs [lrange $nets 1 end] $opts $r $c $pcols $prail
@@ -328,7 +338,7 @@ proc gen::RouteDfs {nets opts routes cost pcols prail} {
 proc gen::plan {labdir netlist args} {
     variable R
     Rules
-    set opt [dict merge {-order {} -sites 0} $args]
+    set opt [dict merge {-order {} -sites 0 -orders 0} $args]
     source [file join $labdir lab.tcl]
     set cell $lab(cell)
     lassign [Devices $netlist $cell] pins outs devs
@@ -364,6 +374,7 @@ proc gen::plan {labdir netlist args} {
         lappend seen $order
         lassign [Orient [lmap g $order { lindex [dict get $byg n,$g] 0 }] $order] bn sn
         lassign [Orient [lmap g $order { lindex [dict get $byg p,$g] 0 }] $order] bp sp
+        if {[dict get $opt -orders]} { lappend cands [list $order [expr {$bn + $bp}]]; continue }
         # Without an order given, only orders reaching euler's minimum are drawn.
         if {![llength [dict get $opt -order]] && $bn + $bp != $emin} continue
         foreach ns $sn {
@@ -372,12 +383,14 @@ proc gen::plan {labdir netlist args} {
                 set pcols [Columns $ps $deg $ports [list $rn $rp]]
                 set nets [lsort -unique [lmap c [concat $ncols $pcols] {
                     expr {[lindex $c 1] in [list $rn $rp] ? [continue] : [lindex $c 1]} }]]
-                set r [Route $nets $ncols $pcols $ns $ps $rp]
-                if {$r eq ""} continue
-                lappend cands [list [lindex $r 0] $order $ns $ps $ncols $pcols {*}[lindex $r 1] [expr {$bn + $bp}]]
+                foreach r [Route $nets $ncols $pcols $ns $ps $rp] {
+                    lassign $r cost routes shape
+                    lappend cands [list $cost $order $ns $ps $ncols $pcols $routes $shape [expr {$bn + $bp}]]
+                }
             }
         }
     }
+    if {[dict get $opt -orders]} { return [lsort -integer -index 1 $cands] }
     if {![llength $cands]} { error "$cell: no order and orientation routes (order [dict get $opt -order])" }
     # The fewest sites first (the area the kit twin is held to), then the fewest met1 joins and
     # climbs: met1 joins a net only where li1 would cost a site or cannot join it at all.
@@ -530,6 +543,15 @@ proc gen::Geometry {cell order ns ps ncols pcols routes shape forcesites outs} {
             }
         }
     }
+    # A bar runs left to right between its ends, in key order.
+    dict for {x o} $routes {
+        lassign $o cost drops pseg nspan
+        foreach s [concat [lmap s $nspan { list n {*}$s }] [lmap s $pseg { list p {*}[lrange $s 1 2] }]] {
+            lassign $s pl a b
+            set va [NodeVar $items $pl $a $x]; set vb [NodeVar $items $pl $b $x]
+            lappend C [list $vb $va 0]
+        }
+    }
     # li1 spacing between every two items of different nets, in key order.
     set names [lsort -command [list gen::ByKey $items] [dict keys $items]]
     set n [llength $names]
@@ -628,6 +650,10 @@ proc gen::NodeX {p plane k x} {
     if {[dict exists $items c$plane$k] && [lindex [dict get $items c$plane$k] 2] eq $x} { return [X $p c$plane$k] }
     if {[dict exists $items dr$k]} { return [X $p dr$k] }
     error "no item of $x at key $k"
+}
+proc gen::NodeVar {items plane k x} {
+    if {[dict exists $items c$plane$k] && [lindex [dict get $items c$plane$k] 2] eq $x} { return c$plane$k }
+    return dr$k
 }
 # Every li1 rect of net x: {x1 y1 x2 y2}.
 proc gen::NetRects {p x} {
@@ -801,3 +827,5 @@ proc gen::ms {} {
     if {[info commands ::tcl::clock::milliseconds] ne ""} { return [::tcl::clock::milliseconds] }
     return [clock milliseconds]
 }
+
+proc gen::orders {labdir netlist} { plan $labdir $netlist -orders 1 }

@@ -13,7 +13,7 @@ rect 0 0 460 261
 << scnmos >>
 rect 79 47 109 177
 rect 167 47 197 177
-rect 312 47 342 177
+rect 274 47 304 177
 << scpmoshvt >>
 rect 79 297 109 497
 rect 159 297 189 497
@@ -33,20 +33,20 @@ rect 109 93 167 127
 rect 109 59 123 93
 rect 157 59 167 93
 rect 109 47 167 59
-rect 197 161 312 177
-rect 197 127 268 161
-rect 302 127 312 161
-rect 197 93 312 127
-rect 197 59 268 93
-rect 302 59 312 93
-rect 197 47 312 59
-rect 342 161 398 177
-rect 342 127 356 161
-rect 390 127 398 161
-rect 342 93 398 127
-rect 342 59 356 93
-rect 390 59 398 93
-rect 342 47 398 59
+rect 197 161 274 177
+rect 197 127 211 161
+rect 245 127 274 161
+rect 197 93 274 127
+rect 197 59 211 93
+rect 245 59 274 93
+rect 197 47 274 59
+rect 304 161 414 177
+rect 304 127 372 161
+rect 406 127 414 161
+rect 304 93 414 127
+rect 304 59 372 93
+rect 406 59 414 93
+rect 304 47 414 59
 << pdiff >>
 rect 27 479 79 497
 rect 27 445 35 479
@@ -60,28 +60,28 @@ rect 69 309 79 343
 rect 27 297 79 309
 rect 109 297 159 497
 rect 189 297 274 497
-rect 304 411 356 497
-rect 304 377 314 411
-rect 348 377 356 411
-rect 304 343 356 377
-rect 304 309 314 343
-rect 348 309 356 343
-rect 304 297 356 309
+rect 304 411 414 497
+rect 304 377 372 411
+rect 406 377 414 411
+rect 304 343 414 377
+rect 304 309 372 343
+rect 406 309 414 343
+rect 304 297 414 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
 rect 123 127 157 161
 rect 123 59 157 93
-rect 268 127 302 161
-rect 268 59 302 93
-rect 356 127 390 161
-rect 356 59 390 93
+rect 211 127 245 161
+rect 211 59 245 93
+rect 372 127 406 161
+rect 372 59 406 93
 << pdiffc >>
 rect 35 445 69 479
 rect 35 377 69 411
 rect 35 309 69 343
-rect 314 377 348 411
-rect 314 309 348 343
+rect 372 377 406 411
+rect 372 309 406 343
 << poly >>
 rect 79 497 109 523
 rect 159 497 189 523
@@ -97,20 +97,20 @@ rect 159 249 224 265
 rect 159 215 180 249
 rect 214 215 224 249
 rect 159 199 224 215
-rect 274 249 408 265
-rect 274 215 364 249
-rect 398 215 408 249
-rect 274 199 408 215
+rect 274 249 328 265
+rect 274 215 284 249
+rect 318 215 328 249
+rect 274 199 328 215
 rect 79 177 109 199
 rect 167 177 197 199
-rect 312 177 342 199
+rect 274 177 304 199
 rect 79 21 109 47
 rect 167 21 197 47
-rect 312 21 342 47
+rect 274 21 304 47
 << polycont >>
 rect 33 215 67 249
 rect 180 215 214 249
-rect 364 215 398 249
+rect 284 215 318 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -121,31 +121,29 @@ rect 431 527 460 561
 rect 35 479 69 527
 rect 35 411 69 445
 rect 35 343 69 377
-rect 314 411 348 427
-rect 314 343 348 377
 rect 35 293 69 309
-rect 268 309 314 321
-rect 268 287 348 309
+rect 372 411 406 427
+rect 372 343 406 377
 rect 17 215 33 249
 rect 67 215 83 249
 rect 164 215 180 249
 rect 214 215 230 249
+rect 268 215 284 249
+rect 318 215 334 249
 rect 35 161 69 177
 rect 35 93 69 127
 rect 123 161 157 177
 rect 123 93 157 127
-rect 268 161 302 287
-rect 348 215 364 249
-rect 398 215 414 249
-rect 268 93 302 127
-rect 356 161 390 177
-rect 356 93 390 127
-rect 19 59 35 93
-rect 69 59 85 93
-rect 252 59 268 93
-rect 302 59 318 93
-rect 123 17 157 59
-rect 356 17 390 59
+rect 211 161 245 177
+rect 211 93 245 127
+rect 372 161 406 309
+rect 372 93 406 127
+rect 107 59 123 93
+rect 157 59 173 93
+rect 356 59 372 93
+rect 406 59 422 93
+rect 35 17 69 59
+rect 211 17 245 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -158,8 +156,8 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 35 127 69 161
-rect 268 127 302 161
+rect 123 127 157 161
+rect 372 127 406 161
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -174,11 +172,11 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 23 161 314 167
-rect 23 127 35 161
-rect 69 127 268 161
-rect 302 127 314 161
-rect 23 121 314 127
+rect 111 161 418 167
+rect 111 127 123 161
+rect 157 127 372 161
+rect 406 127 418 161
+rect 111 121 418 127
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -192,9 +190,9 @@ flabel locali 17 215 83 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel locali 164 215 230 249 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 348 215 414 249 0 FreeSans 160 0 0 0 C
+flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
-flabel locali 35 93 69 127 0 FreeSans 160 0 0 0 Y
+flabel locali 123 93 157 127 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 0 496 460 592 0 FreeSans 160 0 0 0 VPWR
 port 5 nsew power bidirectional
