@@ -238,6 +238,11 @@ set rule(central_cells) {nand2_1 aoi21_1 oai22_1 bridge5_1 nor2_1}
 set rule(gen_ndiff_top)        0.885
 set rule(gen_pdiff_bottom)     1.485
 set rule(gen_polycont_y)       1.075
+# The one sizing the template draws, every lab's: single fingers at the widest the template allows
+# (README, The template) at the kit's shortest gate.
+set rule(gen_nfet_w)           0.65
+set rule(gen_pfet_w)           1.00
+set rule(gen_gate_l)           0.15
 # DRC numbers the generator spaces by (the kit's rules, named): contact to gate inside areaid.sc
 # (licon.11a), diffusion spacing at a break (difftap.3), diffusion past a contact at a row's end
 # (licon.5c), poly past the diffusion (poly.8), poly around a poly contact (licon.8, licon.8a), li1

@@ -42,7 +42,9 @@ proc gen::Rules {} {
     } {
         set R($k) [lmap x $::rule($v) { nm $x }]
     }
-    set R(L) [nm 0.15]
+    set R(L) [nm $::rule(gen_gate_l)]
+    set R(Wn) [nm $::rule(gen_nfet_w)]
+    set R(Wp) [nm $::rule(gen_pfet_w)]
     set R(strap) [expr {$R(strap) / 2}]   ;# half the strap: it is centred on the edge
 }
 
@@ -353,7 +355,7 @@ proc gen::plan {labdir netlist args} {
         dict incr deg $dn; dict incr deg $sn
         dict lappend byg $type,$g [list $dn $sn $w $l $name]
         if {$l != $R(L)} { error "$netlist: $name has L=[um $l]; the template draws [um $R(L)]" }
-        set want [expr {$type eq "n" ? [nm 0.65] : [nm 1.00]}]
+        set want [expr {$type eq "n" ? $R(Wn) : $R(Wp)}]
         if {$w != $want} { error "$netlist: $name has W=[um $w]; the template draws the lab sizing [um $want]" }
     }
     foreach g $inputs {
@@ -415,7 +417,7 @@ proc gen::plan {labdir netlist args} {
 proc gen::Levels {} {
     variable R
     set H [nm $::rule(cell_height)]
-    set Wn [nm 0.65]; set Wp [nm 1.00]
+    set Wn $R(Wn); set Wp $R(Wp)
     set nbot [expr {$R(ntop) - $Wn}]; set ptop [expr {$R(pbot) + $Wp}]
     set c $R(cut); set s $R(cutsp); set e $R(lienc)
     dict set L ndiff [list $nbot $R(ntop)]

@@ -173,6 +173,56 @@ with the exact report rows each must fail (format in `tests/cases/README.md`), i
 mission's planted errors (bridge device C removed, aoi21 A1/B1 swapped, an added diffusion break,
 one contact of two removed, poly spacing under the course margin but legal).
 
+## Generated labs (tcl/gen.tcl)
+
+Six labs are drawn by the cell generator from their schematic's netlist, with no hand change:
+
+| lab | function | sites (kit twin) | planes | breaks (minimum) | gate order | met1 |
+|---|---|---|---|---|---|---|
+| nand3_1 | !(A & B & C) | 5 (nand3_1: 4) | 3 + 3, dual | 0 (0) | A B C | none |
+| nor3_1 | !(A \| B \| C) | 5 (nor3_1: 4) | 3 + 3, dual | 0 (0) | A B C | Y in the nfet row |
+| oai21_1 | !((A1 \| A2) & B1) | 5 (o21ai_1: 4) | 3 + 3, dual | 0 (0) | A2 A1 B1 | n1 in the nfet row |
+| aoi22_1 | !((A1 & A2) \| (B1 & B2)) | 6 (a22oi_1: 6) | 4 + 4, dual | 0 (0) | A2 A1 B1 B2 | none |
+| aoi211_1 | !((A1 & A2) \| B1 \| C1) | 6 (a211oi_1: 6) | 4 + 4, dual | 0 (0) | A2 A1 B1 C1 | Y in the nfet row |
+| oai211_1 | !((A1 \| A2) & B1 & C1) | 6 (o211ai_1: 6) | 4 + 4, dual | 0 (0) | A1 A2 B1 C1 | n1 in the nfet row |
+
+`labs/<cell>/layout.tcl` is three lines: `gen::cell LABDIR NETLIST -out DIR` in Magic, with the
+netlist xschem writes (lab.mk's layout target hands it in as `DULAB_SCH`); a hand change would go
+there with its reason. A generation takes 10-30 ms to plan and about 10 ms to draw (Magic's start-up,
+about 0.5 s, is most of a run); `<cell>.gen.txt` beside the .mag says the order, sites, breaks and
+times. What it does:
+
+- Placement: one poly column per input, one order for both planes. Without `-order`, every order
+  that reaches euler.tcl's common minimum of breaks is tried (euler's own first), each device
+  turned so that neighbours share their common net, a break only where they share none. A terminal
+  is contacted unless it is a series node nothing else reaches; a contacted one gets two cuts.
+- Routing on li1 in levels the template leaves at the relaxed 0.19 um margin: in the nfet row one
+  bar at the lower cuts (their li1 is enclosed at the sides, as the strap's margin leaves no 0.08
+  below); in the pfet row one bar along the bottom and one along the top, which may pass a column
+  of another net whose contacts keep to the other half; between the planes vertical climbs, each
+  between two poly pads. A bar cannot pass another net's column in the nfet row (two contacts fill
+  its height), so a net split by a VGND column there is joined on met1, one bar over the upper
+  cuts, clear of every pin's access point. Each routing is scored by met1 joins and climbs; the six
+  cheapest of each order and orientation are placed, and the narrowest wins, then the cheapest:
+  met1 is used only where li1 cannot join a net or would cost a site (nor3_1: two climbs in li1
+  need 6 sites, one climb and a met1 bar 5).
+- x positions: every spacing (contact to gate, gates, poly pads 0.25 um apart and from the other
+  gates, li1 0.19 um between nets, a break's 0.27 um of diffusion, the cell's edges) is a difference
+  constraint between items in their left-to-right order, solved for the least x of each (longest
+  paths); pad li1 that covers no li1 track, or an output over none, is pushed right to the next.
+  The width is the fewest sites that hold the result.
+- Numbers: `rules.tcl` (`gen_*`, `template_hints` and the template and yield entries).
+
+Why the three-input cells take 5 sites, not the kit's 4: the middle input's pad sits in the one
+strip where poly contacts fit, 0.25 um (`rule(poly_space_relaxed)`) from both outer gates, so their
+inner edges are at least 0.77 um apart; with a contact column outside each outer gate that is
+1.86 um of the 1.84 four sites give. The four-input cells fit the kit's 6. On the hand-drawn
+references the generator reaches the same widths (nand2_1 3, aoi21_1 5, oai22_1 6, nor2_1 4 sites);
+it does not draw bridge5_1 (an input there drives two pfets). `tests/22_gen` holds it to its job:
+breaks equal to the minimum, devices per model, W and L as the schematic's, the committed .mag equal
+to a fresh one, and an order with one break more (`-order`) drawn, matching the schematic, and
+marked down by the grader's euler row.
+
 ## What is where
 
 | path | job |
@@ -194,6 +244,7 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/libcmp.tcl`, `tcl/sta_check.tcl`, `tcl/lefcheck.tcl` | Liberty within tolerance; OpenSTA reads it with no warning; LEF pins on their layout shapes |
 | `tcl/kdrc.tcl`, `tcl/kxor.tcl` | the kit's full KLayout deck, counted; copies: XOR against every kit cell in every orientation (the copy row), or between two submissions |
 | `tcl/drcextra.tcl` | dulab's own DRC for a rule the grader relies on that neither kit deck checks (poly.7 on hvt pfets), counted in the drc_magic row |
+| `tcl/gen.tcl` | the cell generator: placement from the Euler order, li1/met1 routing, x positions, drawing (see Generated labs) |
 | `tcl/cellgen.tcl`, `tcl/magrects.tcl`, `tcl/gdslayers.tcl`, `tcl/report.tcl` | template drawing procs, .mag geometry, GDS layers, the report |
 | `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `abut`, `test`, `grade` |
 | `block/` | ORFS run placing and routing every lab cell with hd cells, then OpenSTA at tt (nominal RC) and ss (max RC) from one SPEF per RC corner (`rcx.tcl`), Magic and KLayout DRC, Magic + netgen LVS of the merged GDS; the SDC is written from the spec (`spec.tcl`, `rule(block_*)` in rules.tcl) |
