@@ -126,9 +126,11 @@ proc gen::Columns {slots deg ports rails} {
     return $cols
 }
 
-# All li1 routings of one net: each {cost drops pseg nspan met1}. drops: keys where the net
-# climbs from the nfet row to the pfet row's pb level; pseg: {level a b} pfet-row bars; nspan:
-# {a b} nfet-row bars; met1: "" or the row (n|p) whose met1 bar joins what li1 leaves apart.
+# All routings of one net, cheapest first: each {cost drops pseg nspan met1 comps}. drops: keys
+# where the net climbs from the nfet row to the pfet row's pb level; pseg: {level a b} pfet-row
+# bars; nspan: {a b} nfet-row bars; met1: "" or the row (n|p) whose met1 bar joins what li1 leaves
+# apart; comps: the net's nfet columns in runs li1 can join. Cost: 1000 a met1 join, 10 a climb,
+# and the bars' length in keys.
 proc gen::NetOptions {x ncols pcols nslots pslots} {
     set mine [lmap c $ncols { expr {[lindex $c 1] eq $x ? [lindex $c 0] : [continue]} }]
     set other [lmap c $ncols { expr {[lindex $c 1] ne $x ? [lindex $c 0] : [continue]} }]
@@ -158,7 +160,7 @@ proc gen::NetOptions {x ncols pcols nslots pslots} {
             if {$k <= $lo || $k >= $hi} continue
             set sl [expr {$k / 4}]
             if {[lindex $nslots $sl 0] eq "brk" || [lindex $pslots $sl 0] eq "brk"} continue
-            if {$k in $pother} continue
+            # Under another net's pfet column the climb stops at pb, below that column's contacts.
             lappend cs $k
         }
         # At a break the climb can rise from either end's column.
@@ -172,7 +174,13 @@ proc gen::NetOptions {x ncols pcols nslots pslots} {
         set drops [lsort -integer -unique [lsearch -all -inline -not -exact $dropset ""]]
         set nodes [lsort -integer -unique [concat $pmine $drops]]
         set gaps [expr {max(0, [llength $nodes] - 1)}]
-        foreach lv [Product [lrepeat $gaps {pb pt -}]] {
+        # A climb reaches the pb level only: a bar from a node that is a climb alone runs at pb.
+        set levels {}
+        for {set i 0} {$i < $gaps} {incr i} {
+            set ends [lrange $nodes $i $i+1]
+            lappend levels [expr {[lindex $ends 0] ni $pmine || [lindex $ends 1] ni $pmine ? {pb -} : {pb pt -}}]
+        }
+        foreach lv [Product $levels] {
             set pseg {}
             for {set i 0} {$i < $gaps} {incr i} {
                 if {[lindex $lv $i] ne "-"} { lappend pseg [list [lindex $lv $i] [lindex $nodes $i] [lindex $nodes $i+1]] }
@@ -233,20 +241,24 @@ proc gen::Product {lists} {
 # (key -> b|t|f|vh|v: bottom-attached, top-attached, full height, rail column under which a bar
 # passes, rail column) or "" when they clash.
 proc gen::Fits {routes pcols prail} {
-    set attach {}
+    set attach {}; set keynet {}
     foreach c $pcols {
         lassign $c k x
         dict set attach $k [expr {$x eq $prail ? {pt} : {}}]
-    }
-    dict for {x o} $routes {
-        lassign $o cost drops pseg
-        foreach d $drops { if {[dict exists $attach $d]} { dict lappend attach $d pb } }
-        foreach s $pseg {
-            lassign $s lv a b
-            foreach k [list $a $b] { if {[dict exists $attach $k]} { dict lappend attach $k $lv } }
-        }
+        dict set keynet $k $x
     }
     set passes {}
+    dict for {x o} $routes {
+        lassign $o cost drops pseg
+        foreach d $drops {
+            if {![dict exists $attach $d]} continue
+            if {[dict get $keynet $d] eq $x} { dict lappend attach $d pb } else { dict lappend passes $d pb }
+        }
+        foreach s $pseg {
+            lassign $s lv a b
+            foreach k [list $a $b] { if {[dict exists $attach $k] && [dict get $keynet $k] eq $x} { dict lappend attach $k $lv } }
+        }
+    }
     set segs {}; set nsp {}; set m1 {}
     dict for {x o} $routes {
         lassign $o cost drops pseg nspan met1 comp
@@ -254,7 +266,7 @@ proc gen::Fits {routes pcols prail} {
             lassign $s lv a b
             foreach c $pcols {
                 lassign $c k y
-                if {$y eq $x || $k <= $a || $k >= $b} continue
+                if {$y eq $x || $k < $a || $k > $b} continue
                 if {$lv in [dict get $attach $k]} { return "" }
                 dict lappend passes $k $lv
             }
@@ -270,6 +282,7 @@ proc gen::Fits {routes pcols prail} {
         foreach s $nspan { lappend nsp [concat $s [list $x]] }
         if {$met1 ne ""} { lappend m1 [list $met1 $x] }
     }
+    dict for {k p} $passes { if {"pb" in $p && "pb" in [dict get $attach $k]} { return "" } }
     foreach s1 $segs {
         foreach s2 $segs {
             lassign $s1 l1 a1 b1 x1; lassign $s2 l2 a2 b2 x2
@@ -515,8 +528,10 @@ proc gen::Geometry {cell order ns ps ncols pcols routes shape forcesites outs} {
         lassign $prev k v t
         lappend C [list W $v [expr {$R(cut) + $R(cenc) + $R(edgediff)}]]
     }
-    # Pads: poly contact px_k; the pad is the hull of both gates and the contact's poly.
+    # Pads: poly contact px_k; the pad is the hull of both gates and the contact's poly. Each
+    # input's gate is one straight column through both planes (the issue's aligned gate poly).
     for {set k 1} {$k <= $N} {incr k} {
+        lappend C [list gp$k gn$k 0] [list gn$k gp$k 0]
         set lo [list [list gn$k 0] [list gp$k 0] [list px$k [expr {-$R(penc)}]]]
         set hi [list [list gn$k $R(L)] [list gp$k $R(L)] [list px$k [expr {$R(cut) + $R(penc)}]]]
         dict set padlo $k $lo; dict set padhi $k $hi

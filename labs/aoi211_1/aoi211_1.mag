@@ -12,7 +12,7 @@ rect -38 261 590 582
 rect 0 0 552 261
 << scnmos >>
 rect 79 47 109 177
-rect 159 47 189 177
+rect 163 47 193 177
 rect 274 47 304 177
 rect 378 47 408 177
 << scpmoshvt >>
@@ -28,14 +28,14 @@ rect 27 93 79 127
 rect 27 59 35 93
 rect 69 59 79 93
 rect 27 47 79 59
-rect 109 47 159 177
-rect 189 161 274 177
-rect 189 127 199 161
-rect 233 127 274 161
-rect 189 93 274 127
-rect 189 59 199 93
-rect 233 59 274 93
-rect 189 47 274 59
+rect 109 47 163 177
+rect 193 161 274 177
+rect 193 127 203 161
+rect 237 127 274 161
+rect 193 93 274 127
+rect 193 59 203 93
+rect 237 59 274 93
+rect 193 47 274 59
 rect 304 161 378 177
 rect 304 127 314 161
 rect 348 127 378 161
@@ -83,8 +83,8 @@ rect 408 297 518 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
-rect 199 127 233 161
-rect 199 59 233 93
+rect 203 127 237 161
+rect 203 59 237 93
 rect 314 127 348 161
 rect 314 59 348 93
 rect 476 127 510 161
@@ -104,18 +104,18 @@ rect 163 497 193 523
 rect 274 497 304 523
 rect 378 497 408 523
 rect 79 265 109 297
-rect 163 265 193 297
-rect 274 265 304 297
-rect 378 265 408 297
 rect 23 249 109 265
 rect 23 215 33 249
 rect 67 215 109 249
 rect 23 199 109 215
 rect 79 177 109 199
-rect 159 249 224 265
-rect 159 215 180 249
+rect 163 265 193 297
+rect 274 265 304 297
+rect 378 265 408 297
+rect 163 249 224 265
+rect 163 215 180 249
 rect 214 215 224 249
-rect 159 199 224 215
+rect 163 199 224 215
 rect 274 249 328 265
 rect 274 215 284 249
 rect 318 215 328 249
@@ -124,11 +124,11 @@ rect 378 249 432 265
 rect 378 215 388 249
 rect 422 215 432 249
 rect 378 199 432 215
-rect 159 177 189 199
+rect 163 177 193 199
 rect 274 177 304 199
 rect 378 177 408 199
 rect 79 21 109 47
-rect 159 21 189 47
+rect 163 21 193 47
 rect 274 21 304 47
 rect 378 21 408 47
 << polycont >>
@@ -165,14 +165,14 @@ rect 372 215 388 249
 rect 422 215 438 249
 rect 35 161 69 177
 rect 35 93 69 127
-rect 199 161 233 177
-rect 199 93 233 127
+rect 203 161 237 177
+rect 203 93 237 127
 rect 314 161 348 177
 rect 314 93 348 127
 rect 476 161 510 309
 rect 476 93 510 127
-rect 183 59 199 93
-rect 233 59 249 93
+rect 187 59 203 93
+rect 237 59 253 93
 rect 460 59 476 93
 rect 510 59 526 93
 rect 35 17 69 59
@@ -191,7 +191,7 @@ rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
-rect 199 127 233 161
+rect 203 127 237 161
 rect 476 127 510 161
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -209,11 +209,11 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 187 161 522 167
-rect 187 127 199 161
-rect 233 127 476 161
+rect 191 161 522 167
+rect 191 127 203 161
+rect 237 127 476 161
 rect 510 127 522 161
-rect 187 121 522 127
+rect 191 121 522 127
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -232,7 +232,7 @@ flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 B1
 port 3 nsew signal input
 flabel locali 372 215 438 249 0 FreeSans 160 0 0 0 C1
 port 4 nsew signal input
-flabel locali 199 93 233 127 0 FreeSans 160 0 0 0 Y
+flabel locali 203 93 237 127 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
 flabel metal1 0 496 552 592 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional

@@ -12,9 +12,9 @@ rect -38 261 590 582
 rect 0 0 552 261
 << scnmos >>
 rect 79 47 109 177
-rect 159 47 189 177
+rect 163 47 193 177
 rect 274 47 304 177
-rect 378 47 408 177
+rect 416 47 446 177
 << scpmoshvt >>
 rect 79 297 109 497
 rect 163 297 193 497
@@ -28,22 +28,22 @@ rect 27 93 79 127
 rect 27 59 35 93
 rect 69 59 79 93
 rect 27 47 79 59
-rect 109 47 159 177
-rect 189 161 274 177
-rect 189 127 199 161
-rect 233 127 274 161
-rect 189 93 274 127
-rect 189 59 199 93
-rect 233 59 274 93
-rect 189 47 274 59
-rect 304 47 378 177
-rect 408 161 486 177
-rect 408 127 444 161
-rect 478 127 486 161
-rect 408 93 486 127
-rect 408 59 444 93
-rect 478 59 486 93
-rect 408 47 486 59
+rect 109 47 163 177
+rect 193 161 274 177
+rect 193 127 203 161
+rect 237 127 274 161
+rect 193 93 274 127
+rect 193 59 203 93
+rect 237 59 274 93
+rect 193 47 274 59
+rect 304 47 416 177
+rect 446 161 498 177
+rect 446 127 456 161
+rect 490 127 498 161
+rect 446 93 498 127
+rect 446 59 456 93
+rect 490 59 498 93
+rect 446 47 498 59
 << pdiff >>
 rect 27 411 79 497
 rect 27 377 35 411
@@ -86,10 +86,10 @@ rect 446 297 502 383
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
-rect 199 127 233 161
-rect 199 59 233 93
-rect 444 127 478 161
-rect 444 59 478 93
+rect 203 127 237 161
+rect 203 59 237 93
+rect 456 127 490 161
+rect 456 59 490 93
 << pdiffc >>
 rect 35 377 69 411
 rect 35 309 69 343
@@ -108,33 +108,33 @@ rect 163 497 193 523
 rect 274 497 304 523
 rect 416 497 446 523
 rect 79 265 109 297
-rect 163 265 193 297
-rect 274 265 304 297
-rect 416 265 446 297
 rect 23 249 109 265
 rect 23 215 33 249
 rect 67 215 109 249
 rect 23 199 109 215
 rect 79 177 109 199
-rect 159 249 224 265
-rect 159 215 180 249
+rect 163 265 193 297
+rect 274 265 304 297
+rect 416 265 446 297
+rect 163 249 224 265
+rect 163 215 180 249
 rect 214 215 224 249
-rect 159 199 224 215
+rect 163 199 224 215
 rect 274 249 328 265
 rect 274 215 284 249
 rect 318 215 328 249
 rect 274 199 328 215
-rect 378 249 504 265
-rect 378 215 460 249
+rect 416 249 504 265
+rect 416 215 460 249
 rect 494 215 504 249
-rect 378 199 504 215
-rect 159 177 189 199
+rect 416 199 504 215
+rect 163 177 193 199
 rect 274 177 304 199
-rect 378 177 408 199
+rect 416 177 446 199
 rect 79 21 109 47
-rect 159 21 189 47
+rect 163 21 193 47
 rect 274 21 304 47
-rect 378 21 408 47
+rect 416 21 446 47
 << polycont >>
 rect 33 215 67 249
 rect 180 215 214 249
@@ -173,17 +173,17 @@ rect 268 215 284 249
 rect 318 215 334 249
 rect 35 161 69 177
 rect 35 93 69 127
-rect 199 161 233 177
-rect 199 93 233 127
+rect 203 161 237 177
+rect 203 93 237 127
 rect 372 93 406 309
 rect 444 215 460 249
 rect 494 215 510 249
-rect 183 59 199 93
-rect 233 59 406 93
-rect 444 161 478 177
-rect 444 93 478 127
+rect 187 59 203 93
+rect 237 59 406 93
+rect 456 161 490 177
+rect 456 93 490 127
 rect 35 17 69 59
-rect 444 17 478 59
+rect 456 17 490 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -232,7 +232,7 @@ flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 B1
 port 3 nsew signal input
 flabel locali 444 215 510 249 0 FreeSans 160 0 0 0 B2
 port 4 nsew signal input
-flabel locali 199 59 233 177 0 FreeSans 160 0 0 0 Y
+flabel locali 203 59 237 177 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
 flabel metal1 0 496 552 592 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional

@@ -16,7 +16,7 @@ rect 167 47 197 177
 rect 274 47 304 177
 << scpmoshvt >>
 rect 79 297 109 497
-rect 159 297 189 497
+rect 167 297 197 497
 rect 274 297 304 497
 << ndiff >>
 rect 27 161 79 177
@@ -58,8 +58,8 @@ rect 27 343 79 377
 rect 27 309 35 343
 rect 69 309 79 343
 rect 27 297 79 309
-rect 109 297 159 497
-rect 189 297 274 497
+rect 109 297 167 497
+rect 197 297 274 497
 rect 304 411 414 497
 rect 304 377 372 411
 rect 406 377 414 411
@@ -84,24 +84,24 @@ rect 372 377 406 411
 rect 372 309 406 343
 << poly >>
 rect 79 497 109 523
-rect 159 497 189 523
+rect 167 497 197 523
 rect 274 497 304 523
 rect 79 265 109 297
 rect 23 249 109 265
 rect 23 215 33 249
 rect 67 215 109 249
 rect 23 199 109 215
-rect 159 265 189 297
+rect 79 177 109 199
+rect 167 265 197 297
 rect 274 265 304 297
-rect 159 249 224 265
-rect 159 215 180 249
+rect 167 249 224 265
+rect 167 215 180 249
 rect 214 215 224 249
-rect 159 199 224 215
+rect 167 199 224 215
 rect 274 249 328 265
 rect 274 215 284 249
 rect 318 215 328 249
 rect 274 199 328 215
-rect 79 177 109 199
 rect 167 177 197 199
 rect 274 177 304 199
 rect 79 21 109 47

@@ -17,7 +17,7 @@ rect 274 47 304 177
 rect 378 47 408 177
 << scpmoshvt >>
 rect 79 297 109 497
-rect 159 297 189 497
+rect 167 297 197 497
 rect 274 297 304 497
 rect 378 297 408 497
 << ndiff >>
@@ -61,14 +61,14 @@ rect 27 343 79 377
 rect 27 309 35 343
 rect 69 309 79 343
 rect 27 297 79 309
-rect 109 297 159 497
-rect 189 411 274 497
-rect 189 377 199 411
-rect 233 377 274 411
-rect 189 343 274 377
-rect 189 309 199 343
-rect 233 309 274 343
-rect 189 297 274 309
+rect 109 297 167 497
+rect 197 411 274 497
+rect 197 377 207 411
+rect 241 377 274 411
+rect 197 343 274 377
+rect 197 309 207 343
+rect 241 309 274 343
+rect 197 297 274 309
 rect 304 485 378 497
 rect 304 451 314 485
 rect 348 451 378 485
@@ -96,15 +96,15 @@ rect 476 59 510 93
 rect 35 445 69 479
 rect 35 377 69 411
 rect 35 309 69 343
-rect 199 377 233 411
-rect 199 309 233 343
+rect 207 377 241 411
+rect 207 309 241 343
 rect 314 451 348 485
 rect 314 383 348 417
 rect 476 377 510 411
 rect 476 309 510 343
 << poly >>
 rect 79 497 109 523
-rect 159 497 189 523
+rect 167 497 197 523
 rect 274 497 304 523
 rect 378 497 408 523
 rect 79 265 109 297
@@ -112,13 +112,14 @@ rect 23 249 109 265
 rect 23 215 33 249
 rect 67 215 109 249
 rect 23 199 109 215
-rect 159 265 189 297
+rect 79 177 109 199
+rect 167 265 197 297
 rect 274 265 304 297
 rect 378 265 408 297
-rect 159 249 224 265
-rect 159 215 180 249
+rect 167 249 224 265
+rect 167 215 180 249
 rect 214 215 224 249
-rect 159 199 224 215
+rect 167 199 224 215
 rect 274 249 328 265
 rect 274 215 284 249
 rect 318 215 328 249
@@ -127,7 +128,6 @@ rect 378 249 432 265
 rect 378 215 388 249
 rect 422 215 432 249
 rect 378 199 432 215
-rect 79 177 109 199
 rect 167 177 197 199
 rect 274 177 304 199
 rect 378 177 408 199
@@ -153,14 +153,14 @@ rect 35 411 69 445
 rect 314 485 348 527
 rect 35 343 69 377
 rect 35 293 69 309
-rect 199 411 233 427
-rect 199 343 233 377
+rect 207 411 241 427
+rect 207 343 241 377
 rect 314 417 348 451
 rect 314 367 348 383
 rect 476 411 510 427
 rect 476 343 510 377
-rect 233 309 476 321
-rect 199 287 510 309
+rect 241 309 476 321
+rect 207 287 510 309
 rect 17 215 33 249
 rect 67 215 83 249
 rect 164 215 180 249

@@ -16,7 +16,7 @@ rect 167 47 197 177
 rect 274 47 304 177
 << scpmoshvt >>
 rect 79 297 109 497
-rect 159 297 189 497
+rect 167 297 197 497
 rect 274 297 304 497
 << ndiff >>
 rect 27 161 79 177
@@ -48,28 +48,31 @@ rect 304 59 372 93
 rect 406 59 414 93
 rect 304 47 414 59
 << pdiff >>
-rect 27 411 79 497
+rect 27 479 79 497
+rect 27 445 35 479
+rect 69 445 79 479
+rect 27 411 79 445
 rect 27 377 35 411
 rect 69 377 79 411
 rect 27 343 79 377
 rect 27 309 35 343
 rect 69 309 79 343
 rect 27 297 79 309
-rect 109 297 159 497
-rect 189 485 274 497
-rect 189 451 199 485
-rect 233 451 274 485
-rect 189 417 274 451
-rect 189 383 199 417
-rect 233 383 274 417
-rect 189 297 274 383
-rect 304 411 414 497
-rect 304 377 372 411
-rect 406 377 414 411
-rect 304 343 414 377
-rect 304 309 372 343
-rect 406 309 414 343
-rect 304 297 414 309
+rect 109 297 167 497
+rect 197 411 274 497
+rect 197 377 207 411
+rect 241 377 274 411
+rect 197 343 274 377
+rect 197 309 207 343
+rect 241 309 274 343
+rect 197 297 274 309
+rect 304 485 356 497
+rect 304 451 314 485
+rect 348 451 356 485
+rect 304 417 356 451
+rect 304 383 314 417
+rect 348 383 356 417
+rect 304 297 356 383
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
@@ -80,32 +83,33 @@ rect 211 59 245 93
 rect 372 127 406 161
 rect 372 59 406 93
 << pdiffc >>
+rect 35 445 69 479
 rect 35 377 69 411
 rect 35 309 69 343
-rect 199 451 233 485
-rect 199 383 233 417
-rect 372 377 406 411
-rect 372 309 406 343
+rect 207 377 241 411
+rect 207 309 241 343
+rect 314 451 348 485
+rect 314 383 348 417
 << poly >>
 rect 79 497 109 523
-rect 159 497 189 523
+rect 167 497 197 523
 rect 274 497 304 523
 rect 79 265 109 297
 rect 23 249 109 265
 rect 23 215 33 249
 rect 67 215 109 249
 rect 23 199 109 215
-rect 159 265 189 297
+rect 79 177 109 199
+rect 167 265 197 297
 rect 274 265 304 297
-rect 159 249 224 265
-rect 159 215 180 249
+rect 167 249 224 265
+rect 167 215 180 249
 rect 214 215 224 249
-rect 159 199 224 215
+rect 167 199 224 215
 rect 274 249 328 265
 rect 274 215 284 249
 rect 318 215 328 249
 rect 274 199 328 215
-rect 79 177 109 199
 rect 167 177 197 199
 rect 274 177 304 199
 rect 79 21 109 47
@@ -122,15 +126,17 @@ rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
-rect 199 485 233 527
-rect 35 411 69 427
+rect 35 479 69 527
+rect 35 411 69 445
+rect 314 485 348 527
 rect 35 343 69 377
-rect 199 417 233 451
-rect 199 367 233 383
-rect 372 411 406 427
-rect 372 343 406 377
-rect 69 309 372 321
-rect 35 287 406 309
+rect 35 293 69 309
+rect 207 411 241 427
+rect 207 343 241 377
+rect 314 417 348 451
+rect 314 367 348 383
+rect 241 309 406 321
+rect 207 287 406 309
 rect 17 215 33 249
 rect 67 215 83 249
 rect 164 215 180 249
@@ -194,13 +200,13 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 164 215 230 249 0 FreeSans 160 0 0 0 A1
+flabel locali 17 215 83 249 0 FreeSans 160 0 0 0 A1
 port 1 nsew signal input
-flabel locali 17 215 83 249 0 FreeSans 160 0 0 0 A2
+flabel locali 164 215 230 249 0 FreeSans 160 0 0 0 A2
 port 2 nsew signal input
 flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 B1
 port 3 nsew signal input
-flabel locali 35 293 69 427 0 FreeSans 160 0 0 0 Y
+flabel locali 207 293 241 427 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 0 496 460 592 0 FreeSans 160 0 0 0 VPWR
 port 5 nsew power bidirectional
