@@ -6,8 +6,8 @@ set lab(outputs)  {Y}
 set lab(function) {Y = !((A1 & A2) | (B1 & B2))}
 # The nearest sky130_fd_sc_hd cell, for the datasheet only.
 set lab(kit_cell) sky130_fd_sc_hd__a22oi_1
-# Width in unithd sites, the committed .mag's FIXED_BBOX; the grader fails any other width.
-# The kit a22oi_1's 2.76 um for now: to be set from the generated layout.
+# Width in unithd sites, the committed .mag's FIXED_BBOX (2.76 um); the grader fails any other width:
+# the kit a22oi_1's width, which tcl/gen.tcl's drawing fits with the course's yield margins.
 set lab(sites)    6
 # Sizing: 0.65 um nfets and 1.00 um pfet_01v8_hvt, the widest single fingers the template allows
 # (see labs/nand2_1/lab.tcl) and the kit a22oi_1's own widths, so the datasheet compares two layouts

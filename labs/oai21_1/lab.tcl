@@ -6,9 +6,11 @@ set lab(outputs)  {Y}
 set lab(function) {Y = !((A1 | A2) & B1)}
 # The nearest sky130_fd_sc_hd cell, for the datasheet only.
 set lab(kit_cell) sky130_fd_sc_hd__o21ai_1
-# Width in unithd sites, the committed .mag's FIXED_BBOX; the grader fails any other width.
-# The kit o21ai_1's 1.84 um for now: to be set from the generated layout.
-set lab(sites)    4
+# Width in unithd sites, the committed .mag's FIXED_BBOX (2.30 um); the grader fails any other width:
+# one more than the kit o21ai_1: the middle input's poly pad 0.25 um from both outer gates puts
+# them 0.77 um apart, which with a contact column outside each needs 1.86 um of the 1.84 four
+# sites give (tcl/gen.tcl, README's Generated labs).
+set lab(sites)    5
 # Sizing: 0.65 um nfets and 1.00 um pfet_01v8_hvt, the widest single fingers the template allows
 # (see labs/nand2_1/lab.tcl), one width per plane as in the other labs. The kit o21ai_1 draws B1's
 # pfet at 0.70 um (it is alone in its branch, so the rise through it is already fast) and every
