@@ -9,7 +9,8 @@
 # Variables (override on the command line):
 #   NUM_CORES   cores for OpenROAD, KLayout (default: nproc)
 #   RUN         run folder name under build/block/ (one folder per job; default: run)
-#   LAB_CELLS   lab cells in the block (default: every lab under labs/)
+#   LAB_CELLS   lab cells in the block (default: every lab under labs/); netlist.tcl writes the flow's
+#               netlist from dulab_block.v for them (a lab of issue 8 not among them: its kit twin)
 #   CELL_LEFS CELL_GDS CELL_LIBS   the lab cells' views. LEF and GDS default to ones written here
 #               from the committed .mag with Magic; the Liberty to the ones characterised in
 #               build/CELL/views/ (make CELL builds them), one CELL__CORNER.lib per Liberty corner of
@@ -39,6 +40,7 @@ RC_OF      = $(shell $(SPEC) rc $(1))
 RC_CORNERS := $(foreach k,$(CORNERS),$(call RC_OF,$(k)))
 FLOW_RCX   := $(shell $(SPEC) rules $(call RC_OF,$(FLOW_CORNER)))
 SDC        := $(WORK)/constraint.sdc
+NETLIST    := $(WORK)/dulab_block.v
 HD_CDL     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
@@ -56,11 +58,11 @@ FINAL_V    := $(RESULTS)/6_final.v
 # RCX_RULES goes on the command line: the platform's config.mk sets its own after config.mk.
 ORFS = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_DIR)/config.mk \
        WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES) FLOW_VARIANT=base \
-       DULAB_BLOCK_DIR=$(BLOCK_DIR) DULAB_CELLS="$(LAB_CELLS)" DULAB_SDC=$(SDC) \
+       DULAB_BLOCK_DIR=$(BLOCK_DIR) DULAB_CELLS="$(LAB_CELLS)" DULAB_SDC=$(SDC) DULAB_NETLIST=$(NETLIST) \
        DULAB_LEFS="$(CELL_LEFS)" DULAB_GDS="$(CELL_GDS)" DULAB_LIBS="$(FLOW_LIBS)" \
        RCX_RULES=$(FLOW_RCX)
 
-.PHONY: all block cells rcx drc lvs sta clean
+.PHONY: all block cells rcx drc lvs sta clean FORCE
 all: block sta drc lvs
 	@echo "dulab_block: all checks passed ($(WORK))"
 
@@ -95,14 +97,21 @@ $(SDC): $(ROOT)/rules.tcl $(BLOCK_DIR)/spec.tcl
 	mkdir -p $(WORK)
 	$(SPEC) sdc $@
 
+# The netlist for this run's labs. LAB_CELLS is no file, so the writer runs every time; it leaves the
+# file untouched when its text is the same, and make then sees it unchanged.
+$(NETLIST): $(BLOCK_DIR)/dulab_block.v $(BLOCK_DIR)/netlist.tcl FORCE
+	mkdir -p $(WORK)
+	tclsh $(BLOCK_DIR)/netlist.tcl $(BLOCK_DIR)/dulab_block.v $@ $(LAB_CELLS)
+FORCE:
+
 $(FINAL_GDS): $(CELL_LEFS) $(CELL_GDS) $(FLOW_LIBS) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/Makefile $(BLOCK_DIR)/orient.tcl \
-              $(BLOCK_DIR)/dulab_block.v $(SDC)
+              $(NETLIST) $(SDC)
 	# A fresh flow each time: the flow writes some files once (objects/.../klayout.lyt lists the
 	# LEFs it saw first) and would merge new cells as LEF-less dummies with the wrong flip.
 	rm -rf $(WORK)/objects $(WORK)/results $(WORK)/logs $(WORK)/reports $(CHECKS)
 	mkdir -p $(WORK)
 	printf '%s\n' "liberty $(CELL_LIBS)" "lef $(CELL_LEFS)" "gds $(CELL_GDS)" \
-	    "cells $(LAB_CELLS)" "cores $(NUM_CORES)" "sdc $(SDC)" "rcx $(FLOW_RCX)" > $(WORK)/inputs.txt
+	    "cells $(LAB_CELLS)" "cores $(NUM_CORES)" "sdc $(SDC)" "rcx $(FLOW_RCX)" "netlist $(NETLIST)" > $(WORK)/inputs.txt
 	$(ORFS) finish 2>&1 | tee $(WORK)/flow.log
 	test -s $(FINAL_GDS) && test -s $(FINAL_V)
 	tclsh $(BLOCK_DIR)/check.tcl merge $(WORK)/logs/sky130hd/dulab_block/base/6_1_merge.log

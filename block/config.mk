@@ -1,6 +1,6 @@
 # OpenROAD-flow-scripts design config of dulab_block. Read by $(FLOW_HOME)/Makefile through
-# block/Makefile, which passes DULAB_BLOCK_DIR, DULAB_LEFS, DULAB_GDS, DULAB_LIBS, DULAB_CELLS and
-# DULAB_SDC, and RCX_RULES itself (the platform's config.mk would override it here).
+# block/Makefile, which passes DULAB_BLOCK_DIR, DULAB_LEFS, DULAB_GDS, DULAB_LIBS, DULAB_CELLS,
+# DULAB_SDC and DULAB_NETLIST, and RCX_RULES itself (the platform's config.mk would override it here).
 # The flow runs at the spec's first Liberty corner (rules.tcl rule(block_corners)): DULAB_LIBS are the
 # lab cells' Liberty of that corner, RCX_RULES the kit's OpenRCX rules of its RC corner, so the
 # flow's own 6_final.spef and final report pair them as the spec does.
@@ -8,9 +8,10 @@ export DESIGN_NAME     = dulab_block
 export DESIGN_NICKNAME = dulab_block
 export PLATFORM        = sky130hd
 
-# Hand-written netlist: Yosys is skipped.
-export SYNTH_NETLIST_FILES = $(DULAB_BLOCK_DIR)/dulab_block.v
-export VERILOG_FILES       = $(DULAB_BLOCK_DIR)/dulab_block.v
+# Hand-written netlist (block/dulab_block.v, as block/netlist.tcl writes it for this run's labs):
+# Yosys is skipped.
+export SYNTH_NETLIST_FILES = $(DULAB_NETLIST)
+export VERILOG_FILES       = $(DULAB_NETLIST)
 # Written by block/spec.tcl from the spec, into the run folder.
 export SDC_FILE            = $(DULAB_SDC)
 

@@ -257,6 +257,34 @@ set neg $w/negative
 file delete -force $neg
 file mkdir $neg
 
+# The netlist the flow read is block/dulab_block.v as block/netlist.tcl writes it for the run's labs.
+# The writer stands a lab of issue 8 that is absent in for its kit twin, with every instance kept, and
+# refuses a lab cell with no instance or an absent lab with no stand-in line.
+proc instances {text} { lmap {- m i} [regexp -all -line -inline {^\s*(\w+)\s+(\w+)\s*\(\.} $text] { list $i $m } }
+if {[regexp -line {^netlist (\S+)$} $inputs - flownet] && [regexp -line {^cells (.*)$} $inputs - cells]} {
+    lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/netlist.v {*}$cells] rc out
+    check block.netlist.as_written {$rc == 0 && [readfile $neg/netlist.v] eq [readfile $flownet]} \
+        {the flow's $flownet is not netlist.tcl's text for '$cells': $out}
+    lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/nolab.v {*}[lrange $cells 1 end]] rc out
+    check block.netlist.catches_missing_lab {$rc == 1 && ![file exists $neg/nolab.v]} \
+        {netlist.tcl wrote a netlist without lab [lindex $cells 0]: $out}
+    lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/extra.v {*}$cells nolab_1] rc out
+    check block.netlist.catches_uninstanced {$rc == 1 && ![file exists $neg/extra.v]} \
+        {netlist.tcl passed a lab with no instance: $out}
+    # Each stand-in: with its lab left out, the same instances, none of the lab, the kit twin in its place.
+    set full [instances [readfile $neg/netlist.v]]
+    foreach {- lab kit} [regexp -all -line -inline {^// stand-in (\S+)\s+(\S+)\s*$} [readfile block/dulab_block.v]] {
+        set less [lmap x $cells { expr {$x eq $lab ? [continue] : $x} }]
+        lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/standin_$lab.v {*}$less] rc out
+        set got [instances [readfile $neg/standin_$lab.v]]
+        set want [lmap x $full { lassign $x i m; list $i [expr {$m eq $lab ? $kit : $m}] }]
+        check block.netlist.standin.$lab {$rc == 0 && $got eq $want && [llength [lsearch -all -index 1 $got $kit]] > 0} \
+            {without $lab: rc $rc, $out}
+    }
+} else {
+    fail block.netlist.as_written "inputs.txt records no netlist or no cells"
+}
+
 # Each spec comparison must fail on a copy with one figure one step off (the SDC's 4th decimal,
 # the Liberty's last), a statement added or left out, or a corner paired with the wrong RC.
 proc damaged {name src from to} {
