@@ -159,12 +159,31 @@ proc models::write {section devices out {netlist ""}} {
 # The devices a netlist's cards call: the subckt of each X card and the model of each M card, with
 # the names the text defines itself left out. TEXT is SPICE with continuations already joined
 # (sp::subckt writes dut.spice so).
-proc models::devices {text} {
+proc models::devices {text {dir .}} {
     set own {}; set r {}
+    models::Uses $text $dir own r {}
+    lsort -unique [lmap d $r { expr {$d in $own || $d eq "" ? [continue] : $d} }]
+}
+# The subckts and models TEXT defines (OWNV) and the devices it calls (USESV), the files it
+# .include's among them (relative to DIR, as ngspice resolves them): a wrapper that includes the
+# extracted cell defines the cell it calls.
+proc models::Uses {text dir ownv usesv seen} {
+    upvar 1 $ownv own $usesv r
     foreach line [split $text \n] {
         set w [regexp -inline -all {\S+} $line]
         set c [string tolower [string index [lindex $w 0] 0]]
-        if {[string tolower [lindex $w 0]] in {.subckt .model}} { lappend own [string tolower [lindex $w 1]] }
+        set card [string tolower [lindex $w 0]]
+        if {$card in {.include .inc} && [llength $w] >= 2} {
+            set f [string trim [lindex $w 1] {"'}]
+            if {[file pathtype $f] ne "absolute"} { set f [file join $dir $f] }
+            set f [file normalize $f]
+            if {$f in $seen || ![file readable $f]} continue
+            lappend seen $f
+            set h [open $f]; set t [read $h]; close $h
+            models::Uses $t [file dirname $f] own r $seen
+            continue
+        }
+        if {$card in {.subckt .model}} { lappend own [string tolower [lindex $w 1]] }
         if {$c eq "x"} {
             # The subckt is the word before the first parameter: name=value, or name = value.
             set k [lsearch -glob $w *=*]
@@ -174,5 +193,4 @@ proc models::devices {text} {
             lappend r [string tolower [lindex $w 5]]
         }
     }
-    lsort -unique [lmap d $r { expr {$d in $own || $d eq "" ? [continue] : $d} }]
 }

@@ -91,8 +91,8 @@ proc sp::header {title corner dir} {
     set c [sp::corner $corner]
     set dir [file normalize $dir]
     set dut [file join $dir dut.spice]
-    set f [open $dut]; set devices [models::devices [read $f]]; close $f
     set from [expr {[info exists ::sp::source($dir)] ? $::sp::source($dir) : $dut}]
+    set f [open $dut]; set devices [models::devices [read $f] [file dirname $from]]; close $f
     if {[catch {models::write [dict get $c lib] $devices [file join $dir models.spice] $from} e]} { sp::die $e }
     set s "* $title\n"
     append s ".include models.spice\n"

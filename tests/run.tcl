@@ -41,17 +41,23 @@ if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130
     finish
 }
 
-# Build: the labs (central cells first: they are all there is yet), then the block, all from source.
+# Build, all from source: the central cells first (rule(central_cells), on which every other check
+# leans), then the other labs side by side (the block routes every lab, so they are its prerequisites)
+# with the block and the abutment bench. make runs j jobs; each characterisation inside runs its own decks two at a time (one on a
+# small machine), so the ngspice processes stay near the core count instead of j times it.
 if {!$keep} { file delete -force build }
 file mkdir build
-# make runs j jobs; each characterisation inside runs its own decks two at a time (one on a small
-# machine), so the ngspice processes stay near the core count instead of j times it.
+source rules.tcl
+set central [lmap c $rule(central_cells) { expr {[file isdirectory labs/$c] ? $c : [continue]} }]
 set cj [expr {$j >= 4 ? 2 : 1}]
-puts "== build (make -j$j J=$cj block abut), log in build/ci.log"
-set rc [catch {exec make -j$j J=$cj CORES=$j block abut >& build/ci.log}]
-set line "[expr {$rc ? "FAIL" : "PASS"}] build: make block abut[expr {$rc ? " failed, see build/ci.log" : ""}] ([elapsed] s)"
-puts $line
-tally $line
+foreach {what targets} [list "central cells" $central "other labs, block, abut" {block abut}] {
+    puts "== build $what (make -j$j J=$cj [join $targets]), log in build/ci.log"
+    set rc [catch {exec make -j$j J=$cj CORES=$j {*}$targets >>& build/ci.log}]
+    set line "[expr {$rc ? "FAIL" : "PASS"}] build: $what[expr {$rc ? " failed, see build/ci.log" : ""}] ([elapsed] s)"
+    puts $line
+    tally $line
+    if {$rc} break
+}
 
 # Tests in file order; they run side by side, each printing into its own pipe.
 set tests [lsort [glob tests/*.test.tcl]]

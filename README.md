@@ -17,7 +17,8 @@ version, Debian's package installed for any that is missing and has one, else on
     tclsh tests/run.tcl    # the tests (also `make test`; .ci/run calls this): ends `N passed, N failed`
 
 `tests/run.tcl` deletes `build/`, rebuilds every lab, the abutment bench and the block from source
-(`make -jN block abut`; the central cells are every lab there is so far), then runs
+(`make -jN` of the central cells of `rule(central_cells)` first, then `make -jN block abut`, which builds
+the other labs side by side with the block that routes them all), then runs
 `tests/*.test.tcl` side by side and prints them in file order. `-j N` sets the cores (default: all).
 A missing kit prints `NOKIT` and fails. `DULAB_LABS="aoi21_1"` narrows a test to some labs when
 developing (CI leaves it unset).
