@@ -32,7 +32,7 @@ proc gen::um {nm} { format %.3f [expr {$nm / 1000.0}] }
 proc gen::Rules {} {
     variable R
     foreach {k v} {
-        site site_width  height cell_height  strap li_rail_width  cut contact_size  cutsp contact_space
+        site site_width  height cell_height  strap li_rail_width  cut contact_size  cutsp contact_space  lidrc li_space_drc
         cenc contact_diff_enc  lisp li_space_relaxed  polysp poly_space_relaxed  edgediff edge_diff
         edgepoly edge_poly  lienc li_contact_enc  gatecut gen_gate_contact  diffsp gen_diff_space
         cendenc gen_contact_diff_end  endcap gen_poly_endcap  penc gen_contact_poly_enc
@@ -545,19 +545,15 @@ proc gen::Geometry {cell order ns ps ncols pcols routes shape forcesites outs} {
         lassign [dict get $L padli] y1 y2
         dict set items pad$k [list px$k [expr {4*$k - 2}] [lindex $order $k-1] [list [list [expr {-$R(lienc)}] $y1 [expr {$R(cut) + $R(lienc)}] $y2]] pad]
     }
-    # Climbs: a vertical li1 from the nfet row's bar level to the pfet row's pb bar. Where a column of
-    # its own net stands at the slot, the climb is that column's x.
+    # Climbs: a vertical li1 from the nfet row's bar level to the pfet row's pb bar. A column of its
+    # own net at the slot joins it by a stub at each of those levels, so the column stays beside its
+    # gate (a climb pushed out by a pad would otherwise widen the terminal's diffusion with it).
     lassign [dict get $L nbar] nb1 nb2
     lassign [dict get $L pb] pb1 pb2
     dict for {x o} $routes {
         foreach d [lindex $o 1] {
             set v dr$d
             dict set items $v [list $v $d $x [list [list 0 $nb1 $R(cut) $pb2]] drop]
-            foreach pl {n p} {
-                if {[dict exists $items c$pl$d] && [lindex [dict get $items c$pl$d] 2] eq $x} {
-                    lappend C [list $v c$pl$d 0] [list c$pl$d $v 0]
-                }
-            }
         }
     }
     # A bar runs left to right between its ends, in key order.
@@ -579,13 +575,16 @@ proc gen::Geometry {cell order ns ps ncols pcols routes shape forcesites outs} {
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             set b [dict get $items [lindex $names $j]]
             lassign $b vb kb xb rb
-            if {$xa eq $xb} continue
+            # Two pieces of one net at different slots keep li.3 apart, so no notch is left between
+            # them; at one slot (a column and its climb) the stubs fill the gap.
+            if {$xa eq $xb && $ka == $kb} continue
+            set sp [expr {$xa eq $xb ? $R(lidrc) : $R(lisp)}]
             set d -Inf
             foreach p $ra {
                 foreach q $rb {
                     set gy [expr {max([lindex $q 1] - [lindex $p 3], [lindex $p 1] - [lindex $q 3])}]
-                    if {$gy >= $R(lisp)} continue
-                    set d [expr {max($d, [lindex $p 2] + $R(lisp) - [lindex $q 0])}]
+                    if {$gy >= $sp} continue
+                    set d [expr {max($d, [lindex $p 2] + $sp - [lindex $q 0])}]
                 }
             }
             if {$d == -Inf} continue
@@ -686,6 +685,19 @@ proc gen::NetRects {p x} {
     lassign [dict get $p routes $x] cost drops pseg nspan
     set L [dict get $p levels]
     set c $R(cut); set e $R(lienc)
+    set items [dict get $p items]
+    foreach d $drops {
+        set xd [X $p dr$d]
+        foreach pl {n p} lv {nbar pb} ext [list $e 0] {
+            if {[dict exists $items c$pl$d] && [lindex [dict get $items c$pl$d] 2] eq $x} {
+                set xc [X $p c$pl$d]
+                lassign [dict get $L $lv] y1 y2
+                # In the nfet row the column and the climb stand side by side up to the column's top.
+                if {$pl eq "n"} { set y2 [dict get $L ntopli] }
+                lappend out [list [expr {min($xc - $ext, $xd)}] $y1 [expr {max($xc + $c + $ext, $xd + $c)}] $y2]
+            }
+        }
+    }
     foreach s $nspan {
         lassign $s a b
         set x1 [expr {[NodeX $p n $a $x] - ([dict exists $p items cn$a] ? $e : 0)}]

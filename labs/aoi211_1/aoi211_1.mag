@@ -43,13 +43,13 @@ rect 304 93 378 127
 rect 304 59 314 93
 rect 348 59 378 93
 rect 304 47 378 59
-rect 408 161 518 177
-rect 408 127 476 161
-rect 510 127 518 161
-rect 408 93 518 127
-rect 408 59 476 93
-rect 510 59 518 93
-rect 408 47 518 59
+rect 408 161 460 177
+rect 408 127 418 161
+rect 452 127 460 161
+rect 408 93 460 127
+rect 408 59 418 93
+rect 452 59 460 93
+rect 408 47 460 59
 << pdiff >>
 rect 27 411 79 497
 rect 27 377 35 411
@@ -73,13 +73,13 @@ rect 193 309 203 343
 rect 237 309 274 343
 rect 193 297 274 309
 rect 304 297 378 497
-rect 408 411 518 497
-rect 408 377 476 411
-rect 510 377 518 411
-rect 408 343 518 377
-rect 408 309 476 343
-rect 510 309 518 343
-rect 408 297 518 309
+rect 408 411 460 497
+rect 408 377 418 411
+rect 452 377 460 411
+rect 408 343 460 377
+rect 408 309 418 343
+rect 452 309 460 343
+rect 408 297 460 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
@@ -87,8 +87,8 @@ rect 203 127 237 161
 rect 203 59 237 93
 rect 314 127 348 161
 rect 314 59 348 93
-rect 476 127 510 161
-rect 476 59 510 93
+rect 418 127 452 161
+rect 418 59 452 93
 << pdiffc >>
 rect 35 377 69 411
 rect 35 309 69 343
@@ -96,8 +96,8 @@ rect 119 451 153 485
 rect 119 383 153 417
 rect 203 377 237 411
 rect 203 309 237 343
-rect 476 377 510 411
-rect 476 309 510 343
+rect 418 377 452 411
+rect 418 309 452 343
 << poly >>
 rect 79 497 109 523
 rect 163 497 193 523
@@ -153,8 +153,10 @@ rect 203 411 237 427
 rect 203 343 237 377
 rect 69 309 203 321
 rect 35 287 237 309
-rect 476 411 510 427
-rect 476 343 510 377
+rect 418 411 452 427
+rect 418 343 452 377
+rect 452 309 510 321
+rect 418 287 510 309
 rect 17 215 33 249
 rect 67 215 83 249
 rect 164 215 180 249
@@ -163,18 +165,21 @@ rect 268 215 284 249
 rect 318 215 334 249
 rect 372 215 388 249
 rect 422 215 438 249
+rect 476 177 510 287
 rect 35 161 69 177
 rect 35 93 69 127
 rect 203 161 237 177
 rect 203 93 237 127
 rect 314 161 348 177
 rect 314 93 348 127
-rect 476 161 510 309
-rect 476 93 510 127
 rect 187 59 203 93
 rect 237 59 253 93
-rect 460 59 476 93
-rect 510 59 526 93
+rect 402 161 510 177
+rect 402 127 418 161
+rect 452 127 510 161
+rect 402 93 510 127
+rect 402 59 418 93
+rect 452 59 510 93
 rect 35 17 69 59
 rect 314 17 348 59
 rect 0 -17 29 17
@@ -192,7 +197,7 @@ rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
 rect 203 127 237 161
-rect 476 127 510 161
+rect 418 127 452 161
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -209,11 +214,11 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 191 161 522 167
+rect 191 161 464 167
 rect 191 127 203 161
-rect 237 127 476 161
-rect 510 127 522 161
-rect 191 121 522 127
+rect 237 127 418 161
+rect 452 127 464 161
+rect 191 121 464 127
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17

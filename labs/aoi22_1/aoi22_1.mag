@@ -14,12 +14,12 @@ rect 0 0 552 261
 rect 79 47 109 177
 rect 163 47 193 177
 rect 274 47 304 177
-rect 416 47 446 177
+rect 378 47 408 177
 << scpmoshvt >>
 rect 79 297 109 497
 rect 163 297 193 497
 rect 274 297 304 497
-rect 416 297 446 497
+rect 378 297 408 497
 << ndiff >>
 rect 27 161 79 177
 rect 27 127 35 161
@@ -36,14 +36,14 @@ rect 193 93 274 127
 rect 193 59 203 93
 rect 237 59 274 93
 rect 193 47 274 59
-rect 304 47 416 177
-rect 446 161 498 177
-rect 446 127 456 161
-rect 490 127 498 161
-rect 446 93 498 127
-rect 446 59 456 93
-rect 490 59 498 93
-rect 446 47 498 59
+rect 304 47 378 177
+rect 408 161 486 177
+rect 408 127 444 161
+rect 478 127 486 161
+rect 408 93 486 127
+rect 408 59 444 93
+rect 478 59 486 93
+rect 408 47 486 59
 << pdiff >>
 rect 27 411 79 497
 rect 27 377 35 411
@@ -69,27 +69,27 @@ rect 193 343 274 377
 rect 193 309 207 343
 rect 241 309 274 343
 rect 193 297 274 309
-rect 304 411 416 497
-rect 304 377 372 411
-rect 406 377 416 411
-rect 304 343 416 377
-rect 304 309 372 343
-rect 406 309 416 343
-rect 304 297 416 309
-rect 446 485 502 497
-rect 446 451 460 485
-rect 494 451 502 485
-rect 446 417 502 451
-rect 446 383 460 417
-rect 494 383 502 417
-rect 446 297 502 383
+rect 304 411 378 497
+rect 304 377 314 411
+rect 348 377 378 411
+rect 304 343 378 377
+rect 304 309 314 343
+rect 348 309 378 343
+rect 304 297 378 309
+rect 408 485 460 497
+rect 408 451 418 485
+rect 452 451 460 485
+rect 408 417 460 451
+rect 408 383 418 417
+rect 452 383 460 417
+rect 408 297 460 383
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
 rect 203 127 237 161
 rect 203 59 237 93
-rect 456 127 490 161
-rect 456 59 490 93
+rect 444 127 478 161
+rect 444 59 478 93
 << pdiffc >>
 rect 35 377 69 411
 rect 35 309 69 343
@@ -98,15 +98,15 @@ rect 119 383 153 417
 rect 207 451 241 485
 rect 207 377 241 411
 rect 207 309 241 343
-rect 372 377 406 411
-rect 372 309 406 343
-rect 460 451 494 485
-rect 460 383 494 417
+rect 314 377 348 411
+rect 314 309 348 343
+rect 418 451 452 485
+rect 418 383 452 417
 << poly >>
 rect 79 497 109 523
 rect 163 497 193 523
 rect 274 497 304 523
-rect 416 497 446 523
+rect 378 497 408 523
 rect 79 265 109 297
 rect 23 249 109 265
 rect 23 215 33 249
@@ -115,7 +115,7 @@ rect 23 199 109 215
 rect 79 177 109 199
 rect 163 265 193 297
 rect 274 265 304 297
-rect 416 265 446 297
+rect 378 265 408 297
 rect 163 249 224 265
 rect 163 215 180 249
 rect 214 215 224 249
@@ -124,17 +124,17 @@ rect 274 249 328 265
 rect 274 215 284 249
 rect 318 215 328 249
 rect 274 199 328 215
-rect 416 249 504 265
-rect 416 215 460 249
+rect 378 249 504 265
+rect 378 215 460 249
 rect 494 215 504 249
-rect 416 199 504 215
+rect 378 199 504 215
 rect 163 177 193 199
 rect 274 177 304 199
-rect 416 177 446 199
+rect 378 177 408 199
 rect 79 21 109 47
 rect 163 21 193 47
 rect 274 21 304 47
-rect 416 21 446 47
+rect 378 21 408 47
 << polycont >>
 rect 33 215 67 249
 rect 180 215 214 249
@@ -150,21 +150,23 @@ rect 431 527 489 561
 rect 523 527 552 561
 rect 119 485 153 527
 rect 191 451 207 485
-rect 241 451 460 485
-rect 494 451 510 485
+rect 241 451 418 485
+rect 452 451 468 485
 rect 35 411 69 427
 rect 35 343 69 377
 rect 119 417 153 451
 rect 119 367 153 383
 rect 207 411 241 451
-rect 460 417 494 451
-rect 356 377 372 411
-rect 406 377 422 411
+rect 418 417 452 451
+rect 298 377 314 411
+rect 348 377 364 411
 rect 207 343 241 377
 rect 69 309 207 321
 rect 35 287 241 309
-rect 372 343 406 377
-rect 460 367 494 383
+rect 314 343 348 377
+rect 418 367 452 383
+rect 348 309 406 321
+rect 314 287 406 309
 rect 17 215 33 249
 rect 67 215 83 249
 rect 164 215 180 249
@@ -175,15 +177,15 @@ rect 35 161 69 177
 rect 35 93 69 127
 rect 203 161 237 177
 rect 203 93 237 127
-rect 372 93 406 309
+rect 372 93 406 287
 rect 444 215 460 249
 rect 494 215 510 249
 rect 187 59 203 93
 rect 237 59 406 93
-rect 456 161 490 177
-rect 456 93 490 127
+rect 444 161 478 177
+rect 444 93 478 127
 rect 35 17 69 59
-rect 456 17 490 59
+rect 444 17 478 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17

@@ -12,12 +12,12 @@ rect -38 261 498 582
 rect 0 0 460 261
 << scnmos >>
 rect 79 47 109 177
-rect 217 47 247 177
-rect 321 47 351 177
+rect 199 47 229 177
+rect 303 47 333 177
 << scpmoshvt >>
 rect 79 297 109 497
-rect 217 297 247 497
-rect 321 297 351 497
+rect 199 297 229 497
+rect 303 297 333 497
 << ndiff >>
 rect 27 161 79 177
 rect 27 127 35 161
@@ -26,15 +26,15 @@ rect 27 93 79 127
 rect 27 59 35 93
 rect 69 59 79 93
 rect 27 47 79 59
-rect 109 47 217 177
-rect 247 47 321 177
-rect 351 161 403 177
-rect 351 127 361 161
-rect 395 127 403 161
-rect 351 93 403 127
-rect 351 59 361 93
-rect 395 59 403 93
-rect 351 47 403 59
+rect 109 47 199 177
+rect 229 47 303 177
+rect 333 161 385 177
+rect 333 127 343 161
+rect 377 127 385 161
+rect 333 93 385 127
+rect 333 59 343 93
+rect 377 59 385 93
+rect 333 47 385 59
 << pdiff >>
 rect 27 411 79 497
 rect 27 377 35 411
@@ -43,74 +43,74 @@ rect 27 343 79 377
 rect 27 309 35 343
 rect 69 309 79 343
 rect 27 297 79 309
-rect 109 485 217 497
+rect 109 485 199 497
 rect 109 451 119 485
-rect 153 451 217 485
-rect 109 417 217 451
+rect 153 451 199 485
+rect 109 417 199 451
 rect 109 383 119 417
-rect 153 383 217 417
-rect 109 297 217 383
-rect 247 411 321 497
-rect 247 377 257 411
-rect 291 377 321 411
-rect 247 343 321 377
-rect 247 309 257 343
-rect 291 309 321 343
-rect 247 297 321 309
-rect 351 479 403 497
-rect 351 445 361 479
-rect 395 445 403 479
-rect 351 411 403 445
-rect 351 377 361 411
-rect 395 377 403 411
-rect 351 343 403 377
-rect 351 309 361 343
-rect 395 309 403 343
-rect 351 297 403 309
+rect 153 383 199 417
+rect 109 297 199 383
+rect 229 411 303 497
+rect 229 377 239 411
+rect 273 377 303 411
+rect 229 343 303 377
+rect 229 309 239 343
+rect 273 309 303 343
+rect 229 297 303 309
+rect 333 479 385 497
+rect 333 445 343 479
+rect 377 445 385 479
+rect 333 411 385 445
+rect 333 377 343 411
+rect 377 377 385 411
+rect 333 343 385 377
+rect 333 309 343 343
+rect 377 309 385 343
+rect 333 297 385 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
-rect 361 127 395 161
-rect 361 59 395 93
+rect 343 127 377 161
+rect 343 59 377 93
 << pdiffc >>
 rect 35 377 69 411
 rect 35 309 69 343
 rect 119 451 153 485
 rect 119 383 153 417
-rect 257 377 291 411
-rect 257 309 291 343
-rect 361 445 395 479
-rect 361 377 395 411
-rect 361 309 395 343
+rect 239 377 273 411
+rect 239 309 273 343
+rect 343 445 377 479
+rect 343 377 377 411
+rect 343 309 377 343
 << poly >>
 rect 79 497 109 523
-rect 217 497 247 523
-rect 321 497 351 523
+rect 199 497 229 523
+rect 303 497 333 523
 rect 79 265 109 297
-rect 217 265 247 297
-rect 321 265 351 297
-rect 79 249 167 265
-rect 79 215 123 249
-rect 157 215 167 249
-rect 79 199 167 215
-rect 217 249 271 265
-rect 217 215 227 249
-rect 261 215 271 249
-rect 217 199 271 215
-rect 321 249 375 265
-rect 321 215 331 249
-rect 365 215 375 249
-rect 321 199 375 215
+rect 199 265 229 297
+rect 303 265 333 297
+rect 79 249 149 265
+rect 79 215 105 249
+rect 139 215 149 249
+rect 79 199 149 215
+rect 199 249 253 265
+rect 199 215 209 249
+rect 243 215 253 249
+rect 199 199 253 215
+rect 303 249 357 265
+rect 303 215 313 249
+rect 347 215 357 249
+rect 303 199 357 215
 rect 79 177 109 199
-rect 217 177 247 199
-rect 321 177 351 199
+rect 199 177 229 199
+rect 303 177 333 199
 rect 79 21 109 47
-rect 217 21 247 47
-rect 321 21 351 47
+rect 199 21 229 47
+rect 303 21 333 47
 << polycont >>
-rect 123 215 157 249
-rect 227 215 261 249
-rect 331 215 365 249
+rect 105 215 139 249
+rect 209 215 243 249
+rect 313 215 347 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -122,28 +122,32 @@ rect 119 485 153 527
 rect 35 411 69 427
 rect 35 343 69 377
 rect 119 417 153 451
-rect 361 479 395 527
+rect 343 479 377 527
 rect 119 367 153 383
-rect 257 411 291 427
-rect 257 343 291 377
-rect 69 309 257 321
-rect 35 287 291 309
-rect 361 411 395 445
-rect 361 343 395 377
-rect 361 293 395 309
-rect 35 161 69 287
-rect 107 215 123 249
-rect 157 215 173 249
-rect 211 215 227 249
-rect 261 215 277 249
-rect 315 215 331 249
-rect 365 215 381 249
-rect 35 93 69 127
-rect 361 161 395 177
-rect 361 93 395 127
-rect 19 59 35 93
+rect 239 411 273 427
+rect 17 309 35 321
+rect 239 343 273 377
+rect 69 309 239 321
+rect 17 287 273 309
+rect 343 411 377 445
+rect 343 343 377 377
+rect 343 293 377 309
+rect 17 177 51 287
+rect 89 215 105 249
+rect 139 215 155 249
+rect 193 215 209 249
+rect 243 215 259 249
+rect 297 215 313 249
+rect 347 215 363 249
+rect 17 161 85 177
+rect 17 127 35 161
+rect 69 127 85 161
+rect 17 93 85 127
+rect 17 59 35 93
 rect 69 59 85 93
-rect 361 17 395 59
+rect 343 161 377 177
+rect 343 93 377 127
+rect 343 17 377 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -179,11 +183,11 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 107 215 173 249 0 FreeSans 160 0 0 0 A
+flabel locali 89 215 155 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 211 215 277 249 0 FreeSans 160 0 0 0 B
+flabel locali 193 215 259 249 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 315 215 381 249 0 FreeSans 160 0 0 0 C
+flabel locali 297 215 363 249 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
 flabel locali 35 59 69 177 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output

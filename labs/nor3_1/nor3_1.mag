@@ -13,11 +13,11 @@ rect 0 0 460 261
 << scnmos >>
 rect 79 47 109 177
 rect 167 47 197 177
-rect 274 47 304 177
+rect 303 47 333 177
 << scpmoshvt >>
 rect 79 297 109 497
 rect 167 297 197 497
-rect 274 297 304 497
+rect 303 297 333 497
 << ndiff >>
 rect 27 161 79 177
 rect 27 127 35 161
@@ -33,20 +33,20 @@ rect 109 93 167 127
 rect 109 59 123 93
 rect 157 59 167 93
 rect 109 47 167 59
-rect 197 161 274 177
+rect 197 161 303 177
 rect 197 127 211 161
-rect 245 127 274 161
-rect 197 93 274 127
+rect 245 127 303 161
+rect 197 93 303 127
 rect 197 59 211 93
-rect 245 59 274 93
-rect 197 47 274 59
-rect 304 161 414 177
-rect 304 127 372 161
-rect 406 127 414 161
-rect 304 93 414 127
-rect 304 59 372 93
-rect 406 59 414 93
-rect 304 47 414 59
+rect 245 59 303 93
+rect 197 47 303 59
+rect 333 161 385 177
+rect 333 127 343 161
+rect 377 127 385 161
+rect 333 93 385 127
+rect 333 59 343 93
+rect 377 59 385 93
+rect 333 47 385 59
 << pdiff >>
 rect 27 479 79 497
 rect 27 445 35 479
@@ -59,14 +59,14 @@ rect 27 309 35 343
 rect 69 309 79 343
 rect 27 297 79 309
 rect 109 297 167 497
-rect 197 297 274 497
-rect 304 411 414 497
-rect 304 377 372 411
-rect 406 377 414 411
-rect 304 343 414 377
-rect 304 309 372 343
-rect 406 309 414 343
-rect 304 297 414 309
+rect 197 297 303 497
+rect 333 411 385 497
+rect 333 377 343 411
+rect 377 377 385 411
+rect 333 343 385 377
+rect 333 309 343 343
+rect 377 309 385 343
+rect 333 297 385 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
@@ -74,18 +74,18 @@ rect 123 127 157 161
 rect 123 59 157 93
 rect 211 127 245 161
 rect 211 59 245 93
-rect 372 127 406 161
-rect 372 59 406 93
+rect 343 127 377 161
+rect 343 59 377 93
 << pdiffc >>
 rect 35 445 69 479
 rect 35 377 69 411
 rect 35 309 69 343
-rect 372 377 406 411
-rect 372 309 406 343
+rect 343 377 377 411
+rect 343 309 377 343
 << poly >>
 rect 79 497 109 523
 rect 167 497 197 523
-rect 274 497 304 523
+rect 303 497 333 523
 rect 79 265 109 297
 rect 23 249 109 265
 rect 23 215 33 249
@@ -93,24 +93,24 @@ rect 67 215 109 249
 rect 23 199 109 215
 rect 79 177 109 199
 rect 167 265 197 297
-rect 274 265 304 297
-rect 167 249 224 265
-rect 167 215 180 249
-rect 214 215 224 249
-rect 167 199 224 215
-rect 274 249 328 265
-rect 274 215 284 249
-rect 318 215 328 249
-rect 274 199 328 215
+rect 303 265 333 297
+rect 167 249 253 265
+rect 167 215 209 249
+rect 243 215 253 249
+rect 167 199 253 215
+rect 303 249 357 265
+rect 303 215 313 249
+rect 347 215 357 249
+rect 303 199 357 215
 rect 167 177 197 199
-rect 274 177 304 199
+rect 303 177 333 199
 rect 79 21 109 47
 rect 167 21 197 47
-rect 274 21 304 47
+rect 303 21 333 47
 << polycont >>
 rect 33 215 67 249
-rect 180 215 214 249
-rect 284 215 318 249
+rect 209 215 243 249
+rect 313 215 347 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -121,27 +121,36 @@ rect 431 527 460 561
 rect 35 479 69 527
 rect 35 411 69 445
 rect 35 343 69 377
+rect 343 411 377 427
+rect 343 343 377 377
 rect 35 293 69 309
-rect 372 411 406 427
-rect 372 343 406 377
+rect 121 309 343 321
+rect 377 309 435 321
+rect 121 287 435 309
 rect 17 215 33 249
 rect 67 215 83 249
-rect 164 215 180 249
-rect 214 215 230 249
-rect 268 215 284 249
-rect 318 215 334 249
+rect 121 177 155 287
+rect 193 215 209 249
+rect 243 215 259 249
+rect 297 215 313 249
+rect 347 215 363 249
+rect 401 177 435 287
 rect 35 161 69 177
 rect 35 93 69 127
-rect 123 161 157 177
-rect 123 93 157 127
-rect 211 161 245 177
-rect 211 93 245 127
-rect 372 161 406 309
-rect 372 93 406 127
+rect 107 161 173 177
+rect 107 127 123 161
+rect 157 127 173 161
+rect 107 93 173 127
 rect 107 59 123 93
 rect 157 59 173 93
-rect 356 59 372 93
-rect 406 59 422 93
+rect 211 161 245 177
+rect 211 93 245 127
+rect 327 161 435 177
+rect 327 127 343 161
+rect 377 127 435 161
+rect 327 93 435 127
+rect 327 59 343 93
+rect 377 59 435 93
 rect 35 17 69 59
 rect 211 17 245 59
 rect 0 -17 29 17
@@ -156,8 +165,6 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 123 127 157 161
-rect 372 127 406 161
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -172,11 +179,6 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 111 161 418 167
-rect 111 127 123 161
-rect 157 127 372 161
-rect 406 127 418 161
-rect 111 121 418 127
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -188,11 +190,11 @@ rect 0 -48 460 -17
 << labels >>
 flabel locali 17 215 83 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 164 215 230 249 0 FreeSans 160 0 0 0 B
+flabel locali 193 215 259 249 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 C
+flabel locali 297 215 363 249 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
-flabel locali 123 93 157 127 0 FreeSans 160 0 0 0 Y
+flabel locali 123 59 157 177 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 0 496 460 592 0 FreeSans 160 0 0 0 VPWR
 port 5 nsew power bidirectional

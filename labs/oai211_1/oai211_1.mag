@@ -43,13 +43,13 @@ rect 197 59 211 93
 rect 245 59 274 93
 rect 197 47 274 59
 rect 304 47 378 177
-rect 408 161 518 177
-rect 408 127 476 161
-rect 510 127 518 161
-rect 408 93 518 127
-rect 408 59 476 93
-rect 510 59 518 93
-rect 408 47 518 59
+rect 408 161 460 177
+rect 408 127 418 161
+rect 452 127 460 161
+rect 408 93 460 127
+rect 408 59 418 93
+rect 452 59 460 93
+rect 408 47 460 59
 << pdiff >>
 rect 27 479 79 497
 rect 27 445 35 479
@@ -76,13 +76,13 @@ rect 304 417 378 451
 rect 304 383 314 417
 rect 348 383 378 417
 rect 304 297 378 383
-rect 408 411 518 497
-rect 408 377 476 411
-rect 510 377 518 411
-rect 408 343 518 377
-rect 408 309 476 343
-rect 510 309 518 343
-rect 408 297 518 309
+rect 408 411 460 497
+rect 408 377 418 411
+rect 452 377 460 411
+rect 408 343 460 377
+rect 408 309 418 343
+rect 452 309 460 343
+rect 408 297 460 309
 << ndiffc >>
 rect 35 127 69 161
 rect 35 59 69 93
@@ -90,8 +90,8 @@ rect 123 127 157 161
 rect 123 59 157 93
 rect 211 127 245 161
 rect 211 59 245 93
-rect 476 127 510 161
-rect 476 59 510 93
+rect 418 127 452 161
+rect 418 59 452 93
 << pdiffc >>
 rect 35 445 69 479
 rect 35 377 69 411
@@ -100,8 +100,8 @@ rect 207 377 241 411
 rect 207 309 241 343
 rect 314 451 348 485
 rect 314 383 348 417
-rect 476 377 510 411
-rect 476 309 510 343
+rect 418 377 452 411
+rect 418 309 452 343
 << poly >>
 rect 79 497 109 523
 rect 167 497 197 523
@@ -157,9 +157,10 @@ rect 207 411 241 427
 rect 207 343 241 377
 rect 314 417 348 451
 rect 314 367 348 383
-rect 476 411 510 427
-rect 476 343 510 377
-rect 241 309 476 321
+rect 418 411 452 427
+rect 418 343 452 377
+rect 241 309 418 321
+rect 452 309 510 321
 rect 207 287 510 309
 rect 17 215 33 249
 rect 67 215 83 249
@@ -169,20 +170,23 @@ rect 268 215 284 249
 rect 318 215 334 249
 rect 372 215 388 249
 rect 422 215 438 249
+rect 476 177 510 287
 rect 35 161 69 177
 rect 35 93 69 127
 rect 123 161 157 177
 rect 123 93 157 127
 rect 211 161 245 177
 rect 211 93 245 127
-rect 476 161 510 287
-rect 476 93 510 127
+rect 402 161 510 177
+rect 402 127 418 161
+rect 452 127 510 161
+rect 402 93 510 127
 rect 19 59 35 93
 rect 69 59 85 93
 rect 195 59 211 93
 rect 245 59 261 93
-rect 460 59 476 93
-rect 510 59 526 93
+rect 402 59 418 93
+rect 452 59 510 93
 rect 123 17 157 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -239,7 +243,7 @@ flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 B1
 port 3 nsew signal input
 flabel locali 372 215 438 249 0 FreeSans 160 0 0 0 C1
 port 4 nsew signal input
-flabel locali 476 59 510 177 0 FreeSans 160 0 0 0 Y
+flabel locali 207 293 241 427 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
 flabel metal1 0 496 552 592 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional

@@ -40,13 +40,13 @@ rect 197 93 274 127
 rect 197 59 211 93
 rect 245 59 274 93
 rect 197 47 274 59
-rect 304 161 414 177
-rect 304 127 372 161
-rect 406 127 414 161
-rect 304 93 414 127
-rect 304 59 372 93
-rect 406 59 414 93
-rect 304 47 414 59
+rect 304 161 357 177
+rect 304 127 315 161
+rect 349 127 357 161
+rect 304 93 357 127
+rect 304 59 315 93
+rect 349 59 357 93
+rect 304 47 357 59
 << pdiff >>
 rect 27 479 79 497
 rect 27 445 35 479
@@ -80,8 +80,8 @@ rect 123 127 157 161
 rect 123 59 157 93
 rect 211 127 245 161
 rect 211 59 245 93
-rect 372 127 406 161
-rect 372 59 406 93
+rect 315 127 349 161
+rect 315 59 349 93
 << pdiffc >>
 rect 35 445 69 479
 rect 35 377 69 411
@@ -143,20 +143,23 @@ rect 164 215 180 249
 rect 214 215 230 249
 rect 268 215 284 249
 rect 318 215 334 249
+rect 372 177 406 287
 rect 35 161 69 177
 rect 35 93 69 127
 rect 123 161 157 177
 rect 123 93 157 127
 rect 211 161 245 177
 rect 211 93 245 127
-rect 372 161 406 287
-rect 372 93 406 127
+rect 299 161 406 177
+rect 299 127 315 161
+rect 349 127 406 161
+rect 299 93 406 127
 rect 19 59 35 93
 rect 69 59 85 93
 rect 195 59 211 93
 rect 245 59 261 93
-rect 356 59 372 93
-rect 406 59 422 93
+rect 299 59 315 93
+rect 349 59 406 93
 rect 123 17 157 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -206,7 +209,7 @@ flabel locali 164 215 230 249 0 FreeSans 160 0 0 0 A2
 port 2 nsew signal input
 flabel locali 268 215 334 249 0 FreeSans 160 0 0 0 B1
 port 3 nsew signal input
-flabel locali 207 293 241 427 0 FreeSans 160 0 0 0 Y
+flabel locali 315 59 349 177 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 0 496 460 592 0 FreeSans 160 0 0 0 VPWR
 port 5 nsew power bidirectional
