@@ -180,8 +180,8 @@ Six labs are drawn by the cell generator from their schematic's netlist, with no
 | lab | function | sites (kit twin) | planes | breaks (minimum) | gate order | met1 |
 |---|---|---|---|---|---|---|
 | nand3_1 | !(A & B & C) | 5 (nand3_1: 4) | 3 + 3, dual | 0 (0) | A B C | none |
-| nor3_1 | !(A \| B \| C) | 5 (nor3_1: 4) | 3 + 3, dual | 0 (0) | A B C | Y in the nfet row |
-| oai21_1 | !((A1 \| A2) & B1) | 5 (o21ai_1: 4) | 3 + 3, dual | 0 (0) | A2 A1 B1 | n1 in the nfet row |
+| nor3_1 | !(A \| B \| C) | 5 (nor3_1: 4) | 3 + 3, dual | 0 (0) | A B C | none |
+| oai21_1 | !((A1 \| A2) & B1) | 5 (o21ai_1: 4) | 3 + 3, dual | 0 (0) | A1 A2 B1 | n1 in the nfet row |
 | aoi22_1 | !((A1 & A2) \| (B1 & B2)) | 6 (a22oi_1: 6) | 4 + 4, dual | 0 (0) | A2 A1 B1 B2 | none |
 | aoi211_1 | !((A1 & A2) \| B1 \| C1) | 6 (a211oi_1: 6) | 4 + 4, dual | 0 (0) | A2 A1 B1 C1 | Y in the nfet row |
 | oai211_1 | !((A1 \| A2) & B1 & C1) | 6 (o211ai_1: 6) | 4 + 4, dual | 0 (0) | A1 A2 B1 C1 | n1 in the nfet row |
@@ -200,12 +200,13 @@ times. What it does:
   bar at the lower cuts (their li1 is enclosed at the sides, as the strap's margin leaves no 0.08
   below); in the pfet row one bar along the bottom and one along the top, which may pass a column
   of another net whose contacts keep to the other half; between the planes vertical climbs, each
-  between two poly pads. A bar cannot pass another net's column in the nfet row (two contacts fill
-  its height), so a net split by a VGND column there is joined on met1, one bar over the upper
-  cuts, clear of every pin's access point. Each routing is scored by met1 joins and climbs; the six
-  cheapest of each order and orientation are placed, and the narrowest wins, then the cheapest:
-  met1 is used only where li1 cannot join a net or would cost a site (nor3_1: two climbs in li1
-  need 6 sites, one climb and a met1 bar 5).
+  between two poly pads, joined to the net's columns at that slot by stubs so that a column stays
+  beside its gate. A bar cannot pass another net's column in the nfet row (two contacts fill its
+  height), so a net split by a VGND column there with no way round through the pfet row (oai21_1's
+  and oai211_1's n1, aoi211_1's Y) is joined on met1, one bar over the upper cuts, clear of every
+  pin's access point. Each routing is scored by met1 joins and climbs; the six cheapest of each
+  order and orientation are placed, and the narrowest wins, then the cheapest: met1 is used only
+  where li1 cannot join a net or would cost a site.
 - x positions: every spacing (contact to gate, gates, poly pads 0.25 um apart and from the other
   gates, li1 0.19 um between nets, a break's 0.27 um of diffusion, the cell's edges) is a difference
   constraint between items in their left-to-right order, solved for the least x of each (longest
