@@ -45,6 +45,12 @@ if {[catch {
     }
     select top cell
     save abut
+    # The GDS holds each cell's own shapes where it is placed, as the flow's merged GDS of a block
+    # does (each cell written alone, merged by KLayout): Magic's hierarchical output would add shapes
+    # of its own in the bench cell where neighbours' implants meet (a 5 nm nsdm sliver between a tap
+    # and a flipped row's cell, from Magic's implant of the kit tap against the tap's kit GDS), which
+    # no placed block contains.
+    cif *hier write disable
     gds write abut.gds
     flatten abut_flat
     load abut_flat
