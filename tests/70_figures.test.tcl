@@ -35,11 +35,15 @@ foreach cell [labs] {
     # The ratio to the goal, as the other figures' ratio to the kit twin.
     dict set figs "$cell grade_time" [expr {$s / double($::rule(goal_grade_s))}]
 }
+# A course of 40 students x 16 labs on 8 cores, when the record holds one (bench -students).
+if {[regexp -line {^course_40x16_min ([0-9.]+)} $bench - m]} {
+    dict set figs "library course_time" [expr {$m / double($::rule(goal_course_min))}]
+}
 # One verdict per figure: missed and listed, or met and not listed.
 dict for {key r} $figs {
     set missed [expr {$r > 1 + 1e-9}]
     set listed [dict exists $rows $key]
-    puts "  $key: ratio to [expr {[lindex $key 1] eq "grade_time" ? "the goal" : "the kit twin"}] [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
+    puts "  $key: ratio to [expr {[lindex $key 1] in {grade_time course_time} ? "the goal" : "the kit twin"}] [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
     check "figures.[join $key .]" {$missed == $listed} \
         "[expr {$missed ? "missed (ratio [format %.2f $r]) but not in unmet.txt" : "met (ratio [format %.2f $r]) but unmet.txt still lists it"}]"
 }
