@@ -59,8 +59,12 @@ $(OUT)/magic.result: $(MAG) tcl/grade.tcl tcl/magrects.tcl tcl/gdslayers.tcl tcl
 		$(MAGIC) $(abspath tcl/grade.tcl) >magic.log 2>&1 </dev/null; rc=$$?; \
 		test -s magic.result || tclsh $(abspath tcl/magicfail.tcl) -error magic.error -as template.magic \
 			magic.log $$rc magic.step > magic.result; }
+# Written by grade.tcl. The empty recipe makes make look at their times again once magic.result
+# is remade: without one it keeps the times it read first, and the views of a changed layout were
+# not rebuilt (a LEF and Liberty of the old layout beside a datasheet of the new).
 $(OUT)/$(LAB).lvs.spice $(OUT)/$(LAB).lef $(OUT)/bench_tap.gds $(OUT)/bench_array.gds \
 	$(OUT)/benches.txt: $(OUT)/magic.result
+	@:
 
 # The netlist with R and C, from a Magic of its own (tcl/parasitics.tcl): a crash there costs only
 # the simulation, whose row then says why.
@@ -72,6 +76,7 @@ $(OUT)/rcx.result: $(OUT)/magic.result tcl/parasitics.tcl tcl/extract.tcl tcl/ma
 			parasitics.log $$rc 'extracting R and C')" > rcx.result.tmp; fi; \
 		mv rcx.result.tmp rcx.result; }
 $(OUT)/$(LAB).rc.spice: $(OUT)/rcx.result
+	@:
 
 $(OUT)/lvs.result: $(OUT)/$(LAB).lvs.spice $(SCH) tcl/lvs.tcl
 	tclsh tcl/lvs.tcl $(OUT)/$(LAB).lvs.spice $(SCH) $(LAB) $(@D)/lvs > $@.tmp 2>&1 || true

@@ -59,9 +59,9 @@ foreach cell [labs] {
     foreach corner [dict keys $::rule(corners)] {
         set lib ${cell}__$corner.lib
         lassign [run tclsh tcl/libcmp.tcl $c/$lib $v/$lib] rc out
-        check $cell.view.$lib {$rc == 0} "[string range $out 0 400]"
+        check $cell.view.$lib {$rc == 0} {[string range $out 0 400]}
         lassign [run tclsh tcl/sta_check.tcl $c/$lib build/sta/$cell/$corner] rc out
-        check $cell.sta.$corner {$rc == 0} "[string range $out 0 400]"
+        check $cell.sta.$corner {$rc == 0} {[string range $out 0 400]}
     }
     set tt ${cell}__tt_025C_1v80.lib
     lassign [run tclsh tcl/verilog.tcl --check $c/$cell.v $c/$tt] rc out
@@ -80,5 +80,5 @@ foreach cell [labs] {
     # No kit cell of any size, in any orientation, is within rules.tcl's copy limits of ours (the
     # report's copy row reads the same check on the grade's own GDS written from the paint).
     lassign [run tclsh tcl/kxor.tcl $g/$cell.gds $cell] rc out
-    check $cell.not_a_kit_cell {$rc == 0 && [regexp -line {^kxor_verdict distinct$} $out]} "[string range $out 0 400]"
+    check $cell.not_a_kit_cell {$rc == 0 && [regexp -line {^kxor_verdict distinct$} $out]} {[string range $out 0 400]}
 }

@@ -54,6 +54,7 @@ proc spacing_rule {type} {
 set cases {}
 foreach cell [labs] {
     set f tests/cases/$cell/cases.tcl
+    if {![file exists $f]} { fail report.$cell.cases "no damaged copies: write $f"; continue }
     set found {}
     set i [interp create]
     $i eval {set ::names {}; proc case {name kind args} { if {$kind eq "ci:spacing_cut"} { lappend ::names $name } }}
