@@ -29,12 +29,8 @@ export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.60
 
 # Every lab cell in both row orientations: after global placement orient.tcl sets two instances of
-# each lab cell on the nearest N row and the nearest FS row.
+# each lab cell on the nearest N row and the nearest FS row and holds them there (FIRM).
 export POST_GLOBAL_PLACE_TCL = $(DULAB_BLOCK_DIR)/orient.tcl
-# Detailed placement only legalises: its wirelength pass (improve_placement) may move a cell one row
-# (DPO_MAX_DISPLACEMENT's default "5 1"), into the other orientation. With eleven lab cells and it on,
-# aoi22_1's N instance ended one row off, in an FS row; with it off, every lab cell kept its row.
-export ENABLE_DPO = 0
 
 # Determinism: a fixed seed for detailed routing.
 export OR_SEED = 1
