@@ -1,6 +1,6 @@
 # aoi211_1: damaged copies of labs/aoi211_1/aoi211_1.mag, drawn by tests/damage_draw.tcl and graded by
 # `dulab grade`. Format: tests/cases/README.md. Coordinates are the generated layout's (tcl/gen.tcl,
-# order A2 A1 B1 C1: gates at x 0.395, 0.795 (pfet 0.815), 1.37, 1.89; nfet row
+# i8-g 9a92697, order A2 A1 B1 C1: gates at x 0.395, 0.815, 1.37, 1.89; nfet row
 # VGND-A2-n1-A1-Y-B1-VGND-C1-Y, the two Y columns joined on met1, Y climbing at the right end).
 # FAILS is the exact set of report rows that must fail; every other row must pass.
 

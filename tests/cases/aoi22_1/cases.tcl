@@ -1,6 +1,6 @@
 # aoi22_1: damaged copies of labs/aoi22_1/aoi22_1.mag, drawn by tests/damage_draw.tcl and graded by
 # `dulab grade`. Format: tests/cases/README.md. Coordinates are the generated layout's (tcl/gen.tcl,
-# order A2 A1 B1 B2: gates at x 0.395, 0.795 (pfet 0.815), 1.37, 1.89 (pfet 2.08); nfet row
+# i8-g 9a92697, order A2 A1 B1 B2: gates at x 0.395, 0.815, 1.37, 1.89; nfet row
 # VGND-A2-n1-A1-Y-B1-n2-B2-VGND, Y climbing between the pads of B1 and B2).
 # FAILS is the exact set of report rows that must fail; every other row must pass.
 

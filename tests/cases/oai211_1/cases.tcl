@@ -1,6 +1,6 @@
 # oai211_1: damaged copies of labs/oai211_1/oai211_1.mag, drawn by tests/damage_draw.tcl and graded by
 # `dulab grade`. Format: tests/cases/README.md. Coordinates are the generated layout's (tcl/gen.tcl,
-# order A1 A2 B1 C1: gates at x 0.395, 0.835 (pfet 0.795), 1.37, 1.89; nfet row
+# i8-g 9a92697, order A1 A2 B1 C1: gates at x 0.395, 0.835, 1.37, 1.89; nfet row
 # n1-A1-VGND-A2-n1-B1-n2-C1-Y, the two n1 columns joined on met1, Y climbing at the right end).
 # FAILS is the exact set of report rows that must fail; every other row must pass.
 

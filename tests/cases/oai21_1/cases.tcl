@@ -1,6 +1,6 @@
 # oai21_1: damaged copies of labs/oai21_1/oai21_1.mag, drawn by tests/damage_draw.tcl and graded by
 # `dulab grade`. Format: tests/cases/README.md. Coordinates are the generated layout's (tcl/gen.tcl,
-# order A2 A1 B1: gates at x 0.395, 0.835 (pfet 0.795), 1.37; in the nfet row n1, VGND, n1, Y from
+# i8-g 9a92697, order A1 A2 B1: gates at x 0.395, 0.835, 1.37; in the nfet row n1, VGND, n1, Y from
 # left to right, the two n1 columns joined on met1; Y climbing at the right end).
 # FAILS is the exact set of report rows that must fail; every other row must pass.
 
@@ -9,7 +9,7 @@ case spacing_cut ci:spacing_cut {drc_magic drc_klayout spacing} \
     paint_um locali 1.67 1.075 1.735 1.245
 }
 case contact_removed ci:only_contact_removed {lvs sim} \
-    "the only contact of A1's poly pad, poly and li1 left whole: pin A1 no longer reaches gate A1,
+    "the only contact of A2's poly pad, poly and li1 left whole: pin A2 no longer reaches gate A2,
      whose gates float" {
     erase_um polycont 0.9 1.075 1.07 1.245
     paint_um poly 0.9 1.075 1.07 1.245
@@ -21,14 +21,14 @@ case inputs_swapped ci:inputs_swapped {lvs sim} \
     swap_labels A1 B1
 }
 case one_contact_less planted:one_contact_less {contacts} \
-    "the upper of VGND's two nfet contacts (the column between A2 and A1), diffusion and li1 left
+    "the upper of VGND's two nfet contacts (the column between A1 and A2), diffusion and li1 left
      whole: LVS still matches, one yield point lost" {
     erase_um ndiffc 0.615 0.635 0.785 0.805
     paint_um ndiff 0.615 0.635 0.785 0.805
     paint_um locali 0.615 0.635 0.785 0.805
 }
 case poly_relaxed planted:poly_relaxed {spacing} \
-    "A1's pad grows 0.02 to the right, 0.23 um from gate B1: legal for poly.2 (0.21), under the
+    "A2's pad grows 0.02 to the right, 0.23 um from gate B1: legal for poly.2 (0.21), under the
      course's 0.25" {
     paint_um poly 1.12 0.995 1.14 1.325
 }
