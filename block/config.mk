@@ -29,7 +29,7 @@ export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.60
 
 # Every lab cell in both row orientations: after global placement orient.tcl sets two instances of
-# each lab cell on the nearest N row and the nearest FS row.
+# each lab cell on the nearest N row and the nearest FS row and holds them there (FIRM).
 export POST_GLOBAL_PLACE_TCL = $(DULAB_BLOCK_DIR)/orient.tcl
 
 # Determinism: a fixed seed for detailed routing.
