@@ -61,11 +61,31 @@ set rule(char_window_doublings) 3
 # sim.tcl's max step over its one transient (every arc and vector side by side): 5 ps moved
 # bridge5_1's delays by 0.1 ps against 1 ps and took 20 s where 1 ps took 51.
 set rule(sim_step)         5e-12
-# char.tcl forces at most char_steps steps per transient (max step = run length / char_steps, never
-# below char_min_step). Against 20000, 2000 moved nand2_1's tables by 0.24 % at most (5.6 ps at the
-# ss grid's largest load) and took a third of the time; a 5 ps floor instead moved them 2.3 %.
+# char.tcl's fixed step: 1/char_steps of a point's run at its usual windows, never below
+# char_min_step. Against 20000, 2000 moved nand2_1's tables by 0.24 % at most (5.6 ps at the ss
+# grid's largest load) and took a third of the time; a 5 ps floor instead moved them 2.3 %.
 set rule(char_min_step)    1e-12
 set rule(char_steps)       2000
+# The table decks step adaptively: ngspice's truncation-error control with these options (its
+# defaults, chgtol 1e-14 C above a whole small-load edge's charge and trtol 7, let 20-ps steps
+# through a 20-ps edge), steps at most char_stretch x the fixed step. One oai22_1 vector's tt table
+# against the fixed step: trtol 1 and stretch 2 moved delays and slews by up to 0.64 of
+# rule(lib_tolerance) at 0.60 of the time; trtol 0.15 and stretch 32 by up to 0.31 at 0.36 (the
+# settled tails take few steps, the edges more and finer ones).
+set rule(char_lte)         {chgtol 1e-18 trtol 0.15}
+set rule(char_stretch)     32
+# Fixed steps where energies are fragile, {slew-row load-column} of the table (0-based: the fastest
+# slew, the smallest load). The column (input power, indexed by slew alone, is read there) runs in
+# the deck the tables were first made with, every vector and the quiet input at fixed steps, as
+# does the documented point. The vectors whose energies the Liberty prints run again at the fixed
+# step on the row, where a small-load fall energy of a few fJ moved by up to 4 % of the power
+# entry under adaptive steps, and at every point whose power entry is under 1/char_fixed_ratio of
+# the terms it is the difference of. An output power entry under char_power_floor (J) runs in the
+# first deck as well: it moves by more than 1 % with any change of the deck around it. 0.1 fJ is
+# rule(libcheck_tolerance)'s floor for internal power.
+set rule(char_fixed_lines) {0 0}
+set rule(char_fixed_ratio) 3
+set rule(char_power_floor) 1e-16
 set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
 set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps
 

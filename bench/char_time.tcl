@@ -11,8 +11,8 @@
 # fraction of rule(lib_tolerance) (tcl/libcmp.tcl's limit: over 1.00 libcmp fails).
 # The goal (issue 8): every cell-corner under 30 core-seconds on average; the library at every
 # corner in under 5 minutes on 8 cores. Liberty files and run folders go to build/bench/char/<lab>/
-# (each lab's replaced when it runs, so runs of other labs may share the folder); the Liberty files
-# are left there for tcl/libcmp.tcl.
+# (each corner's replaced when it runs, so runs of other labs and corners may go side by side); the
+# Liberty files are left there for tcl/libcmp.tcl.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root rules.tcl]
 source [file join $root tcl libcmp.tcl]
@@ -91,10 +91,13 @@ foreach lab $labs {
         puts stderr "char_time: $net or $lef missing: make -f lab.mk LAB=$lab $net $lef"; exit 2
     }
     set ld [file join $d $lab]
-    file delete -force $ld
     file mkdir $ld
     set kit [exec sed -n {s/^set lab(kit_cell) *//p} [file join $l lab.tcl]]
     foreach c $corners {
+        # Only this corner's runs are replaced: another corner of the lab may be running beside it.
+        foreach f [list [file join $ld own $c] [file join $ld kit $c] {*}[glob -nocomplain -directory $ld *__$c.*]] {
+            file delete -force $f
+        }
         lassign [charrun $ld ${lab}__$c --lab $l --netlist $net --subckt $lab --corner $c --lef $lef \
             --out [file join $ld ${lab}__$c.lib] --work [file join $ld own]] t w
         set dev [deviation [file join $root views $lab ${lab}__$c.lib] [file join $ld ${lab}__$c.lib]]

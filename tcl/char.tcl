@@ -2,10 +2,12 @@
 #   tclsh tcl/char.tcl --lab labs/nand2_1 --netlist F --subckt NAME --corner C
 #                      (--area UM2 | --lef FILE) --out FILE.lib --work DIR [-j N] [--pick worst]
 #                      [--points grid|doc]
-# Decks: one table deck per arc, with one DUT per sensitising side-input vector on one input ramp
-# (the whole 7x7 table in one ngspice foreach/alter loop, so the models load once per arc), plus one
-# static deck (leakage per input vector, two DC points each). They run in parallel, -j at a time
-# (default: nproc), each in its own folder under --work with one ngspice thread.
+# Decks: per arc and sensitising side-input vector a table deck of one DUT stepped adaptively over
+# the table (one ngspice foreach/alter loop, so the models load once per deck); per arc a quiet
+# deck (the input's own power, fixed steps) and, where power entries are fragile, decks at fixed
+# steps (see "Pass 2" and "Pass 3" below); one static deck (leakage per input vector, two DC points
+# each). They run in parallel, -j at a time (default: nproc), each in its own folder under --work
+# with one ngspice thread.
 #
 # Conventions, chosen to read like the kit's own files:
 # - Index grid: the kit Liberty's index_1/index_2 for lab(kit_cell) at this corner.
@@ -20,7 +22,8 @@
 # - Output internal energy: supply energy (VPWR and VPB from one source) over the edge minus
 #   C*vdd^2/2, the convention the kit's tables follow (rise and fall power tend to +/- C*vdd^2/2 at
 #   large load). Input pin energy: supply energy with the other inputs at a vector where the output
-#   does not move.
+#   does not move (the quiet deck, at the smallest load's windows: the Liberty's input power
+#   tables have the slew as their only index).
 # - Leakage, per input vector, in nW: the power the supply and well pins deliver in DC, sum of V*I
 #   over VPWR, VPB, VGND, VNB (and the inputs held at vdd), each pin with a source of its own; an
 #   off pfet's drain leaks into the n-well (VPB), far more than into VPWR (nand2_1 A&B, tt: VPB
@@ -49,10 +52,16 @@
 #   above); defaults 0 for leakage and pin caps, as every cell and pin states its own; fanout load 1;
 #   in_place_swap_mode match_footprint, with cell_footprint the function (the name less its drive:
 #   dulab__nand2), so a resizer may swap a later nand2_2 in.
-# - Max step: 1/rule(char_steps) of the run, but no less than rule(char_min_step): each
-#   run has at most that many forced steps (a count, not a time limit).
-# - Windows: each edge gets 1.5 ramps + 100 kohm x load + 1.5 ns (with a fixed count of steps a
-#   longer window costs little, and the slow tail of a three-high stack at ss needs it); a point
+# - Steps: the fixed step is 1/rule(char_steps) of a point's run at its usual windows, but no less
+#   than rule(char_min_step). The table decks step adaptively (ngspice's truncation-error control
+#   under rule(char_lte), steps up to rule(char_stretch) fixed steps): a DUT's edges get fine steps
+#   and its settled tail coarse ones, at 0.4 to 0.6 of the fixed steps' cost, delays and slews
+#   within half of rule(lib_tolerance) of them. Energies are not as robust where an entry is small
+#   (see the fixed deck): the vectors they come from run again at the fixed step there. Every
+#   limit is a count (steps per run, doublings), never a time.
+# - Windows: each edge gets 1.5 ramps + 100 kohm x load + 1.5 ns (the slow tail of a three-high
+#   stack at ss needs it, and the second edge starts from what the first left: bridge5_1's rise
+#   delays moved 6 % when the 1.5 ns became 0.3 ns, its pull-up's inner nodes still drifting); a point
 #   whose output has not settled within 5 % of the far rail is run again with windows twice as
 #   long, at most rule(char_window_doublings) times (a count), and the run fails if it still has not.
 
@@ -109,12 +118,15 @@ if {![llength $arcs]} { sp::die "[file join $o(lab) lab.tcl]: no input moves an 
 proc fmtlist {l} { join [lmap x $l {format %.10f $x}] ", " }
 
 # Window per edge: the ramp and a weak stack charging the load (100 kohm) with margin; ngspice
-# control-language lines that set r (ramp), c (load) and the window times from them.
-proc windows {{scale 1}} {
+# control-language lines that set r (ramp), c (load) and the window times from them. The fixed
+# step st is 1/rule(char_steps) of the run (never below rule(char_min_step)); an adaptive deck lets
+# ngspice's truncation-error control step up to rule(char_stretch) x st (sm).
+proc windows {scale stretch} {
     set d "  let w = $scale*(1.5*r + 1e5*c + 1.5e-9)\n  let tm = 0.1e-9 + r + w\n  let ts = tm + r + w\n  let te = ts - 0.01*w\n"
     set floor [sp::maxstep $::rule(char_min_step)]
     append d "  let st = ts/$::rule(char_steps)\n  if st < $floor\n   let st = $floor\n  end\n"
-    foreach v {r c w tm ts te st} { append d "  set ${v}v = \"\$&$v\"\n" }
+    append d "  let sm = $stretch*st\n"
+    foreach v {r c w tm ts te st sm} { append d "  set ${v}v = \"\$&$v\"\n" }
     return $d
 }
 # meas lines of one DUT's delays (input node IN, output node OUT) for both edges, named
@@ -122,7 +134,6 @@ proc windows {{scale 1}} {
 proc meas {tag in out first} {
     global vdd
     set h [format %.6g [expr {$vdd * $::rule(delay_threshold)}]]
-    set lo [format %.6g [expr {$vdd * $::rule(slew_lower)}]]; set hi [format %.6g [expr {$vdd * $::rule(slew_upper)}]]
     set second [expr {$first eq "fall" ? "rise" : "fall"}]
     set d ""
     foreach {inedge edge} [list rise $first fall $second] {
@@ -132,21 +143,43 @@ proc meas {tag in out first} {
 }
 set first_of {positive_unate rise negative_unate fall}
 
-# ---- table decks: one per arc, one DUT per sensitising vector -------------------------------------
-# Every DUT of an arc hangs on one input ramp (through a 0 V source of its own that reads its pin
+# ---- table decks --------------------------------------------------------------------------------
+# Every DUT of a deck hangs on one input ramp (through a 0 V source of its own that reads its pin
 # charge), with its own load and its own supply source (VPWR and VPB), so the models load once per
-# arc and every vector sees the same stimulus. The whole 7x7 table runs in one ngspice foreach/alter
-# loop. A deck runs a list of table points {i j scale} (0-based), each in its own transient whose
-# windows are scale times the usual. Values echo as "R <dut> <name> <i> <j> <value>"; the quiet DUT
-# (an input edge that moves no output) is dut q.
-proc tabledeck {dir a points} {
-    global o labd cell vdd idx1 idx2 first_of
+# deck and every vector sees the same stimulus. A deck runs a list of table points {i j scale
+# ?vectors?} (0-based), each in its own transient of one ngspice foreach/alter loop (a transient
+# depends on nothing the ones before it did), whose windows are scale times the usual. It holds
+# the DUTs of the vectors its points name (every vector of the arc when none are named), and the
+# quiet DUT (an input edge that moves no output, for the input pin's own power, on a ramp of its
+# own) when one names vector q. Values echo as "R <vector> <name> <i> <j> <value>", the quiet
+# DUT's as "R q eq_rise|eq_fall ...".
+# MODE fixed: every step at most the fixed step, the deck as the tables were first made with (the
+# same cards in the same order); adaptive: ngspice's truncation-error control with rule(char_lte)
+# picks the steps, up to rule(char_stretch) fixed steps (see windows).
+proc tabledeck {dir a points mode} {
+    global o labd cell vdd first_of
     set pins [sp::prepare $dir $o(netlist) $o(subckt) $labd]
     set in [dict get $a in]; set out [dict get $a out]
-    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out, side inputs [join [lmap s [dict get $a sides] {lindex $s 0}] {, }]" $o(corner) $dir]
+    set all [lmap s [dict get $a sides] {lindex $s 0}]
+    set vecs {}
+    # (Vectors are bit strings: no expr may see one, it reads 0101 as a number.)
+    foreach p $points {
+        set pv $all
+        if {[llength $p] > 3} { set pv [lindex $p 3] }
+        foreach v $pv { if {$v ni $vecs} { lappend vecs $v } }
+    }
+    set sides {}
+    foreach s [dict get $a sides] { if {[lindex $s 0] in $vecs} { lappend sides $s } }
+    set quiet [expr {"q" in $vecs}]
+    set d [sp::header "dulab char $cell $o(corner) arc $in -> $out ($mode steps), side inputs [join $vecs {, }]" $o(corner) $dir]
+    set stretch 1
+    if {$mode eq "adaptive"} {
+        append d ".option [join [lmap {k v} $::rule(char_lte) {format %s=%s $k $v}]]\n"
+        set stretch $::rule(char_stretch)
+    }
     append d "va in 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
     set n 0
-    foreach sv [dict get $a sides] {
+    foreach sv $sides {
         set m [sp::vecmap $labd [lindex $sv 0] $in in$n]
         dict set m $out y$n
         # The well is supplied with the rail: the drain junctions' charge goes through VPB.
@@ -155,7 +188,7 @@ proc tabledeck {dir a points} {
         append d "vi$n in$n in 0\nvs$n vs$n 0 $vdd\n" [sp::inst s$n $pins $o(subckt) $m] "cl$n y$n 0 1f\n"
         incr n
     }
-    if {[dict get $a quiet] ne ""} {
+    if {$quiet} {
         append d "vq vq 0 $vdd\nvb inq 0 pulse(0 $vdd 0.1n 10p 10p 1n 1)\n"
         set m [sp::vecmap $labd [dict get $a quiet] $in inq]
         dict set m VPWR vq
@@ -163,23 +196,24 @@ proc tabledeck {dir a points} {
         append d [sp::inst q $pins $o(subckt) $m]
     }
     append d ".control\nset numdgt=8\n"
-    append d "set ramps = ( [lmap x $idx1 {expr {[sp::ramp $x] * 1e-9}}] )\n"
-    append d "set loads = ( [lmap x $idx2 {expr {$x * 1e-12}}] )\n"
+    append d "set ramps = ( [lmap x $::idx1 {expr {[sp::ramp $x] * 1e-9}}] )\n"
+    append d "set loads = ( [lmap x $::idx2 {expr {$x * 1e-12}}] )\n"
     foreach {name col} {pis 0 pjs 1 pks 2} {
         append d "set $name = ( [lmap p $points {expr {$col < 2 ? [lindex $p $col] + 1 : [lindex $p $col]}}] )\n"
     }
     append d "foreach n [join [lmap x [lsearch -all $points *] {expr {$x+1}}]]\n"
     append d "  set i = \$pis\[\$n\]\n  set j = \$pjs\[\$n\]\n  set k = \$pks\[\$n\]\n"
     append d "  let r = \$ramps\[\$i\]\n  let c = \$loads\[\$j\]\n"
-    append d [windows \$k]
+    append d [windows \$k $stretch]
     append d "  alter @va\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n"
-    if {[dict get $a quiet] ne ""} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
+    if {$quiet} { append d "  alter @vb\[pulse\] = \[ 0 $vdd 0.1n \$rv \$rv \$wv 1 \]\n" }
     for {set x 0} {$x < $n} {incr x} { append d "  alter cl$x = \$cv\n" }
-    append d "  tran \$stv \$tsv\n"
+    append d [expr {$mode eq "adaptive" ? "  tran \$stv \$tsv 0 \$smv\n" : "  tran \$stv \$tsv\n"}]
     set lo [format %.6g [expr {$vdd * $::rule(slew_lower)}]]; set hi [format %.6g [expr {$vdd * $::rule(slew_upper)}]]
     set echoes ""
     set x 0
-    foreach sv [dict get $a sides] {
+    foreach sv $sides {
+        set v [lindex $sv 0]
         set first [dict get $first_of [lindex $sv 1]]
         set second [expr {$first eq "fall" ? "rise" : "fall"}]
         set t d${x}_
@@ -194,12 +228,12 @@ proc tabledeck {dir a points} {
             # The output must have settled on the far rail by the end of each window.
             append d "  meas tran ${t}end_$edge find v(y$x) at=[expr {$win eq "from=0 to=\$tmv" ? "\$tmv" : "\$tev"}]\n"
             foreach nm [list cell_$edge ${edge}_transition e_$edge qin_$inedge end_$edge] {
-                append echoes "  echo \"R $x $nm\" \$i \$j \$&$t$nm\n"
+                append echoes "  echo \"R $v $nm\" \$i \$j \$&$t$nm\n"
             }
         }
         incr x
     }
-    if {[dict get $a quiet] ne ""} {
+    if {$quiet} {
         foreach {inedge win} [list rise "from=0 to=\$tmv" fall "from=\$tmv to=\$tsv"] {
             append d "  meas tran q_eq_$inedge integ i(vq) $win\n"
             append echoes "  echo \"R q eq_$inedge\" \$i \$j \$&q_eq_$inedge\n"
@@ -212,13 +246,57 @@ set allpoints {}
 for {set i 0} {$i < [llength $idx1]} {incr i} {
     for {set j 0} {$j < [llength $idx2]} {incr j} { lappend allpoints [list $i $j 1] }
 }
+lassign $::rule(char_fixed_lines) fi fj
+# The decks that run POINTS of arc k in MODE, as {dir points} under folder BASE: an adaptive deck
+# holds one vector, as ngspice's steps then follow that DUT's edges alone (bridge5_1's six vectors
+# of an arc side by side took 1.6 times as long as one at a time); a fixed deck holds them all.
+proc decks {k points mode base} {
+    global arcs
+    if {$mode eq "fixed"} { return [list [list $base $points]] }
+    set all [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
+    set r {}
+    foreach v $all {
+        set vp {}
+        foreach p $points {
+            set pv [lindex $p 3]
+            if {![llength $pv]} { set pv $all }
+            if {$v in $pv} { lappend vp [list {*}[lrange $p 0 2] [list $v]] }
+        }
+        if {[llength $vp]} { lappend r [list [file join $base v$v] $vp] }
+    }
+    return $r
+}
+# Pass 1: every vector over the table, adaptively, but for the points of the whole deck: the deck
+# the tables were first made with, every vector and the quiet input at fixed steps, on the smallest
+# load's column and the documented point. The quiet input's power (the Liberty's input power
+# tables, indexed by slew alone, are read on the column) is a few hundredths of a fJ at some
+# slews, and moved 1.6 % when the quiet input ran in a deck of its own; the Verilog model prints
+# the documented point's delays to the femtosecond, and the pin capacitances and the vectors power
+# is taken from are read there.
+set docpoint [list $pi $pj 1]
+set wholepoints {}
+for {set i 0} {$i < [llength $idx1]} {incr i} { lappend wholepoints [list $i $fj 1] }
+if {$docpoint ni $wholepoints} { lappend wholepoints $docpoint }
+set tablepoints [lmap p $allpoints { expr {$p in $wholepoints ? [continue] : $p} }]
 set jobs {}
+set tjobs {}
 set k 0
 foreach a $arcs {
     set dir [file join $work $o(corner) arc$k]
-    tabledeck $dir $a $allpoints
-    lappend jobs $dir
     dict set deckof $k $dir
+    set pv [lmap s [dict get $a sides] {lindex $s 0}]
+    if {[dict get $a quiet] ne ""} { lappend pv q }
+    set pts [lmap p $wholepoints {concat $p [list $pv]}]
+    tabledeck [file join $dir whole] $a $pts fixed
+    lappend jobs [file join $dir whole]
+    lappend tjobs [list $k [file join $dir whole] $pts]
+    dict set wholeof $k $pts
+    foreach dp [decks $k $tablepoints adaptive $dir] {
+        lassign $dp d pts
+        tabledeck $d $a $pts adaptive
+        lappend jobs $d
+        lappend tjobs [list $k $d $pts]
+    }
     incr k
 }
 set sdir [file join $work $o(corner) static]
@@ -249,14 +327,13 @@ set outputs [sp::run_all $jobs $o(j)]
 puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
 
 # ---- results -------------------------------------------------------------------------------------
-# R dut name i j value -> res(arc,vector,name,i,j) (the quiet DUT's under every vector of the arc);
-# any missing value stops the run with the deck named.
+# R vector name i j value -> res(arc,vector,name,i,j), the quiet DUT's (points naming vector q) as
+# res(arc,q,name,i,j); any missing value stops the run with the deck named.
 # A point where any DUT's output has not settled on the far rail by the end of a window (a weak
-# stack's slow tail) is run again, every DUT of the arc, with windows twice as long, at most
-# rule(char_window_doublings) times; only the unsettled vectors take the new figures (a settled one
-# keeps its run with the shorter window, whose max step is finer). A measure that failed (an edge
-# that never crossed its level in the window) leaves no value; the point is then unsettled, run
-# again, and checked for every value at the end.
+# stack's slow tail) is run again, every DUT of the deck, with windows twice as long, at most
+# rule(char_window_doublings) times; only the unsettled vectors take the new figures. A measure
+# that failed (an edge that never crossed its level in the window) leaves no value; the point is
+# then unsettled, run again, and checked for every value at the end.
 # A point is {i j scale ?vectors?}: vectors, when given, are those whose figures the run replaces.
 proc collect {k out points} {
     global res arcs
@@ -269,25 +346,26 @@ proc collect {k out points} {
         foreach v $pv { array unset res "$k,$v,*,$i,$j" }
     }
     foreach line [split $out \n] {
-        if {![regexp {^R (\d+|q) (\S+) (\d+) (\d+)\s*(\S*)} $line -> dut nm i j x]} continue
+        if {![regexp {^R (\S+) (\S+) (\d+) (\d+)\s*(\S*)} $line -> dut nm i j x]} continue
         if {![string is double -strict $x]} continue
         set i [expr {$i-1}]; set j [expr {$j-1}]
         if {![dict exists $take $i,$j]} continue
-        set pv [dict get $take $i,$j]
-        if {$dut eq "q"} {
-            foreach v $pv { set res($k,$v,$nm,$i,$j) $x }
-        } elseif {$dut < [llength $vs] && [lindex $vs $dut] in $pv} { set res($k,[lindex $vs $dut],$nm,$i,$j) $x }
+        if {$dut in [dict get $take $i,$j]} { set res($k,$dut,$nm,$i,$j) $x }
     }
 }
-# The points of arc k where some vector has not settled, each as {i j scale vectors-unsettled}.
+# The points of arc k where some vector the point names has not settled, each as
+# {i j scale vectors-unsettled}.
 proc unsettled {k points} {
     global res first_of vdd arcs
     set bad {}
+    set vs [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
     foreach p $points {
-        lassign $p i j scale
+        lassign $p i j scale pv
+        if {![llength $pv]} { set pv $vs }
         set bv {}
         foreach sv [dict get [lindex $arcs $k] sides] {
             lassign $sv v sense
+            if {$v ni $pv} continue
             set first [dict get $first_of $sense]
             set second [expr {$first eq "fall" ? "rise" : "fall"}]
             set e1 [expr {$first eq "rise" ? $vdd : 0}]
@@ -304,42 +382,54 @@ proc unsettled {k points} {
     }
     return $bad
 }
-dict for {k dir} $deckof { collect $k [dict get $outputs $dir] $allpoints }
-# Points to look at: all of every deck at first, then those just run again.
+# Run the table decks of RETRY (dict arc -> points just run, from decks under deckof/TAG) again
+# where unsettled, with windows doubled each time, in MODE; failures go to errors.
+proc settle {retry tag mode} {
+    global deckof arcs o errors
+    set pass 0
+    while 1 {
+        set again {}
+        dict for {k pts} $retry {
+            set bad [unsettled $k $pts]
+            if {[llength $bad]} { dict set again $k [lmap p $bad { lreplace $p 2 2 [expr {2 * [lindex $p 2]}] }] }
+        }
+        if {![dict size $again]} break
+        incr pass
+        if {$pass > $::rule(char_window_doublings)} {
+            dict for {k pts} $again {
+                lappend errors "[file join [dict get $deckof $k] $tag]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1], vectors [lindex $pts 0 3]) with windows [lindex $pts 0 2] times the usual"
+            }
+            break
+        }
+        set retry $again
+        set rjobs {}
+        dict for {k pts} $again {
+            foreach dp [decks $k $pts $mode [file join [dict get $deckof $k] $tag longer$pass]] {
+                lassign $dp dir dpts
+                tabledeck $dir [lindex $arcs $k] $dpts $mode
+                lappend rjobs [list $k $dir $dpts]
+            }
+        }
+        set routs [sp::run_all [lmap r $rjobs {lindex $r 1}] $o(j)]
+        foreach r $rjobs {
+            lassign $r k dir dpts
+            collect $k [dict get $routs $dir] $dpts
+        }
+        puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
+    }
+}
 set errors {}
 set retry {}
-dict for {k dir} $deckof { dict set retry $k $allpoints }
-set pass 0
-while 1 {
-    set again {}
-    dict for {k pts} $retry {
-        set bad [unsettled $k $pts]
-        if {[llength $bad]} { dict set again $k [lmap p $bad { lreplace $p 2 2 [expr {2 * [lindex $p 2]}] }] }
-    }
-    if {![dict size $again]} break
-    incr pass
-    if {$pass > $::rule(char_window_doublings)} {
-        dict for {k pts} $again {
-            lappend errors "[dict get $deckof $k]: output not settled at [llength $pts] points (first [lrange [lindex $pts 0] 0 1], vectors [lindex $pts 0 3]) with windows [lindex $pts 0 2] times the usual"
-        }
-        break
-    }
-    set retry $again
-    set rjobs {}
-    dict for {k pts} $again {
-        set dir [file join [dict get $deckof $k] longer$pass]
-        tabledeck $dir [lindex $arcs $k] $pts
-        lappend rjobs [list $k $dir]
-    }
-    set routs [sp::run_all [lmap r $rjobs {lindex $r 1}] $o(j)]
-    foreach r $rjobs {
-        lassign $r k dir
-        collect $k [dict get $routs $dir] [dict get $again $k]
-    }
-    puts stderr "char $o(corner): [llength $rjobs] decks again with windows [expr {1 << $pass}] times longer"
+foreach t $tjobs {
+    lassign $t k dir pts
+    collect $k [dict get $outputs $dir] $pts
 }
+dict for {k dir} $deckof { dict set retry $k $tablepoints }
+settle $retry "" adaptive
+settle $wholeof whole fixed
 # The vector each arc's output edge takes its pin capacitance and internal power from: the slowest
-# of that edge at the documented point (the fastest under --pick fastest).
+# of that edge at the documented point (the fastest under --pick fastest), as the adaptive decks
+# found it.
 set chosen {}
 if {![llength $errors]} {
     set k 0
@@ -355,6 +445,83 @@ if {![llength $errors]} {
         }
         incr k
     }
+}
+# An output internal power entry, in J, as the Liberty prints it (see the header): arc k's edge E
+# from vector V at point i j.
+proc pout {k v e i j} {
+    global res vdd idx2
+    expr {-$vdd * $res($k,$v,e_$e,$i,$j) - 0.5 * [lindex $idx2 $j] * 1e-12 * $vdd * $vdd}
+}
+# Run DECKS ({k dir points}) at fixed steps, take their figures, settle them under folder TAG.
+proc fixedpass {decks tag} {
+    global o
+    set fouts [sp::run_all [lmap d $decks {lindex $d 1}] $o(j)]
+    set retry {}
+    foreach d $decks {
+        lassign $d k dir pts
+        collect $k [dict get $fouts $dir] $pts
+        dict set retry $k $pts
+    }
+    settle $retry $tag fixed
+}
+# Pass 2: the chosen vectors again at fixed steps where their output power is fragile: on the
+# fastest slew's row (rule(char_fixed_lines)), where a fall energy of a few fJ moved by up to 4 %
+# of the power entry under adaptive steps (the smallest load's column, as fragile, is the whole
+# deck's already); and wherever an entry is
+# a small difference (its terms, the supply energy and C*vdd^2/2, over rule(char_fixed_ratio) times
+# the entry: aoi21_1's fall power of 0.05 fJ at 1.3 fF moved 25 %). Their figures replace the
+# adaptive ones at those points.
+if {![llength $errors]} {
+    set fdecks {}
+    dict for {k dir} $deckof {
+        set pts {}
+        for {set i 0} {$i < [llength $idx1]} {incr i} {
+            for {set j 0} {$j < [llength $idx2]} {incr j} {
+                if {[list $i $j 1] in $wholepoints} continue
+                set pv {}
+                foreach e {rise fall} {
+                    set v [dict get $chosen $k $e]
+                    set p [pout $k $v $e $i $j]
+                    set terms [expr {abs($p + 0.5 * [lindex $idx2 $j] * 1e-12 * $vdd * $vdd) + 0.5 * [lindex $idx2 $j] * 1e-12 * $vdd * $vdd}]
+                    if {($i == $fi || $terms > $::rule(char_fixed_ratio) * abs($p)) && $v ni $pv} { lappend pv $v }
+                }
+                if {[llength $pv]} { lappend pts [list $i $j 1 $pv] }
+            }
+        }
+        if {[llength $pts]} {
+            tabledeck [file join $dir fixed] [lindex $arcs $k] $pts fixed
+            lappend fdecks [list $k [file join $dir fixed] $pts]
+        }
+    }
+    fixedpass $fdecks fixed
+}
+# Pass 3: an output power entry under rule(char_power_floor) moves by more than 1 % with any change
+# of the deck around it (bridge5_1's E fall power at ss, 0.006 fJ, moved 2 % between a deck of its
+# vector alone and one of every vector): such points run again in the whole deck.
+if {![llength $errors]} {
+    set fdecks {}
+    dict for {k dir} $deckof {
+        set a [lindex $arcs $k]
+        set pv [lmap s [dict get $a sides] {lindex $s 0}]
+        set quiet [expr {[dict get $a quiet] ne ""}]
+        if {$quiet} { lappend pv q }
+        set pts {}
+        for {set i 0} {$i < [llength $idx1]} {incr i} {
+            for {set j 0} {$j < [llength $idx2]} {incr j} {
+                if {[list $i $j 1] in $wholepoints} continue
+                set small 0
+                foreach e {rise fall} {
+                    if {abs([pout $k [dict get $chosen $k $e] $e $i $j]) < $::rule(char_power_floor)} { set small 1 }
+                }
+                if {$small} { lappend pts [list $i $j 1 $pv] }
+            }
+        }
+        if {[llength $pts]} {
+            tabledeck [file join $dir small] $a $pts fixed
+            lappend fdecks [list $k [file join $dir small] $pts]
+        }
+    }
+    fixedpass $fdecks small
 }
 # Leakage per vector: see the header. cur(frame,vector) = {pin current ...} as ngspice gives them
 # (current into the source's + node, so a source that delivers current reads negative).
@@ -409,13 +576,13 @@ proc table {name tmpl idx1 idx2 rows {ind "            "}} {
     append s "$ind    values([join $vals ", \\\n$ind        "]);\n$ind\}\n"
 }
 # The vector an energy or charge of arc k comes from: an output edge's internal energy from the
-# vector chosen for that edge (slowest at the documented point); the input's charge and quiet energy
-# of an input edge from the vector chosen for the output edge that input edge makes. Timing tables
-# take no one vector: see grid.
+# vector chosen for that edge (slowest at the documented point); the input's charge of an input
+# edge from the vector chosen for the output edge that input edge makes. Timing tables take no one
+# vector (see grid); the input's quiet energy is the quiet DUT's (res(arc,q,...)).
 proc vec {k nm} {
     global chosen arcs first_of
     if {[regexp {_(rise|fall)$|^(rise|fall)_} $nm -> e1 e2]} { set e "$e1$e2" }
-    if {[string match qin_* $nm] || [string match eq_* $nm]} {
+    if {[string match qin_* $nm]} {
         set first [dict get $first_of [dict get [lindex $arcs $k] sense]]
         if {$first eq "fall"} { set e [expr {$e eq "rise" ? "fall" : "rise"}] }
     }
@@ -557,7 +724,7 @@ foreach in $ins {
         if {[dict get [lindex $arcs $k] quiet] ne ""} {
             append L "            internal_power () \{\n"
             foreach e {rise fall} {
-                set col [lmap r [grid $k eq_$e [expr {-$vdd * 1e12}]] {lindex $r 0}]
+                set col [lmap i [lsearch -all $idx1 *] {expr {$res($k,q,eq_$e,$i,0) * -$vdd * 1e12}}]
                 append L [table ${e}_power power_inputs_1 $idx1 "" [list $col] "                "]
             }
             append L "            \}\n"

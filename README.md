@@ -185,7 +185,7 @@ one contact of two removed, poly spacing under the course margin but legal).
 | `tcl/lvs.tcl` | netgen against the xschem netlist; verdict from its report and JSON, property errors fail; `fault lvs` lines name unmatched nets on each side (a layout net by the device terminals it reaches and its x, y from the extraction), unpaired transistors (model, gate, W/L), pins netgen could not pair, property errors with both values; `fault devices` names the gates of missing or extra transistors |
 | `tcl/sim.tcl` | one ngspice deck per corner: exhaustive truth table against the Verilog model (iverilog), rise and fall of every arc under every sensitising side-input vector; `fault sim` lines: each failing vector with its inputs, the level wanted and seen, each failing input edge with its side inputs and what the output did |
 | `tcl/models.tcl` | the kit's model section of a corner cut to the devices a deck calls, written into the run folder by `sp::header` (`tcl/spice.tcl`) for sim.tcl's and char.tcl's decks; a device the section does not define stops the run with one line naming netlist and device |
-| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each delay and transition table holding at every point the slowest sensitising vector there, pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function |
+| `tcl/char.tcl` | Liberty per corner: 7x7 NLDM on the kit's index grid, each delay and transition table holding at every point the slowest sensitising vector there, pin caps, leakage per state from every supply and well pin, internal power (VPWR and VPB), max_capacitance where the output transition reaches max_transition, the kit's header attributes, a footprint per function; one adaptively stepped deck per vector, fixed steps where power entries are fragile (`rule(char_*)`); `bench/char_time.tcl` prints its core-seconds per cell and corner |
 | `tcl/libcheck.tcl` | the independent check of every Liberty entry type and every figure the datasheet prints, on ngspice benches of its own (no code shared with char.tcl or sim.tcl), tolerances `rule(libcheck_tolerance)`; `--measured` compares another Liberty against a saved measurement without simulating |
 | `tcl/verilog.tcl`, `tcl/datasheet.tcl` | Verilog model with specify delays from the Liberty; datasheet against the kit twin: our Liberty, the twin's own layout through the same extraction and char.tcl (`tcl/kitrc.tcl`, `tcl/kitlab.tcl`), the kit's Liberty, and every sensitising vector's delay |
 | `tcl/parasitics.tcl`, `tcl/magicfail.tcl` | the RC extraction of a grade in a Magic of its own, so a crash costs only the sim row; why a Magic run stopped, in one line (signal, phase, shorted ports it warned of) |
