@@ -81,11 +81,12 @@ set rule(char_stretch)     32
 # step on the row, where a small-load fall energy of a few fJ moved by up to 4 % of the power
 # entry under adaptive steps, and at every point whose power entry is under 1/char_fixed_ratio of
 # the terms it is the difference of. An output power entry under char_power_floor (J) runs in the
-# first deck as well: it moves by more than 1 % with any change of the deck around it. 0.1 fJ is
-# rule(libcheck_tolerance)'s floor for internal power.
+# first deck as well: such an entry moves with any change of the deck around it (bridge5_1's E fall
+# power at ss, 0.006 fJ, by 2 % between a deck of its vector alone and one of every vector; its A
+# fall power, 0.15 fJ, by 0.7 % between its vector alone and beside the other chosen one).
 set rule(char_fixed_lines) {0 0}
 set rule(char_fixed_ratio) 3
-set rule(char_power_floor) 1e-16
+set rule(char_power_floor) 3e-16
 set rule(resim_tolerance)  {0.05 2e-12}   ;# one arc re-simulated: 5 % or 2 ps, the larger
 set rule(lib_tolerance)    {0.01 0.5e-12} ;# committed Liberty vs regenerated: 1 % or 0.5 ps
 

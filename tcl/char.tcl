@@ -249,10 +249,11 @@ for {set i 0} {$i < [llength $idx1]} {incr i} {
 lassign $::rule(char_fixed_lines) fi fj
 # The decks that run POINTS of arc k in MODE, as {dir points} under folder BASE: an adaptive deck
 # holds one vector, as ngspice's steps then follow that DUT's edges alone (bridge5_1's six vectors
-# of an arc side by side took 1.6 times as long as one at a time); a fixed deck holds them all.
-proc decks {k points mode base} {
+# of an arc side by side took 1.6 times as long as one at a time); a fixed deck holds them all,
+# unless SPLIT (each vector is then simulated only at the points that name it).
+proc decks {k points mode base {split 0}} {
     global arcs
-    if {$mode eq "fixed"} { return [list [list $base $points]] }
+    if {$mode eq "fixed" && !$split} { return [list [list $base $points]] }
     set all [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
     set r {}
     foreach v $all {
@@ -335,15 +336,16 @@ puts stderr "char $o(corner): [llength $jobs] decks, -j $o(j), [format %.1f [exp
 # that failed (an edge that never crossed its level in the window) leaves no value; the point is
 # then unsettled, run again, and checked for every value at the end.
 # A point is {i j scale ?vectors?}: vectors, when given, are those whose figures the run replaces.
+# scaleof(arc,vector,i,j): the window scale of the run whose figures res holds.
 proc collect {k out points} {
-    global res arcs
+    global res arcs scaleof
     set vs [lmap s [dict get [lindex $arcs $k] sides] {lindex $s 0}]
     set take {}
     foreach p $points {
-        lassign $p i j - pv
+        lassign $p i j scale pv
         if {![llength $pv]} { set pv $vs }
         dict set take $i,$j $pv
-        foreach v $pv { array unset res "$k,$v,*,$i,$j" }
+        foreach v $pv { array unset res "$k,$v,*,$i,$j"; set scaleof($k,$v,$i,$j) $scale }
     }
     foreach line [split $out \n] {
         if {![regexp {^R (\S+) (\S+) (\d+) (\d+)\s*(\S*)} $line -> dut nm i j x]} continue
@@ -383,8 +385,9 @@ proc unsettled {k points} {
     return $bad
 }
 # Run the table decks of RETRY (dict arc -> points just run, from decks under deckof/TAG) again
-# where unsettled, with windows doubled each time, in MODE; failures go to errors.
-proc settle {retry tag mode} {
+# where unsettled, with windows doubled each time, in MODE (decks split per vector as SPLIT says,
+# see decks); failures go to errors.
+proc settle {retry tag mode {split 0}} {
     global deckof arcs o errors
     set pass 0
     while 1 {
@@ -404,7 +407,7 @@ proc settle {retry tag mode} {
         set retry $again
         set rjobs {}
         dict for {k pts} $again {
-            foreach dp [decks $k $pts $mode [file join [dict get $deckof $k] $tag longer$pass]] {
+            foreach dp [decks $k $pts $mode [file join [dict get $deckof $k] $tag longer$pass] $split] {
                 lassign $dp dir dpts
                 tabledeck $dir [lindex $arcs $k] $dpts $mode
                 lappend rjobs [list $k $dir $dpts]
@@ -453,16 +456,16 @@ proc pout {k v e i j} {
     expr {-$vdd * $res($k,$v,e_$e,$i,$j) - 0.5 * [lindex $idx2 $j] * 1e-12 * $vdd * $vdd}
 }
 # Run DECKS ({k dir points}) at fixed steps, take their figures, settle them under folder TAG.
-proc fixedpass {decks tag} {
+proc fixedpass {decks tag {split 0}} {
     global o
     set fouts [sp::run_all [lmap d $decks {lindex $d 1}] $o(j)]
     set retry {}
     foreach d $decks {
         lassign $d k dir pts
         collect $k [dict get $fouts $dir] $pts
-        dict set retry $k $pts
+        dict lappend retry $k {*}$pts
     }
-    settle $retry $tag fixed
+    settle $retry $tag fixed $split
 }
 # Pass 2: the chosen vectors again at fixed steps where their output power is fragile: on the
 # fastest slew's row (rule(char_fixed_lines)), where a fall energy of a few fJ moved by up to 4 %
@@ -485,19 +488,22 @@ if {![llength $errors]} {
                     set terms [expr {abs($p + 0.5 * [lindex $idx2 $j] * 1e-12 * $vdd * $vdd) + 0.5 * [lindex $idx2 $j] * 1e-12 * $vdd * $vdd}]
                     if {($i == $fi || $terms > $::rule(char_fixed_ratio) * abs($p)) && $v ni $pv} { lappend pv $v }
                 }
-                if {[llength $pv]} { lappend pts [list $i $j 1 $pv] }
+                # Each vector at the window scale it settled at in pass 1 (a longer window for a
+                # point it had not settled at, as the first tables took).
+                foreach v $pv { lappend pts [list $i $j $scaleof($k,$v,$i,$j) [list $v]] }
             }
         }
-        if {[llength $pts]} {
-            tabledeck [file join $dir fixed] [lindex $arcs $k] $pts fixed
-            lappend fdecks [list $k [file join $dir fixed] $pts]
+        foreach dp [decks $k $pts fixed [file join $dir fixed] 1] {
+            lassign $dp d dpts
+            tabledeck $d [lindex $arcs $k] $dpts fixed
+            lappend fdecks [list $k $d $dpts]
         }
     }
-    fixedpass $fdecks fixed
+    fixedpass $fdecks fixed 1
 }
-# Pass 3: an output power entry under rule(char_power_floor) moves by more than 1 % with any change
-# of the deck around it (bridge5_1's E fall power at ss, 0.006 fJ, moved 2 % between a deck of its
-# vector alone and one of every vector): such points run again in the whole deck.
+# Pass 3: an output power entry under rule(char_power_floor) moves with any change of the deck
+# around it (bridge5_1's E fall power at ss, 0.006 fJ, moved 2 % between a deck of its vector alone
+# and one of every vector): such points run again in the whole deck.
 if {![llength $errors]} {
     set fdecks {}
     dict for {k dir} $deckof {
