@@ -55,10 +55,10 @@
 # - Steps: the fixed step is 1/rule(char_steps) of a point's run at its usual windows, but no less
 #   than rule(char_min_step). The table decks step adaptively (ngspice's truncation-error control
 #   under rule(char_lte), steps up to rule(char_stretch) fixed steps): a DUT's edges get fine steps
-#   and its settled tail coarse ones, at 0.4 to 0.6 of the fixed steps' cost, delays and slews
-#   within half of rule(lib_tolerance) of them. Energies are not as robust where an entry is small
-#   (see the fixed deck): the vectors they come from run again at the fixed step there. Every
-#   limit is a count (steps per run, doublings), never a time.
+#   and its settled tail coarse ones, at about a third of the fixed steps' cost, delays and slews
+#   within a third of rule(lib_tolerance) of them (rules.tcl). Energies are not as robust where an
+#   entry is small: the vectors they come from run again at the fixed step there, or the whole
+#   deck does (Pass 1 to 3 below). Every limit is a count (steps per run, doublings), never a time.
 # - Windows: each edge gets 1.5 ramps + 100 kohm x load + 1.5 ns (the slow tail of a three-high
 #   stack at ss needs it, and the second edge starts from what the first left: bridge5_1's rise
 #   delays moved 6 % when the 1.5 ns became 0.3 ns, its pull-up's inner nodes still drifting); a point
