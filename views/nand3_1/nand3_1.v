@@ -16,8 +16,8 @@ module nand3_1 (A, B, C, Y
     // Delays: nand3_1__tt_025C_1v80.lib cell_rise/cell_fall at index_1[3] = 0.1224740000 ns input slew,
     // index_2[2] = 0.0033208800 pF load (nearest 0.1 ns and 0.005 pF).
     specify
-        (A => Y) = (0.112459, 0.095986);
-        (B => Y) = (0.125493, 0.103676);
-        (C => Y) = (0.132180, 0.104115);
+        (A => Y) = (0.112311, 0.095842);
+        (B => Y) = (0.124643, 0.102962);
+        (C => Y) = (0.131634, 0.103381);
     endspecify
 endmodule

@@ -63,15 +63,15 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
     }
     cell ("nand3_1") {
         leakage_power () {
-            value : 5.238864e-09;
+            value : 5.226400e-09;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 7.601680e-09;
+            value : 7.595968e-09;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 7.738688e-09;
+            value : 7.738880e-09;
             when : "!A&B&!C";
         }
         leakage_power () {
@@ -79,15 +79,15 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 1.177762e-08;
+            value : 1.181720e-08;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 6.625040e-08;
+            value : 6.637195e-08;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 6.790491e-08;
+            value : 6.779827e-08;
             when : "A&B&!C";
         }
         leakage_power () {
@@ -119,17 +119,17 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0024939813;
-            rise_capacitance : 0.0024953250;
-            fall_capacitance : 0.0024926375;
+            capacitance : 0.0024579063;
+            rise_capacitance : 0.0024592375;
+            fall_capacitance : 0.0024565750;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0019386560, -0.0019284480, -0.0019199360, -0.0019091680, -0.0018877280, -0.0018554720, -0.0018163840");
+                    values("-0.0020221920, -0.0020123040, -0.0020041760, -0.0019942400, -0.0019744000, -0.0019445760, -0.0019083680");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0029949440, 0.0030114400, 0.0030140160, 0.0030152800, 0.0030147360, 0.0030136160, 0.0030123200");
+                    values("0.0029653760, 0.0029818240, 0.0029843520, 0.0029856640, 0.0029851360, 0.0029840640, 0.0029827680");
                 }
             }
             max_transition : 1.5000000000;
@@ -138,17 +138,17 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0023848437;
-            rise_capacitance : 0.0023960187;
-            fall_capacitance : 0.0023736687;
+            capacitance : 0.0023915562;
+            rise_capacitance : 0.0024026250;
+            fall_capacitance : 0.0023804875;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0025101120, -0.0025035680, -0.0025000800, -0.0025001280, -0.0024996640, -0.0024995360, -0.0024992160");
+                    values("-0.0025107040, -0.0025044320, -0.0025009760, -0.0025010720, -0.0025006080, -0.0025004960, -0.0025001600");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0024761920, 0.0024923200, 0.0024952320, 0.0024973120, 0.0024978400, 0.0024980960, 0.0024981920");
+                    values("0.0024772000, 0.0024933120, 0.0024961920, 0.0024982560, 0.0024988000, 0.0024990400, 0.0024991200");
                 }
             }
             max_transition : 1.5000000000;
@@ -157,17 +157,17 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0022642875;
-            rise_capacitance : 0.0022758687;
-            fall_capacitance : 0.0022527062;
+            capacitance : 0.0022661312;
+            rise_capacitance : 0.0022776875;
+            fall_capacitance : 0.0022545750;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0024765120, -0.0024680640, -0.0024638400, -0.0024630720, -0.0024627680, -0.0024627200, -0.0024623840");
+                    values("-0.0024789120, -0.0024705760, -0.0024664000, -0.0024657120, -0.0024653920, -0.0024653440, -0.0024650080");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0024364320, 0.0024545440, 0.0024580320, 0.0024604480, 0.0024609600, 0.0024616160, 0.0024617760");
+                    values("0.0024391840, 0.0024572160, 0.0024606720, 0.0024631200, 0.0024636000, 0.0024642240, 0.0024643840");
                 }
             }
             max_transition : 1.5000000000;
@@ -177,7 +177,7 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "!(A & B & C)";
-            max_capacitance : 0.0690391308;
+            max_capacitance : 0.0692380779;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -187,24 +187,24 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0076676160, 0.0088543072, 0.0120839232, 0.0209104000, 0.0453009600, 0.1132725120, 0.3019513600", \
-                        "0.0075188320, 0.0087301472, 0.0120116032, 0.0209148800, 0.0454001600, 0.1132133120, 0.3020169600", \
-                        "0.0072880320, 0.0084988992, 0.0118061632, 0.0207934400, 0.0453806400, 0.1133285120, 0.3018537600", \
-                        "0.0070959520, 0.0082774592, 0.0115434432, 0.0205364800, 0.0452238400, 0.1133061120, 0.3020345600", \
-                        "0.0069880160, 0.0081502592, 0.0113672832, 0.0202776000, 0.0449444800, 0.1131445120, 0.3020729600", \
-                        "0.0069243680, 0.0080780192, 0.0112751232, 0.0201328000, 0.0446950400, 0.1128581120, 0.3019257600", \
-                        "0.0068935520, 0.0080404672, 0.0112242432, 0.0200566400, 0.0445691200, 0.1126165120, 0.3016457600");
+                    values("0.0076208160, 0.0088071712, 0.0120362432, 0.0208627200, 0.0452539200, 0.1132261120, 0.3019049600", \
+                        "0.0074716480, 0.0086826752, 0.0119733632, 0.0208929600, 0.0454268800, 0.1134693120, 0.3024137600", \
+                        "0.0072409120, 0.0084514592, 0.0117581632, 0.0207544000, 0.0453696000, 0.1134613120, 0.3024249600", \
+                        "0.0070500960, 0.0082312512, 0.0114952832, 0.0204950400, 0.0452025600, 0.1133589120, 0.3024073600", \
+                        "0.0069432800, 0.0081053472, 0.0113229632, 0.0202286400, 0.0449155200, 0.1131541120, 0.3023209600", \
+                        "0.0068802880, 0.0080338432, 0.0112352832, 0.0200936000, 0.0446340800, 0.1128357120, 0.3020553600", \
+                        "0.0068499200, 0.0079967552, 0.0111844032, 0.0200200000, 0.0445524800, 0.1125221120, 0.3016585600");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0011325120, 0.0000072032, -0.0031400128, -0.0119282240, -0.0363278240, -0.1043042720, -0.2930480640", \
-                        "0.0010720160, -0.0000408128, -0.0031705088, -0.0119367360, -0.0363627040, -0.1042632000, -0.2930818880", \
-                        "0.0009339488, -0.0001615008, -0.0032561568, -0.0119824160, -0.0363843680, -0.1043002720, -0.2930842080", \
-                        "0.0007443328, -0.0003469856, -0.0034194400, -0.0120906560, -0.0364374400, -0.1043243680, -0.2931141280", \
-                        "0.0005878752, -0.0005185728, -0.0036107088, -0.0122729248, -0.0365568160, -0.1043799040, -0.2931382400", \
-                        "0.0004861280, -0.0006317680, -0.0037497184, -0.0124540192, -0.0367450320, -0.1045040480, -0.2931963680", \
-                        "0.0004294640, -0.0006970720, -0.0038335008, -0.0125719504, -0.0369167936, -0.1046936064, -0.2933224800");
+                    values("0.0011405120, 0.0000151712, -0.0031320448, -0.0119199360, -0.0363187520, -0.1042954400, -0.2930393120", \
+                        "0.0010803520, -0.0000326048, -0.0031596448, -0.0119270880, -0.0363574240, -0.1042886720, -0.2930998240", \
+                        "0.0009428832, -0.0001527168, -0.0032476608, -0.0119744800, -0.0363779360, -0.1042967680, -0.2931031040", \
+                        "0.0007542832, -0.0003372048, -0.0034075760, -0.0120810080, -0.0364299680, -0.1043180640, -0.2931113440", \
+                        "0.0005988464, -0.0005077520, -0.0035963648, -0.0122597072, -0.0365459360, -0.1043725440, -0.2931333600", \
+                        "0.0004978416, -0.0006201680, -0.0037343600, -0.0124395536, -0.0367315056, -0.1044925280, -0.2931891520", \
+                        "0.0004417920, -0.0006847696, -0.0038164800, -0.0125561936, -0.0369025424, -0.1046798064, -0.2933110240");
                 }
             }
             timing () {
@@ -214,46 +214,46 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0708296000, 0.0848681000, 0.1229260000, 0.2268640000, 0.5139590000, 1.3116200000, 3.5293800000", \
-                        "0.0801390000, 0.0944344000, 0.1330540000, 0.2377250000, 0.5254250000, 1.3224800000, 3.5388500000", \
-                        "0.1086240000, 0.1228770000, 0.1617490000, 0.2672710000, 0.5560130000, 1.3541600000, 3.5687300000", \
-                        "0.1939410000, 0.2078000000, 0.2461020000, 0.3515910000, 0.6413640000, 1.4409300000, 3.6576800000", \
-                        "0.4107370000, 0.4342570000, 0.4864840000, 0.5945180000, 0.8837080000, 1.6843700000, 3.9032400000", \
-                        "0.9064860000, 0.9530270000, 1.0545900000, 1.2456800000, 1.5734600000, 2.3726400000, 4.5925300000", \
-                        "2.0590500000, 2.1563200000, 2.3641700000, 2.7432500000, 3.3591700000, 4.3209000000, 6.5373100000");
+                    values("0.0705629000, 0.0845933000, 0.1226380000, 0.2265600000, 0.5136310000, 1.3112400000, 3.5288200000", \
+                        "0.0798682000, 0.0941566000, 0.1328810000, 0.2378840000, 0.5265450000, 1.3255200000, 3.5465600000", \
+                        "0.1083550000, 0.1225990000, 0.1614560000, 0.2671830000, 0.5567050000, 1.3558900000, 3.5755800000", \
+                        "0.1936860000, 0.2075360000, 0.2458340000, 0.3513330000, 0.6413120000, 1.4415400000, 3.6657000000", \
+                        "0.4102990000, 0.4338680000, 0.4861430000, 0.5941880000, 0.8833470000, 1.6853900000, 3.9097200000", \
+                        "0.9056730000, 0.9523270000, 1.0535000000, 1.2448000000, 1.5729500000, 2.3730800000, 4.5970300000", \
+                        "2.0574200000, 2.1549600000, 2.3613300000, 2.7418400000, 3.3576200000, 4.3202300000, 6.5417800000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0478645000, 0.0574228000, 0.0836901000, 0.1560560000, 0.3564650000, 0.9135150000, 2.4635900000", \
-                        "0.0549213000, 0.0645864000, 0.0910346000, 0.1636130000, 0.3642830000, 0.9210060000, 2.4686400000", \
-                        "0.0756195000, 0.0852684000, 0.1119000000, 0.1848030000, 0.3858200000, 0.9432240000, 2.4905300000", \
-                        "0.1265070000, 0.1400600000, 0.1715770000, 0.2446840000, 0.4459550000, 1.0037900000, 2.5527700000", \
-                        "0.2131600000, 0.2371290000, 0.2918220000, 0.4024780000, 0.6163380000, 1.1737700000, 2.7232400000", \
-                        "0.3460110000, 0.3911120000, 0.4917720000, 0.6884000000, 1.0380900000, 1.6559600000, 3.2029000000", \
-                        "0.4885500000, 0.5796730000, 0.7779650000, 1.1498300000, 1.7790600000, 2.8116700000, 4.5638600000");
+                    values("0.0478207000, 0.0573629000, 0.0835791000, 0.1558050000, 0.3558520000, 0.9119040000, 2.4592100000", \
+                        "0.0548660000, 0.0645163000, 0.0909798000, 0.1635140000, 0.3641200000, 0.9210650000, 2.4685500000", \
+                        "0.0755273000, 0.0851716000, 0.1117620000, 0.1845860000, 0.3853950000, 0.9426020000, 2.4904000000", \
+                        "0.1262520000, 0.1398180000, 0.1714020000, 0.2444780000, 0.4455490000, 1.0026700000, 2.5508100000", \
+                        "0.2126410000, 0.2366320000, 0.2909630000, 0.4018560000, 0.6159510000, 1.1726900000, 2.7206500000", \
+                        "0.3450390000, 0.3901930000, 0.4898570000, 0.6862350000, 1.0368200000, 1.6552000000, 3.2004800000", \
+                        "0.4867170000, 0.5780120000, 0.7744720000, 1.1460600000, 1.7760800000, 2.8050600000, 4.5618200000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0666948000, 0.0848604000, 0.1353750000, 0.2758030000, 0.6661670000, 1.7510600000, 4.7662100000", \
-                        "0.0666917000, 0.0848612000, 0.1353760000, 0.2758070000, 0.6661670000, 1.7510600000, 4.7662200000", \
-                        "0.0666973000, 0.0848623000, 0.1353830000, 0.2758090000, 0.6661640000, 1.7510600000, 4.7662200000", \
-                        "0.0729528000, 0.0883704000, 0.1355110000, 0.2758210000, 0.6661680000, 1.7510700000, 4.7662200000", \
-                        "0.1295450000, 0.1425700000, 0.1742110000, 0.2860780000, 0.6661790000, 1.7510600000, 4.7662200000", \
-                        "0.2663400000, 0.2878340000, 0.3371740000, 0.4376890000, 0.7160420000, 1.7510900000, 4.7662300000", \
-                        "0.5886640000, 0.6234900000, 0.7046700000, 0.8706280000, 1.1767900000, 1.9207600000, 4.7663000000");
+                    values("0.0664594000, 0.0846238000, 0.1351320000, 0.2755380000, 0.6658480000, 1.7505900000, 4.7653300000", \
+                        "0.0664606000, 0.0846241000, 0.1353630000, 0.2762730000, 0.6677020000, 1.7557300000, 4.7738900000", \
+                        "0.0664552000, 0.0846267000, 0.1351370000, 0.2760670000, 0.6675820000, 1.7557500000, 4.7754700000", \
+                        "0.0727903000, 0.0881853000, 0.1356270000, 0.2762870000, 0.6672720000, 1.7541000000, 4.7761800000", \
+                        "0.1294430000, 0.1424740000, 0.1746960000, 0.2866490000, 0.6678840000, 1.7548300000, 4.7788600000", \
+                        "0.2661720000, 0.2876800000, 0.3384340000, 0.4392320000, 0.7189220000, 1.7541500000, 4.7756000000", \
+                        "0.5884220000, 0.6232390000, 0.7063130000, 0.8734590000, 1.1811300000, 1.9279900000, 4.7792500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0481784000, 0.0605365000, 0.0946623000, 0.1889320000, 0.4503740000, 1.1766800000, 3.1951300000", \
-                        "0.0480225000, 0.0604254000, 0.0946298000, 0.1889300000, 0.4503740000, 1.1766900000, 3.1951500000", \
-                        "0.0484849000, 0.0601593000, 0.0941987000, 0.1889170000, 0.4503730000, 1.1766900000, 3.1951300000", \
-                        "0.0703157000, 0.0808834000, 0.1071970000, 0.1907710000, 0.4503830000, 1.1766900000, 3.1951200000", \
-                        "0.1275990000, 0.1422140000, 0.1767840000, 0.2539920000, 0.4665220000, 1.1766900000, 3.1951400000", \
-                        "0.2579580000, 0.2811650000, 0.3344940000, 0.4455100000, 0.6682920000, 1.2384100000, 3.1952100000", \
-                        "0.5676470000, 0.6058460000, 0.6916920000, 0.8662170000, 1.1980100000, 1.8296800000, 3.3910800000");
+                    values("0.0479219000, 0.0602272000, 0.0942513000, 0.1882930000, 0.4492090000, 1.1741000000, 3.1886000000", \
+                        "0.0477743000, 0.0601350000, 0.0943152000, 0.1884990000, 0.4498100000, 1.1758000000, 3.1936400000", \
+                        "0.0482979000, 0.0599170000, 0.0938252000, 0.1884890000, 0.4498360000, 1.1754000000, 3.1926300000", \
+                        "0.0701536000, 0.0806955000, 0.1071700000, 0.1905390000, 0.4498360000, 1.1758900000, 3.1930000000", \
+                        "0.1273420000, 0.1419540000, 0.1768910000, 0.2542510000, 0.4664480000, 1.1760100000, 3.1920500000", \
+                        "0.2575520000, 0.2807530000, 0.3350970000, 0.4460690000, 0.6701380000, 1.2402100000, 3.1926600000", \
+                        "0.5669680000, 0.6051990000, 0.6926680000, 0.8695200000, 1.2021000000, 1.8331700000, 3.3940000000");
                 }
             }
             internal_power () {
@@ -261,24 +261,24 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0099699680, 0.0111193952, 0.0143032832, 0.0231067200, 0.0475068800, 0.1154853120, 0.3042361600", \
-                        "0.0098656800, 0.0110301792, 0.0142415232, 0.0230860800, 0.0475577600, 0.1153973120, 0.3042057600", \
-                        "0.0096742880, 0.0108510912, 0.0140917632, 0.0229953600, 0.0475347200, 0.1154805120, 0.3040329600", \
-                        "0.0094951520, 0.0106611552, 0.0138922432, 0.0228179200, 0.0474283200, 0.1154741120, 0.3042105600", \
-                        "0.0094045440, 0.0105578272, 0.0137602432, 0.0226396800, 0.0472451200, 0.1153765120, 0.3042729600", \
-                        "0.0093699840, 0.0105186432, 0.0137068032, 0.0225494400, 0.0470868800, 0.1151941120, 0.3041945600", \
-                        "0.0093710560, 0.0105157792, 0.0136948032, 0.0225200000, 0.0470206400, 0.1150453120, 0.3040233600");
+                    values("0.0098330560, 0.0109826752, 0.0141666432, 0.0229696000, 0.0473672000, 0.1153445120, 0.3040905600", \
+                        "0.0097277440, 0.0108928512, 0.0141106432, 0.0229622400, 0.0474563200, 0.1154293120, 0.3042713600", \
+                        "0.0095351840, 0.0107124992, 0.0139543232, 0.0228576000, 0.0474014400, 0.1154069120, 0.3042265600", \
+                        "0.0093565120, 0.0105226592, 0.0137484032, 0.0226737600, 0.0472841600, 0.1153509120, 0.3042009600", \
+                        "0.0092654400, 0.0104188192, 0.0136130432, 0.0224875200, 0.0470840000, 0.1152101120, 0.3041321600", \
+                        "0.0092289440, 0.0103776672, 0.0135589632, 0.0223936000, 0.0469056000, 0.1149861120, 0.3039833600", \
+                        "0.0092273920, 0.0103721312, 0.0135418432, 0.0223617600, 0.0468590400, 0.1147845120, 0.3036809600");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0011835360, 0.0000537472, -0.0030996288, -0.0118956960, -0.0362889760, -0.1042685600, -0.2930058240", \
-                        "0.0011437440, 0.0000211232, -0.0031196608, -0.0118934560, -0.0363207360, -0.1042121920, -0.2930292000", \
-                        "0.0010353280, -0.0000721728, -0.0031861888, -0.0119308000, -0.0363432960, -0.1042627520, -0.2930424320", \
-                        "0.0008835984, -0.0002195056, -0.0033137248, -0.0120146240, -0.0363845120, -0.1042824960, -0.2930762080", \
-                        "0.0007577616, -0.0003564608, -0.0034655264, -0.0121576256, -0.0364776640, -0.1043264320, -0.2930967200", \
-                        "0.0006748832, -0.0004475104, -0.0035762896, -0.0123009696, -0.0366255824, -0.1044235680, -0.2931426560", \
-                        "0.0006177040, -0.0005089248, -0.0036486592, -0.0123971248, -0.0367624256, -0.1045730512, -0.2932416480");
+                    values("0.0011755200, 0.0000459072, -0.0031072928, -0.0119020640, -0.0362937760, -0.1042745440, -0.2930121120", \
+                        "0.0011344320, 0.0000120672, -0.0031264128, -0.0119026400, -0.0363377440, -0.1042707840, -0.2930829280", \
+                        "0.0010264800, -0.0000808288, -0.0031945728, -0.0119393440, -0.0363538880, -0.1042772320, -0.2930856320", \
+                        "0.0008747568, -0.0002282688, -0.0033196288, -0.0120222560, -0.0363941760, -0.1042940160, -0.2930922720", \
+                        "0.0007491344, -0.0003650400, -0.0034716336, -0.0121625088, -0.0364846240, -0.1043362720, -0.2931093760", \
+                        "0.0006664160, -0.0004558624, -0.0035839488, -0.0123083088, -0.0366303712, -0.1044299840, -0.2931526720", \
+                        "0.0006094656, -0.0005170032, -0.0036568288, -0.0124057392, -0.0367706656, -0.1045788736, -0.2932482720");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0931139000, 0.1071620000, 0.1456000000, 0.2509710000, 0.5416590000, 1.3482000000, 3.5902500000", \
-                        "0.1028370000, 0.1170550000, 0.1558020000, 0.2615440000, 0.5526420000, 1.3586900000, 3.5986500000", \
-                        "0.1315780000, 0.1459070000, 0.1849810000, 0.2913510000, 0.5831760000, 1.3901100000, 3.6285400000", \
-                        "0.2166190000, 0.2308150000, 0.2697460000, 0.3763260000, 0.6689430000, 1.4769800000, 3.7174500000", \
-                        "0.4487800000, 0.4681040000, 0.5134520000, 0.6196370000, 0.9119870000, 1.7208500000, 3.9631000000", \
-                        "0.9838010000, 1.0210700000, 1.1075900000, 1.2823000000, 1.6018100000, 2.4095200000, 4.6525500000", \
-                        "2.2234900000, 2.2991600000, 2.4727200000, 2.8152200000, 3.4050100000, 4.3569900000, 6.5968500000");
+                    values("0.0917056000, 0.1056860000, 0.1439570000, 0.2489240000, 0.5385860000, 1.3424000000, 3.5769700000", \
+                        "0.1014250000, 0.1155780000, 0.1542570000, 0.2596950000, 0.5500960000, 1.3547900000, 3.5893800000", \
+                        "0.1301740000, 0.1444360000, 0.1833500000, 0.2893840000, 0.5803530000, 1.3853800000, 3.6201700000", \
+                        "0.2152660000, 0.2293890000, 0.2681080000, 0.3742930000, 0.6659430000, 1.4716500000, 3.7068000000", \
+                        "0.4467890000, 0.4662520000, 0.5116940000, 0.6175720000, 0.9088260000, 1.7151100000, 3.9509600000", \
+                        "0.9799610000, 1.0175200000, 1.1042600000, 1.2794200000, 1.5985900000, 2.4032800000, 4.6392000000", \
+                        "2.2157400000, 2.2920500000, 2.4660400000, 2.8097000000, 3.3999200000, 4.3506300000, 6.5819700000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0607109000, 0.0702555000, 0.0964764000, 0.1688020000, 0.3692320000, 0.9264110000, 2.4765600000", \
-                        "0.0686792000, 0.0783083000, 0.1046700000, 0.1771600000, 0.3777930000, 0.9344590000, 2.4821800000", \
-                        "0.0892048000, 0.0989595000, 0.1255440000, 0.1983120000, 0.3992810000, 0.9568110000, 2.5043400000", \
-                        "0.1397330000, 0.1516180000, 0.1813870000, 0.2551560000, 0.4566110000, 1.0145900000, 2.5640000000", \
-                        "0.2398060000, 0.2596980000, 0.3062150000, 0.4046610000, 0.6170330000, 1.1762700000, 2.7265900000", \
-                        "0.4123680000, 0.4502620000, 0.5366210000, 0.7090270000, 1.0221100000, 1.6289000000, 3.1827700000", \
-                        "0.6602740000, 0.7389720000, 0.9134560000, 1.2463400000, 1.8129500000, 2.7456400000, 4.4582700000");
+                    values("0.0599737000, 0.0694950000, 0.0956653000, 0.1678500000, 0.3679260000, 0.9241050000, 2.4714700000", \
+                        "0.0679115000, 0.0775163000, 0.1038810000, 0.1763360000, 0.3769010000, 0.9338550000, 2.4816300000", \
+                        "0.0883427000, 0.0980726000, 0.1246010000, 0.1973030000, 0.3980540000, 0.9549660000, 2.5026900000", \
+                        "0.1386830000, 0.1506060000, 0.1805490000, 0.2542280000, 0.4554920000, 1.0126400000, 2.5606800000", \
+                        "0.2382260000, 0.2582410000, 0.3049610000, 0.4037290000, 0.6163010000, 1.1748100000, 2.7233200000", \
+                        "0.4096740000, 0.4478230000, 0.5343710000, 0.7072240000, 1.0209200000, 1.6286800000, 3.1808200000", \
+                        "0.6551990000, 0.7345440000, 0.9093950000, 1.2430500000, 1.8098400000, 2.7435600000, 4.4593400000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0824119000, 0.1008790000, 0.1521300000, 0.2944220000, 0.6895020000, 1.7866600000, 4.8347900000", \
-                        "0.0824078000, 0.1008740000, 0.1521290000, 0.2944200000, 0.6895040000, 1.7866700000, 4.8348000000", \
-                        "0.0824061000, 0.1008760000, 0.1521330000, 0.2944240000, 0.6895060000, 1.7866700000, 4.8347900000", \
-                        "0.0838963000, 0.1013560000, 0.1521150000, 0.2944310000, 0.6895120000, 1.7866600000, 4.8348000000", \
-                        "0.1300970000, 0.1433540000, 0.1795440000, 0.3007310000, 0.6895140000, 1.7866700000, 4.8348100000", \
-                        "0.2608260000, 0.2836180000, 0.3351440000, 0.4388150000, 0.7325380000, 1.7867100000, 4.8348200000", \
-                        "0.5611050000, 0.6014120000, 0.6913020000, 0.8664610000, 1.1802900000, 1.9465500000, 4.8348900000");
+                    values("0.0812135000, 0.0996177000, 0.1507000000, 0.2925290000, 0.6863120000, 1.7799000000, 4.8181800000", \
+                        "0.0812070000, 0.0996116000, 0.1507910000, 0.2929280000, 0.6870880000, 1.7813100000, 4.8239200000", \
+                        "0.0812085000, 0.0996147000, 0.1507050000, 0.2928770000, 0.6871330000, 1.7816200000, 4.8241700000", \
+                        "0.0828938000, 0.1002110000, 0.1507510000, 0.2929460000, 0.6869170000, 1.7817800000, 4.8237700000", \
+                        "0.1297120000, 0.1429860000, 0.1790210000, 0.2995590000, 0.6872970000, 1.7819000000, 4.8232900000", \
+                        "0.2604140000, 0.2832010000, 0.3356260000, 0.4392240000, 0.7316710000, 1.7821200000, 4.8227800000", \
+                        "0.5609850000, 0.6013630000, 0.6919770000, 0.8677410000, 1.1823100000, 1.9443300000, 4.8239500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0487314000, 0.0609069000, 0.0947836000, 0.1889320000, 0.4503710000, 1.1766800000, 3.1951400000", \
-                        "0.0487255000, 0.0608995000, 0.0947812000, 0.1889370000, 0.4503750000, 1.1766800000, 3.1951100000", \
-                        "0.0489293000, 0.0609910000, 0.0948071000, 0.1889410000, 0.4503780000, 1.1766800000, 3.1951400000", \
-                        "0.0618827000, 0.0726575000, 0.1019640000, 0.1904360000, 0.4503830000, 1.1766900000, 3.1951500000", \
-                        "0.1055380000, 0.1186160000, 0.1509090000, 0.2303320000, 0.4606520000, 1.1767100000, 3.1951300000", \
-                        "0.2091800000, 0.2293650000, 0.2765740000, 0.3772570000, 0.5974090000, 1.2157600000, 3.1951700000", \
-                        "0.4549980000, 0.4878970000, 0.5634890000, 0.7182540000, 1.0150600000, 1.6282100000, 3.3197500000");
+                    values("0.0483651000, 0.0605127000, 0.0943360000, 0.1883030000, 0.4492130000, 1.1740900000, 3.1885900000", \
+                        "0.0483436000, 0.0605053000, 0.0944143000, 0.1884960000, 0.4498200000, 1.1757900000, 3.1938800000", \
+                        "0.0486236000, 0.0606182000, 0.0943508000, 0.1884960000, 0.4498070000, 1.1759000000, 3.1939000000", \
+                        "0.0618163000, 0.0725997000, 0.1019610000, 0.1901130000, 0.4498290000, 1.1759500000, 3.1919200000", \
+                        "0.1056100000, 0.1187200000, 0.1514630000, 0.2308870000, 0.4604770000, 1.1760000000, 3.1935100000", \
+                        "0.2093820000, 0.2296140000, 0.2769040000, 0.3787630000, 0.5997860000, 1.2165200000, 3.1922200000", \
+                        "0.4556910000, 0.4884670000, 0.5650890000, 0.7194450000, 1.0170100000, 1.6347400000, 3.3234500000");
                 }
             }
             internal_power () {
@@ -335,24 +335,24 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0118303200, 0.0129758592, 0.0161640832, 0.0249801600, 0.0493947200, 0.1173925120, 0.3062105600", \
-                        "0.0117586880, 0.0129093472, 0.0161042432, 0.0249403200, 0.0494201600, 0.1172885120, 0.3061017600", \
-                        "0.0116553120, 0.0128138912, 0.0160189632, 0.0248862400, 0.0494035200, 0.1173605120, 0.3059337600", \
-                        "0.0115605280, 0.0127157952, 0.0159207232, 0.0247961600, 0.0493532800, 0.1173765120, 0.3061193600", \
-                        "0.0115257600, 0.0126748192, 0.0158664832, 0.0247209600, 0.0492728000, 0.1173429120, 0.3062137600", \
-                        "0.0115412800, 0.0126872352, 0.0158700032, 0.0247008000, 0.0492158400, 0.1172693120, 0.3062057600", \
-                        "0.0115886720, 0.0127317792, 0.0159074432, 0.0247267200, 0.0492172800, 0.1172197120, 0.3061433600");
+                    values("0.0117022080, 0.0128475552, 0.0160346432, 0.0248502400, 0.0492628800, 0.1172581120, 0.3060729600", \
+                        "0.0116294720, 0.0127800192, 0.0159760832, 0.0248136000, 0.0493225600, 0.1173317120, 0.3061945600", \
+                        "0.0115244000, 0.0126830272, 0.0158880832, 0.0247452800, 0.0492739200, 0.1172933120, 0.3061625600", \
+                        "0.0114282880, 0.0125832832, 0.0157812032, 0.0246547200, 0.0492112000, 0.1172549120, 0.3061417600", \
+                        "0.0113921120, 0.0125410912, 0.0157216832, 0.0245694400, 0.0491174400, 0.1171829120, 0.3061049600", \
+                        "0.0114050400, 0.0125514112, 0.0157244032, 0.0245444800, 0.0490428800, 0.1170709120, 0.3059849600", \
+                        "0.0114493440, 0.0125925312, 0.0157559232, 0.0245721600, 0.0490542400, 0.1169701120, 0.3057897600");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0011194560, -0.0000115168, -0.0031664128, -0.0119606400, -0.0363461920, -0.1043280320, -0.2930612480", \
-                        "0.0010810400, -0.0000421248, -0.0031854208, -0.0119607040, -0.0363859680, -0.1042709120, -0.2930818240", \
-                        "0.0009806560, -0.0001293888, -0.0032474208, -0.0119955520, -0.0364102880, -0.1043293760, -0.2931046720", \
-                        "0.0008399008, -0.0002659008, -0.0033655360, -0.0120735680, -0.0364485920, -0.1043488320, -0.2931422240", \
-                        "0.0007222512, -0.0003938032, -0.0035069728, -0.0122065648, -0.0365353920, -0.1043901600, -0.2931632960", \
-                        "0.0006450656, -0.0004791680, -0.0036100960, -0.0123399424, -0.0366732352, -0.1044809280, -0.2932064000", \
-                        "0.0005912960, -0.0005369920, -0.0036782496, -0.0124297936, -0.0368005504, -0.1046202512, -0.2932988960");
+                    values("0.0011093600, -0.0000214208, -0.0031761248, -0.0119698400, -0.0363551200, -0.1043365920, -0.2930700960", \
+                        "0.0010712000, -0.0000518848, -0.0031923968, -0.0119705920, -0.0364067200, -0.1043401120, -0.2931524800", \
+                        "0.0009700480, -0.0001399008, -0.0032576448, -0.0120055360, -0.0364223360, -0.1043468320, -0.2931554880", \
+                        "0.0008290256, -0.0002766384, -0.0033740736, -0.0120832480, -0.0364601600, -0.1043626400, -0.2931617440", \
+                        "0.0007114416, -0.0004045632, -0.0035142592, -0.0122141232, -0.0365452800, -0.1044022880, -0.2931780480", \
+                        "0.0006342928, -0.0004897760, -0.0036197568, -0.0123487568, -0.0366802432, -0.1044902560, -0.2932184000", \
+                        "0.0005807408, -0.0005474768, -0.0036888384, -0.0124410064, -0.0368117056, -0.1046285440, -0.2933084320");
                 }
             }
             timing () {
@@ -362,46 +362,46 @@ library ("dulab_nand3_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.1042480000, 0.1183850000, 0.1567680000, 0.2607910000, 0.5455180000, 1.3334800000, 3.5229600000", \
-                        "0.1143260000, 0.1285280000, 0.1670150000, 0.2711780000, 0.5562720000, 1.3438900000, 3.5305000000", \
-                        "0.1439980000, 0.1582740000, 0.1969070000, 0.3014060000, 0.5869130000, 1.3752400000, 3.5605900000", \
-                        "0.2298490000, 0.2441040000, 0.2827550000, 0.3873930000, 0.6733910000, 1.4624600000, 3.6497200000", \
-                        "0.4694430000, 0.4867110000, 0.5279860000, 0.6319580000, 0.9178260000, 1.7074000000, 3.8960700000", \
-                        "1.0292400000, 1.0618900000, 1.1395900000, 1.3019200000, 1.6095400000, 2.3982300000, 4.5873500000", \
-                        "2.3242700000, 2.3892500000, 2.5430500000, 2.8592400000, 3.4226800000, 4.3495600000, 6.5358200000");
+                    values("0.1032770000, 0.1173800000, 0.1556920000, 0.2596260000, 0.5442290000, 1.3319900000, 3.5210100000", \
+                        "0.1133430000, 0.1275130000, 0.1659880000, 0.2701250000, 0.5554460000, 1.3442300000, 3.5329400000", \
+                        "0.1430030000, 0.1572460000, 0.1958190000, 0.3002210000, 0.5857870000, 1.3747200000, 3.5634300000", \
+                        "0.2288560000, 0.2430760000, 0.2816170000, 0.3861920000, 0.6721000000, 1.4613300000, 3.6501900000", \
+                        "0.4680740000, 0.4854330000, 0.5267930000, 0.6306300000, 0.9163570000, 1.7058100000, 3.8950400000", \
+                        "1.0264800000, 1.0593400000, 1.1371200000, 1.2999800000, 1.6078400000, 2.3960700000, 4.5850500000", \
+                        "2.3182600000, 2.3838500000, 2.5377700000, 2.8551300000, 3.4196000000, 4.3468100000, 6.5316300000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0664286000, 0.0759751000, 0.1022020000, 0.1745560000, 0.3749930000, 0.9321700000, 2.4824300000", \
-                        "0.0745300000, 0.0841516000, 0.1105010000, 0.1829930000, 0.3836460000, 0.9402180000, 2.4878500000", \
-                        "0.0942316000, 0.1039740000, 0.1305320000, 0.2032800000, 0.4042720000, 0.9618960000, 2.5090900000", \
-                        "0.1408850000, 0.1518910000, 0.1804530000, 0.2538990000, 0.4552210000, 1.0132200000, 2.5629900000", \
-                        "0.2382290000, 0.2543350000, 0.2932270000, 0.3826450000, 0.5928110000, 1.1515000000, 2.7017100000", \
-                        "0.4163170000, 0.4470320000, 0.5179700000, 0.6621360000, 0.9395420000, 1.5384800000, 3.0907400000", \
-                        "0.6884790000, 0.7543040000, 0.9017720000, 1.1855100000, 1.6696300000, 2.4932500000, 4.1811500000");
+                    values("0.0656494000, 0.0751672000, 0.1013410000, 0.1735520000, 0.3736310000, 0.9298090000, 2.4772900000", \
+                        "0.0737455000, 0.0833413000, 0.1096290000, 0.1820540000, 0.3826040000, 0.9396230000, 2.4871400000", \
+                        "0.0934149000, 0.1031300000, 0.1296320000, 0.2022580000, 0.4029660000, 0.9600940000, 2.5076600000", \
+                        "0.1398650000, 0.1508760000, 0.1795170000, 0.2528510000, 0.4539140000, 1.0111100000, 2.5592000000", \
+                        "0.2367870000, 0.2529740000, 0.2920690000, 0.3817490000, 0.5918640000, 1.1499300000, 2.6982300000", \
+                        "0.4139020000, 0.4448180000, 0.5159530000, 0.6605980000, 0.9387890000, 1.5378500000, 3.0883300000", \
+                        "0.6838000000, 0.7501160000, 0.8979870000, 1.1822900000, 1.6667400000, 2.4924900000, 4.1810500000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0935109000, 0.1116150000, 0.1617520000, 0.3008470000, 0.6873830000, 1.7608900000, 4.7425800000", \
-                        "0.0935156000, 0.1116140000, 0.1617460000, 0.3008480000, 0.6873840000, 1.7608900000, 4.7426000000", \
-                        "0.0934946000, 0.1116000000, 0.1617230000, 0.3008520000, 0.6873860000, 1.7608900000, 4.7425800000", \
-                        "0.0931784000, 0.1111000000, 0.1616290000, 0.3008330000, 0.6873890000, 1.7608800000, 4.7425800000", \
-                        "0.1311210000, 0.1440160000, 0.1825150000, 0.3051460000, 0.6873840000, 1.7609000000, 4.7425900000", \
-                        "0.2579870000, 0.2802740000, 0.3311720000, 0.4340170000, 0.7276280000, 1.7609000000, 4.7426200000", \
-                        "0.5458840000, 0.5865480000, 0.6775670000, 0.8544070000, 1.1676500000, 1.9212400000, 4.7427100000");
+                    values("0.0925310000, 0.1106230000, 0.1607440000, 0.2998180000, 0.6862350000, 1.7593800000, 4.7401000000", \
+                        "0.0925326000, 0.1106180000, 0.1607950000, 0.3001110000, 0.6874040000, 1.7621700000, 4.7460500000", \
+                        "0.0925115000, 0.1106170000, 0.1607240000, 0.2999890000, 0.6873660000, 1.7620900000, 4.7461300000", \
+                        "0.0922986000, 0.1101570000, 0.1607520000, 0.3001650000, 0.6873440000, 1.7618500000, 4.7456100000", \
+                        "0.1307240000, 0.1436210000, 0.1822720000, 0.3048950000, 0.6868290000, 1.7609000000, 4.7487500000", \
+                        "0.2575800000, 0.2799060000, 0.3316640000, 0.4349340000, 0.7281910000, 1.7622500000, 4.7462900000", \
+                        "0.5456690000, 0.5864110000, 0.6788760000, 0.8569630000, 1.1692300000, 1.9267300000, 4.7467600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0013896100, 0.0038620600, 0.0107335000, 0.0298310000, 0.0829071000, 0.2304180000");
-                    values("0.0488292000, 0.0609579000, 0.0948001000, 0.1889360000, 0.4503750000, 1.1766800000, 3.1951100000", \
-                        "0.0488250000, 0.0609697000, 0.0947998000, 0.1889350000, 0.4503710000, 1.1766900000, 3.1951400000", \
-                        "0.0490094000, 0.0610713000, 0.0948377000, 0.1889450000, 0.4503770000, 1.1766900000, 3.1951200000", \
-                        "0.0568045000, 0.0681529000, 0.0994158000, 0.1900390000, 0.4503730000, 1.1767000000, 3.1951500000", \
-                        "0.0877187000, 0.1000070000, 0.1322690000, 0.2176770000, 0.4592580000, 1.1767100000, 3.1951400000", \
-                        "0.1761130000, 0.1933260000, 0.2342340000, 0.3267530000, 0.5568020000, 1.2116800000, 3.1951900000", \
-                        "0.3993000000, 0.4270550000, 0.4912430000, 0.6227150000, 0.8848600000, 1.5103800000, 3.3074800000");
+                    values("0.0484368000, 0.0605650000, 0.0943505000, 0.1883020000, 0.4492070000, 1.1741000000, 3.1886000000", \
+                        "0.0484464000, 0.0605625000, 0.0944554000, 0.1885030000, 0.4498870000, 1.1760100000, 3.1932800000", \
+                        "0.0486181000, 0.0606777000, 0.0943811000, 0.1884730000, 0.4498380000, 1.1757900000, 3.1928500000", \
+                        "0.0565683000, 0.0679235000, 0.0991412000, 0.1896410000, 0.4497070000, 1.1759900000, 3.1933500000", \
+                        "0.0877448000, 0.1000030000, 0.1325570000, 0.2177860000, 0.4589520000, 1.1754700000, 3.1933400000", \
+                        "0.1763870000, 0.1936180000, 0.2348970000, 0.3272210000, 0.5583800000, 1.2112400000, 3.1922900000", \
+                        "0.4002030000, 0.4278530000, 0.4925120000, 0.6246410000, 0.8873400000, 1.5156800000, 3.3081800000");
                 }
             }
         }

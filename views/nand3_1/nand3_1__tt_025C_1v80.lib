@@ -63,15 +63,15 @@ library ("dulab_nand3_1__tt_025C_1v80") {
     }
     cell ("nand3_1") {
         leakage_power () {
-            value : 1.055387e-05;
+            value : 1.032626e-05;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 1.818895e-05;
+            value : 1.798549e-05;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 1.902195e-05;
+            value : 1.881995e-05;
             when : "!A&B&!C";
         }
         leakage_power () {
@@ -79,15 +79,15 @@ library ("dulab_nand3_1__tt_025C_1v80") {
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 1.884942e-05;
+            value : 1.858993e-05;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 1.578385e-04;
+            value : 1.575848e-04;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 1.534655e-04;
+            value : 1.532071e-04;
             when : "A&B&!C";
         }
         leakage_power () {
@@ -96,7 +96,7 @@ library ("dulab_nand3_1__tt_025C_1v80") {
         }
         area : 6.2560000000;
         cell_footprint : "dulab__nand3";
-        cell_leakage_power : 1.088034e-03;
+        cell_leakage_power : 1.087858e-03;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -119,17 +119,17 @@ library ("dulab_nand3_1__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0026740389;
-            rise_capacitance : 0.0026750667;
-            fall_capacitance : 0.0026730111;
+            capacitance : 0.0026379472;
+            rise_capacitance : 0.0026389556;
+            fall_capacitance : 0.0026369389;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0028074420, -0.0027874800, -0.0027785700, -0.0027697860, -0.0027563220, -0.0027345960, -0.0027040320");
+                    values("-0.0029156040, -0.0028959660, -0.0028873440, -0.0028790820, -0.0028665180, -0.0028462860, -0.0028178460");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0042078600, 0.0042267960, 0.0042314940, 0.0042335820, 0.0042344100, 0.0042337080, 0.0042327540");
+                    values("0.0041706000, 0.0041893020, 0.0041940720, 0.0041961420, 0.0041969700, 0.0041962860, 0.0041953320");
                 }
             }
             max_transition : 1.5000000000;
@@ -138,17 +138,17 @@ library ("dulab_nand3_1__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0025797333;
-            rise_capacitance : 0.0025919222;
-            fall_capacitance : 0.0025675444;
+            capacitance : 0.0025863222;
+            rise_capacitance : 0.0025982722;
+            fall_capacitance : 0.0025743722;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0035866800, -0.0035718480, -0.0035668620, -0.0035647560, -0.0035640180, -0.0035636580, -0.0035634600");
+                    values("-0.0035875080, -0.0035729460, -0.0035680140, -0.0035659260, -0.0035652060, -0.0035648640, -0.0035646660");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0035342820, 0.0035517600, 0.0035572140, 0.0035596980, 0.0035609940, 0.0035613360, 0.0035615160");
+                    values("0.0035355600, 0.0035529840, 0.0035584200, 0.0035608860, 0.0035621820, 0.0035625060, 0.0035627040");
                 }
             }
             max_transition : 1.5000000000;
@@ -157,17 +157,17 @@ library ("dulab_nand3_1__tt_025C_1v80") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0024590806;
-            rise_capacitance : 0.0024716944;
-            fall_capacitance : 0.0024464667;
+            capacitance : 0.0024608333;
+            rise_capacitance : 0.0024733389;
+            fall_capacitance : 0.0024483278;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0035438580, -0.0035273700, -0.0035214840, -0.0035189280, -0.0035179200, -0.0035174520, -0.0035172360");
+                    values("-0.0035468640, -0.0035305740, -0.0035247420, -0.0035222040, -0.0035212320, -0.0035207640, -0.0035205660");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0034843860, 0.0035039340, 0.0035102520, 0.0035132940, 0.0035148600, 0.0035154360, 0.0035156520");
+                    values("0.0034878060, 0.0035073180, 0.0035136000, 0.0035166240, 0.0035181900, 0.0035187660, 0.0035189640");
                 }
             }
             max_transition : 1.5000000000;
@@ -177,7 +177,7 @@ library ("dulab_nand3_1__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!(A & B & C)";
-            max_capacitance : 0.1218337554;
+            max_capacitance : 0.1222891412;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -187,24 +187,24 @@ library ("dulab_nand3_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0099949680, 0.0113664204, 0.0147798144, 0.0233556948, 0.0452186100, 0.1015182540, 0.2466151200", \
-                        "0.0097750260, 0.0111655764, 0.0146413944, 0.0233139348, 0.0452817900, 0.1015542540, 0.2466601200", \
-                        "0.0095005260, 0.0108813024, 0.0143751744, 0.0231364548, 0.0452243700, 0.1016370540, 0.2465323200", \
-                        "0.0092997720, 0.0106375644, 0.0140743944, 0.0228338748, 0.0450305100, 0.1015992540, 0.2467789200", \
-                        "0.0093082860, 0.0105987564, 0.0139375944, 0.0225651348, 0.0447326100, 0.1014228540, 0.2468113200", \
-                        "0.0097084800, 0.0109498464, 0.0141858144, 0.0226277748, 0.0445619700, 0.1011780540, 0.2466943200", \
-                        "0.0110355660, 0.0122000004, 0.0152845344, 0.0234696348, 0.0450258300, 0.1012284540, 0.2465791200");
+                    values("0.0099366660, 0.0113074704, 0.0147202344, 0.0232952148, 0.0451586700, 0.1014588540, 0.2465557200", \
+                        "0.0097160940, 0.0111063204, 0.0145897344, 0.0232775748, 0.0453053700, 0.1017522540, 0.2470399200", \
+                        "0.0094414860, 0.0108219204, 0.0143159544, 0.0230824548, 0.0452079900, 0.1017144540, 0.2470813200", \
+                        "0.0092417940, 0.0105790824, 0.0140149944, 0.0227724948, 0.0449882100, 0.1016280540, 0.2470741200", \
+                        "0.0092519460, 0.0105420744, 0.0138951144, 0.0225021348, 0.0446753700, 0.1014246540, 0.2469661200", \
+                        "0.0096537240, 0.0108947664, 0.0141399144, 0.0225951948, 0.0445092300, 0.1011438540, 0.2467285200", \
+                        "0.0109830420, 0.0121469544, 0.0152388144, 0.0234323748, 0.0450342900, 0.1011816540, 0.2465449200");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0010022220, -0.0002328696, -0.0034760016, -0.0119130732, -0.0337967460, -0.0901457100, -0.2353009320", \
-                        "0.0008489250, -0.0003666726, -0.0035660736, -0.0119607732, -0.0337703760, -0.0901075500, -0.2353403700", \
-                        "0.0006034374, -0.0005969340, -0.0037547964, -0.0120806226, -0.0338282820, -0.0901173960, -0.2353258800", \
-                        "0.0003687912, -0.0008457858, -0.0040068360, -0.0122844582, -0.0339483276, -0.0901746000, -0.2353442220", \
-                        "0.0002946114, -0.0009584046, -0.0041824386, -0.0125086644, -0.0341360892, -0.0902811780, -0.2353942440", \
-                        "0.0005865516, -0.0007183566, -0.0040454460, -0.0125291844, -0.0342809820, -0.0904216950, -0.2354753520", \
-                        "0.0017939880, 0.0003975084, -0.0031082796, -0.0118752012, -0.0339787422, -0.0903880674, -0.2355169860");
+                    values("0.0010132020, -0.0002219436, -0.0034651476, -0.0119020392, -0.0337855680, -0.0901342440, -0.2352893220", \
+                        "0.0008605962, -0.0003550194, -0.0035501796, -0.0119449512, -0.0337551300, -0.0900825120, -0.2353046580", \
+                        "0.0006160806, -0.0005845680, -0.0037421514, -0.0120688074, -0.0338174640, -0.0901095300, -0.2353158180", \
+                        "0.0003828852, -0.0008318934, -0.0039936114, -0.0122727204, -0.0339382224, -0.0901670760, -0.2353399920", \
+                        "0.0003102282, -0.0009430758, -0.0041641380, -0.0124942302, -0.0341247600, -0.0902721600, -0.2353883580", \
+                        "0.0006036912, -0.0007014294, -0.0040241610, -0.0125097966, -0.0342666000, -0.0904109256, -0.2354667120", \
+                        "0.0018137520, 0.0004167684, -0.0030817836, -0.0118528812, -0.0339584616, -0.0903740886, -0.2355071400");
                 }
             }
             timing () {
@@ -214,46 +214,46 @@ library ("dulab_nand3_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0392643000, 0.0460972000, 0.0630818000, 0.1056250000, 0.2138860000, 0.4921110000, 1.2101600000", \
-                        "0.0443588000, 0.0512781000, 0.0685177000, 0.1114670000, 0.2201510000, 0.4985150000, 1.2151300000", \
-                        "0.0572496000, 0.0640815000, 0.0813499000, 0.1246390000, 0.2338510000, 0.5128340000, 1.2296300000", \
-                        "0.0865555000, 0.0947597000, 0.1124590000, 0.1556040000, 0.2652110000, 0.5448430000, 1.2627300000", \
-                        "0.1353460000, 0.1482750000, 0.1759100000, 0.2287910000, 0.3383250000, 0.6183420000, 1.3371000000", \
-                        "0.2150530000, 0.2355790000, 0.2796600000, 0.3635170000, 0.5077390000, 0.7887860000, 1.5078200000", \
-                        "0.3505420000, 0.3818520000, 0.4503130000, 0.5833890000, 0.8129620000, 1.1825100000, 1.9025900000");
+                    values("0.0391307000, 0.0459577000, 0.0629327000, 0.1054600000, 0.2137000000, 0.4918780000, 1.2098100000", \
+                        "0.0442227000, 0.0511368000, 0.0684261000, 0.1114570000, 0.2205390000, 0.5001040000, 1.2198400000", \
+                        "0.0571139000, 0.0639407000, 0.0812373000, 0.1245710000, 0.2340630000, 0.5140270000, 1.2332500000", \
+                        "0.0863830000, 0.0945988000, 0.1123110000, 0.1554850000, 0.2653210000, 0.5456530000, 1.2642700000", \
+                        "0.1350970000, 0.1480460000, 0.1758000000, 0.2287050000, 0.3383240000, 0.6191890000, 1.3384400000", \
+                        "0.2146910000, 0.2352470000, 0.2793200000, 0.3633730000, 0.5077910000, 0.7890160000, 1.5100300000", \
+                        "0.3500320000, 0.3813860000, 0.4499240000, 0.5830290000, 0.8127020000, 1.1828300000, 1.9039300000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0369590000, 0.0435611000, 0.0602714000, 0.1026570000, 0.2110850000, 0.4901770000, 1.2100900000", \
-                        "0.0405631000, 0.0472618000, 0.0641650000, 0.1068100000, 0.2154890000, 0.4945320000, 1.2134000000", \
-                        "0.0498412000, 0.0564436000, 0.0734242000, 0.1163690000, 0.2254000000, 0.5048800000, 1.2237400000", \
-                        "0.0679406000, 0.0766771000, 0.0959857000, 0.1388070000, 0.2481270000, 0.5280010000, 1.2476800000", \
-                        "0.0884719000, 0.1017490000, 0.1308880000, 0.1887360000, 0.3011760000, 0.5811010000, 1.3012400000", \
-                        "0.1030920000, 0.1233770000, 0.1679150000, 0.2558480000, 0.4142610000, 0.7047120000, 1.4243300000", \
-                        "0.0894217000, 0.1197840000, 0.1869500000, 0.3208080000, 0.5617580000, 0.9698260000, 1.7103600000");
+                    values("0.0369273000, 0.0435191000, 0.0601982000, 0.1024950000, 0.2107090000, 0.4892550000, 1.2077600000", \
+                        "0.0405208000, 0.0472126000, 0.0641267000, 0.1067470000, 0.2153950000, 0.4945500000, 1.2134300000", \
+                        "0.0497727000, 0.0563734000, 0.0733488000, 0.1162580000, 0.2251790000, 0.5044870000, 1.2235600000", \
+                        "0.0677815000, 0.0765247000, 0.0958419000, 0.1386420000, 0.2478090000, 0.5273960000, 1.2465300000", \
+                        "0.0881848000, 0.1014660000, 0.1306410000, 0.1884750000, 0.3008160000, 0.5803300000, 1.2996700000", \
+                        "0.1026190000, 0.1229140000, 0.1673070000, 0.2551960000, 0.4136120000, 0.7038670000, 1.4226100000", \
+                        "0.0886878000, 0.1190620000, 0.1861070000, 0.3199370000, 0.5604790000, 0.9686320000, 1.7082900000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0370089000, 0.0460554000, 0.0694585000, 0.1298160000, 0.2853960000, 0.6863540000, 1.7196900000", \
-                        "0.0369947000, 0.0460646000, 0.0694602000, 0.1298100000, 0.2853910000, 0.6863450000, 1.7196900000", \
-                        "0.0375382000, 0.0460680000, 0.0694564000, 0.1298190000, 0.2853890000, 0.6863550000, 1.7196800000", \
-                        "0.0495624000, 0.0557952000, 0.0743578000, 0.1300240000, 0.2853970000, 0.6863450000, 1.7197000000", \
-                        "0.0799864000, 0.0881196000, 0.1063280000, 0.1490750000, 0.2872120000, 0.6863680000, 1.7196800000", \
-                        "0.1318520000, 0.1446530000, 0.1719430000, 0.2251520000, 0.3356250000, 0.6902640000, 1.7197000000", \
-                        "0.2168260000, 0.2375550000, 0.2821370000, 0.3662260000, 0.5111610000, 0.7982760000, 1.7247200000");
+                    values("0.0368710000, 0.0459201000, 0.0693141000, 0.1296490000, 0.2851720000, 0.6859840000, 1.7189300000", \
+                        "0.0368544000, 0.0459265000, 0.0693988000, 0.1300180000, 0.2860230000, 0.6880000000, 1.7246200000", \
+                        "0.0374232000, 0.0459395000, 0.0694426000, 0.1300130000, 0.2860200000, 0.6881540000, 1.7241400000", \
+                        "0.0494961000, 0.0557155000, 0.0742486000, 0.1302360000, 0.2859260000, 0.6878970000, 1.7239400000", \
+                        "0.0798727000, 0.0880179000, 0.1065310000, 0.1493320000, 0.2877910000, 0.6886220000, 1.7230300000", \
+                        "0.1316630000, 0.1444820000, 0.1721180000, 0.2255190000, 0.3366490000, 0.6918480000, 1.7247100000", \
+                        "0.2164910000, 0.2372620000, 0.2823210000, 0.3666210000, 0.5124050000, 0.8006480000, 1.7298300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0386796000, 0.0474135000, 0.0697997000, 0.1270660000, 0.2741540000, 0.6530470000, 1.6294100000", \
-                        "0.0384641000, 0.0472610000, 0.0697376000, 0.1270550000, 0.2741550000, 0.6530480000, 1.6293900000", \
-                        "0.0392782000, 0.0473862000, 0.0691937000, 0.1269990000, 0.2741640000, 0.6530480000, 1.6293900000", \
-                        "0.0519320000, 0.0593253000, 0.0769580000, 0.1282220000, 0.2741570000, 0.6530440000, 1.6294000000", \
-                        "0.0773074000, 0.0866813000, 0.1082240000, 0.1549370000, 0.2804420000, 0.6530630000, 1.6294200000", \
-                        "0.1243920000, 0.1378920000, 0.1674110000, 0.2273860000, 0.3479810000, 0.6682140000, 1.6294300000", \
-                        "0.2048480000, 0.2253520000, 0.2700740000, 0.3574570000, 0.5171760000, 0.8231380000, 1.6573900000");
+                    values("0.0384516000, 0.0471434000, 0.0694447000, 0.1265420000, 0.2732970000, 0.6513250000, 1.6255100000", \
+                        "0.0382441000, 0.0470087000, 0.0694508000, 0.1266820000, 0.2737240000, 0.6523530000, 1.6286000000", \
+                        "0.0391011000, 0.0471624000, 0.0689116000, 0.1265950000, 0.2736160000, 0.6521990000, 1.6281600000", \
+                        "0.0517333000, 0.0591502000, 0.0767070000, 0.1278810000, 0.2734920000, 0.6523240000, 1.6285900000", \
+                        "0.0770834000, 0.0864601000, 0.1081690000, 0.1547850000, 0.2800930000, 0.6524020000, 1.6269600000", \
+                        "0.1240740000, 0.1375770000, 0.1674750000, 0.2272790000, 0.3478790000, 0.6677460000, 1.6283600000", \
+                        "0.2043560000, 0.2248810000, 0.2703490000, 0.3574190000, 0.5176300000, 0.8231400000, 1.6570600000");
                 }
             }
             internal_power () {
@@ -261,24 +261,24 @@ library ("dulab_nand3_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0132732180, 0.0145744164, 0.0178986744, 0.0264095748, 0.0482615100, 0.1046034540, 0.2497723200", \
-                        "0.0131097960, 0.0144300024, 0.0177948144, 0.0263607948, 0.0482737500, 0.1045512540, 0.2497039200", \
-                        "0.0128595960, 0.0141927264, 0.0175921344, 0.0262277748, 0.0482249700, 0.1046088540, 0.2495257200", \
-                        "0.0126367920, 0.0139565484, 0.0173453544, 0.0260074548, 0.0480894300, 0.1045908540, 0.2497615200", \
-                        "0.0126065880, 0.0138966444, 0.0172261944, 0.0258155748, 0.0478919700, 0.1044810540, 0.2498209200", \
-                        "0.0129576960, 0.0142119864, 0.0174648744, 0.0259138548, 0.0478176300, 0.1043460540, 0.2497723200", \
-                        "0.0141966540, 0.0153976104, 0.0185335344, 0.0267632748, 0.0483365700, 0.1045062540, 0.2497687200");
+                    values("0.0130919040, 0.0143937864, 0.0177188544, 0.0262295748, 0.0480798900, 0.1044198540, 0.2495815200", \
+                        "0.0129270060, 0.0142483104, 0.0176216544, 0.0261901548, 0.0481054500, 0.1044504540, 0.2495581200", \
+                        "0.0126758520, 0.0140097744, 0.0174069144, 0.0260385948, 0.0480260700, 0.1044126540, 0.2495401200", \
+                        "0.0124549380, 0.0137747304, 0.0171639144, 0.0258094548, 0.0478725300, 0.1043352540, 0.2495095200", \
+                        "0.0124275240, 0.0137173104, 0.0170409744, 0.0256222548, 0.0476678700, 0.1041966540, 0.2494267200", \
+                        "0.0127815300, 0.0140352084, 0.0172839744, 0.0257302548, 0.0475989300, 0.1040292540, 0.2493025200", \
+                        "0.0140253300, 0.0152250804, 0.0183609144, 0.0265809348, 0.0481466700, 0.1042092540, 0.2492611200");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0011150640, -0.0001371276, -0.0034003116, -0.0118526292, -0.0337542840, -0.0901117620, -0.2352625380", \
-                        "0.0009893322, -0.0002438676, -0.0034696296, -0.0118892412, -0.0337131720, -0.0900508320, -0.2352863520", \
-                        "0.0007847820, -0.0004307562, -0.0036182178, -0.0119826972, -0.0337597200, -0.0900645120, -0.2352752100", \
-                        "0.0005506200, -0.0006668928, -0.0038421072, -0.0121531446, -0.0338572980, -0.0901103220, -0.2352918600", \
-                        "0.0003884544, -0.0008505108, -0.0040568976, -0.0123785136, -0.0340281630, -0.0902042640, -0.2353375080", \
-                        "0.0004122900, -0.0008553384, -0.0041171310, -0.0125196498, -0.0342164610, -0.0903499218, -0.2354165640", \
-                        "0.0010757340, -0.0002628036, -0.0036546984, -0.0122443218, -0.0341501004, -0.0904206132, -0.2354944320");
+                    values("0.0011053800, -0.0001465236, -0.0034093476, -0.0118609992, -0.0337614480, -0.0901188000, -0.2352703320", \
+                        "0.0009767628, -0.0002562156, -0.0034738776, -0.0118957752, -0.0337225140, -0.0900580680, -0.2352839580", \
+                        "0.0007721172, -0.0004428810, -0.0036277974, -0.0119930112, -0.0337716000, -0.0900795600, -0.2352927060", \
+                        "0.0005389578, -0.0006791400, -0.0038534796, -0.0121646988, -0.0338703480, -0.0901261620, -0.2353123260", \
+                        "0.0003791052, -0.0008604612, -0.0040638294, -0.0123871986, -0.0340392564, -0.0902174940, -0.2353539420", \
+                        "0.0004095378, -0.0008588808, -0.0041208246, -0.0125252334, -0.0342222714, -0.0903601026, -0.2354294700", \
+                        "0.0010919700, -0.0002489796, -0.0036435078, -0.0122391756, -0.0341507412, -0.0904248306, -0.2355045120");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("dulab_nand3_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0519161000, 0.0586738000, 0.0757288000, 0.1188100000, 0.2285830000, 0.5106130000, 1.2379800000", \
-                        "0.0572001000, 0.0640494000, 0.0812781000, 0.1245980000, 0.2346380000, 0.5166290000, 1.2425100000", \
-                        "0.0700552000, 0.0769498000, 0.0943174000, 0.1379300000, 0.2483500000, 0.5308280000, 1.2567600000", \
-                        "0.1014780000, 0.1082710000, 0.1254930000, 0.1691560000, 0.2799080000, 0.5628870000, 1.2898200000", \
-                        "0.1598020000, 0.1704390000, 0.1943220000, 0.2427820000, 0.3533160000, 0.6365760000, 1.3642300000", \
-                        "0.2551220000, 0.2719870000, 0.3098220000, 0.3860640000, 0.5239780000, 0.8072300000, 1.5350200000", \
-                        "0.4136150000, 0.4396930000, 0.4989680000, 0.6200310000, 0.8387750000, 1.2020000000, 1.9297400000");
+                    values("0.0511611000, 0.0578828000, 0.0748510000, 0.1177350000, 0.2270560000, 0.5079850000, 1.2325700000", \
+                        "0.0564439000, 0.0632584000, 0.0804707000, 0.1236480000, 0.2334220000, 0.5150100000, 1.2399500000", \
+                        "0.0693109000, 0.0761662000, 0.0934705000, 0.1369110000, 0.2469760000, 0.5287640000, 1.2538100000", \
+                        "0.1006910000, 0.1075170000, 0.1246430000, 0.1681200000, 0.2784670000, 0.5605430000, 1.2858400000", \
+                        "0.1585710000, 0.1692660000, 0.1932540000, 0.2418080000, 0.3518860000, 0.6341380000, 1.3596000000", \
+                        "0.2531600000, 0.2700830000, 0.3081200000, 0.3845650000, 0.5225690000, 0.8047960000, 1.5300900000", \
+                        "0.4105560000, 0.4367550000, 0.4963690000, 0.6176960000, 0.8366040000, 1.1996300000, 1.9247400000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0476307000, 0.0542077000, 0.0708544000, 0.1131810000, 0.2216200000, 0.5008000000, 1.2207700000", \
-                        "0.0517356000, 0.0584105000, 0.0752202000, 0.1177290000, 0.2263090000, 0.5053400000, 1.2240200000", \
-                        "0.0603357000, 0.0671032000, 0.0841079000, 0.1269070000, 0.2358270000, 0.5153390000, 1.2344700000", \
-                        "0.0770631000, 0.0849724000, 0.1036760000, 0.1470090000, 0.2563620000, 0.5362620000, 1.2561700000", \
-                        "0.1005880000, 0.1119530000, 0.1372750000, 0.1900730000, 0.3032210000, 0.5839050000, 1.3044500000", \
-                        "0.1205210000, 0.1385440000, 0.1781680000, 0.2566060000, 0.4012620000, 0.6928460000, 1.4149000000", \
-                        "0.1121460000, 0.1407690000, 0.2035810000, 0.3270780000, 0.5464760000, 0.9221790000, 1.6673100000");
+                    values("0.0470772000, 0.0536370000, 0.0702472000, 0.1124830000, 0.2207060000, 0.4993360000, 1.2179000000", \
+                        "0.0511489000, 0.0578044000, 0.0746113000, 0.1170820000, 0.2256240000, 0.5047430000, 1.2237300000", \
+                        "0.0596913000, 0.0664423000, 0.0834406000, 0.1261500000, 0.2349280000, 0.5141940000, 1.2332300000", \
+                        "0.0763060000, 0.0842324000, 0.1029620000, 0.1463010000, 0.2554850000, 0.5350410000, 1.2541800000", \
+                        "0.0995880000, 0.1110080000, 0.1364770000, 0.1894740000, 0.3025170000, 0.5828100000, 1.3023800000", \
+                        "0.1191480000, 0.1372670000, 0.1770200000, 0.2556830000, 0.4007530000, 0.6922170000, 1.4132400000", \
+                        "0.1105080000, 0.1392200000, 0.2020990000, 0.3257960000, 0.5453970000, 0.9219260000, 1.6666200000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0479580000, 0.0571762000, 0.0809400000, 0.1422500000, 0.3002960000, 0.7074830000, 1.7564900000", \
-                        "0.0479504000, 0.0571699000, 0.0809391000, 0.1422480000, 0.3002910000, 0.7074780000, 1.7565000000", \
-                        "0.0478349000, 0.0571141000, 0.0809205000, 0.1422460000, 0.3002900000, 0.7074820000, 1.7564800000", \
-                        "0.0548846000, 0.0624760000, 0.0833679000, 0.1422180000, 0.3003040000, 0.7074870000, 1.7564900000", \
-                        "0.0847057000, 0.0926931000, 0.1106430000, 0.1573380000, 0.3013280000, 0.7074900000, 1.7565000000", \
-                        "0.1385570000, 0.1507040000, 0.1771870000, 0.2302920000, 0.3453850000, 0.7104370000, 1.7565200000", \
-                        "0.2272090000, 0.2470710000, 0.2901730000, 0.3727830000, 0.5180990000, 0.8134430000, 1.7605100000");
+                    values("0.0471763000, 0.0563557000, 0.0800282000, 0.1410850000, 0.2984900000, 0.7040160000, 1.7487600000", \
+                        "0.0471577000, 0.0563379000, 0.0800494000, 0.1411690000, 0.2986450000, 0.7046880000, 1.7492900000", \
+                        "0.0470622000, 0.0562909000, 0.0800575000, 0.1411670000, 0.2986630000, 0.7046090000, 1.7492000000", \
+                        "0.0544001000, 0.0619064000, 0.0825921000, 0.1410950000, 0.2986820000, 0.7045790000, 1.7496900000", \
+                        "0.0842714000, 0.0922466000, 0.1103430000, 0.1565760000, 0.2998960000, 0.7043680000, 1.7492100000", \
+                        "0.1379760000, 0.1500900000, 0.1769320000, 0.2302080000, 0.3443430000, 0.7082290000, 1.7499400000", \
+                        "0.2262120000, 0.2461750000, 0.2898460000, 0.3721970000, 0.5175160000, 0.8118210000, 1.7545200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0392843000, 0.0478536000, 0.0699911000, 0.1270910000, 0.2741580000, 0.6530430000, 1.6294100000", \
-                        "0.0392735000, 0.0478464000, 0.0699841000, 0.1270920000, 0.2741580000, 0.6530380000, 1.6294100000", \
-                        "0.0396273000, 0.0480053000, 0.0700324000, 0.1270940000, 0.2741550000, 0.6530400000, 1.6294100000", \
-                        "0.0476687000, 0.0547576000, 0.0742746000, 0.1282160000, 0.2741700000, 0.6530470000, 1.6294100000", \
-                        "0.0688613000, 0.0770860000, 0.0969257000, 0.1448350000, 0.2785320000, 0.6530490000, 1.6294100000", \
-                        "0.1126240000, 0.1232720000, 0.1478310000, 0.2015640000, 0.3235470000, 0.6632050000, 1.6294200000", \
-                        "0.1934520000, 0.2085140000, 0.2429780000, 0.3146770000, 0.4573520000, 0.7681600000, 1.6482400000");
+                    values("0.0389313000, 0.0474946000, 0.0695945000, 0.1265600000, 0.2733010000, 0.6513370000, 1.6255000000", \
+                        "0.0389351000, 0.0474931000, 0.0696487000, 0.1266690000, 0.2735990000, 0.6522510000, 1.6276200000", \
+                        "0.0393813000, 0.0476884000, 0.0696974000, 0.1266510000, 0.2737100000, 0.6522360000, 1.6280900000", \
+                        "0.0475671000, 0.0546173000, 0.0740228000, 0.1278550000, 0.2737020000, 0.6520390000, 1.6269600000", \
+                        "0.0688183000, 0.0770043000, 0.0970551000, 0.1449350000, 0.2780260000, 0.6522140000, 1.6285100000", \
+                        "0.1125310000, 0.1232050000, 0.1479110000, 0.2017620000, 0.3238210000, 0.6628480000, 1.6285000000", \
+                        "0.1929300000, 0.2080800000, 0.2428300000, 0.3146230000, 0.4588200000, 0.7702190000, 1.6481800000");
                 }
             }
             internal_power () {
@@ -335,24 +335,24 @@ library ("dulab_nand3_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0159232320, 0.0172130004, 0.0205232544, 0.0290318148, 0.0508992300, 0.1072980540, 0.2525263200", \
-                        "0.0158224680, 0.0171177804, 0.0204445944, 0.0289760148, 0.0508815900, 0.1071774540, 0.2523787200", \
-                        "0.0156775500, 0.0169827804, 0.0203293944, 0.0288971748, 0.0508486500, 0.1072260540, 0.2521555200", \
-                        "0.0155421540, 0.0168445404, 0.0201933144, 0.0287814348, 0.0507800700, 0.1072368540, 0.2524039200", \
-                        "0.0155483100, 0.0168339204, 0.0201492144, 0.0286993548, 0.0506951100, 0.1071990540, 0.2524993200", \
-                        "0.0159043320, 0.0171622404, 0.0204192144, 0.0288642348, 0.0507330900, 0.1071792540, 0.2525227200", \
-                        "0.0171355500, 0.0183480804, 0.0215024544, 0.0297503748, 0.0513260100, 0.1074600540, 0.2526325200");
+                    values("0.0157539780, 0.0170436204, 0.0203536944, 0.0288609948, 0.0507266100, 0.1071234540, 0.2523445200", \
+                        "0.0156517200, 0.0169471404, 0.0202818744, 0.0288127548, 0.0507237300, 0.1070784540, 0.2522095200", \
+                        "0.0155048760, 0.0168101604, 0.0201537144, 0.0287146548, 0.0506511900, 0.1070298540, 0.2521591200", \
+                        "0.0153687600, 0.0166712004, 0.0200199744, 0.0285897348, 0.0505671300, 0.1069704540, 0.2520907200", \
+                        "0.0153754200, 0.0166607604, 0.0199684944, 0.0285107148, 0.0504715500, 0.1069056540, 0.2520889200", \
+                        "0.0157323600, 0.0169898004, 0.0202422744, 0.0286829748, 0.0505129500, 0.1068768540, 0.2520367200", \
+                        "0.0169656480, 0.0181776204, 0.0213307344, 0.0295723548, 0.0511373700, 0.1071522540, 0.2521213200");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0010239660, -0.0002295216, -0.0034943436, -0.0119489832, -0.0338504580, -0.0902026260, -0.2353476780", \
-                        "0.0009252000, -0.0003131802, -0.0035459316, -0.0119737332, -0.0337990320, -0.0901356120, -0.2353678380", \
-                        "0.0007232580, -0.0004978602, -0.0036941616, -0.0120680208, -0.0338517000, -0.0901584540, -0.2353631400", \
-                        "0.0005065542, -0.0007159194, -0.0039013596, -0.0122262300, -0.0339422778, -0.0902019960, -0.2353853700", \
-                        "0.0003435264, -0.0008966790, -0.0041075244, -0.0124393464, -0.0341031348, -0.0902903580, -0.2354295240", \
-                        "0.0003167262, -0.0009457128, -0.0041990832, -0.0125946774, -0.0342921330, -0.0904331142, -0.2355068880", \
-                        "0.0007923672, -0.0005237298, -0.0038773026, -0.0124180938, -0.0342786870, -0.0905221080, -0.2355886872");
+                    values("0.0010108980, -0.0002420856, -0.0035066016, -0.0119603772, -0.0338606280, -0.0902124900, -0.2353576860", \
+                        "0.0009116730, -0.0003263292, -0.0035596656, -0.0119870532, -0.0338175900, -0.0901545840, -0.2353807440", \
+                        "0.0007093566, -0.0005114700, -0.0037036872, -0.0120785148, -0.0338638680, -0.0901753380, -0.2353898880", \
+                        "0.0004925088, -0.0007300710, -0.0039144312, -0.0122384106, -0.0339560478, -0.0902187180, -0.2354083560", \
+                        "0.0003311136, -0.0009102510, -0.0041178006, -0.0124505820, -0.0341163108, -0.0903055320, -0.2354477940", \
+                        "0.0003071304, -0.0009560970, -0.0042087312, -0.0126043668, -0.0343025424, -0.0904459950, -0.2355213438", \
+                        "0.0007949250, -0.0005226534, -0.0038771928, -0.0124219728, -0.0342835506, -0.0905311206, -0.2356015824");
                 }
             }
             timing () {
@@ -362,46 +362,46 @@ library ("dulab_nand3_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0573995000, 0.0642629000, 0.0814008000, 0.1241260000, 0.2317910000, 0.5071550000, 1.2160800000", \
-                        "0.0629655000, 0.0698674000, 0.0870804000, 0.1299060000, 0.2377440000, 0.5129200000, 1.2202700000", \
-                        "0.0762806000, 0.0832175000, 0.1005190000, 0.1435020000, 0.2515570000, 0.5271090000, 1.2344100000", \
-                        "0.1082130000, 0.1149740000, 0.1321800000, 0.1752280000, 0.2834730000, 0.5593590000, 1.2675700000", \
-                        "0.1727060000, 0.1822250000, 0.2039600000, 0.2494180000, 0.3574960000, 0.6335080000, 1.3422700000", \
-                        "0.2785100000, 0.2934010000, 0.3274710000, 0.3980090000, 0.5292100000, 0.8049810000, 1.5137200000", \
-                        "0.4534450000, 0.4765660000, 0.5299420000, 0.6417440000, 0.8492800000, 1.2009400000, 1.9096900000");
+                    values("0.0569354000, 0.0637696000, 0.0808662000, 0.1235190000, 0.2310930000, 0.5063170000, 1.2149500000", \
+                        "0.0624955000, 0.0693687000, 0.0866037000, 0.1294190000, 0.2373530000, 0.5130760000, 1.2218300000", \
+                        "0.0757978000, 0.0827120000, 0.0999978000, 0.1429420000, 0.2509980000, 0.5268220000, 1.2356300000", \
+                        "0.1077310000, 0.1144700000, 0.1316340000, 0.1746380000, 0.2828340000, 0.5587790000, 1.2676500000", \
+                        "0.1719140000, 0.1814560000, 0.2032890000, 0.2488580000, 0.3568380000, 0.6328220000, 1.3417400000", \
+                        "0.2771100000, 0.2920860000, 0.3263370000, 0.3971050000, 0.5285570000, 0.8042730000, 1.5128600000", \
+                        "0.4511990000, 0.4744700000, 0.5281100000, 0.6402370000, 0.8481820000, 1.2002300000, 1.9087400000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0523384000, 0.0589033000, 0.0755377000, 0.1178380000, 0.2262110000, 0.5053260000, 1.2253800000", \
-                        "0.0563830000, 0.0630462000, 0.0798460000, 0.1223480000, 0.2309630000, 0.5098980000, 1.2287700000", \
-                        "0.0642725000, 0.0710276000, 0.0880002000, 0.1307630000, 0.2396800000, 0.5192340000, 1.2381700000", \
-                        "0.0787752000, 0.0861701000, 0.1041150000, 0.1472470000, 0.2564860000, 0.5363740000, 1.2565400000", \
-                        "0.1000270000, 0.1094110000, 0.1311680000, 0.1802410000, 0.2923450000, 0.5727020000, 1.2932100000", \
-                        "0.1197570000, 0.1344280000, 0.1670130000, 0.2330920000, 0.3655200000, 0.6551120000, 1.3764700000", \
-                        "0.1095380000, 0.1338070000, 0.1871160000, 0.2918880000, 0.4793580000, 0.8248460000, 1.5672100000");
+                    values("0.0517594000, 0.0583060000, 0.0749002000, 0.1171110000, 0.2252690000, 0.5038450000, 1.2224900000", \
+                        "0.0558007000, 0.0624447000, 0.0791925000, 0.1216390000, 0.2301730000, 0.5093080000, 1.2282600000", \
+                        "0.0636691000, 0.0704033000, 0.0873266000, 0.1300080000, 0.2387880000, 0.5180130000, 1.2370000000", \
+                        "0.0780508000, 0.0854413000, 0.1033810000, 0.1464700000, 0.2555150000, 0.5349430000, 1.2540500000", \
+                        "0.0991044000, 0.1085190000, 0.1303970000, 0.1795310000, 0.2914930000, 0.5714480000, 1.2909200000", \
+                        "0.1184590000, 0.1332080000, 0.1659290000, 0.2322770000, 0.3649050000, 0.6542590000, 1.3745100000", \
+                        "0.1077730000, 0.1321550000, 0.1856030000, 0.2906400000, 0.4785850000, 0.8244420000, 1.5661700000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0563415000, 0.0653142000, 0.0884145000, 0.1480060000, 0.3020510000, 0.6994460000, 1.7233800000", \
-                        "0.0562772000, 0.0652803000, 0.0883971000, 0.1480090000, 0.3020560000, 0.6994570000, 1.7233600000", \
-                        "0.0558582000, 0.0650138000, 0.0882983000, 0.1480000000, 0.3020570000, 0.6994520000, 1.7233800000", \
-                        "0.0602720000, 0.0682235000, 0.0894823000, 0.1478360000, 0.3020490000, 0.6994550000, 1.7233900000", \
-                        "0.0882926000, 0.0958874000, 0.1131820000, 0.1607290000, 0.3028080000, 0.6994670000, 1.7233900000", \
-                        "0.1428810000, 0.1542300000, 0.1794990000, 0.2309760000, 0.3449610000, 0.7024940000, 1.7234000000", \
-                        "0.2341890000, 0.2527520000, 0.2935930000, 0.3731840000, 0.5153170000, 0.8050860000, 1.7281900000");
+                    values("0.0556989000, 0.0646729000, 0.0877456000, 0.1473060000, 0.3012470000, 0.6983410000, 1.7214400000", \
+                        "0.0556427000, 0.0646239000, 0.0877604000, 0.1473860000, 0.3014720000, 0.6988870000, 1.7239200000", \
+                        "0.0552376000, 0.0643842000, 0.0876688000, 0.1473610000, 0.3014630000, 0.6983660000, 1.7231300000", \
+                        "0.0597997000, 0.0677171000, 0.0889191000, 0.1472330000, 0.3014420000, 0.6986250000, 1.7231800000", \
+                        "0.0879287000, 0.0955326000, 0.1130280000, 0.1603670000, 0.3023780000, 0.6991330000, 1.7239800000", \
+                        "0.1424330000, 0.1538240000, 0.1795640000, 0.2309960000, 0.3445550000, 0.7018860000, 1.7238600000", \
+                        "0.2333980000, 0.2520900000, 0.2934770000, 0.3736850000, 0.5162850000, 0.8051800000, 1.7293300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012885800, 0.0033208800, 0.0085584600, 0.0220565000, 0.0568433000, 0.1464940000");
-                    values("0.0393930000, 0.0479235000, 0.0700259000, 0.1270950000, 0.2741540000, 0.6530480000, 1.6294000000", \
-                        "0.0393985000, 0.0479380000, 0.0700319000, 0.1270950000, 0.2741560000, 0.6530470000, 1.6293900000", \
-                        "0.0396204000, 0.0480815000, 0.0700864000, 0.1271040000, 0.2741550000, 0.6530500000, 1.6293900000", \
-                        "0.0443435000, 0.0520564000, 0.0726739000, 0.1278500000, 0.2741710000, 0.6530480000, 1.6294100000", \
-                        "0.0592837000, 0.0672479000, 0.0875310000, 0.1390180000, 0.2777200000, 0.6530620000, 1.6294000000", \
-                        "0.0963660000, 0.1055070000, 0.1274490000, 0.1794220000, 0.3092780000, 0.6623820000, 1.6294200000", \
-                        "0.1725240000, 0.1846730000, 0.2129040000, 0.2743600000, 0.4084700000, 0.7380690000, 1.6486400000");
+                    values("0.0390271000, 0.0475627000, 0.0696180000, 0.1265590000, 0.2733000000, 0.6513250000, 1.6255200000", \
+                        "0.0390523000, 0.0475736000, 0.0696847000, 0.1267050000, 0.2736500000, 0.6519590000, 1.6280900000", \
+                        "0.0392759000, 0.0477188000, 0.0697315000, 0.1266540000, 0.2735990000, 0.6522970000, 1.6270600000", \
+                        "0.0441172000, 0.0517854000, 0.0723413000, 0.1274680000, 0.2736940000, 0.6524370000, 1.6281600000", \
+                        "0.0591487000, 0.0671077000, 0.0874957000, 0.1388420000, 0.2773570000, 0.6521930000, 1.6285300000", \
+                        "0.0963315000, 0.1055110000, 0.1275300000, 0.1794810000, 0.3093910000, 0.6620260000, 1.6278200000", \
+                        "0.1724140000, 0.1846030000, 0.2130280000, 0.2744770000, 0.4098460000, 0.7391580000, 1.6476100000");
                 }
             }
         }

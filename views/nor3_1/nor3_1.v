@@ -16,8 +16,8 @@ module nor3_1 (A, B, C, Y
     // Delays: nor3_1__tt_025C_1v80.lib cell_rise/cell_fall at index_1[3] = 0.1224740000 ns input slew,
     // index_2[3] = 0.0051085700 pF load (nearest 0.1 ns and 0.005 pF).
     specify
-        (A => Y) = (0.302899, 0.086219);
-        (B => Y) = (0.291258, 0.083805);
-        (C => Y) = (0.256624, 0.077887);
+        (A => Y) = (0.297027, 0.085222);
+        (B => Y) = (0.286366, 0.083020);
+        (C => Y) = (0.249071, 0.077150);
     endspecify
 endmodule

@@ -63,7 +63,7 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
     }
     cell ("nor3_1") {
         leakage_power () {
-            value : 2.710560e-07;
+            value : 2.710324e-07;
             when : "!A&!B&!C";
         }
         leakage_power () {
@@ -71,7 +71,7 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 9.346365e-07;
+            value : 9.330157e-07;
             when : "!A&B&!C";
         }
         leakage_power () {
@@ -79,15 +79,15 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 6.873852e-07;
+            value : 6.869884e-07;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 3.949664e-04;
+            value : 3.949546e-04;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 9.406716e-07;
+            value : 9.310325e-07;
             when : "A&B&!C";
         }
         leakage_power () {
@@ -96,7 +96,7 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
         }
         area : 6.2560000000;
         cell_footprint : "dulab__nor3";
-        cell_leakage_power : 1.978344e-04;
+        cell_leakage_power : 1.978315e-04;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -119,17 +119,17 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0023354188;
-            rise_capacitance : 0.0023368813;
-            fall_capacitance : 0.0023339563;
+            capacitance : 0.0023840500;
+            rise_capacitance : 0.0023855125;
+            fall_capacitance : 0.0023825875;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0021829760, -0.0021973760, -0.0022293120, -0.0022767520, -0.0023193920, -0.0023488000, -0.0023699040");
+                    values("-0.0021917920, -0.0022052000, -0.0022352480, -0.0022805600, -0.0023223200, -0.0023512640, -0.0023719360");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0021463040, 0.0021859360, 0.0022242560, 0.0022744320, 0.0023179840, 0.0023477600, 0.0023689760");
+                    values("0.0021544160, 0.0021936800, 0.0022300960, 0.0022782080, 0.0023208960, 0.0023502400, 0.0023710880");
                 }
             }
             max_transition : 1.5000000000;
@@ -138,17 +138,17 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0023665406;
-            rise_capacitance : 0.0023671312;
-            fall_capacitance : 0.0023659500;
+            capacitance : 0.0025233062;
+            rise_capacitance : 0.0025239375;
+            fall_capacitance : 0.0025226750;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0022706880, -0.0022793600, -0.0023014880, -0.0023267520, -0.0023434240, -0.0023532160, -0.0023602240");
+                    values("-0.0022751360, -0.0022805120, -0.0023006240, -0.0023257920, -0.0023428320, -0.0023527040, -0.0023596480");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0022584320, 0.0022744960, 0.0022999680, 0.0023253600, 0.0023417120, 0.0023516960, 0.0023587680");
+                    values("0.0022607520, 0.0022756640, 0.0022987360, 0.0023244000, 0.0023410720, 0.0023512800, 0.0023582880");
                 }
             }
             max_transition : 1.5000000000;
@@ -157,17 +157,17 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0023756531;
-            rise_capacitance : 0.0023762813;
-            fall_capacitance : 0.0023750250;
+            capacitance : 0.0024600281;
+            rise_capacitance : 0.0024606187;
+            fall_capacitance : 0.0024594375;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0012502480, -0.0012541376, -0.0012551280, -0.0012561296, -0.0012563424, -0.0012564576, -0.0012564608");
+                    values("-0.0012290656, -0.0012328224, -0.0012338064, -0.0012348016, -0.0012350160, -0.0012351184, -0.0012351120");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0012630320, 0.0012597104, 0.0012576288, 0.0012574576, 0.0012573888, 0.0012575120, 0.0012574704");
+                    values("0.0012417136, 0.0012383824, 0.0012362768, 0.0012361168, 0.0012359344, 0.0012360800, 0.0012361056");
                 }
             }
             max_transition : 1.5000000000;
@@ -177,7 +177,7 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "!(A | B | C)";
-            max_capacitance : 0.0198768993;
+            max_capacitance : 0.0201970442;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -187,24 +187,24 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0125157600, 0.0133844064, 0.0153759680, 0.0199396096, 0.0302142080, 0.0525745600, 0.1116194560", \
-                        "0.0124075040, 0.0132805024, 0.0152889280, 0.0198895296, 0.0302630080, 0.0527606400, 0.1115602560", \
-                        "0.0122828160, 0.0131493024, 0.0151513280, 0.0197648896, 0.0302454080, 0.0530996800, 0.1018258560", \
-                        "0.0122208160, 0.0130779904, 0.0150631680, 0.0196573696, 0.0302290880, 0.0537868800, 0.1039730560", \
-                        "0.0122072960, 0.0130615424, 0.0150369280, 0.0196100096, 0.0301972480, 0.0545121600, 0.1078274560", \
-                        "0.0122231680, 0.0130729984, 0.0150420480, 0.0196037696, 0.0301737280, 0.0546574400, 0.1109698560", \
-                        "0.0122460320, 0.0130944544, 0.0150607680, 0.0196173696, 0.0301734080, 0.0546412800, 0.1113602560");
+                    values("0.0121824800, 0.0130541984, 0.0150498880, 0.0196221696, 0.0299298880, 0.0523769600, 0.1113058560", \
+                        "0.0120621600, 0.0129387744, 0.0149534080, 0.0195632896, 0.0299759680, 0.0525825600, 0.1114482560", \
+                        "0.0119323520, 0.0128008224, 0.0148068480, 0.0194292096, 0.0299391680, 0.0528952000, 0.1017602560", \
+                        "0.0118710080, 0.0127294304, 0.0147090880, 0.0193069696, 0.0298946880, 0.0535211200, 0.1038354560", \
+                        "0.0118572000, 0.0127115424, 0.0146810880, 0.0192546496, 0.0298460480, 0.0541785600, 0.1075858560", \
+                        "0.0118758880, 0.0127263104, 0.0146994880, 0.0192610496, 0.0298268480, 0.0543211200, 0.1106338560", \
+                        "0.0118995040, 0.0127485344, 0.0147182080, 0.0192888896, 0.0298551680, 0.0543132800, 0.1110226560");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0016621120, 0.0008220864, -0.0011256640, -0.0056391744, -0.0161453440, -0.0405387360, -0.0969975520", \
-                        "0.0016172640, 0.0007780544, -0.0011696800, -0.0056904704, -0.0161882720, -0.0405653760, -0.0971155200", \
-                        "0.0015586560, 0.0007193024, -0.0012270560, -0.0057485344, -0.0162468000, -0.0406271360, -0.0972287200", \
-                        "0.0014871040, 0.0006513184, -0.0012898880, -0.0058044224, -0.0162964320, -0.0406744160, -0.0972764160", \
-                        "0.0014019040, 0.0005690464, -0.0013657600, -0.0058667584, -0.0163425760, -0.0407070560, -0.0973016480", \
-                        "0.0013456320, 0.0005103584, -0.0014287520, -0.0059320544, -0.0164009120, -0.0407473280, -0.0973257600", \
-                        "0.0013518560, 0.0005124864, -0.0014340960, -0.0059520384, -0.0164410880, -0.0407981760, -0.0973658080");
+                    values("0.0012166400, 0.0003769184, -0.0015701600, -0.0060821664, -0.0165857760, -0.0409754560, -0.0974236000", \
+                        "0.0011718080, 0.0003329824, -0.0016137920, -0.0061295264, -0.0166239200, -0.0409967840, -0.0975124640", \
+                        "0.0011135040, 0.0002747264, -0.0016706400, -0.0061905024, -0.0166851040, -0.0410591680, -0.0976536000", \
+                        "0.0010390880, 0.0002042944, -0.0017353920, -0.0062463744, -0.0167344160, -0.0411080320, -0.0977033120", \
+                        "0.0009497264, 0.0001180224, -0.0018147040, -0.0063121984, -0.0167831360, -0.0411417440, -0.0977298560", \
+                        "0.0008945200, 0.0000598032, -0.0018793776, -0.0063796544, -0.0168434560, -0.0411835680, -0.0977554560", \
+                        "0.0009052992, 0.0000669424, -0.0018805824, -0.0063972224, -0.0168835680, -0.0412361600, -0.0977974720");
                 }
             }
             timing () {
@@ -214,46 +214,46 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.2963510000, 0.3306460000, 0.4094150000, 0.5901940000, 1.0065000000, 1.9685600000, 4.1991400000", \
-                        "0.3026750000, 0.3371710000, 0.4164640000, 0.5983070000, 1.0159400000, 1.9791100000, 4.2069100000", \
-                        "0.3291590000, 0.3634100000, 0.4424580000, 0.6245150000, 1.0433400000, 2.0083000000, 4.2384000000", \
-                        "0.4085590000, 0.4424780000, 0.5208710000, 0.7019370000, 1.1201600000, 2.0860800000, 4.3185300000", \
-                        "0.6219430000, 0.6557140000, 0.7336880000, 0.9138830000, 1.3306000000, 2.2950600000, 4.5278400000", \
-                        "1.1711900000, 1.2116800000, 1.3008100000, 1.4916700000, 1.9080000000, 2.8708800000, 5.1015600000", \
-                        "2.5146900000, 2.5770600000, 2.7078100000, 2.9686900000, 3.4773000000, 4.4818400000, 6.7126800000");
+                    values("0.2814620000, 0.3158920000, 0.3948550000, 0.5759260000, 0.9927240000, 1.9557900000, 4.1887200000", \
+                        "0.2873320000, 0.3219820000, 0.4015480000, 0.5840720000, 1.0023600000, 1.9670800000, 4.2025000000", \
+                        "0.3136440000, 0.3479870000, 0.4272310000, 0.6096810000, 1.0294500000, 1.9958000000, 4.2288700000", \
+                        "0.3931200000, 0.4271000000, 0.5056160000, 0.6871470000, 1.1060400000, 2.0732600000, 4.3081300000", \
+                        "0.6068120000, 0.6405930000, 0.7187230000, 0.8991660000, 1.3166300000, 2.2822500000, 4.5176800000", \
+                        "1.1524600000, 1.1937500000, 1.2844400000, 1.4775300000, 1.8949400000, 2.8594900000, 5.0928100000", \
+                        "2.4844400000, 2.5491600000, 2.6835400000, 2.9490000000, 3.4623500000, 4.4712000000, 6.7072000000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0288192000, 0.0322303000, 0.0398736000, 0.0567741000, 0.0940790000, 0.1776540000, 0.3694050000", \
-                        "0.0375646000, 0.0409145000, 0.0484696000, 0.0652871000, 0.1025980000, 0.1863480000, 0.3755820000", \
-                        "0.0625530000, 0.0658709000, 0.0729874000, 0.0893580000, 0.1264120000, 0.2102080000, 0.4018120000", \
-                        "0.1151000000, 0.1206890000, 0.1322940000, 0.1546300000, 0.1943310000, 0.2775020000, 0.4691660000", \
-                        "0.2110440000, 0.2209360000, 0.2415090000, 0.2810120000, 0.3505370000, 0.4643530000, 0.6592500000", \
-                        "0.3766170000, 0.3952450000, 0.4338910000, 0.5075750000, 0.6353560000, 0.8402550000, 1.1544800000", \
-                        "0.6184230000, 0.6565840000, 0.7350730000, 0.8824900000, 1.1316200000, 1.5184300000, 2.0926900000");
+                    values("0.0274036000, 0.0308277000, 0.0384984000, 0.0554493000, 0.0928284000, 0.1764780000, 0.3682860000", \
+                        "0.0361912000, 0.0395455000, 0.0471157000, 0.0640579000, 0.1015120000, 0.1855720000, 0.3776250000", \
+                        "0.0611209000, 0.0645573000, 0.0717349000, 0.0880884000, 0.1252290000, 0.2091800000, 0.4012050000", \
+                        "0.1125650000, 0.1183510000, 0.1302770000, 0.1530170000, 0.1931550000, 0.2763780000, 0.4682180000", \
+                        "0.2064480000, 0.2166970000, 0.2378290000, 0.2781260000, 0.3484460000, 0.4629630000, 0.6581190000", \
+                        "0.3678910000, 0.3871990000, 0.4268340000, 0.5020950000, 0.6314320000, 0.8375880000, 1.1527000000", \
+                        "0.6006040000, 0.6401890000, 0.7206990000, 0.8714260000, 1.1237900000, 1.5133000000, 2.0892600000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.2614320000, 0.3036880000, 0.4016340000, 0.6285630000, 1.1545000000, 2.3736100000, 5.2005000000", \
-                        "0.2614360000, 0.3036920000, 0.4016400000, 0.6285640000, 1.1545000000, 2.3736100000, 5.2005100000", \
-                        "0.2614500000, 0.3036990000, 0.4016530000, 0.6285890000, 1.1545000000, 2.3736100000, 5.2005400000", \
-                        "0.2614830000, 0.3037240000, 0.4016700000, 0.6286240000, 1.1544900000, 2.3736100000, 5.2005400000", \
-                        "0.2653120000, 0.3061470000, 0.4022080000, 0.6286780000, 1.1545100000, 2.3735900000, 5.2005300000", \
-                        "0.3260000000, 0.3653810000, 0.4537700000, 0.6594670000, 1.1612100000, 2.3735500000, 5.2005200000", \
-                        "0.5211490000, 0.5646440000, 0.6606280000, 0.8719610000, 1.3379600000, 2.4405000000, 5.2006500000");
+                    values("0.2386010000, 0.2809530000, 0.3790920000, 0.6063340000, 1.1328300000, 2.3530800000, 5.1825100000", \
+                        "0.2386100000, 0.2809610000, 0.3790960000, 0.6067800000, 1.1334300000, 2.3539100000, 5.1861200000", \
+                        "0.2386250000, 0.2809720000, 0.3791040000, 0.6063710000, 1.1333600000, 2.3541800000, 5.1843800000", \
+                        "0.2386700000, 0.2810010000, 0.3793030000, 0.6068120000, 1.1334900000, 2.3542200000, 5.1845600000", \
+                        "0.2432650000, 0.2839500000, 0.3799860000, 0.6067950000, 1.1334600000, 2.3541700000, 5.1850500000", \
+                        "0.3038560000, 0.3437820000, 0.4341770000, 0.6394960000, 1.1409600000, 2.3551400000, 5.1849500000", \
+                        "0.4944990000, 0.5392290000, 0.6388260000, 0.8530530000, 1.3214300000, 2.4239600000, 5.1861200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0287444000, 0.0327517000, 0.0417953000, 0.0622133000, 0.1085410000, 0.2153870000, 0.4642170000", \
-                        "0.0279914000, 0.0320712000, 0.0412646000, 0.0618153000, 0.1082930000, 0.2153040000, 0.4642270000", \
-                        "0.0319756000, 0.0350941000, 0.0426747000, 0.0614873000, 0.1078580000, 0.2151950000, 0.4639640000", \
-                        "0.0548474000, 0.0585526000, 0.0662809000, 0.0811945000, 0.1167460000, 0.2153090000, 0.4639240000", \
-                        "0.1017400000, 0.1081820000, 0.1214010000, 0.1465170000, 0.1906140000, 0.2669380000, 0.4747870000", \
-                        "0.2039020000, 0.2156720000, 0.2395020000, 0.2834170000, 0.3580150000, 0.4786810000, 0.6708880000", \
-                        "0.4487590000, 0.4715910000, 0.5164680000, 0.5959340000, 0.7243990000, 0.9252190000, 1.2381300000");
+                    values("0.0265267000, 0.0305576000, 0.0397210000, 0.0602442000, 0.1066600000, 0.2135060000, 0.4623730000", \
+                        "0.0258071000, 0.0299298000, 0.0391854000, 0.0599043000, 0.1065280000, 0.2135490000, 0.4623800000", \
+                        "0.0303794000, 0.0334114000, 0.0408981000, 0.0596048000, 0.1060260000, 0.2134230000, 0.4623100000", \
+                        "0.0526968000, 0.0565428000, 0.0645788000, 0.0798333000, 0.1151190000, 0.2135710000, 0.4624040000", \
+                        "0.0978263000, 0.1045800000, 0.1185170000, 0.1441900000, 0.1888830000, 0.2655980000, 0.4734090000", \
+                        "0.1963950000, 0.2088400000, 0.2339880000, 0.2792970000, 0.3551330000, 0.4769780000, 0.6700120000", \
+                        "0.4331930000, 0.4575430000, 0.5059220000, 0.5882830000, 0.7197450000, 0.9223540000, 1.2366900000");
                 }
             }
             internal_power () {
@@ -261,24 +261,24 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0115547840, 0.0124217344, 0.0144106880, 0.0189708096, 0.0292559680, 0.0516318400, 0.1106434560", \
-                        "0.0114316640, 0.0123021984, 0.0143070080, 0.0189008896, 0.0292718080, 0.0517950400, 0.1106754560", \
-                        "0.0112986240, 0.0121635744, 0.0141618880, 0.0187693696, 0.0292455680, 0.0521276800, 0.1009410560", \
-                        "0.0112138400, 0.0120702144, 0.0140535680, 0.0186428096, 0.0292078080, 0.0527747200, 0.1030034560", \
-                        "0.0111652000, 0.0120189504, 0.0139938880, 0.0185656896, 0.0291489280, 0.0534584000, 0.1067858560", \
-                        "0.0111394720, 0.0119894304, 0.0139588480, 0.0185216896, 0.0290914880, 0.0535740800, 0.1098722560", \
-                        "0.0111241440, 0.0119729344, 0.0139399680, 0.0184975296, 0.0290546880, 0.0535235200, 0.1102418560");
+                    values("0.0112823360, 0.0121537984, 0.0141487680, 0.0187192896, 0.0290366080, 0.0514918400, 0.1104002560", \
+                        "0.0111389760, 0.0120149024, 0.0140249280, 0.0186332096, 0.0290401280, 0.0516563200, 0.1104242560", \
+                        "0.0109930560, 0.0118611744, 0.0138609280, 0.0184868096, 0.0289881280, 0.0519585600, 0.1008594560", \
+                        "0.0109039360, 0.0117623904, 0.0137402880, 0.0183357696, 0.0289202880, 0.0525553600, 0.1028994560", \
+                        "0.0108512480, 0.0117059104, 0.0136772480, 0.0182517696, 0.0288406080, 0.0531718400, 0.1065970560", \
+                        "0.0108255040, 0.0116814624, 0.0136577280, 0.0182194496, 0.0287838080, 0.0532804800, 0.1095826560", \
+                        "0.0108085440, 0.0116524864, 0.0136188480, 0.0181826496, 0.0287713280, 0.0532344000, 0.1099410560");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0009199488, 0.0000781920, -0.0018741776, -0.0064013200, -0.0169350192, -0.0413428800, -0.0978686240", \
-                        "0.0009155328, 0.0000755184, -0.0018757760, -0.0064057792, -0.0169219776, -0.0413278720, -0.0979619840", \
-                        "0.0008777680, 0.0000413184, -0.0019017040, -0.0064239040, -0.0169318048, -0.0413348320, -0.0979706080", \
-                        "0.0007604624, -0.0000660464, -0.0019918848, -0.0064880832, -0.0169699648, -0.0413548000, -0.0979798400", \
-                        "0.0005746720, -0.0002476544, -0.0021617568, -0.0066290656, -0.0170672272, -0.0414089424, -0.0980058240", \
-                        "0.0004295680, -0.0004003632, -0.0023273248, -0.0068060656, -0.0172322528, -0.0415280080, -0.0980735824", \
-                        "0.0003746512, -0.0004618848, -0.0024035504, -0.0069112928, -0.0173795152, -0.0416962608, -0.0982085120");
+                    values("0.0004842688, -0.0003571744, -0.0023087472, -0.0068345616, -0.0173666160, -0.0417713008, -0.0982890256", \
+                        "0.0004794128, -0.0003602656, -0.0023095408, -0.0068378416, -0.0173508064, -0.0417537856, -0.0983469552", \
+                        "0.0004357984, -0.0003991264, -0.0023398832, -0.0068592336, -0.0173645392, -0.0417623072, -0.0983920048", \
+                        "0.0003053968, -0.0005185984, -0.0024399440, -0.0069296800, -0.0174057264, -0.0417850304, -0.0984050960", \
+                        "0.0001072384, -0.0007126880, -0.0026218848, -0.0070811680, -0.0175092864, -0.0418427056, -0.0984322480", \
+                        "-0.0000400752, -0.0008695456, -0.0027939840, -0.0072674880, -0.0176844016, -0.0419683712, -0.0985033504", \
+                        "-0.0000919984, -0.0009289360, -0.0028692352, -0.0073745168, -0.0178378080, -0.0421456336, -0.0986455664");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.2849790000, 0.3192270000, 0.3978690000, 0.5783590000, 0.9941090000, 1.9553700000, 4.1838100000", \
-                        "0.2897470000, 0.3241650000, 0.4033030000, 0.5848250000, 1.0018900000, 1.9642400000, 4.1900600000", \
-                        "0.3138960000, 0.3480740000, 0.4269540000, 0.6086860000, 1.0269300000, 1.9910300000, 4.2201400000", \
-                        "0.3920380000, 0.4259070000, 0.5041810000, 0.6849770000, 1.1026700000, 2.0677600000, 4.2990700000", \
-                        "0.6111760000, 0.6449470000, 0.7228990000, 0.9029760000, 1.3193500000, 2.2830700000, 4.5146900000", \
-                        "1.1863600000, 1.2300800000, 1.3239300000, 1.5176100000, 1.9344000000, 2.8973200000, 5.1274100000", \
-                        "2.5497800000, 2.6265700000, 2.7842700000, 3.0836100000, 3.6233400000, 4.6295600000, 6.8621500000");
+                    values("0.2726120000, 0.3070510000, 0.3859710000, 0.5668400000, 0.9831560000, 1.9454300000, 4.1762400000", \
+                        "0.2766150000, 0.3112570000, 0.3909340000, 0.5731260000, 0.9910540000, 1.9549400000, 4.1884300000", \
+                        "0.3002920000, 0.3346070000, 0.4138630000, 0.5960810000, 1.0154800000, 1.9810100000, 4.2132700000", \
+                        "0.3785180000, 0.4124750000, 0.4908990000, 0.6721320000, 1.0908700000, 2.0573200000, 4.2916900000", \
+                        "0.5978840000, 0.6316950000, 0.7098420000, 0.8903310000, 1.3075600000, 2.2725000000, 4.5070000000", \
+                        "1.1674500000, 1.2125100000, 1.3085800000, 1.5055400000, 1.9232100000, 2.8875700000, 5.1206600000", \
+                        "2.5136700000, 2.5926900000, 2.7555800000, 3.0621000000, 3.6083200000, 4.6207000000, 6.8583500000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0294827000, 0.0326580000, 0.0397920000, 0.0557182000, 0.0915762000, 0.1735380000, 0.3635370000", \
-                        "0.0380688000, 0.0412302000, 0.0483520000, 0.0643001000, 0.1002540000, 0.1824220000, 0.3699340000", \
-                        "0.0623094000, 0.0655401000, 0.0724312000, 0.0882251000, 0.1241740000, 0.2064910000, 0.3963630000", \
-                        "0.1121160000, 0.1177620000, 0.1294750000, 0.1519670000, 0.1917700000, 0.2738720000, 0.4638800000", \
-                        "0.2009730000, 0.2113790000, 0.2328540000, 0.2736910000, 0.3446510000, 0.4596260000, 0.6540200000", \
-                        "0.3505490000, 0.3707740000, 0.4122560000, 0.4900030000, 0.6221690000, 0.8306070000, 1.1469200000", \
-                        "0.5552770000, 0.5979080000, 0.6842700000, 0.8425590000, 1.1029400000, 1.4986400000, 2.0784100000");
+                    values("0.0283860000, 0.0315871000, 0.0387580000, 0.0547272000, 0.0906217000, 0.1726080000, 0.3626300000", \
+                        "0.0370058000, 0.0401805000, 0.0473883000, 0.0633972000, 0.0994557000, 0.1818990000, 0.3722120000", \
+                        "0.0611706000, 0.0645086000, 0.0714748000, 0.0872466000, 0.1232610000, 0.2056980000, 0.3960100000", \
+                        "0.1098930000, 0.1157300000, 0.1277530000, 0.1506410000, 0.1908260000, 0.2729570000, 0.4631560000", \
+                        "0.1965490000, 0.2073280000, 0.2293790000, 0.2710150000, 0.3428140000, 0.4584220000, 0.6531180000", \
+                        "0.3415570000, 0.3624190000, 0.4051880000, 0.4846840000, 0.6184930000, 0.8281520000, 1.1452500000", \
+                        "0.5359310000, 0.5800170000, 0.6694000000, 0.8314400000, 1.0951800000, 1.4935000000, 2.0751900000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.2614310000, 0.3036870000, 0.4016350000, 0.6285610000, 1.1545000000, 2.3736100000, 5.2006100000", \
-                        "0.2614370000, 0.3036920000, 0.4016410000, 0.6285630000, 1.1545000000, 2.3736100000, 5.2006200000", \
-                        "0.2614480000, 0.3037010000, 0.4016520000, 0.6285900000, 1.1545000000, 2.3736100000, 5.2005400000", \
-                        "0.2614890000, 0.3037290000, 0.4016690000, 0.6286280000, 1.1544900000, 2.3736100000, 5.2005400000", \
-                        "0.2683240000, 0.3082290000, 0.4026370000, 0.6286810000, 1.1545100000, 2.3736100000, 5.2005700000", \
-                        "0.3568570000, 0.3931780000, 0.4738360000, 0.6685240000, 1.1614600000, 2.3737000000, 5.2006100000", \
-                        "0.6338360000, 0.6787170000, 0.7734810000, 0.9701010000, 1.3879500000, 2.4440900000, 5.2006800000");
+                    values("0.2385950000, 0.2809520000, 0.3790910000, 0.6063340000, 1.1328300000, 2.3530800000, 5.1826100000", \
+                        "0.2386030000, 0.2809590000, 0.3793700000, 0.6067430000, 1.1333800000, 2.3541100000, 5.1857900000", \
+                        "0.2386180000, 0.2809680000, 0.3793200000, 0.6063720000, 1.1334200000, 2.3540300000, 5.1842200000", \
+                        "0.2386680000, 0.2809940000, 0.3793500000, 0.6067790000, 1.1335400000, 2.3540700000, 5.1844500000", \
+                        "0.2464590000, 0.2861930000, 0.3804680000, 0.6067580000, 1.1335200000, 2.3543400000, 5.1844200000", \
+                        "0.3351630000, 0.3735160000, 0.4558390000, 0.6494350000, 1.1413000000, 2.3549800000, 5.1849800000", \
+                        "0.6042380000, 0.6523620000, 0.7507050000, 0.9508750000, 1.3750200000, 2.4289000000, 5.1864300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0266149000, 0.0302813000, 0.0387610000, 0.0584346000, 0.1042070000, 0.2109070000, 0.4591120000", \
-                        "0.0261171000, 0.0299000000, 0.0385504000, 0.0583416000, 0.1041930000, 0.2109060000, 0.4591160000", \
-                        "0.0297470000, 0.0327874000, 0.0401471000, 0.0584776000, 0.1041220000, 0.2109140000, 0.4588940000", \
-                        "0.0521246000, 0.0559448000, 0.0638639000, 0.0791608000, 0.1141520000, 0.2115490000, 0.4589040000", \
-                        "0.1002440000, 0.1067710000, 0.1201260000, 0.1453950000, 0.1896330000, 0.2655670000, 0.4708410000", \
-                        "0.2095350000, 0.2211140000, 0.2443360000, 0.2871570000, 0.3602380000, 0.4793480000, 0.6702790000", \
-                        "0.4779050000, 0.4992770000, 0.5412850000, 0.6153170000, 0.7369460000, 0.9313710000, 1.2396400000");
+                    values("0.0246782000, 0.0283652000, 0.0368509000, 0.0565256000, 0.1022710000, 0.2089240000, 0.4570980000", \
+                        "0.0241793000, 0.0279577000, 0.0366128000, 0.0564425000, 0.1023140000, 0.2091000000, 0.4574300000", \
+                        "0.0281077000, 0.0310848000, 0.0383586000, 0.0565815000, 0.1022240000, 0.2091070000, 0.4574590000", \
+                        "0.0496715000, 0.0536528000, 0.0618789000, 0.0775317000, 0.1123520000, 0.2097780000, 0.4574370000", \
+                        "0.0957436000, 0.1025940000, 0.1166460000, 0.1426240000, 0.1877710000, 0.2640000000, 0.4695620000", \
+                        "0.2010300000, 0.2136590000, 0.2382130000, 0.2824250000, 0.3569850000, 0.4771990000, 0.6691640000", \
+                        "0.4608080000, 0.4847080000, 0.5297400000, 0.6070780000, 0.7315620000, 0.9282180000, 1.2388100000");
                 }
             }
             internal_power () {
@@ -335,24 +335,24 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0105367360, 0.0114069504, 0.0134015680, 0.0179661696, 0.0282897280, 0.0507737600, 0.1095794560", \
-                        "0.0103800320, 0.0112548864, 0.0132666880, 0.0178698496, 0.0282670080, 0.0508912000, 0.1095474560", \
-                        "0.0102148800, 0.0110834944, 0.0130892480, 0.0177087296, 0.0282135680, 0.0511953600, 0.1001698560", \
-                        "0.0100994720, 0.0109587424, 0.0129473280, 0.0175453696, 0.0281298880, 0.0517769600, 0.1021970560", \
-                        "0.0100221760, 0.0108773024, 0.0128564480, 0.0174346496, 0.0280276480, 0.0523638400, 0.1058194560", \
-                        "0.0099674560, 0.0108191904, 0.0127918080, 0.0173594496, 0.0279366080, 0.0524284800, 0.1087522560", \
-                        "0.0099358560, 0.0107850144, 0.0127529280, 0.0173128896, 0.0278737280, 0.0523489600, 0.1090754560");
+                    values("0.0102028640, 0.0110750784, 0.0130722880, 0.0176405696, 0.0279914880, 0.0505588800, 0.1092386560", \
+                        "0.0100312640, 0.0109035744, 0.0129220480, 0.0175332096, 0.0279617280, 0.0506889600, 0.1092850560", \
+                        "0.0098565600, 0.0107212864, 0.0127332480, 0.0173700096, 0.0278932480, 0.0509665600, 0.1000658560", \
+                        "0.0097380320, 0.0105918464, 0.0125836480, 0.0171866496, 0.0277871680, 0.0515003200, 0.1020402560", \
+                        "0.0096561920, 0.0105089184, 0.0124888640, 0.0170692096, 0.0276703680, 0.0520222400, 0.1055794560", \
+                        "0.0096013760, 0.0104553664, 0.0124286080, 0.0169962496, 0.0275698880, 0.0520702400, 0.1083874560", \
+                        "0.0095693120, 0.0104201664, 0.0123883360, 0.0169496896, 0.0275118080, 0.0519752000, 0.1086946560");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("-0.0001642016, -0.0010007984, -0.0029475408, -0.0074735408, -0.0180007808, -0.0424170592, -0.0989794560", \
-                        "-0.0001737088, -0.0010020800, -0.0029371184, -0.0074544672, -0.0179696176, -0.0423876080, -0.0990277456", \
-                        "-0.0002365040, -0.0010505200, -0.0029614944, -0.0074502816, -0.0179400800, -0.0423449984, -0.0989989296", \
-                        "-0.0004007616, -0.0012010592, -0.0030832448, -0.0075256208, -0.0179671440, -0.0423359376, -0.0989691776", \
-                        "-0.0006340736, -0.0014392523, -0.0033194560, -0.0077316464, -0.0181075536, -0.0424080192, -0.0989944112", \
-                        "-0.0008099984, -0.0016324213, -0.0035438800, -0.0079928240, -0.0183672549, -0.0426001104, -0.0991022288", \
-                        "-0.0008943280, -0.0017278848, -0.0036633216, -0.0081590272, -0.0186042504, -0.0428774805, -0.0993286704");
+                    values("-0.0007039270, -0.0015392450, -0.0034848462, -0.0080102158, -0.0185386992, -0.0429564985, -0.0995254590", \
+                        "-0.0007236621, -0.0015477962, -0.0034788821, -0.0079933304, -0.0185086969, -0.0429313976, -0.0995953810", \
+                        "-0.0008033744, -0.0016078322, -0.0035110416, -0.0079924004, -0.0184788080, -0.0428832232, -0.0995379645", \
+                        "-0.0009812848, -0.0017728224, -0.0036437712, -0.0080729462, -0.0185067761, -0.0428722410, -0.0995047851", \
+                        "-0.0012152704, -0.0020150336, -0.0038880080, -0.0082883920, -0.0186516723, -0.0429446165, -0.0995281581", \
+                        "-0.0013853360, -0.0022044832, -0.0041128000, -0.0085558384, -0.0189208416, -0.0431424304, -0.0996370042", \
+                        "-0.0014664144, -0.0022964144, -0.0042305248, -0.0087235184, -0.0191643888, -0.0434302656, -0.0998714864");
                 }
             }
             timing () {
@@ -362,46 +362,46 @@ library ("dulab_nor3_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.2374750000, 0.2717930000, 0.3504530000, 0.5307690000, 0.9459640000, 1.9062400000, 4.1325300000", \
-                        "0.2407430000, 0.2752960000, 0.3546100000, 0.5361990000, 0.9529600000, 1.9145400000, 4.1379000000", \
-                        "0.2618350000, 0.2961200000, 0.3751970000, 0.5571530000, 0.9754310000, 1.9390900000, 4.1672300000", \
-                        "0.3360540000, 0.3699890000, 0.4483730000, 0.6293020000, 1.0470900000, 2.0120300000, 4.2426800000", \
-                        "0.5558320000, 0.5892030000, 0.6669420000, 0.8468390000, 1.2630700000, 2.2266200000, 4.4579400000", \
-                        "1.1253000000, 1.1744700000, 1.2760500000, 1.4715900000, 1.8844400000, 2.8454200000, 5.0744700000", \
-                        "2.3934000000, 2.4840100000, 2.6678900000, 3.0106400000, 3.6002900000, 4.6052000000, 6.8277100000");
+                    values("0.2205270000, 0.2549470000, 0.3337320000, 0.5141910000, 0.9296830000, 1.8906900000, 4.1189500000", \
+                        "0.2232940000, 0.2580690000, 0.3376300000, 0.5197050000, 0.9370390000, 1.8997700000, 4.1298800000", \
+                        "0.2440890000, 0.2785020000, 0.3578380000, 0.5402440000, 0.9594110000, 1.9241100000, 4.1549300000", \
+                        "0.3182680000, 0.3522360000, 0.4309420000, 0.6122540000, 1.0307500000, 1.9970000000, 4.2301200000", \
+                        "0.5387000000, 0.5716830000, 0.6494110000, 0.8298260000, 1.2464600000, 2.2113000000, 4.4451000000", \
+                        "1.0976200000, 1.1491300000, 1.2544300000, 1.4545100000, 1.8679200000, 2.8312600000, 5.0621200000", \
+                        "2.3411500000, 2.4349400000, 2.6277500000, 2.9793500000, 3.5770800000, 4.5903400000, 6.8179400000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0264154000, 0.0294200000, 0.0362628000, 0.0518205000, 0.0874389000, 0.1696020000, 0.3607490000", \
-                        "0.0349770000, 0.0380098000, 0.0448993000, 0.0605360000, 0.0962857000, 0.1786660000, 0.3673020000", \
-                        "0.0581762000, 0.0617086000, 0.0688920000, 0.0845161000, 0.1203520000, 0.2029190000, 0.3939070000", \
-                        "0.1028750000, 0.1092830000, 0.1222620000, 0.1464260000, 0.1879350000, 0.2703770000, 0.4615320000", \
-                        "0.1811140000, 0.1932020000, 0.2175080000, 0.2621090000, 0.3369160000, 0.4551410000, 0.6515850000", \
-                        "0.3077680000, 0.3318430000, 0.3796530000, 0.4656040000, 0.6060230000, 0.8212330000, 1.1427600000", \
-                        "0.4582260000, 0.5104260000, 0.6121930000, 0.7898090000, 1.0685400000, 1.4785900000, 2.0687700000");
+                    values("0.0255782000, 0.0286022000, 0.0354852000, 0.0511867000, 0.0872204000, 0.1704400000, 0.3641060000", \
+                        "0.0341121000, 0.0371961000, 0.0441527000, 0.0599722000, 0.0962189000, 0.1799100000, 0.3738560000", \
+                        "0.0568842000, 0.0605936000, 0.0680793000, 0.0838453000, 0.1201450000, 0.2038740000, 0.3978890000", \
+                        "0.0999517000, 0.1066980000, 0.1202650000, 0.1452690000, 0.1876490000, 0.2711630000, 0.4650340000", \
+                        "0.1749150000, 0.1876200000, 0.2131510000, 0.2594040000, 0.3356480000, 0.4554710000, 0.6547260000", \
+                        "0.2944840000, 0.3201460000, 0.3701700000, 0.4589280000, 0.6029250000, 0.8203750000, 1.1463600000", \
+                        "0.4281640000, 0.4835300000, 0.5907830000, 0.7750410000, 1.0608900000, 1.4766500000, 2.0715600000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.2613920000, 0.3036740000, 0.4016530000, 0.6286400000, 1.1545600000, 2.3736600000, 5.2006200000", \
-                        "0.2613680000, 0.3036650000, 0.4016520000, 0.6286410000, 1.1545600000, 2.3736600000, 5.2006300000", \
-                        "0.2612970000, 0.3036370000, 0.4016530000, 0.6286440000, 1.1545600000, 2.3736600000, 5.2005900000", \
-                        "0.2606050000, 0.3033170000, 0.4016080000, 0.6286530000, 1.1545700000, 2.3736600000, 5.2005900000", \
-                        "0.2698150000, 0.3081860000, 0.4010170000, 0.6282770000, 1.1545900000, 2.3736700000, 5.2006000000", \
-                        "0.4157470000, 0.4485110000, 0.5189220000, 0.6910670000, 1.1629400000, 2.3737100000, 5.2006200000", \
-                        "0.7959450000, 0.8436600000, 0.9432190000, 1.1393100000, 1.5133800000, 2.4808100000, 5.2006900000");
+                    values("0.2385170000, 0.2809210000, 0.3790990000, 0.6064060000, 1.1328900000, 2.3531200000, 5.1826200000", \
+                        "0.2384700000, 0.2810470000, 0.3793570000, 0.6068150000, 1.1334100000, 2.3542000000, 5.1859500000", \
+                        "0.2383260000, 0.2809860000, 0.3793620000, 0.6064110000, 1.1334200000, 2.3539800000, 5.1844800000", \
+                        "0.2371570000, 0.2803970000, 0.3792470000, 0.6067640000, 1.1334600000, 2.3542200000, 5.1846000000", \
+                        "0.2491470000, 0.2876370000, 0.3796840000, 0.6061020000, 1.1336700000, 2.3543300000, 5.1846100000", \
+                        "0.3967680000, 0.4319900000, 0.5049860000, 0.6745120000, 1.1444300000, 2.3550100000, 5.1853700000", \
+                        "0.7683010000, 0.8210530000, 0.9229160000, 1.1254500000, 1.5012500000, 2.4685800000, 5.1870500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0011596700, 0.0026896500, 0.0062381800, 0.0144684000, 0.0335570000, 0.0778298000");
-                    values("0.0228357000, 0.0266239000, 0.0353508000, 0.0555196000, 0.1021850000, 0.2103300000, 0.4614250000", \
-                        "0.0227095000, 0.0265301000, 0.0353229000, 0.0555142000, 0.1021830000, 0.2103330000, 0.4613560000", \
-                        "0.0285535000, 0.0313634000, 0.0383923000, 0.0563807000, 0.1021660000, 0.2103230000, 0.4611340000", \
-                        "0.0528678000, 0.0566201000, 0.0644964000, 0.0798577000, 0.1140210000, 0.2113140000, 0.4611530000", \
-                        "0.1060930000, 0.1120440000, 0.1245180000, 0.1486710000, 0.1921340000, 0.2677610000, 0.4738070000", \
-                        "0.2303910000, 0.2399170000, 0.2597870000, 0.2982700000, 0.3673540000, 0.4841900000, 0.6753830000", \
-                        "0.5401510000, 0.5554700000, 0.5872450000, 0.6479300000, 0.7570150000, 0.9431110000, 1.2479100000");
+                    values("0.0209177000, 0.0247785000, 0.0336622000, 0.0542066000, 0.1017680000, 0.2119730000, 0.4677950000", \
+                        "0.0208431000, 0.0247157000, 0.0336506000, 0.0542548000, 0.1018430000, 0.2121060000, 0.4680320000", \
+                        "0.0271581000, 0.0299586000, 0.0370314000, 0.0551641000, 0.1018340000, 0.2121270000, 0.4680470000", \
+                        "0.0506131000, 0.0546334000, 0.0628972000, 0.0788814000, 0.1138450000, 0.2131490000, 0.4680640000", \
+                        "0.1023180000, 0.1088220000, 0.1219670000, 0.1471340000, 0.1918330000, 0.2698280000, 0.4804570000", \
+                        "0.2242150000, 0.2349960000, 0.2555800000, 0.2960380000, 0.3671770000, 0.4860710000, 0.6828430000", \
+                        "0.5300680000, 0.5482220000, 0.5815260000, 0.6449980000, 0.7578150000, 0.9477380000, 1.2581500000");
                 }
             }
         }

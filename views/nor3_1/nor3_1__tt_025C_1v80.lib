@@ -63,40 +63,40 @@ library ("dulab_nor3_1__tt_025C_1v80") {
     }
     cell ("nor3_1") {
         leakage_power () {
-            value : 6.140340e-04;
+            value : 6.131945e-04;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 2.708228e-03;
+            value : 2.707760e-03;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 1.261285e-04;
+            value : 1.258511e-04;
             when : "!A&B&!C";
         }
         leakage_power () {
-            value : 2.701277e-03;
+            value : 2.700954e-03;
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 1.003729e-04;
+            value : 1.001262e-04;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 2.701549e-03;
+            value : 2.701227e-03;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 1.223685e-04;
+            value : 1.220896e-04;
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 2.700970e-03;
+            value : 2.700674e-03;
             when : "A&B&C";
         }
         area : 6.2560000000;
         cell_footprint : "dulab__nor3";
-        cell_leakage_power : 1.471866e-03;
+        cell_leakage_power : 1.471484e-03;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -119,17 +119,17 @@ library ("dulab_nor3_1__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0025279667;
-            rise_capacitance : 0.0025284389;
-            fall_capacitance : 0.0025274944;
+            capacitance : 0.0025765611;
+            rise_capacitance : 0.0025769500;
+            fall_capacitance : 0.0025761722;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0030773160, -0.0031083840, -0.0031698360, -0.0032448780, -0.0033091200, -0.0033542100, -0.0033862140");
+                    values("-0.0030914280, -0.0031200480, -0.0031778460, -0.0032499000, -0.0033129180, -0.0033574140, -0.0033889140");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0030222180, 0.0030878460, 0.0031602060, 0.0032398560, 0.0033063660, 0.0033521580, 0.0033847380");
+                    values("0.0030357720, 0.0030994200, 0.0031680360, 0.0032447700, 0.0033101280, 0.0033553620, 0.0033874560");
                 }
             }
             max_transition : 1.5000000000;
@@ -138,17 +138,17 @@ library ("dulab_nor3_1__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0025589639;
-            rise_capacitance : 0.0025590056;
-            fall_capacitance : 0.0025589222;
+            capacitance : 0.0027156806;
+            rise_capacitance : 0.0027156389;
+            fall_capacitance : 0.0027157222;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0030551580, -0.0031737780, -0.0032771160, -0.0033285780, -0.0033558480, -0.0033722100, -0.0033832620");
+                    values("-0.0031072320, -0.0031996800, -0.0032808780, -0.0033280380, -0.0033553440, -0.0033717060, -0.0033826500");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0032172840, 0.0032367780, 0.0032807880, 0.0033265800, 0.0033546420, 0.0033707880, 0.0033818040");
+                    values("0.0032103000, 0.0032337000, 0.0032807700, 0.0033259680, 0.0033537780, 0.0033703740, 0.0033812280");
                 }
             }
             max_transition : 1.5000000000;
@@ -157,17 +157,17 @@ library ("dulab_nor3_1__tt_025C_1v80") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0025559250;
-            rise_capacitance : 0.0025557889;
-            fall_capacitance : 0.0025560611;
+            capacitance : 0.0026403528;
+            rise_capacitance : 0.0026402667;
+            fall_capacitance : 0.0026404389;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0014464836, -0.0014504922, -0.0014525478, -0.0014534082, -0.0014537394, -0.0014538402, -0.0014538168");
+                    values("-0.0014202072, -0.0014241564, -0.0014261724, -0.0014270148, -0.0014273784, -0.0014274900, -0.0014274630");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0014607918, 0.0014577552, 0.0014557212, 0.0014551038, 0.0014549742, 0.0014548014, 0.0014548698");
+                    values("0.0014344830, 0.0014313276, 0.0014293584, 0.0014287284, 0.0014285754, 0.0014283900, 0.0014284764");
                 }
             }
             max_transition : 1.5000000000;
@@ -177,7 +177,7 @@ library ("dulab_nor3_1__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!(A | B | C)";
-            max_capacitance : 0.0415621410;
+            max_capacitance : 0.0417072835;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -187,24 +187,24 @@ library ("dulab_nor3_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0171617220, 0.0181489248, 0.0202720626, 0.0248010966, 0.0345414960, 0.0555767820, 0.1010007000", \
-                        "0.0169906140, 0.0179750448, 0.0201034026, 0.0246641166, 0.0344550960, 0.0555307020, 0.1010205000", \
-                        "0.0168407460, 0.0178207848, 0.0199399626, 0.0245103966, 0.0343377360, 0.0554909220, 0.1010907000", \
-                        "0.0167419620, 0.0177106248, 0.0198091026, 0.0243514566, 0.0341611560, 0.0553386420, 0.1010151000", \
-                        "0.0167000940, 0.0176607648, 0.0197434026, 0.0242569566, 0.0340254360, 0.0551723220, 0.1009035000", \
-                        "0.0167026320, 0.0176587848, 0.0197313426, 0.0242232966, 0.0339584760, 0.0550569420, 0.1007739000", \
-                        "0.0169457940, 0.0178830648, 0.0199239426, 0.0243701766, 0.0340464960, 0.0550718820, 0.1007181000");
+                    values("0.0168329880, 0.0178249248, 0.0199534626, 0.0244896966, 0.0342356760, 0.0552760020, 0.1007019000", \
+                        "0.0166472460, 0.0176362848, 0.0197709426, 0.0243489366, 0.0341519760, 0.0552430620, 0.1007847000", \
+                        "0.0164920860, 0.0174748248, 0.0195983226, 0.0241611966, 0.0339973560, 0.0551383020, 0.1007307000", \
+                        "0.0163938420, 0.0173639448, 0.0194649426, 0.0240112566, 0.0338033160, 0.0549712620, 0.1006425000", \
+                        "0.0163528560, 0.0173148048, 0.0193996026, 0.0238983966, 0.0336627360, 0.0547977420, 0.1005093000", \
+                        "0.0163563300, 0.0173131848, 0.0193877226, 0.0238776966, 0.0336065760, 0.0546940620, 0.1003869000", \
+                        "0.0166010580, 0.0175342248, 0.0195779826, 0.0240283566, 0.0337170960, 0.0547318620, 0.1003437000");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0026883540, 0.0017473248, -0.0002998134, -0.0047471994, -0.0144099000, -0.0353900880, -0.0809245620", \
-                        "0.0026011800, 0.0016592148, -0.0003852234, -0.0048272274, -0.0144777420, -0.0354414600, -0.0809903160", \
-                        "0.0024853320, 0.0015460668, -0.0004946994, -0.0049308174, -0.0145731240, -0.0355299840, -0.0810582840", \
-                        "0.0023477400, 0.0014134248, -0.0006179994, -0.0050408694, -0.0146674440, -0.0356099940, -0.0811256040", \
-                        "0.0022355820, 0.0013016448, -0.0007273674, -0.0051409314, -0.0147511800, -0.0356744520, -0.0811749780", \
-                        "0.0023569200, 0.0014084748, -0.0006461154, -0.0050951394, -0.0147392280, -0.0356801580, -0.0811844820", \
-                        "0.0032355540, 0.0022532688, 0.0001326726, -0.0044315694, -0.0142394940, -0.0353524680, -0.0809879940");
+                    values("0.0022069260, 0.0012661128, -0.0007802874, -0.0052261434, -0.0148862160, -0.0358624620, -0.0813921300", \
+                        "0.0021193560, 0.0011781648, -0.0008653554, -0.0052943814, -0.0149388120, -0.0358905960, -0.0814086540", \
+                        "0.0020013840, 0.0010631448, -0.0009760554, -0.0054051534, -0.0150432120, -0.0359913780, -0.0815063940", \
+                        "0.0018562680, 0.0009236988, -0.0011050974, -0.0055239354, -0.0151431480, -0.0360786420, -0.0815849820", \
+                        "0.0017370000, 0.0008046648, -0.0012217194, -0.0056286954, -0.0152315640, -0.0361474380, -0.0816395400", \
+                        "0.0018603180, 0.0009121788, -0.0011417274, -0.0055860714, -0.0152247060, -0.0361569420, -0.0816522660", \
+                        "0.0027524520, 0.0017698788, -0.0003530394, -0.0049179834, -0.0147257100, -0.0358342740, -0.0814618980");
                 }
             }
             timing () {
@@ -214,46 +214,46 @@ library ("dulab_nor3_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1499720000, 0.1646240000, 0.1960210000, 0.2631120000, 0.4069660000, 0.7171550000, 1.3884700000", \
-                        "0.1538550000, 0.1685530000, 0.2001180000, 0.2676230000, 0.4121050000, 0.7229500000, 1.3946500000", \
-                        "0.1648950000, 0.1794810000, 0.2109160000, 0.2784690000, 0.4233920000, 0.7350200000, 1.4076400000", \
-                        "0.1901390000, 0.2045760000, 0.2357290000, 0.3028990000, 0.4475970000, 0.7596140000, 1.4331800000", \
-                        "0.2437100000, 0.2583950000, 0.2894810000, 0.3562440000, 0.5003440000, 0.8118610000, 1.4856700000", \
-                        "0.3399660000, 0.3579680000, 0.3950480000, 0.4696660000, 0.6175870000, 0.9285010000, 1.6016400000", \
-                        "0.5071400000, 0.5322890000, 0.5824200000, 0.6782460000, 0.8572560000, 1.1940000000, 1.8682800000");
+                    values("0.1441090000, 0.1588380000, 0.1903450000, 0.2576010000, 0.4016980000, 0.7123240000, 1.3845200000", \
+                        "0.1477920000, 0.1625690000, 0.1942570000, 0.2621390000, 0.4070160000, 0.7186150000, 1.3920600000", \
+                        "0.1587550000, 0.1733920000, 0.2049180000, 0.2727200000, 0.4181700000, 0.7304310000, 1.4049000000", \
+                        "0.1840490000, 0.1985180000, 0.2297340000, 0.2970270000, 0.4421380000, 0.7548290000, 1.4302200000", \
+                        "0.2374720000, 0.2523530000, 0.2836080000, 0.3505510000, 0.4949720000, 0.8071900000, 1.4826400000", \
+                        "0.3319340000, 0.3503080000, 0.3879810000, 0.4636920000, 0.6125040000, 0.9241560000, 1.5989500000", \
+                        "0.4950060000, 0.5210150000, 0.5724560000, 0.6702380000, 0.8510490000, 1.1898800000, 1.8658700000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0246027000, 0.0271423000, 0.0324592000, 0.0434083000, 0.0657899000, 0.1120310000, 0.2098280000", \
-                        "0.0297752000, 0.0322486000, 0.0374735000, 0.0483291000, 0.0706726000, 0.1169760000, 0.2147430000", \
-                        "0.0422835000, 0.0446509000, 0.0494742000, 0.0599369000, 0.0820466000, 0.1283310000, 0.2263010000", \
-                        "0.0627805000, 0.0663004000, 0.0732568000, 0.0862187000, 0.1089190000, 0.1547250000, 0.2527050000", \
-                        "0.0888609000, 0.0941912000, 0.1047900000, 0.1246240000, 0.1591950000, 0.2157200000, 0.3138340000", \
-                        "0.1140360000, 0.1222590000, 0.1387050000, 0.1696080000, 0.2236580000, 0.3117150000, 0.4482350000", \
-                        "0.1158760000, 0.1287080000, 0.1543810000, 0.2029740000, 0.2883760000, 0.4276280000, 0.6420050000");
+                    values("0.0235648000, 0.0261227000, 0.0314742000, 0.0424797000, 0.0649399000, 0.1112640000, 0.2091260000", \
+                        "0.0287935000, 0.0312728000, 0.0365155000, 0.0474826000, 0.0699377000, 0.1164560000, 0.2147220000", \
+                        "0.0413047000, 0.0437570000, 0.0486117000, 0.0590931000, 0.0812603000, 0.1276750000, 0.2259240000", \
+                        "0.0612878000, 0.0648978000, 0.0720261000, 0.0852222000, 0.1081500000, 0.1540130000, 0.2521350000", \
+                        "0.0865372000, 0.0920347000, 0.1028780000, 0.1230690000, 0.1580500000, 0.2149390000, 0.3131970000", \
+                        "0.1104570000, 0.1189000000, 0.1357030000, 0.1671600000, 0.2218030000, 0.3104360000, 0.4474100000", \
+                        "0.1103450000, 0.1234410000, 0.1497070000, 0.1990530000, 0.2853770000, 0.4255090000, 0.6406250000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1396130000, 0.1585600000, 0.1997130000, 0.2889170000, 0.4822800000, 0.9015080000, 1.8109000000", \
-                        "0.1396310000, 0.1585700000, 0.1997140000, 0.2889180000, 0.4822810000, 0.9015060000, 1.8109000000", \
-                        "0.1396520000, 0.1585860000, 0.1997180000, 0.2889240000, 0.4822820000, 0.9015070000, 1.8109000000", \
-                        "0.1398420000, 0.1587100000, 0.1997560000, 0.2889340000, 0.4822850000, 0.9015130000, 1.8109000000", \
-                        "0.1475060000, 0.1651580000, 0.2040390000, 0.2901750000, 0.4823100000, 0.9015220000, 1.8108900000", \
-                        "0.1820100000, 0.1992140000, 0.2362820000, 0.3149880000, 0.4945530000, 0.9023950000, 1.8108800000", \
-                        "0.2642240000, 0.2821300000, 0.3202840000, 0.4010690000, 0.5724990000, 0.9472600000, 1.8183700000");
+                    values("0.1295780000, 0.1485920000, 0.1898530000, 0.2792610000, 0.4729290000, 0.8926870000, 1.8031500000", \
+                        "0.1296040000, 0.1486070000, 0.1898590000, 0.2796400000, 0.4732210000, 0.8937060000, 1.8058200000", \
+                        "0.1296390000, 0.1486320000, 0.1898670000, 0.2796100000, 0.4734680000, 0.8933660000, 1.8051600000", \
+                        "0.1298800000, 0.1487900000, 0.1899260000, 0.2792830000, 0.4733830000, 0.8936530000, 1.8050100000", \
+                        "0.1382300000, 0.1558200000, 0.1946350000, 0.2809720000, 0.4732100000, 0.8936660000, 1.8050800000", \
+                        "0.1728580000, 0.1901520000, 0.2274280000, 0.3068790000, 0.4865480000, 0.8949190000, 1.8045500000", \
+                        "0.2546000000, 0.2730970000, 0.3110390000, 0.3936490000, 0.5651500000, 0.9410670000, 1.8129300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0259509000, 0.0289242000, 0.0351981000, 0.0483188000, 0.0759225000, 0.1349430000, 0.2631590000", \
-                        "0.0252604000, 0.0281651000, 0.0345503000, 0.0479001000, 0.0756775000, 0.1348410000, 0.2631380000", \
-                        "0.0285124000, 0.0308188000, 0.0360446000, 0.0479431000, 0.0751418000, 0.1347150000, 0.2631290000", \
-                        "0.0427520000, 0.0451417000, 0.0498925000, 0.0590288000, 0.0808665000, 0.1351080000, 0.2630790000", \
-                        "0.0681725000, 0.0717276000, 0.0787338000, 0.0918768000, 0.1151470000, 0.1581130000, 0.2684310000", \
-                        "0.1127280000, 0.1182760000, 0.1291580000, 0.1492450000, 0.1839490000, 0.2410940000, 0.3349660000", \
-                        "0.1916270000, 0.2006490000, 0.2182340000, 0.2501900000, 0.3042750000, 0.3906150000, 0.5247830000");
+                    values("0.0242703000, 0.0273021000, 0.0336670000, 0.0469238000, 0.0746219000, 0.1337140000, 0.2619230000", \
+                        "0.0236883000, 0.0266114000, 0.0330296000, 0.0465211000, 0.0743930000, 0.1336870000, 0.2620110000", \
+                        "0.0272856000, 0.0295821000, 0.0347529000, 0.0466217000, 0.0738583000, 0.1335220000, 0.2619440000", \
+                        "0.0414309000, 0.0439030000, 0.0487713000, 0.0580167000, 0.0797077000, 0.1339470000, 0.2619800000", \
+                        "0.0662322000, 0.0698971000, 0.0770869000, 0.0905091000, 0.1141410000, 0.1571360000, 0.2674460000", \
+                        "0.1096250000, 0.1153890000, 0.1266000000, 0.1472030000, 0.1824880000, 0.2401320000, 0.3340710000", \
+                        "0.1865580000, 0.1961750000, 0.2140520000, 0.2470200000, 0.3020170000, 0.3891760000, 0.5243260000");
                 }
             }
             internal_power () {
@@ -261,24 +261,24 @@ library ("dulab_nor3_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0152810640, 0.0162661248, 0.0183867426, 0.0229132566, 0.0326491560, 0.0536918220, 0.0991809000", \
-                        "0.0151117920, 0.0160965108, 0.0182216826, 0.0227831166, 0.0325719360, 0.0536596020, 0.0992079000", \
-                        "0.0149463180, 0.0159236388, 0.0180386226, 0.0226009566, 0.0324151560, 0.0535451220, 0.0991197000", \
-                        "0.0148293000, 0.0157966128, 0.0178926426, 0.0224283366, 0.0322277760, 0.0533892420, 0.0990477000", \
-                        "0.0147499020, 0.0157114728, 0.0177945426, 0.0223068366, 0.0320700960, 0.0532060020, 0.0989199000", \
-                        "0.0147376440, 0.0156915288, 0.0177607026, 0.0222486966, 0.0319790160, 0.0530704620, 0.0987759000", \
-                        "0.0151925940, 0.0161141868, 0.0181277226, 0.0225321966, 0.0321573960, 0.0531338220, 0.0987399000");
+                    values("0.0150213960, 0.0160132068, 0.0181432026, 0.0226801566, 0.0324254160, 0.0534756420, 0.0989739000", \
+                        "0.0148284900, 0.0158202108, 0.0179453826, 0.0225145566, 0.0323087760, 0.0533825820, 0.0989019000", \
+                        "0.0146476980, 0.0156297348, 0.0177407226, 0.0223089966, 0.0321348960, 0.0532677420, 0.0988389000", \
+                        "0.0145245600, 0.0154948968, 0.0175817826, 0.0221401566, 0.0319248360, 0.0530872020, 0.0987381000", \
+                        "0.0144411480, 0.0154048068, 0.0174820626, 0.0219912966, 0.0317550960, 0.0528856020, 0.0985905000", \
+                        "0.0144267840, 0.0153817668, 0.0174511026, 0.0219385566, 0.0316640160, 0.0527425020, 0.0984231000", \
+                        "0.0148752540, 0.0157958928, 0.0178091226, 0.0222063966, 0.0318369960, 0.0528028020, 0.0983673000");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0014167080, 0.0004739328, -0.0015756354, -0.0060306354, -0.0156978180, -0.0367028100, -0.0822517740", \
-                        "0.0013880880, 0.0004488948, -0.0015931494, -0.0060359454, -0.0156961260, -0.0366848280, -0.0822673260", \
-                        "0.0012842100, 0.0003540888, -0.0016738974, -0.0060943734, -0.0157301820, -0.0366962220, -0.0822466620", \
-                        "0.0010922220, 0.0001721088, -0.0018351234, -0.0062246934, -0.0158199480, -0.0367488540, -0.0822724020", \
-                        "0.0008973558, -0.0000239526, -0.0020292372, -0.0064022274, -0.0159602580, -0.0368406180, -0.0823240440", \
-                        "0.0009733986, 0.0000285030, -0.0020170584, -0.0064433214, -0.0160422660, -0.0369226980, -0.0823790160", \
-                        "0.0018515340, 0.0008653968, -0.0012607254, -0.0058288194, -0.0156267720, -0.0366997680, -0.0822717900");
+                    values("0.0009495414, 0.0000073602, -0.0020413782, -0.0064948050, -0.0161600742, -0.0371622240, -0.0827074800", \
+                        "0.0009153018, -0.0000224334, -0.0020581596, -0.0064973934, -0.0161503200, -0.0371254140, -0.0826769880", \
+                        "0.0007972218, -0.0001299060, -0.0021529656, -0.0065691396, -0.0161978940, -0.0371556900, -0.0826963380", \
+                        "0.0005848974, -0.0003317544, -0.0023323950, -0.0067123260, -0.0162970830, -0.0372167406, -0.0827315460", \
+                        "0.0003739248, -0.0005445036, -0.0025424172, -0.0069053544, -0.0164492784, -0.0373167018, -0.0827895852", \
+                        "0.0004490352, -0.0004950594, -0.0025375662, -0.0069578406, -0.0165452598, -0.0374096754, -0.0828508086", \
+                        "0.0013399020, 0.0003526128, -0.0017750034, -0.0063421434, -0.0161370720, -0.0371997018, -0.0827549280");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("dulab_nor3_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1393820000, 0.1540150000, 0.1853710000, 0.2523720000, 0.3960340000, 0.7059250000, 1.3767800000", \
-                        "0.1424810000, 0.1571470000, 0.1886500000, 0.2560430000, 0.4003100000, 0.7108250000, 1.3821300000", \
-                        "0.1529300000, 0.1674820000, 0.1988490000, 0.2662710000, 0.4109630000, 0.7222410000, 1.3944100000", \
-                        "0.1787150000, 0.1931260000, 0.2242200000, 0.2912580000, 0.4357270000, 0.7473820000, 1.4204600000", \
-                        "0.2372060000, 0.2522530000, 0.2835260000, 0.3503200000, 0.4943120000, 0.8055340000, 1.4788500000", \
-                        "0.3432180000, 0.3633080000, 0.4036630000, 0.4821110000, 0.6313760000, 0.9425000000, 1.6154500000", \
-                        "0.5249020000, 0.5546290000, 0.6134710000, 0.7231450000, 0.9169240000, 1.2599000000, 1.9339000000");
+                    values("0.1346040000, 0.1493490000, 0.1808670000, 0.2480900000, 0.3920510000, 0.7024130000, 1.3741600000", \
+                        "0.1373580000, 0.1521370000, 0.1839470000, 0.2516270000, 0.3964350000, 0.7077900000, 1.3812100000", \
+                        "0.1476370000, 0.1622670000, 0.1939220000, 0.2615590000, 0.4067280000, 0.7189440000, 1.3929800000", \
+                        "0.1734880000, 0.1879530000, 0.2192220000, 0.2863660000, 0.4313620000, 0.7439750000, 1.4188400000", \
+                        "0.2313910000, 0.2469030000, 0.2785370000, 0.3454660000, 0.4898410000, 0.8017500000, 1.4769300000", \
+                        "0.3345640000, 0.3552890000, 0.3966800000, 0.4765110000, 0.6269010000, 0.9387600000, 1.6132700000", \
+                        "0.5102650000, 0.5411220000, 0.6017960000, 0.7138020000, 0.9101740000, 1.2560400000, 1.9311900000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0251477000, 0.0274584000, 0.0323052000, 0.0423889000, 0.0634675000, 0.1081970000, 0.2045170000", \
-                        "0.0301414000, 0.0324404000, 0.0372818000, 0.0473809000, 0.0685169000, 0.1133610000, 0.2096560000", \
-                        "0.0418796000, 0.0442033000, 0.0488347000, 0.0588082000, 0.0799501000, 0.1248820000, 0.2214120000", \
-                        "0.0601989000, 0.0637558000, 0.0707615000, 0.0838045000, 0.1064980000, 0.1513180000, 0.2479280000", \
-                        "0.0818043000, 0.0873719000, 0.0983969000, 0.1188760000, 0.1542380000, 0.2115230000, 0.3090840000", \
-                        "0.0990211000, 0.1078200000, 0.1252980000, 0.1578220000, 0.2139140000, 0.3040050000, 0.4420700000", \
-                        "0.0873357000, 0.1012810000, 0.1290700000, 0.1808800000, 0.2703910000, 0.4137890000, 0.6315160000");
+                    values("0.0244164000, 0.0267552000, 0.0316455000, 0.0417801000, 0.0629062000, 0.1076710000, 0.2040170000", \
+                        "0.0294354000, 0.0317519000, 0.0366735000, 0.0468336000, 0.0680608000, 0.1130830000, 0.2098540000", \
+                        "0.0411509000, 0.0435382000, 0.0482341000, 0.0582227000, 0.0794139000, 0.1244450000, 0.2212280000", \
+                        "0.0589403000, 0.0625848000, 0.0697733000, 0.0830201000, 0.1059400000, 0.1508100000, 0.2475430000", \
+                        "0.0796581000, 0.0853754000, 0.0966746000, 0.1175100000, 0.1532700000, 0.2109110000, 0.3086130000", \
+                        "0.0954490000, 0.1044930000, 0.1223830000, 0.1554930000, 0.2122300000, 0.3029050000, 0.4414220000", \
+                        "0.0815682000, 0.0958857000, 0.1242810000, 0.1770340000, 0.2675500000, 0.4118800000, 0.6303140000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1396060000, 0.1585550000, 0.1997100000, 0.2889160000, 0.4822800000, 0.9015080000, 1.8109200000", \
-                        "0.1396160000, 0.1585630000, 0.1997090000, 0.2889200000, 0.4822800000, 0.9015060000, 1.8109200000", \
-                        "0.1396390000, 0.1585770000, 0.1997140000, 0.2889210000, 0.4822800000, 0.9015080000, 1.8109200000", \
-                        "0.1399830000, 0.1587990000, 0.1997900000, 0.2889370000, 0.4822870000, 0.9015140000, 1.8109200000", \
-                        "0.1521860000, 0.1691320000, 0.2068070000, 0.2912100000, 0.4823200000, 0.9015260000, 1.8109300000", \
-                        "0.2013920000, 0.2179670000, 0.2531880000, 0.3257900000, 0.4983800000, 0.9020520000, 1.8109700000", \
-                        "0.3007070000, 0.3205710000, 0.3612290000, 0.4424510000, 0.6047410000, 0.9580850000, 1.8170400000");
+                    values("0.1295600000, 0.1485770000, 0.1898490000, 0.2792640000, 0.4729280000, 0.8926890000, 1.8031500000", \
+                        "0.1295790000, 0.1485920000, 0.1901110000, 0.2794550000, 0.4736220000, 0.8939130000, 1.8050400000", \
+                        "0.1296070000, 0.1486090000, 0.1901390000, 0.2796220000, 0.4732120000, 0.8934220000, 1.8052100000", \
+                        "0.1300170000, 0.1488760000, 0.1901310000, 0.2792870000, 0.4734500000, 0.8934180000, 1.8050400000", \
+                        "0.1432180000, 0.1600420000, 0.1978700000, 0.2820830000, 0.4736640000, 0.8932340000, 1.8056100000", \
+                        "0.1924640000, 0.2092400000, 0.2453170000, 0.3179680000, 0.4901840000, 0.8939300000, 1.8050300000", \
+                        "0.2904610000, 0.3107030000, 0.3519890000, 0.4344650000, 0.5982140000, 0.9520450000, 1.8119000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0230313000, 0.0256837000, 0.0313901000, 0.0437558000, 0.0706906000, 0.1294780000, 0.2574490000", \
-                        "0.0224422000, 0.0251996000, 0.0310943000, 0.0436142000, 0.0706585000, 0.1294780000, 0.2574400000", \
-                        "0.0254925000, 0.0276879000, 0.0326631000, 0.0440487000, 0.0705226000, 0.1294690000, 0.2574550000", \
-                        "0.0389749000, 0.0414507000, 0.0463910000, 0.0557205000, 0.0770188000, 0.1303860000, 0.2574650000", \
-                        "0.0636155000, 0.0672919000, 0.0745779000, 0.0881197000, 0.1119810000, 0.1546990000, 0.2635290000", \
-                        "0.1076740000, 0.1134720000, 0.1247300000, 0.1453540000, 0.1806390000, 0.2382120000, 0.3319250000", \
-                        "0.1865240000, 0.1959060000, 0.2140610000, 0.2467490000, 0.3013780000, 0.3879030000, 0.5219080000");
+                    values("0.0216730000, 0.0243605000, 0.0300933000, 0.0424719000, 0.0693930000, 0.1281750000, 0.2561460000", \
+                        "0.0210849000, 0.0238679000, 0.0297695000, 0.0423214000, 0.0693747000, 0.1281920000, 0.2562190000", \
+                        "0.0243595000, 0.0265304000, 0.0314088000, 0.0427577000, 0.0692446000, 0.1282450000, 0.2562650000", \
+                        "0.0375470000, 0.0400923000, 0.0451330000, 0.0546354000, 0.0757632000, 0.1291620000, 0.2562210000", \
+                        "0.0614466000, 0.0652515000, 0.0727399000, 0.0865504000, 0.1107440000, 0.1535550000, 0.2623920000", \
+                        "0.1042170000, 0.1102100000, 0.1218940000, 0.1430710000, 0.1788520000, 0.2370310000, 0.3308000000", \
+                        "0.1808540000, 0.1906530000, 0.2094920000, 0.2431970000, 0.2986810000, 0.3859930000, 0.5208030000");
                 }
             }
             internal_power () {
@@ -335,24 +335,24 @@ library ("dulab_nor3_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0133028460, 0.0142956108, 0.0164258226, 0.0209593566, 0.0307019160, 0.0517233420, 0.0971937000", \
-                        "0.0130821840, 0.0140772348, 0.0162181026, 0.0207960966, 0.0305951760, 0.0516695220, 0.0971577000", \
-                        "0.0128679840, 0.0138539988, 0.0159846426, 0.0205691166, 0.0304095960, 0.0515568420, 0.0971325000", \
-                        "0.0127394100, 0.0137083608, 0.0158091426, 0.0203559966, 0.0301781160, 0.0513655020, 0.0970425000", \
-                        "0.0127665900, 0.0137169288, 0.0157825026, 0.0202730166, 0.0300227760, 0.0511610220, 0.0968895000", \
-                        "0.0131023620, 0.0140311908, 0.0160550226, 0.0204719166, 0.0301125960, 0.0511219620, 0.0967779000", \
-                        "0.0141674580, 0.0150624648, 0.0170239626, 0.0213348366, 0.0308102760, 0.0515894220, 0.0969993000");
+                    values("0.0129549060, 0.0139517208, 0.0160858026, 0.0206231166, 0.0303642360, 0.0513824220, 0.0968535000", \
+                        "0.0127170360, 0.0137120688, 0.0158561226, 0.0204375366, 0.0302306760, 0.0513007020, 0.0968031000", \
+                        "0.0124944120, 0.0134770608, 0.0156104226, 0.0201986766, 0.0300402360, 0.0511775820, 0.0967437000", \
+                        "0.0123674040, 0.0133301808, 0.0154297026, 0.0199977966, 0.0298006560, 0.0509788620, 0.0966375000", \
+                        "0.0124017480, 0.0133503048, 0.0154120626, 0.0198968166, 0.0296402760, 0.0507697020, 0.0964719000", \
+                        "0.0127483920, 0.0136798848, 0.0157016826, 0.0201081366, 0.0297412560, 0.0507245220, 0.0963459000", \
+                        "0.0138320460, 0.0147292668, 0.0166866426, 0.0209924766, 0.0304610760, 0.0512207820, 0.0965781000");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("-0.0003962790, -0.0013196916, -0.0033432732, -0.0077704074, -0.0174200760, -0.0384031260, -0.0839694240", \
-                        "-0.0004410864, -0.0013500954, -0.0033496758, -0.0077447232, -0.0173693178, -0.0383378724, -0.0838990836", \
-                        "-0.0005650740, -0.0014590890, -0.0034284618, -0.0077809176, -0.0173569914, -0.0382892076, -0.0838326132", \
-                        "-0.0007640815, -0.0016541003, -0.0036069480, -0.0079184610, -0.0174353454, -0.0383087448, -0.0838098990", \
-                        "-0.0009455260, -0.0018524264, -0.0038251440, -0.0081382459, -0.0176144094, -0.0384195942, -0.0838584468", \
-                        "-0.0008114711, -0.0017609021, -0.0038080753, -0.0082192354, -0.0177680556, -0.0385699212, -0.0839564388", \
-                        "0.0002179710, -0.0007962858, -0.0029665386, -0.0075837546, -0.0174050010, -0.0384437412, -0.0839387286");
+                    values("-0.0010764234, -0.0019946538, -0.0040133232, -0.0084352529, -0.0180831134, -0.0390654106, -0.0846330066", \
+                        "-0.0011387862, -0.0020389770, -0.0040286898, -0.0084152596, -0.0180348521, -0.0390043276, -0.0845710780", \
+                        "-0.0012777984, -0.0021602970, -0.0041175234, -0.0084564504, -0.0180229642, -0.0389515848, -0.0844936970", \
+                        "-0.0014837580, -0.0023635206, -0.0043035534, -0.0086006502, -0.0181025496, -0.0389679029, -0.0844662184", \
+                        "-0.0016567830, -0.0025587504, -0.0045250740, -0.0088254504, -0.0182850894, -0.0390785391, -0.0845104345", \
+                        "-0.0015002424, -0.0024506298, -0.0044982810, -0.0089064378, -0.0184456242, -0.0392326362, -0.0846065659", \
+                        "-0.0004361922, -0.0014537682, -0.0036315756, -0.0082575470, -0.0180819067, -0.0391121294, -0.0845908882");
                 }
             }
             timing () {
@@ -362,46 +362,46 @@ library ("dulab_nor3_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1068600000, 0.1215950000, 0.1530790000, 0.2201400000, 0.3637500000, 0.6734170000, 1.3439200000", \
-                        "0.1089140000, 0.1237140000, 0.1554240000, 0.2230240000, 0.3673880000, 0.6777700000, 1.3487200000", \
-                        "0.1179790000, 0.1326280000, 0.1641820000, 0.2318590000, 0.3768060000, 0.6881430000, 1.3600800000", \
-                        "0.1441140000, 0.1584460000, 0.1895220000, 0.2566240000, 0.4012640000, 0.7130650000, 1.3860700000", \
-                        "0.2093480000, 0.2241100000, 0.2536220000, 0.3194310000, 0.4628460000, 0.7737370000, 1.4469000000", \
-                        "0.3219900000, 0.3437090000, 0.3866460000, 0.4667310000, 0.6115760000, 0.9199160000, 1.5911100000", \
-                        "0.5067200000, 0.5383800000, 0.6014300000, 0.7195010000, 0.9255550000, 1.2668500000, 1.9323500000");
+                    values("0.0992522000, 0.1140590000, 0.1456240000, 0.2128030000, 0.3565550000, 0.6665600000, 1.3378400000", \
+                        "0.1010940000, 0.1160590000, 0.1479140000, 0.2157540000, 0.3604380000, 0.6715410000, 1.3445000000", \
+                        "0.1100990000, 0.1248480000, 0.1565490000, 0.2244890000, 0.3697990000, 0.6818380000, 1.3552800000", \
+                        "0.1364280000, 0.1507620000, 0.1818630000, 0.2490710000, 0.3941520000, 0.7066100000, 1.3812100000", \
+                        "0.2010820000, 0.2165060000, 0.2465040000, 0.3120610000, 0.4557720000, 0.7673460000, 1.4418800000", \
+                        "0.3096230000, 0.3321690000, 0.3767030000, 0.4586510000, 0.6047530000, 0.9135500000, 1.5861600000", \
+                        "0.4885850000, 0.5212480000, 0.5864200000, 0.7068500000, 0.9164420000, 1.2611600000, 1.9277700000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0214842000, 0.0236483000, 0.0282413000, 0.0379756000, 0.0587316000, 0.1033850000, 0.2001600000", \
-                        "0.0264519000, 0.0286348000, 0.0332697000, 0.0430807000, 0.0639433000, 0.1087460000, 0.2055010000", \
-                        "0.0371341000, 0.0397471000, 0.0447965000, 0.0545633000, 0.0755012000, 0.1204320000, 0.2174630000", \
-                        "0.0514297000, 0.0555563000, 0.0635245000, 0.0778867000, 0.1020460000, 0.1469380000, 0.2440690000", \
-                        "0.0661517000, 0.0727500000, 0.0855036000, 0.1084100000, 0.1465160000, 0.2063650000, 0.3052020000", \
-                        "0.0718544000, 0.0824001000, 0.1028310000, 0.1395460000, 0.2004540000, 0.2950730000, 0.4368930000", \
-                        "0.0411867000, 0.0580822000, 0.0907769000, 0.1495960000, 0.2471230000, 0.3982290000, 0.6223340000");
+                    values("0.0209546000, 0.0231361000, 0.0277666000, 0.0376039000, 0.0586177000, 0.1038880000, 0.2020460000", \
+                        "0.0258953000, 0.0281201000, 0.0328142000, 0.0427497000, 0.0639244000, 0.1094970000, 0.2081250000", \
+                        "0.0362378000, 0.0389989000, 0.0442631000, 0.0541810000, 0.0754078000, 0.1210210000, 0.2196780000", \
+                        "0.0496635000, 0.0540120000, 0.0622970000, 0.0771497000, 0.1018810000, 0.1474320000, 0.2460730000", \
+                        "0.0629493000, 0.0698748000, 0.0832083000, 0.1068900000, 0.1459470000, 0.2067220000, 0.3070140000", \
+                        "0.0663285000, 0.0774546000, 0.0987419000, 0.1367320000, 0.1990030000, 0.2950020000, 0.4386710000", \
+                        "0.0319501000, 0.0496994000, 0.0838406000, 0.1446130000, 0.2443870000, 0.3978260000, 0.6244410000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1391250000, 0.1582550000, 0.1995990000, 0.2889150000, 0.4823010000, 0.9015510000, 1.8109700000", \
-                        "0.1389020000, 0.1581150000, 0.1995510000, 0.2889110000, 0.4823010000, 0.9015490000, 1.8109700000", \
-                        "0.1382070000, 0.1576610000, 0.1993710000, 0.2888910000, 0.4823020000, 0.9015520000, 1.8109700000", \
-                        "0.1362240000, 0.1552200000, 0.1977800000, 0.2886920000, 0.4823040000, 0.9015550000, 1.8109700000", \
-                        "0.1553030000, 0.1710930000, 0.2068410000, 0.2895520000, 0.4819890000, 0.9015600000, 1.8109700000", \
-                        "0.2134660000, 0.2319240000, 0.2693120000, 0.3392760000, 0.5022810000, 0.9011220000, 1.8109900000", \
-                        "0.3124030000, 0.3374460000, 0.3869950000, 0.4797720000, 0.6469420000, 0.9792740000, 1.8162400000");
+                    values("0.1288180000, 0.1481100000, 0.1896700000, 0.2792490000, 0.4729460000, 0.8927300000, 1.8032100000", \
+                        "0.1284850000, 0.1479660000, 0.1897400000, 0.2795240000, 0.4736040000, 0.8938810000, 1.8050700000", \
+                        "0.1275160000, 0.1473110000, 0.1894230000, 0.2795540000, 0.4735930000, 0.8938680000, 1.8053100000", \
+                        "0.1260190000, 0.1450790000, 0.1874410000, 0.2789040000, 0.4734890000, 0.8939010000, 1.8056900000", \
+                        "0.1470060000, 0.1629470000, 0.1984380000, 0.2806210000, 0.4729520000, 0.8937530000, 1.8054900000", \
+                        "0.2031750000, 0.2229560000, 0.2612720000, 0.3323230000, 0.4949980000, 0.8939100000, 1.8059500000", \
+                        "0.2983740000, 0.3251500000, 0.3764150000, 0.4709940000, 0.6414350000, 0.9738180000, 1.8126000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0178349000, 0.0205551000, 0.0264644000, 0.0392185000, 0.0668425000, 0.1267210000, 0.2566070000", \
-                        "0.0178092000, 0.0204447000, 0.0263854000, 0.0392055000, 0.0668243000, 0.1267210000, 0.2566130000", \
-                        "0.0225847000, 0.0245665000, 0.0292420000, 0.0403939000, 0.0667765000, 0.1267140000, 0.2566200000", \
-                        "0.0362551000, 0.0388821000, 0.0440674000, 0.0538784000, 0.0746043000, 0.1279780000, 0.2566230000", \
-                        "0.0610213000, 0.0648406000, 0.0723180000, 0.0862143000, 0.1105970000, 0.1537760000, 0.2632410000", \
-                        "0.1058470000, 0.1117150000, 0.1231410000, 0.1439380000, 0.1794550000, 0.2376790000, 0.3328840000", \
-                        "0.1875130000, 0.1967820000, 0.2147320000, 0.2470360000, 0.3013020000, 0.3877910000, 0.5227740000");
+                    values("0.0165052000, 0.0193115000, 0.0253467000, 0.0384260000, 0.0667250000, 0.1280660000, 0.2611840000", \
+                        "0.0165552000, 0.0192041000, 0.0252874000, 0.0384072000, 0.0667660000, 0.1281540000, 0.2613530000", \
+                        "0.0216667000, 0.0235856000, 0.0283493000, 0.0396609000, 0.0666902000, 0.1281520000, 0.2613760000", \
+                        "0.0348288000, 0.0376411000, 0.0431112000, 0.0533206000, 0.0746860000, 0.1294260000, 0.2613440000", \
+                        "0.0588231000, 0.0629087000, 0.0707264000, 0.0852067000, 0.1104830000, 0.1552460000, 0.2678420000", \
+                        "0.1023880000, 0.1086010000, 0.1206300000, 0.1422230000, 0.1787770000, 0.2385870000, 0.3370480000", \
+                        "0.1819690000, 0.1920330000, 0.2108720000, 0.2444010000, 0.2999130000, 0.3880960000, 0.5260560000");
                 }
             }
         }

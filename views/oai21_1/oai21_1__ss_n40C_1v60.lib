@@ -63,15 +63,15 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
     }
     cell ("oai21_1") {
         leakage_power () {
-            value : 1.184472e-08;
+            value : 1.181400e-08;
             when : "!A1&!A2&!B1";
         }
         leakage_power () {
-            value : 1.259333e-07;
+            value : 1.258929e-07;
             when : "!A1&!A2&B1";
         }
         leakage_power () {
-            value : 9.038128e-08;
+            value : 9.035800e-08;
             when : "!A1&A2&!B1";
         }
         leakage_power () {
@@ -79,7 +79,7 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
             when : "!A1&A2&B1";
         }
         leakage_power () {
-            value : 9.038128e-08;
+            value : 9.035800e-08;
             when : "A1&!A2&!B1";
         }
         leakage_power () {
@@ -87,7 +87,7 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
             when : "A1&!A2&B1";
         }
         leakage_power () {
-            value : 9.038128e-08;
+            value : 9.035800e-08;
             when : "A1&A2&!B1";
         }
         leakage_power () {
@@ -119,17 +119,17 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0022485781;
+            capacitance : 0.0022485719;
             rise_capacitance : 0.0022602625;
-            fall_capacitance : 0.0022368938;
+            fall_capacitance : 0.0022368812;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0024917760, -0.0024833280, -0.0024801280, -0.0024801920, -0.0024797920, -0.0024796800, -0.0024794880");
+                    values("-0.0024916160, -0.0024833440, -0.0024801280, -0.0024802560, -0.0024797920, -0.0024796800, -0.0024794880");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0024529600, 0.0024712640, 0.0024748320, 0.0024772800, 0.0024779040, 0.0024782880, 0.0024784160");
+                    values("0.0024529760, 0.0024712640, 0.0024748320, 0.0024772800, 0.0024779040, 0.0024782880, 0.0024784160");
                 }
             }
             max_transition : 1.5000000000;
@@ -138,17 +138,17 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
         }
         pin ("A2") {
             direction : "input";
-            capacitance : 0.0023397406;
-            rise_capacitance : 0.0023508625;
-            fall_capacitance : 0.0023286187;
+            capacitance : 0.0023397312;
+            rise_capacitance : 0.0023508562;
+            fall_capacitance : 0.0023286062;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0024430880, -0.0024412640, -0.0024403680, -0.0024417280, -0.0024414560, -0.0024417120, -0.0024417280");
+                    values("-0.0024429440, -0.0024412640, -0.0024404000, -0.0024418080, -0.0024414560, -0.0024416640, -0.0024417440");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0024317120, 0.0024386720, 0.0024394720, 0.0024397600, 0.0024397600, 0.0024400480, 0.0024401280");
+                    values("0.0024317120, 0.0024387040, 0.0024394880, 0.0024398880, 0.0024398560, 0.0024401120, 0.0024401440");
                 }
             }
             max_transition : 1.5000000000;
@@ -157,17 +157,17 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
         }
         pin ("B1") {
             direction : "input";
-            capacitance : 0.0024348938;
-            rise_capacitance : 0.0024360750;
-            fall_capacitance : 0.0024337125;
+            capacitance : 0.0024699906;
+            rise_capacitance : 0.0024712188;
+            fall_capacitance : 0.0024687625;
             internal_power () {
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0008714768, -0.0008591072, -0.0008454880, -0.0008260880, -0.0007878576, -0.0007304352, -0.0006616784");
+                    values("-0.0008916992, -0.0008790016, -0.0008651264, -0.0008455456, -0.0008070080, -0.0007490704, -0.0006796704");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0029473280, 0.0029640800, 0.0029667040, 0.0029683680, 0.0029673440, 0.0029657440, 0.0029637760");
+                    values("0.0029880480, 0.0030048320, 0.0030074720, 0.0030091360, 0.0030081440, 0.0030065440, 0.0030045920");
                 }
             }
             max_transition : 1.5000000000;
@@ -177,7 +177,7 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "!((A1 | A2) & B1)";
-            max_capacitance : 0.0324216207;
+            max_capacitance : 0.0325071755;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -187,24 +187,24 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0118995200, 0.0128640832, 0.0152704832, 0.0212614464, 0.0361692480, 0.0733190400, 0.1656998400", \
-                        "0.0118272800, 0.0127982752, 0.0152160832, 0.0212265664, 0.0361866880, 0.0733764800, 0.1656438400", \
-                        "0.0117307040, 0.0127061152, 0.0151316032, 0.0211619264, 0.0361518080, 0.0733894400, 0.1657590400", \
-                        "0.0116662560, 0.0126364992, 0.0150564032, 0.0210865664, 0.0360972480, 0.0734128000, 0.1659638400", \
-                        "0.0116561920, 0.0126225632, 0.0150332032, 0.0210472064, 0.0360406080, 0.0734116800, 0.1663110400", \
-                        "0.0116925600, 0.0126566112, 0.0150616832, 0.0210611264, 0.0360287680, 0.0733795200, 0.1665478400", \
-                        "0.0117468960, 0.0127092672, 0.0151111232, 0.0211044864, 0.0360594880, 0.0733825600, 0.1665574400");
+                    values("0.0115451840, 0.0125099872, 0.0149168832, 0.0209084864, 0.0358169280, 0.0729632000, 0.1653142400", \
+                        "0.0114715680, 0.0124430752, 0.0148620032, 0.0208731264, 0.0358362880, 0.0730353600, 0.1653334400", \
+                        "0.0113717920, 0.0123476832, 0.0147746432, 0.0208016064, 0.0357906880, 0.0730288000, 0.1654054400", \
+                        "0.0113075680, 0.0122780352, 0.0146904832, 0.0207198464, 0.0357274880, 0.0730353600, 0.1655686400", \
+                        "0.0112986400, 0.0122651712, 0.0146773632, 0.0206862464, 0.0356745280, 0.0730345600, 0.1659030400", \
+                        "0.0113357600, 0.0122997312, 0.0147007232, 0.0207025664, 0.0356814080, 0.0730182400, 0.1661606400", \
+                        "0.0113910240, 0.0123534272, 0.0147392832, 0.0207256064, 0.0356834880, 0.0730384000, 0.1661958400");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0007377056, -0.0002186704, -0.0026064528, -0.0085687168, -0.0234771360, -0.0607792256, -0.1538793296", \
-                        "0.0006968192, -0.0002589216, -0.0026451888, -0.0086106896, -0.0235170464, -0.0607612880, -0.1538200864", \
-                        "0.0006273648, -0.0003240048, -0.0027034704, -0.0086619760, -0.0235659840, -0.0608178912, -0.1538850032", \
-                        "0.0005355472, -0.0004082288, -0.0027750384, -0.0087142688, -0.0236014288, -0.0608432752, -0.1539108480", \
-                        "0.0004411408, -0.0005030208, -0.0028662096, -0.0087904032, -0.0236518544, -0.0608713792, -0.1539285088", \
-                        "0.0003867568, -0.0005620624, -0.0029340272, -0.0088690480, -0.0237264544, -0.0609222080, -0.1539551040", \
-                        "0.0003663184, -0.0005857872, -0.0029644608, -0.0089130544, -0.0237912688, -0.0609953824, -0.1540084560");
+                    values("0.0007320240, -0.0002244352, -0.0026123744, -0.0085747760, -0.0234836368, -0.0607857520, -0.1538866672", \
+                        "0.0006911424, -0.0002647296, -0.0026508048, -0.0086167040, -0.0235252208, -0.0607791888, -0.1538538624", \
+                        "0.0006210336, -0.0003303104, -0.0027098128, -0.0086670656, -0.0235711760, -0.0608223808, -0.1538961856", \
+                        "0.0005278784, -0.0004156000, -0.0027804272, -0.0087200192, -0.0236075504, -0.0608504144, -0.1539195904", \
+                        "0.0004331392, -0.0005107696, -0.0028732432, -0.0087970032, -0.0236579520, -0.0608769440, -0.1539362496", \
+                        "0.0003792704, -0.0005693184, -0.0029414112, -0.0088761504, -0.0237335280, -0.0609290912, -0.1539614688", \
+                        "0.0003585344, -0.0005924912, -0.0029720528, -0.0089206736, -0.0237992720, -0.0610036240, -0.1540158096");
                 }
             }
             timing () {
@@ -214,46 +214,46 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.2061610000, 0.2314810000, 0.2937480000, 0.4469430000, 0.8258600000, 1.7673200000, 4.1159900000", \
-                        "0.2151020000, 0.2405690000, 0.3030960000, 0.4566100000, 0.8357790000, 1.7777300000, 4.1248000000", \
-                        "0.2437600000, 0.2693040000, 0.3320690000, 0.4861040000, 0.8659770000, 1.8087300000, 4.1570100000", \
-                        "0.3245940000, 0.3500520000, 0.4127080000, 0.5668140000, 0.9472700000, 1.8910300000, 4.2408400000", \
-                        "0.5479880000, 0.5733500000, 0.6358990000, 0.7897790000, 1.1699900000, 2.1140800000, 4.4648000000", \
-                        "1.1207700000, 1.1565400000, 1.2377700000, 1.4130800000, 1.7968900000, 2.7413000000, 5.0924700000", \
-                        "2.4903900000, 2.5546900000, 2.6952200000, 2.9750700000, 3.4994400000, 4.5057400000, 6.8606900000");
+                    values("0.2013400000, 0.2266640000, 0.2889390000, 0.4421720000, 0.8212100000, 1.7629900000, 4.1122800000", \
+                        "0.2102490000, 0.2357280000, 0.2983120000, 0.4519870000, 0.8315170000, 1.7745600000, 4.1248000000", \
+                        "0.2388290000, 0.2643860000, 0.3271830000, 0.4813010000, 0.8614540000, 1.8049500000, 4.1554600000", \
+                        "0.3196710000, 0.3451310000, 0.4076900000, 0.5618770000, 0.9425680000, 1.8869200000, 4.2381500000", \
+                        "0.5430920000, 0.5684530000, 0.6311840000, 0.7850500000, 1.1654200000, 2.1100500000, 4.4620500000", \
+                        "1.1133900000, 1.1495600000, 1.2313700000, 1.4080200000, 1.7928400000, 2.7378200000, 5.0903100000", \
+                        "2.4763800000, 2.5419100000, 2.6834000000, 2.9657700000, 3.4929500000, 4.5025600000, 6.8596600000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0505207000, 0.0567966000, 0.0719112000, 0.1084130000, 0.1978290000, 0.4197180000, 0.9738090000", \
-                        "0.0589041000, 0.0651889000, 0.0803254000, 0.1168630000, 0.2063580000, 0.4281610000, 0.9800590000", \
-                        "0.0805038000, 0.0868061000, 0.1019840000, 0.1385940000, 0.2282310000, 0.4504380000, 1.0037400000", \
-                        "0.1313790000, 0.1391600000, 0.1567760000, 0.1954240000, 0.2853540000, 0.5077690000, 1.0616600000", \
-                        "0.2328520000, 0.2458260000, 0.2740600000, 0.3305710000, 0.4397140000, 0.6673270000, 1.2219900000", \
-                        "0.4156230000, 0.4403410000, 0.4934350000, 0.5963460000, 0.7770250000, 1.0846300000, 1.6706800000", \
-                        "0.7016710000, 0.7535380000, 0.8631370000, 1.0692900000, 1.4146000000, 1.9546300000, 2.8019300000");
+                    values("0.0494291000, 0.0556760000, 0.0707278000, 0.1071130000, 0.1963140000, 0.4177510000, 0.9707810000", \
+                        "0.0578154000, 0.0640715000, 0.0791950000, 0.1156450000, 0.2050370000, 0.4268520000, 0.9797640000", \
+                        "0.0794767000, 0.0857407000, 0.1008460000, 0.1373360000, 0.2267630000, 0.4485870000, 1.0015400000", \
+                        "0.1301540000, 0.1379720000, 0.1556050000, 0.1942480000, 0.2840270000, 0.5060090000, 1.0589900000", \
+                        "0.2307450000, 0.2438600000, 0.2722430000, 0.3290400000, 0.4383520000, 0.6659960000, 1.2197300000", \
+                        "0.4114600000, 0.4365250000, 0.4900080000, 0.5936090000, 0.7749370000, 1.0828600000, 1.6690500000", \
+                        "0.6928930000, 0.7455040000, 0.8559040000, 1.0638200000, 1.4105500000, 1.9512800000, 2.7991200000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.1628860000, 0.1946100000, 0.2734660000, 0.4695610000, 0.9578500000, 2.1752000000, 5.2125600000", \
-                        "0.1628860000, 0.1946120000, 0.2734670000, 0.4695630000, 0.9578510000, 2.1752000000, 5.2125600000", \
-                        "0.1628990000, 0.1946180000, 0.2734700000, 0.4695650000, 0.9578540000, 2.1752000000, 5.2125600000", \
-                        "0.1629170000, 0.1946380000, 0.2734850000, 0.4695760000, 0.9578740000, 2.1752000000, 5.2125600000", \
-                        "0.1722640000, 0.2017390000, 0.2765870000, 0.4695880000, 0.9578890000, 2.1752100000, 5.2125700000", \
-                        "0.2520250000, 0.2827130000, 0.3540220000, 0.5203650000, 0.9692640000, 2.1752300000, 5.2125900000", \
-                        "0.4755140000, 0.5178130000, 0.6093120000, 0.8000940000, 1.2092400000, 2.2543300000, 5.2126600000");
+                    values("0.1563210000, 0.1881890000, 0.2672930000, 0.4637810000, 0.9526760000, 2.1711800000, 5.2111900000", \
+                        "0.1563270000, 0.1881910000, 0.2674690000, 0.4640860000, 0.9534250000, 2.1725700000, 5.2135100000", \
+                        "0.1563320000, 0.1881940000, 0.2673020000, 0.4640770000, 0.9534110000, 2.1723600000, 5.2145900000", \
+                        "0.1563530000, 0.1882120000, 0.2674580000, 0.4640530000, 0.9534260000, 2.1727300000, 5.2145200000", \
+                        "0.1663370000, 0.1958430000, 0.2709960000, 0.4640410000, 0.9534430000, 2.1724300000, 5.2139800000", \
+                        "0.2459660000, 0.2770560000, 0.3493100000, 0.5166360000, 0.9656990000, 2.1723900000, 5.2150100000", \
+                        "0.4674420000, 0.5106780000, 0.6050960000, 0.7977450000, 1.2083100000, 2.2545400000, 5.2144300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0351835000, 0.0426693000, 0.0613055000, 0.1078710000, 0.2244160000, 0.5158290000, 1.2437600000", \
-                        "0.0351830000, 0.0426517000, 0.0613045000, 0.1078660000, 0.2244150000, 0.5158410000, 1.2437400000", \
-                        "0.0354067000, 0.0427416000, 0.0613014000, 0.1078620000, 0.2244140000, 0.5158470000, 1.2437500000", \
-                        "0.0453983000, 0.0524584000, 0.0694192000, 0.1119410000, 0.2247350000, 0.5158480000, 1.2437600000", \
-                        "0.0790001000, 0.0882209000, 0.1088230000, 0.1531800000, 0.2529800000, 0.5216820000, 1.2437700000", \
-                        "0.1600950000, 0.1753210000, 0.2077960000, 0.2707200000, 0.3880990000, 0.6334250000, 1.2750700000", \
-                        "0.3575870000, 0.3848240000, 0.4411120000, 0.5451610000, 0.7218120000, 1.0267200000, 1.6374900000");
+                    values("0.0337459000, 0.0411388000, 0.0595655000, 0.1057150000, 0.2213860000, 0.5107690000, 1.2336900000", \
+                        "0.0337560000, 0.0411221000, 0.0595954000, 0.1057760000, 0.2215230000, 0.5113050000, 1.2348900000", \
+                        "0.0339961000, 0.0412223000, 0.0595448000, 0.1057600000, 0.2215060000, 0.5112810000, 1.2348600000", \
+                        "0.0440238000, 0.0510401000, 0.0678634000, 0.1099170000, 0.2218480000, 0.5113000000, 1.2350700000", \
+                        "0.0771066000, 0.0864086000, 0.1071410000, 0.1512670000, 0.2503700000, 0.5172510000, 1.2345700000", \
+                        "0.1566600000, 0.1721500000, 0.2052130000, 0.2685730000, 0.3858730000, 0.6300270000, 1.2666300000", \
+                        "0.3511590000, 0.3789180000, 0.4370080000, 0.5422540000, 0.7193310000, 1.0245300000, 1.6326000000");
                 }
             }
             internal_power () {
@@ -261,24 +261,24 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0108319680, 0.0117998912, 0.0142111232, 0.0202080064, 0.0351428480, 0.0723124800, 0.1645910400", \
-                        "0.0107158080, 0.0116920512, 0.0141175232, 0.0201350464, 0.0350948480, 0.0722686400, 0.1645350400", \
-                        "0.0105768480, 0.0115564992, 0.0139920832, 0.0200368064, 0.0350377280, 0.0722761600, 0.1646262400", \
-                        "0.0104739520, 0.0114465152, 0.0138724032, 0.0199147264, 0.0349430080, 0.0722737600, 0.1648358400", \
-                        "0.0104332000, 0.0114008672, 0.0138152832, 0.0198358464, 0.0348404480, 0.0722300800, 0.1651462400", \
-                        "0.0104364640, 0.0114018112, 0.0138101632, 0.0198147264, 0.0347918080, 0.0721550400, 0.1653414400", \
-                        "0.0104717600, 0.0114343232, 0.0138373632, 0.0198334464, 0.0347929280, 0.0721244800, 0.1653110400");
+                    values("0.0104775360, 0.0114460352, 0.0138576832, 0.0198556864, 0.0347914880, 0.0719585600, 0.1641974400", \
+                        "0.0103593760, 0.0113312512, 0.0137572032, 0.0197756864, 0.0347366080, 0.0719288000, 0.1642150400", \
+                        "0.0102164320, 0.0111906592, 0.0136338432, 0.0196702464, 0.0346703680, 0.0719086400, 0.1642726400", \
+                        "0.0101138400, 0.0110795392, 0.0135044032, 0.0195446464, 0.0345708480, 0.0718924800, 0.1644326400", \
+                        "0.0100735520, 0.0110357792, 0.0134490432, 0.0194659264, 0.0344623680, 0.0718427200, 0.1647222400", \
+                        "0.0100788320, 0.0110386432, 0.0134460032, 0.0194427264, 0.0344129280, 0.0717587200, 0.1649190400", \
+                        "0.0101157760, 0.0110733792, 0.0134738432, 0.0194643264, 0.0344023680, 0.0717196800, 0.1648486400");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("-0.0001230208, -0.0010695856, -0.0034476368, -0.0094093808, -0.0243338400, -0.0615870144, -0.1546551280", \
-                        "-0.0001342736, -0.0010710256, -0.0034342512, -0.0093848128, -0.0242957600, -0.0615695872, -0.1546775088", \
-                        "-0.0002262304, -0.0011439472, -0.0034777088, -0.0093960112, -0.0242826944, -0.0615418480, -0.1546385488", \
-                        "-0.0004025264, -0.0013116432, -0.0036174368, -0.0094845776, -0.0243226160, -0.0615508080, -0.1546313600", \
-                        "-0.0005685050, -0.0014938158, -0.0038164928, -0.0096687248, -0.0244463600, -0.0616128480, -0.1546571984", \
-                        "-0.0006677725, -0.0016077078, -0.0039614800, -0.0098601112, -0.0246487984, -0.0617576512, -0.1547330256", \
-                        "-0.0007277419, -0.0016734517, -0.0040426792, -0.0099752304, -0.0248236968, -0.0619661888, -0.1548916448");
+                    values("-0.0001287168, -0.0010761472, -0.0034553696, -0.0094179472, -0.0243416272, -0.0615967104, -0.1546652080", \
+                        "-0.0001411088, -0.0010802352, -0.0034454496, -0.0093986112, -0.0243120512, -0.0615872144, -0.1546917104", \
+                        "-0.0002372528, -0.0011528544, -0.0034863200, -0.0094062576, -0.0242953040, -0.0615571152, -0.1546554192", \
+                        "-0.0004157136, -0.0013214960, -0.0036248400, -0.0094930752, -0.0243328224, -0.0615636752, -0.1546468784", \
+                        "-0.0005793941, -0.0015039888, -0.0038255408, -0.0096756720, -0.0244523696, -0.0616221920, -0.1546688592", \
+                        "-0.0006765002, -0.0016156419, -0.0039696126, -0.0098678634, -0.0246555120, -0.0617626928, -0.1547410144", \
+                        "-0.0007352378, -0.0016807832, -0.0040499774, -0.0099827538, -0.0248316723, -0.0619736192, -0.1548973312");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.1891980000, 0.2145740000, 0.2768840000, 0.4300180000, 0.8087020000, 1.7499500000, 4.0982100000", \
-                        "0.1958400000, 0.2214210000, 0.2841110000, 0.4377330000, 0.8168010000, 1.7584500000, 4.1049700000", \
-                        "0.2207830000, 0.2464280000, 0.3093950000, 0.4636980000, 0.8436900000, 1.7862100000, 4.1339500000", \
-                        "0.2993590000, 0.3248510000, 0.3875950000, 0.5418750000, 0.9225380000, 1.8662600000, 4.2155100000", \
-                        "0.5286600000, 0.5537110000, 0.6160220000, 0.7696040000, 1.1496200000, 2.0936800000, 4.4442400000", \
-                        "1.1001200000, 1.1420400000, 1.2339800000, 1.4178700000, 1.7976000000, 2.7398900000, 5.0901300000", \
-                        "2.3909700000, 2.4695800000, 2.6401600000, 2.9738600000, 3.5632900000, 4.5720000000, 6.9170300000");
+                    values("0.1843720000, 0.2097570000, 0.2720740000, 0.4252550000, 0.8040620000, 1.7456300000, 4.0938700000", \
+                        "0.1909690000, 0.2165260000, 0.2792940000, 0.4330570000, 0.8124670000, 1.7551000000, 4.1048200000", \
+                        "0.2158160000, 0.2414030000, 0.3044770000, 0.4588380000, 0.8391640000, 1.7824600000, 4.1325500000", \
+                        "0.2944050000, 0.3197900000, 0.3825530000, 0.5368850000, 0.9178040000, 1.8621800000, 4.2130300000", \
+                        "0.5238570000, 0.5487180000, 0.6110250000, 0.7646260000, 1.1447700000, 2.0893900000, 4.4413800000", \
+                        "1.0912000000, 1.1336300000, 1.2268300000, 1.4123500000, 1.7927000000, 2.7353200000, 5.0868400000", \
+                        "2.3738700000, 2.4534900000, 2.6265700000, 2.9635600000, 3.5561500000, 4.5670400000, 6.9129900000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0427085000, 0.0484721000, 0.0624979000, 0.0968912000, 0.1821480000, 0.3948070000, 0.9267160000", \
-                        "0.0513757000, 0.0572096000, 0.0713435000, 0.1058610000, 0.1912360000, 0.4037670000, 0.9334580000", \
-                        "0.0730996000, 0.0790911000, 0.0934341000, 0.1281710000, 0.2137950000, 0.4267780000, 0.9578120000", \
-                        "0.1207480000, 0.1290840000, 0.1473220000, 0.1858140000, 0.2720600000, 0.4853720000, 1.0170600000", \
-                        "0.2113630000, 0.2261590000, 0.2574340000, 0.3174650000, 0.4274950000, 0.6479500000, 1.1805900000", \
-                        "0.3689210000, 0.3981580000, 0.4587750000, 0.5708190000, 0.7592870000, 1.0684600000, 1.6379300000", \
-                        "0.5932780000, 0.6573030000, 0.7864430000, 1.0153300000, 1.3796200000, 1.9313900000, 2.7786700000");
+                    values("0.0418469000, 0.0475278000, 0.0614189000, 0.0956404000, 0.1806580000, 0.3928590000, 0.9237160000", \
+                        "0.0505049000, 0.0562949000, 0.0703155000, 0.1047170000, 0.1900620000, 0.4026590000, 0.9334450000", \
+                        "0.0722384000, 0.0781669000, 0.0923864000, 0.1269730000, 0.2124130000, 0.4252370000, 0.9561800000", \
+                        "0.1194450000, 0.1278420000, 0.1461850000, 0.1847480000, 0.2707720000, 0.4840570000, 1.0148600000", \
+                        "0.2088400000, 0.2237360000, 0.2553400000, 0.3158410000, 0.4264670000, 0.6467140000, 1.1792200000", \
+                        "0.3636990000, 0.3932220000, 0.4546740000, 0.5676530000, 0.7569370000, 1.0672100000, 1.6371700000", \
+                        "0.5818340000, 0.6461750000, 0.7776650000, 1.0088200000, 1.3750000000, 1.9277400000, 2.7764000000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.1628910000, 0.1946160000, 0.2734750000, 0.4695690000, 0.9578720000, 2.1752000000, 5.2125600000", \
-                        "0.1628920000, 0.1946190000, 0.2734760000, 0.4695680000, 0.9578730000, 2.1752000000, 5.2125600000", \
-                        "0.1629000000, 0.1946250000, 0.2734800000, 0.4695720000, 0.9578750000, 2.1752000000, 5.2125600000", \
-                        "0.1629220000, 0.1946440000, 0.2734850000, 0.4695770000, 0.9578790000, 2.1752100000, 5.2125700000", \
-                        "0.1797460000, 0.2071400000, 0.2785800000, 0.4695050000, 0.9578920000, 2.1752100000, 5.2125700000", \
-                        "0.3129090000, 0.3436420000, 0.4098780000, 0.5524980000, 0.9736850000, 2.1752400000, 5.2125900000", \
-                        "0.6234880000, 0.6750400000, 0.7829590000, 0.9873470000, 1.3549500000, 2.2906900000, 5.2126600000");
+                    values("0.1563270000, 0.1881950000, 0.2673020000, 0.4637880000, 0.9527000000, 2.1711800000, 5.2111900000", \
+                        "0.1563270000, 0.1882910000, 0.2674720000, 0.4640790000, 0.9534020000, 2.1725800000, 5.2147300000", \
+                        "0.1563330000, 0.1882740000, 0.2673040000, 0.4640480000, 0.9533730000, 2.1726300000, 5.2146400000", \
+                        "0.1563500000, 0.1883030000, 0.2674610000, 0.4640410000, 0.9531190000, 2.1725300000, 5.2142500000", \
+                        "0.1744530000, 0.2021540000, 0.2736860000, 0.4639680000, 0.9534700000, 2.1723200000, 5.2140200000", \
+                        "0.3069170000, 0.3392880000, 0.4063630000, 0.5492570000, 0.9718510000, 2.1725700000, 5.2141100000", \
+                        "0.6142740000, 0.6691000000, 0.7776230000, 0.9860050000, 1.3563700000, 2.2951500000, 5.2139900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0283791000, 0.0355798000, 0.0535506000, 0.0984435000, 0.2104440000, 0.4899060000, 1.1876900000", \
-                        "0.0283797000, 0.0355717000, 0.0535504000, 0.0984350000, 0.2104450000, 0.4899010000, 1.1877000000", \
-                        "0.0293025000, 0.0361756000, 0.0537322000, 0.0984628000, 0.2104480000, 0.4899000000, 1.1877000000", \
-                        "0.0420633000, 0.0487978000, 0.0648834000, 0.1042960000, 0.2111050000, 0.4899090000, 1.1876900000", \
-                        "0.0795493000, 0.0886625000, 0.1086680000, 0.1507570000, 0.2442580000, 0.4972220000, 1.1877300000", \
-                        "0.1690770000, 0.1837250000, 0.2149720000, 0.2750990000, 0.3870960000, 0.6191230000, 1.2235800000", \
-                        "0.3925060000, 0.4168470000, 0.4677440000, 0.5633420000, 0.7305030000, 1.0245000000, 1.6077600000");
+                    values("0.0268029000, 0.0339034000, 0.0517075000, 0.0962575000, 0.2074540000, 0.4849580000, 1.1778800000", \
+                        "0.0268031000, 0.0339133000, 0.0517225000, 0.0963525000, 0.2076830000, 0.4856090000, 1.1794000000", \
+                        "0.0277993000, 0.0345513000, 0.0519086000, 0.0963597000, 0.2076150000, 0.4855770000, 1.1792800000", \
+                        "0.0404819000, 0.0472409000, 0.0633259000, 0.1023930000, 0.2083420000, 0.4856140000, 1.1795400000", \
+                        "0.0771714000, 0.0864998000, 0.1067390000, 0.1490280000, 0.2421060000, 0.4930210000, 1.1793500000", \
+                        "0.1650070000, 0.1804980000, 0.2124330000, 0.2734560000, 0.3861410000, 0.6170490000, 1.2164500000", \
+                        "0.3854500000, 0.4117460000, 0.4631780000, 0.5610100000, 0.7277200000, 1.0239900000, 1.6036100000");
                 }
             }
             internal_power () {
@@ -335,24 +335,24 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0085884640, 0.0096029632, 0.0120688832, 0.0180980864, 0.0330239680, 0.0703028800, 0.1633462400", \
-                        "0.0084286400, 0.0094568672, 0.0119625312, 0.0180592064, 0.0330641280, 0.0703472000, 0.1633830400", \
-                        "0.0082299840, 0.0092452512, 0.0117490752, 0.0178937664, 0.0329866880, 0.0703592000, 0.1634230400", \
-                        "0.0080965920, 0.0090862112, 0.0115464992, 0.0176547264, 0.0327839680, 0.0702571200, 0.1634438400", \
-                        "0.0080300800, 0.0090079552, 0.0114370752, 0.0174864064, 0.0325455680, 0.0700364800, 0.1633430400", \
-                        "0.0079984320, 0.0089690272, 0.0113878432, 0.0174081664, 0.0324044480, 0.0698083200, 0.1631142400", \
-                        "0.0079917440, 0.0089573312, 0.0113646432, 0.0173691264, 0.0323410880, 0.0696793600, 0.1628998400");
+                    values("0.0082362720, 0.0092590112, 0.0117375072, 0.0177766464, 0.0327082880, 0.0699913600, 0.1630374400", \
+                        "0.0080617440, 0.0090978752, 0.0116205312, 0.0177326464, 0.0327511680, 0.0700662400, 0.1631414400", \
+                        "0.0078613760, 0.0088802432, 0.0113911072, 0.0175467264, 0.0326460480, 0.0700270400, 0.1631238400", \
+                        "0.0077315520, 0.0087240992, 0.0111816192, 0.0172908864, 0.0324196480, 0.0698857600, 0.1630726400", \
+                        "0.0076682560, 0.0086458912, 0.0110758112, 0.0171214464, 0.0321638080, 0.0696321600, 0.1629030400", \
+                        "0.0076359520, 0.0086080832, 0.0110223072, 0.0170428864, 0.0320254080, 0.0693611200, 0.1626086400", \
+                        "0.0076321920, 0.0085963072, 0.0110014272, 0.0170001664, 0.0319570880, 0.0692528000, 0.1623302400");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0008291248, -0.0001144480, -0.0024866032, -0.0084462208, -0.0233228576, -0.0606121456, -0.1536540480", \
-                        "0.0007802208, -0.0001584352, -0.0025201200, -0.0084607520, -0.0233526864, -0.0605954928, -0.1536319200", \
-                        "0.0006829968, -0.0002482592, -0.0025936128, -0.0085081904, -0.0233763648, -0.0606063344, -0.1536656000", \
-                        "0.0005297504, -0.0003980592, -0.0027308272, -0.0086142384, -0.0234401664, -0.0606382240, -0.1536823200", \
-                        "0.0003807952, -0.0005545744, -0.0028983936, -0.0087803600, -0.0235703472, -0.0607142800, -0.1537205136", \
-                        "0.0002955104, -0.0006486480, -0.0030106160, -0.0089248944, -0.0237397008, -0.0608583392, -0.1538064144", \
-                        "0.0002646464, -0.0006851408, -0.0030596720, -0.0089985664, -0.0238567760, -0.0610215376, -0.1539592512");
+                    values("0.0008225520, -0.0001214096, -0.0024941168, -0.0084545360, -0.0233322432, -0.0606241472, -0.1536673760", \
+                        "0.0007718064, -0.0001663744, -0.0025251104, -0.0084668976, -0.0233597392, -0.0606060576, -0.1536772000", \
+                        "0.0006706880, -0.0002594720, -0.0026035360, -0.0085171104, -0.0233863376, -0.0606181792, -0.1536828960", \
+                        "0.0005130208, -0.0004133632, -0.0027434736, -0.0086250688, -0.0234504816, -0.0606499264, -0.1536968768", \
+                        "0.0003615344, -0.0005726704, -0.0029154240, -0.0087949312, -0.0235824656, -0.0607248336, -0.1537328736", \
+                        "0.0002748864, -0.0006681584, -0.0030305024, -0.0089428256, -0.0237554448, -0.0608714768, -0.1538175520", \
+                        "0.0002435136, -0.0007056624, -0.0030808512, -0.0090191120, -0.0238757936, -0.0610384176, -0.1539729648");
                 }
             }
             timing () {
@@ -362,46 +362,46 @@ library ("dulab_oai21_1__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0625376000, 0.0745673000, 0.1036500000, 0.1745980000, 0.3500960000, 0.7871270000, 1.8801100000", \
-                        "0.0717060000, 0.0838854000, 0.1134040000, 0.1850390000, 0.3612040000, 0.7989440000, 1.8905300000", \
-                        "0.1004700000, 0.1124810000, 0.1419650000, 0.2140970000, 0.3911870000, 0.8298690000, 1.9224700000", \
-                        "0.1863780000, 0.1979780000, 0.2268830000, 0.2985370000, 0.4759870000, 0.9157660000, 2.0098500000", \
-                        "0.3967110000, 0.4185090000, 0.4625750000, 0.5424650000, 0.7187990000, 1.1585900000, 2.2538900000", \
-                        "0.8789710000, 0.9224190000, 1.0088800000, 1.1612600000, 1.4056700000, 1.8478200000, 2.9424800000", \
-                        "2.0012400000, 2.0930000000, 2.2718400000, 2.5778900000, 3.0524600000, 3.7545800000, 4.8895500000");
+                    values("0.0605640000, 0.0726586000, 0.1019190000, 0.1731910000, 0.3492520000, 0.7881910000, 1.8863200000", \
+                        "0.0695943000, 0.0818242000, 0.1115870000, 0.1835240000, 0.3601590000, 0.7996300000, 1.8975700000", \
+                        "0.0983491000, 0.1103640000, 0.1398980000, 0.2123140000, 0.3899090000, 0.8306010000, 1.9281300000", \
+                        "0.1841160000, 0.1959120000, 0.2247830000, 0.2965310000, 0.4743510000, 0.9160260000, 2.0136800000", \
+                        "0.3919210000, 0.4144500000, 0.4595290000, 0.5404260000, 0.7171710000, 1.1577500000, 2.2572700000", \
+                        "0.8687660000, 0.9138410000, 1.0023800000, 1.1568600000, 1.4033700000, 1.8465600000, 2.9453600000", \
+                        "1.9787900000, 2.0744100000, 2.2578000000, 2.5687300000, 3.0471900000, 3.7520600000, 4.8908200000");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0397748000, 0.0461336000, 0.0613530000, 0.0979214000, 0.1873320000, 0.4090840000, 0.9629730000", \
-                        "0.0475544000, 0.0539515000, 0.0692511000, 0.1059400000, 0.1955290000, 0.4173670000, 0.9695970000", \
-                        "0.0701230000, 0.0762588000, 0.0914494000, 0.1282450000, 0.2180250000, 0.4402200000, 0.9933420000", \
-                        "0.1218880000, 0.1313650000, 0.1517140000, 0.1916350000, 0.2812040000, 0.5035560000, 1.0572400000", \
-                        "0.2109780000, 0.2278000000, 0.2637270000, 0.3331930000, 0.4560250000, 0.6823920000, 1.2358600000", \
-                        "0.3532530000, 0.3850320000, 0.4520440000, 0.5789510000, 0.7970030000, 1.1512300000, 1.7411500000", \
-                        "0.5253980000, 0.5901820000, 0.7245670000, 0.9715970000, 1.3798800000, 2.0166300000, 2.9972800000");
+                    values("0.0388332000, 0.0451620000, 0.0603101000, 0.0967538000, 0.1859460000, 0.4072450000, 0.9600710000", \
+                        "0.0465882000, 0.0529615000, 0.0682585000, 0.1048640000, 0.1943550000, 0.4162210000, 0.9691640000", \
+                        "0.0691879000, 0.0752676000, 0.0903890000, 0.1271120000, 0.2167230000, 0.4386640000, 0.9916400000", \
+                        "0.1202190000, 0.1298180000, 0.1503540000, 0.1904810000, 0.2798690000, 0.5018790000, 1.0548500000", \
+                        "0.2078840000, 0.2249660000, 0.2612540000, 0.3311880000, 0.4544030000, 0.6806400000, 1.2333200000", \
+                        "0.3472370000, 0.3795950000, 0.4473000000, 0.5752240000, 0.7941720000, 1.1487300000, 1.7384300000", \
+                        "0.5131610000, 0.5792680000, 0.7150990000, 0.9644010000, 1.3744000000, 2.0121600000, 2.9925200000");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0605784000, 0.0760060000, 0.1146970000, 0.2115760000, 0.4533900000, 1.0528600000, 2.5400600000", \
-                        "0.0605710000, 0.0760133000, 0.1147070000, 0.2115810000, 0.4534020000, 1.0528800000, 2.5400700000", \
-                        "0.0605369000, 0.0760136000, 0.1147330000, 0.2116160000, 0.4534290000, 1.0529100000, 2.5400800000", \
-                        "0.0687149000, 0.0812609000, 0.1159520000, 0.2116790000, 0.4534990000, 1.0530000000, 2.5401300000", \
-                        "0.1271310000, 0.1385240000, 0.1627850000, 0.2325730000, 0.4539880000, 1.0532100000, 2.5402500000", \
-                        "0.2687160000, 0.2863900000, 0.3249090000, 0.4004550000, 0.5534080000, 1.0641000000, 2.5405100000", \
-                        "0.6318300000, 0.6513550000, 0.7041570000, 0.8208230000, 1.0370900000, 1.4159000000, 2.6043100000");
+                    values("0.0572661000, 0.0728265000, 0.1117610000, 0.2090870000, 0.4517440000, 1.0526200000, 2.5433600000", \
+                        "0.0572686000, 0.0728359000, 0.1118230000, 0.2091640000, 0.4518310000, 1.0528700000, 2.5440200000", \
+                        "0.0572598000, 0.0728575000, 0.1118000000, 0.2091960000, 0.4518680000, 1.0528400000, 2.5438400000", \
+                        "0.0663001000, 0.0787187000, 0.1134170000, 0.2092440000, 0.4519790000, 1.0529600000, 2.5438100000", \
+                        "0.1249930000, 0.1366570000, 0.1617250000, 0.2312640000, 0.4528560000, 1.0532900000, 2.5441800000", \
+                        "0.2660650000, 0.2839750000, 0.3230550000, 0.4001530000, 0.5542410000, 1.0649600000, 2.5445600000", \
+                        "0.6315620000, 0.6500200000, 0.7043120000, 0.8208330000, 1.0396100000, 1.4205700000, 2.6123900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0012487100, 0.0031185600, 0.0077883700, 0.0194509000, 0.0485770000, 0.1213170000");
-                    values("0.0352507000, 0.0427200000, 0.0613307000, 0.1078800000, 0.2244150000, 0.5158420000, 1.2437500000", \
-                        "0.0350073000, 0.0425884000, 0.0613027000, 0.1078820000, 0.2244150000, 0.5158330000, 1.2437600000", \
-                        "0.0354913000, 0.0425170000, 0.0606563000, 0.1077810000, 0.2244240000, 0.5158370000, 1.2437600000", \
-                        "0.0554693000, 0.0627696000, 0.0787670000, 0.1161260000, 0.2245480000, 0.5158520000, 1.2437600000", \
-                        "0.1076610000, 0.1184530000, 0.1411980000, 0.1861370000, 0.2758390000, 0.5246170000, 1.2437700000", \
-                        "0.2287930000, 0.2461680000, 0.2823360000, 0.3515990000, 0.4795080000, 0.7123520000, 1.2933200000", \
-                        "0.5273510000, 0.5559990000, 0.6145150000, 0.7242140000, 0.9193540000, 1.2726600000, 1.8799300000");
+                    values("0.0338736000, 0.0412223000, 0.0596023000, 0.1057220000, 0.2213840000, 0.5107800000, 1.2337100000", \
+                        "0.0336150000, 0.0410959000, 0.0596070000, 0.1057930000, 0.2215120000, 0.5113030000, 1.2348700000", \
+                        "0.0342372000, 0.0410998000, 0.0589569000, 0.1056870000, 0.2214990000, 0.5112980000, 1.2348600000", \
+                        "0.0538925000, 0.0612455000, 0.0773227000, 0.1142290000, 0.2216510000, 0.5111210000, 1.2350400000", \
+                        "0.1045350000, 0.1160310000, 0.1391270000, 0.1842840000, 0.2734730000, 0.5203080000, 1.2348800000", \
+                        "0.2233110000, 0.2418800000, 0.2797120000, 0.3498740000, 0.4776920000, 0.7090850000, 1.2855300000", \
+                        "0.5173230000, 0.5501210000, 0.6099140000, 0.7228810000, 0.9193940000, 1.2710800000, 1.8755400000");
                 }
             }
         }

@@ -250,7 +250,7 @@ marked down by the grader's euler row.
 | `tcl/gen.tcl` | the cell generator: placement from the Euler order, li1/met1 routing, x positions, drawing (see Generated labs) |
 | `tcl/cellgen.tcl`, `tcl/magrects.tcl`, `tcl/gdslayers.tcl`, `tcl/report.tcl` | template drawing procs, .mag geometry, GDS layers, the report |
 | `lab.mk`, `Makefile` | one lab's steps; the nouns: a lab, `block`, `abut`, `test`, `grade` |
-| `block/` | ORFS run placing and routing every lab cell with hd cells, then OpenSTA at tt (nominal RC) and ss (max RC) from one SPEF per RC corner (`rcx.tcl`), Magic and KLayout DRC, Magic + netgen LVS of the merged GDS; the SDC is written from the spec (`spec.tcl`, `rule(block_*)` in rules.tcl) |
+| `block/` | ORFS run placing and routing every lab cell with hd cells, then OpenSTA at tt (nominal RC) and ss (max RC) from one SPEF per RC corner (`rcx.tcl`), Magic and KLayout DRC, Magic + netgen LVS of the merged GDS; the SDC is written from the spec (`spec.tcl`, `rule(block_*)` in rules.tcl); `netlist.tcl` writes the flow's netlist for the labs present (an absent generated lab stands in as its kit twin, a lab cell with no instance is an error); `orient.tcl` holds two instances of each lab cell in N and FS rows with hd cells beside them |
 | `tests/` | CI tests; `tests/cases/` inputs the project writes (damaged copies per lab, boundary cases of the layout gates in `bounds/`, DRC rule structures in `drc/`, Euler netlists); `tests/damage_draw.tcl` draws a damaged copy in Magic |
 | `unmet.txt` | the one list of figures not yet met; CI prints it every run |
 
