@@ -252,6 +252,7 @@ set rule(require_dual)          0
 # Its committed record, bench/grade_time.txt, is what tests/70_figures holds unmet.txt against.
 set rule(goal_grade_s)       10   ;# one lab's grade on one core
 set rule(goal_course_min)    20   ;# 40 students x 16 labs on 8 cores
+set rule(goal_char_core_s)   30   ;# char.tcl per lab cell-corner on average (issue 8), bench/char_time.tcl
 
 # --- Order ----------------------------------------------------------------------------------------
 # The cells every other check leans on: built, tested and routed first.

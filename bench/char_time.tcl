@@ -3,7 +3,10 @@
 # (taskset, -j 1): each lab's own Liberty on the whole grid, and its kit twin at --points doc, as
 # lab.mk runs them. Then the average over the labs' cell-corners and what the library (labs and
 # twins at every corner) takes on 8 cores when its runs share them.
-#   tclsh bench/char_time.tcl ?-labs "nand2_1 ..."? ?-corners "tt_025C_1v80 ..."? ?-core N? ?-twins 0|1?
+#   tclsh bench/char_time.tcl ?-labs "nand2_1 ..."? ?-corners "tt_025C_1v80 ..."? ?-core N? ?-twins 0|1? ?-record FILE?
+# -record FILE appends `LAB CORNER char_core_s SECONDS` per lab cell-corner: bench/char_time.txt holds
+# them for every lab (runs on different cores may each append), and tests/70_figures holds
+# unmet.txt's `library char_time` row to their average against rule(goal_char_core_s).
 # Needs each lab's extracted netlist and LEF (build/<lab>/grade/) and its twin's (build/<lab>/kit/):
 # `make -f lab.mk LAB=<lab> build/<lab>/grade/<lab>.rc.spice build/<lab>/grade/<lab>.lef` and the
 # kit twin's build/<lab>/kit/<twin>.rc.spice and build/<lab>/kit/lab/lab.tcl make them.
@@ -21,6 +24,7 @@ set labs [lsort [lmap d [glob -type d [file join $root labs *]] {file tail $d}]]
 set corners [dict keys $rule(corners)]
 set core 0
 set twins 1
+set record ""
 set args $argv
 while {[llength $args]} {
     set args [lassign $args a v]
@@ -29,7 +33,8 @@ while {[llength $args]} {
         -corners { set corners $v }
         -core    { set core $v }
         -twins   { set twins $v }
-        default  { puts stderr "char_time: unknown option $a: give -labs, -corners, -core or -twins"; exit 2 }
+        -record  { set record $v }
+        default  { puts stderr "char_time: unknown option $a: give -labs, -corners, -core, -twins or -record"; exit 2 }
     }
 }
 set d [file join $root build bench char]
@@ -102,6 +107,7 @@ foreach lab $labs {
             --out [file join $ld ${lab}__$c.lib] --work [file join $ld own]] t w
         set dev [deviation [file join $root views $lab ${lab}__$c.lib] [file join $ld ${lab}__$c.lib]]
         puts [format "%-12s %-14s %-30s %9.1f %8.1f  %s" $lab $c $lab $t $w $dev]
+        if {$record ne ""} { set rf [open $record a]; puts $rf [format "%s %s char_core_s %.1f" $lab $c $t]; close $rf }
         lappend own $t; lappend all $t
         if {!$twins} continue
         set knet [file join $b kit $kit.rc.spice]

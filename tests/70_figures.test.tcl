@@ -39,11 +39,27 @@ foreach cell [labs] {
 if {[regexp -line {^course_40x16_min ([0-9.]+)} $bench - m]} {
     dict set figs "library course_time" [expr {$m / double($::rule(goal_course_min))}]
 }
+# Characterisation core-seconds per lab cell-corner, when bench/char_time.txt records them: every lab
+# at every corner, averaged, against rule(goal_char_core_s).
+set ct [readfile bench/char_time.txt]
+if {$ct ne ""} {
+    set sum 0.0; set n 0
+    foreach cell [labs] {
+        foreach corner [dict keys $::rule(corners)] {
+            if {![regexp -line "^$cell $corner char_core_s (\[0-9.\]+)" $ct - s]} {
+                fail figures.$cell.char_time.$corner "no $cell $corner line in bench/char_time.txt: run tclsh bench/char_time.tcl -record bench/char_time.txt"
+                continue
+            }
+            set sum [expr {$sum + $s}]; incr n
+        }
+    }
+    if {$n} { dict set figs "library char_time" [expr {$sum / $n / double($::rule(goal_char_core_s))}] }
+}
 # One verdict per figure: missed and listed, or met and not listed.
 dict for {key r} $figs {
     set missed [expr {$r > 1 + 1e-9}]
     set listed [dict exists $rows $key]
-    puts "  $key: ratio to [expr {[lindex $key 1] in {grade_time course_time} ? "the goal" : "the kit twin"}] [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
+    puts "  $key: ratio to [expr {[lindex $key 1] in {grade_time course_time char_time} ? "the goal" : "the kit twin"}] [format %.3f $r][expr {$missed ? " (missed)" : ""}]"
     check "figures.[join $key .]" {$missed == $listed} \
         "[expr {$missed ? "missed (ratio [format %.2f $r]) but not in unmet.txt" : "met (ratio [format %.2f $r]) but unmet.txt still lists it"}]"
 }
