@@ -225,7 +225,14 @@ foreach c $cases {
                 if {[regexp {^layout net (\S+) at \((-?[0-9.]+), (-?[0-9.]+)\) \((.*)\) has no match in the schematic$} $t - - x yy reach] &&
                     $x >= 0 && $x <= $w && $yy >= 0 && $yy <= $h && [string match "*$plane gated by*" $reach]} { incr pieces }
             }
-            check $id.lvs.layout_pieces {$pieces >= 2} "wanted two layout nets of the cut $plane plane, placed in the cell, with no match: $lvs"
+            # The report names the first rule(report_first) unmatched nets, the schematic's first: in
+            # a three-high stack the cut leaves two schematic nets unmatched, so the second layout
+            # piece may only be counted in 'and N more unmatched nets' (layout nets come after the
+            # schematic's there).
+            set more 0
+            foreach t $lvs { regexp {^and (\d+) more unmatched nets?$} $t - more }
+            check $id.lvs.layout_pieces {$pieces >= 2 || ($pieces >= 1 && $pieces + $more >= 2)} \
+                "wanted two layout nets of the cut $plane plane, placed in the cell, with no match (named, or counted after a named one): $lvs"
         }
     }
     if {$kind in $twice} {
