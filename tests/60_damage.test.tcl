@@ -5,7 +5,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 need_kit damage
 cd $::root
-set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 set rows {template drc_magic drc_klayout lvs devices sim euler contacts spacing}
 set j [expr {[info exists env(DULAB_J)] ? $env(DULAB_J) : [exec nproc]}]
 
@@ -46,13 +45,7 @@ dict for {err where} $planted {
 # Draw and grade every case side by side, one run folder and one core each.
 proc start {c} {
     lassign $c cell name
-    set d [file normalize build/damage/$cell/$name]
-    file delete -force $d
-    file mkdir $d/in
-    set cmd "cd [list $::root] && DULAB_CELL=$cell DAMAGE=$name DULAB_OUT=[list $d/in] [join $::magic]\
-        tests/damage_draw.tcl >[list $d/draw.log] 2>&1 </dev/null &&\
-        tclsh bin/dulab grade $cell [list $d/in/$cell.mag] -o [list $d/grade] -j 1 >[list $d/grade.log] 2>&1"
-    open "|sh -c [list $cmd] 2>@1"
+    draw_and_grade $cell $name [file normalize build/damage/$cell/$name]
 }
 pool $cases $j start
 foreach c $cases {

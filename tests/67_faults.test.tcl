@@ -9,7 +9,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 need_kit faults
 cd $::root
-set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 set j [expr {[info exists env(DULAB_J)] ? $env(DULAB_J) : [exec nproc]}]
 set corners [dict keys $::rule(corners)]
 set first $::rule(report_first)
@@ -31,13 +30,7 @@ foreach c $cases {
 }
 proc start {r} {
     lassign $r cell name kind edits copy
-    set d [file normalize build/faults/$cell/$name/$copy]
-    file delete -force $d
-    file mkdir $d/in
-    set cmd "cd [list $::root] && DULAB_CELL=$cell DAMAGE=$name DULAB_OUT=[list $d/in] [join $::magic]\
-        tests/damage_draw.tcl >[list $d/draw.log] 2>&1 </dev/null &&\
-        tclsh bin/dulab grade $cell [list $d/in/$cell.mag] -o [list $d/grade] -j 1 >[list $d/grade.log] 2>&1"
-    open "|sh -c [list $cmd] 2>@1"
+    draw_and_grade $cell $name [file normalize build/faults/$cell/$name/$copy]
 }
 pool $runs $j start
 

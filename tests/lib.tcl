@@ -55,3 +55,14 @@ proc labs {} {
     set first [lmap c $::rule(central_cells) { expr {$c in $all ? $c : [continue]} }]
     concat $first [lmap c $all { expr {$c in $first ? [continue] : $c} }]
 }
+# Draw the damaged copy NAME of CELL (tests/damage_draw.tcl, cases from tests/cases/CELL/cases.tcl)
+# into DIR/in and grade it with `dulab grade` into DIR/grade, one core; returns the pipe, for pool.
+proc draw_and_grade {cell name d} {
+    set magic "magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"
+    file delete -force $d
+    file mkdir $d/in
+    set cmd "cd [list $::root] && DULAB_CELL=$cell DAMAGE=$name DULAB_OUT=[list $d/in] $magic\
+        tests/damage_draw.tcl >[list $d/draw.log] 2>&1 </dev/null &&\
+        tclsh bin/dulab grade $cell [list $d/in/$cell.mag] -o [list $d/grade] -j 1 >[list $d/grade.log] 2>&1"
+    open "|sh -c [list $cmd] 2>@1"
+}
