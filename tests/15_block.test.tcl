@@ -267,8 +267,8 @@ if {[regexp -line {^netlist (\S+)$} $inputs - flownet] && [regexp -line {^cells 
         {the flow's $flownet is not netlist.tcl's text for '$cells': $out}
     # A lab with no kit stand-in (a central cell) left out: netlist.tcl must refuse.
     set standins [lmap {- l -} [regexp -all -line -inline {^// stand-in (\S+)\s+(\S+)\s*$} [readfile block/dulab_block.v]] { set l }]
-    set gone [lindex [lmap c $cells { expr {$c in $standins ? [continue] : $c} }] 0]
-    lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/nolab.v {*}[lmap c $cells { expr {$c eq $gone ? [continue] : $c} }]] rc out
+    set gone [lindex [lmap x $cells { expr {$x in $standins ? [continue] : $x} }] 0]
+    lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/nolab.v {*}[lmap x $cells { expr {$x eq $gone ? [continue] : $x} }]] rc out
     check block.netlist.catches_missing_lab {$gone ne "" && $rc == 1 && ![file exists $neg/nolab.v]} \
         {netlist.tcl wrote a netlist without lab '$gone' (which has no stand-in): $out}
     lassign [run tclsh block/netlist.tcl block/dulab_block.v $neg/extra.v {*}$cells nolab_1] rc out
