@@ -39,13 +39,21 @@ proc timed {args} {
     list [expr {([clock milliseconds] - $t0) / 1000.0}] $rc $out
 }
 
+# One lab's reference graded on one core into DIR: prints and records its time, returns it.
+set rec {}
+proc onecore {l dir} {
+    lassign [timed taskset -c 0 tclsh $::dulab grade $l [file join $::root labs $l $l.mag] -o $dir -j 1] t rc out
+    if {$rc} { puts stderr "grade_time: the grade of $l failed: [lindex [split $out \n] end]"; exit 1 }
+    puts [format "%-44s %7.1f s" "$l grade, one core (taskset -c 0, -j 1)" $t]
+    lappend ::rec [format "%s grade_s %.1f" $l $t]
+    return $t
+}
+
 # --- One grade on one core, and its steps -----------------------------------------------------
 set ref [file join $root labs $lab $lab.mag]
 set one [file join $d one]
 set t0 [clock milliseconds]
-lassign [timed taskset -c 0 tclsh $dulab grade $lab $ref -o $one -j 1] t rc out
-if {$rc} { puts stderr "grade_time: the grade failed: [lindex [split $out \n] end]"; exit 1 }
-puts [format "%-44s %7.1f s" "$lab grade, one core (taskset -c 0, -j 1)" $t]
+onecore $lab $one
 # Each step ends when its result file is written and began when the one before ended (make -j 1
 # runs them one at a time); stat gives the times to the nanosecond.
 set ns {}
@@ -61,17 +69,10 @@ foreach e $ns {
     set prev $at
 }
 
-set rec {}
-lappend rec [format "%s grade_s %.1f" $lab $t]
-
 # --- Every lab, one core each in turn -------------------------------------------------------------
 if {$all} {
     foreach l [lsort [lmap x [glob -directory [file join $root labs] -types d *] { file tail $x }]] {
-        if {$l eq $lab} continue
-        lassign [timed taskset -c 0 tclsh $dulab grade $l [file join $root labs $l $l.mag] -o [file join $d one-$l] -j 1] t rc out
-        if {$rc} { puts stderr "grade_time: the grade of $l failed: [lindex [split $out \n] end]"; exit 1 }
-        puts [format "%-44s %7.1f s" "$l grade, one core (taskset -c 0, -j 1)" $t]
-        lappend rec [format "%s grade_s %.1f" $l $t]
+        if {$l ne $lab} { onecore $l [file join $d one-$l] }
     }
 }
 

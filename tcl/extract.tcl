@@ -32,9 +32,11 @@ proc rcx {cell} {
 }
 
 # The devices of an extraction as {model gate-net x y}: x, y the lower left corner of the device's
-# gate in um. A .ext counts in the internal units of the .mag it was extracted from (UNIT um each).
-proc ext_devices {extfile unit} {
+# gate in um. A .ext counts in Magic's internal units, its scale line's last figure in 1e-8 um.
+proc ext_devices {extfile} {
     set f [open $extfile]; set text [read $f]; close $f
+    if {![regexp -line {^scale \S+ \S+ (\S+)$} $text - ls]} { error "$extfile: no scale line" }
+    set unit [expr {$ls * 1e-8}]
     set out {}
     foreach line [split $text \n] {
         if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ .*?"[^"]*" "([^"]*)"} $line - model x y gate]} continue

@@ -27,6 +27,10 @@ set results {}
 proc result {check verdict args} {
     lappend ::results [list $check $verdict {*}$args]
 }
+# A fault in words, where a student finds it: a `fault ROW TEXT` line after the results, which
+# report.tcl prints under ROW; coordinates in um from the cell's lower left corner.
+set faults {}
+proc fault {row text} { lappend ::faults "fault $row $text" }
 proc um {v} { format %.3fum $v }
 proc near {a b} { expr {abs($a - $b) < 0.0005} }
 
@@ -267,7 +271,6 @@ gstep "checking DRC"
 # fault line (tcl/drcfault.tcl): where they lie in the cell's own frame, and beside what.
 source [file join $root tcl drcextra.tcl]
 source [file join $root tcl drcfault.tcl]
-set faults {}
 # -> {count whys errors}: Magic's total, its first why texts (the result's detail), and every
 # rule's boxes {why {box ...} ...} in um in the checked cell's frame, dulab's among them.
 proc drc_count {c} {
@@ -339,7 +342,7 @@ drc_faults bench_array $errors
 # The benches as placed, for the KLayout deck's errors (tcl/kdrc.tcl -benches).
 drcfault::save benches.txt
 foreach name [lsort -dictionary [dict keys $drccount]] {
-    lappend faults "fault drc_magic [drcfault::text $name [dict get $drccount $name] [dict get $drcplaces $name]]"
+    fault drc_magic [drcfault::text $name [dict get $drccount $name] [dict get $drcplaces $name]]
 }
 
 # --- Extraction for LVS (with parasitics for simulation: tcl/parasitics.tcl, a Magic of its own) --
@@ -352,28 +355,21 @@ lef write $cell.lef -toplayer
 
 # --- Yield and Euler counts on the flat copy -----------------------------------------------------
 gstep "counting contacts, spacings and breaks"
-# Each fault is also said in words, where a student finds it: a `fault ROW TEXT` line (report.tcl
-# prints them), coordinates in um from the cell's lower left corner, the nearest gates named by the
-# input that drives them (from the extraction, which counts in the flat .mag's internal units).
-proc fault {row text} { lappend ::faultlines "fault $row $text" }
-set faultlines {}
-proc fxy {v} { format %.3f $v }
-proc fbox {r} { lassign $r x1 y1 x2 y2; return "([fxy $x1], [fxy $y1]) to ([fxy $x2], [fxy $y2])" }
+# Each fault is also said in words (proc fault), the nearest gates named by the input that drives
+# them, from the extraction.
 proc ffirst {items} { lrange $items 0 [expr {$::rule(report_first) - 1}] }
 proc fmore {row items what} {
     set n [expr {[llength $items] - $::rule(report_first)}]
     if {$n > 0} { fault $row "and $n more $what" }
 }
-set f [open ${cell}_flat.mag]; set t [read $f]; close $f
-set unit [expr {[regexp -line {^magscale (\d+) (\d+)} $t - ma mb] ? 0.01 * $ma / double($mb) : 0.01}]
 set gatenet [dict create]
-foreach d [ext_devices $cell.ext $unit] {
+foreach d [ext_devices $cell.ext] {
     lassign $d model net x y
-    dict set gatenet "[fxy $x] [fxy $y]" $net
+    dict set gatenet "[drcfault::um $x] [drcfault::um $y]" $net
 }
 # The input driving a gate rect, found by its lower left corner.
 proc gname {g} {
-    set k "[fxy [lindex $g 0]] [fxy [lindex $g 1]]"
+    set k "[drcfault::um [lindex $g 0]] [drcfault::um [lindex $g 1]]"
     expr {[dict exists $::gatenet $k] ? [dict get $::gatenet $k] : "?"}
 }
 set planename {n "n-diffusion (nfets)" p "p-diffusion (pfets)"}
@@ -386,7 +382,7 @@ foreach s [ffirst $singles] {
     set by [lmap g [magrects::of $rects ${plane}gate] { expr {[magrects::touch $g $b] ? [gname $g] : [continue]} }]
     set where [expr {[llength $by] == 0 ? "" : [llength $by] == 1 ? ", beside the gate of [lindex $by 0]" :
         ", between the gates of [join [lsort $by] { and }]"}]
-    fault contacts "[dict get $planename $plane] terminal at [fbox $b]$where: $cuts contact, room for $room; draw at least $::rule(contacts_min)"
+    fault contacts "[dict get $planename $plane] terminal at [drcfault::box_text $b]$where: $cuts contact, room for $room; draw at least $::rule(contacts_min)"
 }
 fmore contacts $singles "terminals with one contact"
 # The cells of the rows above and below draw their li1 strap the full width along the shared rails
@@ -409,8 +405,8 @@ foreach s [ffirst $sp] {
     lassign $s class d a b
     set layer [expr {$class eq "li" ? "li1" : "poly"}]
     set margin [expr {$class eq "li" ? $::rule(li_space_relaxed) : $::rule(poly_space_relaxed)}]
-    set names [lmap r [list $a $b] { expr {[dict exists $straps $r] ? "the [dict get $straps $r] rail strap" : "the $layer at [fbox $r]"} }]
-    fault spacing "$layer $d um apart, under the course's $margin, at [fbox [magrects::gap $a $b]]: between [join $names { and }]"
+    set names [lmap r [list $a $b] { expr {[dict exists $straps $r] ? "the [dict get $straps $r] rail strap" : "the $layer at [drcfault::box_text $r]"} }]
+    fault spacing "$layer $d um apart, under the course's $margin, at [drcfault::box_text [magrects::gap $a $b]]: between [join $names { and }]"
 }
 fmore spacing $sp "spacings under the margin"
 # Breaks, and the gate order each plane is drawn in (| a break), for the report to set against the
@@ -422,7 +418,7 @@ foreach plane {n p} {
         lassign $isl b gates
         if {$prev ne ""} {
             lappend order |
-            lappend gaps [list [fxy [lindex $prev 0 2]] [fxy [lindex $b 0]] [gname [lindex $prev 1 end]] [gname [lindex $gates 0]]]
+            lappend gaps [list [drcfault::um [lindex $prev 0 2]] [drcfault::um [lindex $b 0]] [gname [lindex $prev 1 end]] [gname [lindex $gates 0]]]
         }
         lappend order {*}[lmap g $gates { gname $g }]
         set prev $isl
@@ -438,8 +434,7 @@ foreach plane {n p} {
 }
 set f [open [file join $out magic.result] w]
 foreach r $results { puts $f $r }
-# Fault lines are words for the report, not lists (tcl/report.tcl): DRC's, then the yield's.
+# Fault lines are words for the report, not lists (tcl/report.tcl).
 foreach l $faults { puts $f $l }
-foreach r $faultlines { puts $f $r }
 close $f
 quit -noprompt
